@@ -1,0 +1,17 @@
+* igwave-cellmodel DC sweep {{title}}
+.include {{models}}
+.include {{netlist}}
+.temp {{temp}}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vhigh high 0 {{vdd}}
+vlow low 0 0
+{{sources}}
+{{instances}}
+.dc {{sweep}}
+.control
+run
+wrdata {{output}} {{vectors}}
+quit
+.endc
+.end

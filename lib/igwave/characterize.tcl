@@ -1,0 +1,255 @@
+namespace eval igwave::characterize {}
+
+proc igwave::characterize::cell_folder {build corner cell} {
+    return [file join $build models $corner $cell]
+}
+
+# netlist, ports, logic and arcs of one cell
+proc igwave::characterize::prepare {kit cell build} {
+    set folder [cell_folder $build [dict get $kit corner] $cell]
+    file mkdir $folder
+    set netlist [file join $folder $cell.sp]
+    igwave::kit::cell_netlist $kit $cell $netlist
+    set ports [igwave::kit::cell_ports $kit $cell]
+    set logic [igwave::arcs::logic $kit $cell $netlist [file join $build run logic $cell]]
+    set context [dict create kit $kit cell $cell netlist $netlist ports $ports \
+        inputs [dict get $logic inputs] outputs [dict get $logic outputs]]
+    set functions {}
+    foreach output [dict get $logic outputs] {
+        dict set functions $output [igwave::arcs::function $logic $output]
+    }
+    set circuit [igwave::netlist::read $netlist $cell]
+    set arcs {}
+    foreach arc [igwave::arcs::find $logic] {
+        dict set arc stage [igwave::arcs::classify $circuit $arc $logic]
+        lappend arcs $arc
+    }
+    return [dict create context $context logic $logic functions $functions arcs $arcs folder $folder]
+}
+
+proc igwave::characterize::model_nodes {arc} {
+    set stage [dict get $arc stage]
+    if {[dict get $stage kind] ne "single"} {
+        error "arc [dict get $arc id] is [dict get $stage kind]-stage, and only single-stage arcs are built"
+    }
+    return [dict create pin [dict get $arc related] out [dict get $arc output]]
+}
+
+proc igwave::characterize::levels {arc} {
+    set negative [expr {[dict get $arc sense] eq "negative_unate"}]
+    return [dict create \
+        rise [dict create pin 0 out [expr {$negative ? 1 : 0}]] \
+        fall [dict create pin 1 out [expr {$negative ? 0 : 1}]]]
+}
+
+# characterization runs of every arc of the cells, run together, then one
+# model file per arc; an arc whose run or extraction fails is recorded as
+# failed and gets no model
+proc igwave::characterize::models {kit cells build jobs} {
+    set prepared {}
+    set runs {}
+    foreach cell $cells {
+        set cell_data [prepare $kit $cell $build]
+        set context [dict get $cell_data context]
+        foreach arc [dict get $cell_data arcs] {
+            set dest [file join [dict get $cell_data folder] runs [dict get $arc id]]
+            if {[catch {model_nodes $arc} nodes]} {
+                dict set cell_data failed [dict get $arc id] $nodes
+                continue
+            }
+            lappend runs [igwave::extract::dc_run $context $arc $dest]
+            lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
+        }
+        dict set prepared $cell $cell_data
+    }
+
+    set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label characterize]
+
+    dict for {cell cell_data} $prepared {
+        set context [dict get $cell_data context]
+        foreach arc [dict get $cell_data arcs] {
+            set id [dict get $arc id]
+            if {[dict exists $cell_data failed $id]} continue
+            set dest [file join [dict get $cell_data folder] runs $id]
+            set problems {}
+            foreach kind {dc cap} {
+                set result [dict get $results ${kind}_${cell}_$id]
+                if {![dict get $result ok]} {
+                    lappend problems "$kind run: [dict get $result reason]"
+                }
+            }
+            if {[llength $problems]} {
+                dict set cell_data failed $id [join $problems "; "]
+                continue
+            }
+            set nodes [model_nodes $arc]
+            if {[catch {
+                set table [igwave::extract::dc_table [file join $dest dc.txt]]
+                set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes [dict get $kit vdd]]
+                set caps [igwave::extract::capacitances $readings [dict keys $nodes]]
+            } message]} {
+                dict set cell_data failed $id $message
+                continue
+            }
+            set model [dict create cell $cell arc $arc kind single vdd [dict get $kit vdd] \
+                nodes $nodes tables [dict create out $table] caps $caps levels [levels $arc]]
+            igwave::csm::save $model [file join [dict get $cell_data folder] $id.csm]
+            dict lappend cell_data models $id
+        }
+        dict set prepared $cell $cell_data
+    }
+    return $prepared
+}
+
+# NLDM tables and pin capacitances of one cell from its models, written as
+# the cell's dict for the Liberty writer
+proc igwave::characterize::cell_tables {kit cell_data header grid} {
+    set context [dict get $cell_data context]
+    set cell [dict get $context cell]
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set arcs {}
+    set pin_caps {}
+    set failed [expr {[dict exists $cell_data failed] ? [dict get $cell_data failed] : {}}]
+    foreach arc [dict get $cell_data arcs] {
+        set id [dict get $arc id]
+        if {[dict exists $failed $id]} continue
+        set model [igwave::csm::load [file join [dict get $cell_data folder] $id.csm]]
+        if {[catch {igwave::csm::tables $model $header $slews $loads} tables]} {
+            dict set failed $id "integration: $tables"
+            continue
+        }
+        set entry [dict create id $id related [dict get $arc related] output [dict get $arc output] \
+            when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] sense [dict get $arc sense] \
+            slews $slews loads $loads]
+        foreach key {cell_rise rise_transition cell_fall fall_transition} {
+            dict set entry $key [dict get $tables $key]
+        }
+        lappend arcs $entry
+        set pin [dict get $arc related]
+        foreach edge {rise fall} {
+            set value [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]
+            if {![dict exists $pin_caps $pin $edge] || $value > [dict get $pin_caps $pin $edge]} {
+                dict set pin_caps $pin $edge $value
+            }
+        }
+    }
+    set max_capacitance {}
+    foreach output [dict get $context outputs] {
+        dict set max_capacitance $output [lindex $loads end]
+    }
+    return [dict create name $cell area [igwave::kit::cell_area $kit $cell] \
+        pg_pins {VDD primary_power VSS primary_ground} \
+        inputs [dict get $context inputs] outputs [dict get $context outputs] \
+        function [dict get $cell_data functions] capacitance $pin_caps \
+        max_capacitance $max_capacitance arcs $arcs failed $failed]
+}
+
+# the whole characterization of a list of cells at one corner
+proc igwave::characterize::run {cells args} {
+    set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
+    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+    set build [dict get $options -build]
+    set jobs [dict get $options -jobs]
+    if {$jobs <= 0} {
+        set jobs [exec nproc]
+    }
+    set prepared [models $kit $cells $build $jobs]
+    set summary {}
+    dict for {cell cell_data} $prepared {
+        set reference [igwave::kit::reference_liberty $kit $cell]
+        set header [igwave::header::read $reference]
+        set grid [igwave::header::cell_grid $reference $cell]
+        puts -nonewline stderr "tables: $cell\r"
+        set cell_dict [cell_tables $kit $cell_data $header $grid]
+        set file [file join [dict get $cell_data folder] cell.dict]
+        set channel [open $file.tmp w]
+        puts $channel [dict create reference $reference cell $cell_dict]
+        close $channel
+        file rename -force $file.tmp $file
+        dict set summary $cell [dict get $cell_dict failed]
+    }
+    puts stderr ""
+    return $summary
+}
+
+# arcs and cells that signoff/pending lists as left out of the library
+proc igwave::characterize::left_out {pending corner} {
+    set arcs {}
+    set cells {}
+    if {![file exists $pending]} {
+        error "$pending is missing"
+    }
+    set channel [open $pending r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set key [lindex [split $line] 0]
+        if {[regexp {^arc:([^/]+)/([^/]+)/([^/]+)$} $key -> cell id row_corner] && $row_corner eq $corner} {
+            dict set arcs $cell $id 1
+        } elseif {[regexp {^cellmodel:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner eq $corner} {
+            dict set cells $cell 1
+        }
+    }
+    return [dict create arcs $arcs cells $cells]
+}
+
+# the library of a corner from the written cell dicts, less the listed arcs
+proc igwave::characterize::liberty {cells args} {
+    set options [dict merge {-kit asap7 -corner tt -build build -pending signoff/pending -output {}} $args]
+    set corner [dict get $options -corner]
+    set build [dict get $options -build]
+    set output [dict get $options -output]
+    if {$output eq ""} {
+        set output [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
+    }
+    set leave [left_out [dict get $options -pending] $corner]
+    set written {}
+    set header {}
+    foreach cell $cells {
+        if {[dict exists $leave cells $cell]} continue
+        set file [file join [cell_folder $build $corner $cell] cell.dict]
+        if {![file exists $file]} {
+            error "$cell has no characterization at $corner ($file is missing)"
+        }
+        set channel [open $file r]
+        set stored [read $channel]
+        close $channel
+        set cell_header [igwave::header::read [dict get $stored reference]]
+        if {$header eq ""} {
+            set header $cell_header
+        } else {
+            foreach key [dict keys $header] {
+                if {$key eq "library"} continue
+                if {[dict get $header $key] ne [dict get $cell_header $key]} {
+                    error "reference headers differ in $key: [dict get $header $key] and [dict get $cell_header $key]"
+                }
+            }
+        }
+        set cell_dict [dict get $stored cell]
+        dict for {id reason} [dict get $cell_dict failed] {
+            if {![dict exists $leave arcs $cell $id]} {
+                error "$cell arc $id failed ($reason) and is not listed in [dict get $options -pending]"
+            }
+        }
+        set kept {}
+        foreach arc [dict get $cell_dict arcs] {
+            if {![dict exists $leave arcs $cell [dict get $arc id]]} {
+                lappend kept $arc
+            }
+        }
+        dict set cell_dict arcs $kept
+        dict unset cell_dict failed
+        lappend written $cell_dict
+    }
+    if {[llength $written] == 0} {
+        error "no cell is left to write"
+    }
+    file mkdir [file dirname $output]
+    igwave::liberty::write $header $written $output -name igwave_[dict get $options -kit]_$corner \
+        -generator "generated by bin/igwave-cellmodel liberty from the models of bin/igwave-cellmodel characterize"
+    return $output
+}

@@ -1,0 +1,168 @@
+namespace eval igwave::csm {}
+
+# A model is a dict: cell, arc (the arc dict), kind, vdd, nodes (role ->
+# port or hierarchical net, ordered from pin to output), tables (role ->
+# current table into that node), caps (from igwave::extract::capacitances).
+
+proc igwave::csm::save {model file} {
+    file mkdir [file dirname $file]
+    set channel [open $file.tmp w]
+    puts $channel $model
+    close $channel
+    file rename -force $file.tmp $file
+}
+
+proc igwave::csm::load {file} {
+    set channel [open $file r]
+    set model [read $channel]
+    close $channel
+    if {[catch {dict size $model}] || ![dict exists $model tables] || ![dict exists $model caps]} {
+        error "$file is not a model file"
+    }
+    return $model
+}
+
+# the model with an ideal source at the pin and a load network at the output;
+# load is a dict: kind C with farads, or kind RC with a list of segments
+# {ohms farads} from the output outward (a ladder; a pi net is one segment
+# with its near capacitance added to farads of C at the output)
+proc igwave::csm::circuit {model load} {
+    set nodes {}
+    dict for {role port} [dict get $model nodes] {
+        if {$role ne "pin"} {
+            lappend nodes $role
+        }
+    }
+    set caps {}
+    dict for {role value} [dict get $model caps ground] {
+        if {$role ne "pin" && $value > 0} {
+            lappend caps [list $role 0 $value]
+        }
+    }
+    dict for {pair value} [dict get $model caps coupling] {
+        if {$value > 0} {
+            lappend caps [list {*}$pair $value]
+        }
+    }
+    set res {}
+    switch -- [dict get $load kind] {
+        C {
+            lappend caps [list out 0 [dict get $load farads]]
+        }
+        RC {
+            if {[dict exists $load near]} {
+                lappend caps [list out 0 [dict get $load near]]
+            }
+            set previous out
+            set k 0
+            foreach segment [dict get $load segments] {
+                lassign $segment ohms farads
+                set node load$k
+                lappend nodes $node
+                lappend res [list $previous $node $ohms]
+                lappend caps [list $node 0 $farads]
+                set previous $node
+                incr k
+            }
+        }
+        default {
+            error "load kind [dict get $load kind]"
+        }
+    }
+    set currents {}
+    dict for {role table} [dict get $model tables] {
+        lappend currents $role $table
+    }
+    return [dict create nodes $nodes source pin caps $caps res $res currents $currents]
+}
+
+# starting levels of the free nodes before the pin edge
+proc igwave::csm::guess {model circuit pin_edge} {
+    set vdd [dict get $model vdd]
+    set levels [dict get $model levels $pin_edge]
+    set guess {}
+    foreach node [dict get $circuit nodes] {
+        if {[dict exists $levels $node]} {
+            dict set guess $node [expr {[dict get $levels $node] ? $vdd : 0.0}]
+        } else {
+            dict set guess $node [expr {[dict get $levels out] ? $vdd : 0.0}]
+        }
+    }
+    return $guess
+}
+
+# delay and slew of one edge of the arc at a ramp slew (s) and load
+proc igwave::csm::ramp_point {model thresholds pin_edge slew load} {
+    set vdd [dict get $model vdd]
+    set circuit [circuit $model $load]
+    dict set circuit guess [guess $model $circuit $pin_edge]
+    set duration [igwave::waveform::ramp_duration $slew $thresholds $pin_edge]
+    if {$pin_edge eq "rise"} {
+        set waveform [igwave::waveform::ramp 1e-12 $duration 0.0 $vdd]
+    } else {
+        set waveform [igwave::waveform::ramp 1e-12 $duration $vdd 0.0]
+    }
+    set result [igwave::integrate::run $circuit $waveform]
+    return [measure_edge $model $thresholds $pin_edge $result]
+}
+
+proc igwave::csm::out_edge {model pin_edge} {
+    set positive [expr {[dict get $model arc sense] eq "positive_unate"}]
+    if {($pin_edge eq "rise") == $positive} {
+        return rise
+    }
+    return fall
+}
+
+proc igwave::csm::measure_edge {model thresholds pin_edge result} {
+    set out_edge [out_edge $model $pin_edge]
+    set figures [igwave::measure::arc [dict get $result times] [dict get $result source] \
+        [dict get $result out] [dict get $model vdd] $pin_edge $out_edge $thresholds]
+    dict set figures edge $out_edge
+    dict set figures steps [dict get $result steps]
+    return $figures
+}
+
+# NLDM tables of one arc: delay and slew for each output edge at every
+# slew (ps) and load (fF) of the grid
+proc igwave::csm::tables {model thresholds slews loads} {
+    set tables [dict create]
+    foreach pin_edge {rise fall} {
+        set out_edge [out_edge $model $pin_edge]
+        set delays {}
+        set transitions {}
+        foreach slew $slews {
+            set delay_row {}
+            set slew_row {}
+            foreach load $loads {
+                set figures [ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
+                    [dict create kind C farads [expr {$load * 1e-15}]]]
+                lappend delay_row [expr {[dict get $figures delay] * 1e12}]
+                lappend slew_row [expr {[dict get $figures slew] * 1e12}]
+            }
+            lappend delays $delay_row
+            lappend transitions $slew_row
+        }
+        dict set tables cell_$out_edge $delays
+        dict set tables ${out_edge}_transition $transitions
+    }
+    return $tables
+}
+
+# Liberty pin capacitance: charge drawn from an ideal source at the pin over
+# a full swing, divided by the swing. With constant capacitances it is the
+# ground part plus each coupling weighted by the swing across it.
+proc igwave::csm::pin_capacitance {model pin_edge} {
+    set vdd [dict get $model vdd]
+    set before [dict get $model levels $pin_edge]
+    set after [dict get $model levels [expr {$pin_edge eq "rise" ? "fall" : "rise"}]]
+    set swing_pin [expr {$pin_edge eq "rise" ? $vdd : -$vdd}]
+    set charge [expr {[dict get $model caps ground pin] * $swing_pin}]
+    dict for {pair value} [dict get $model caps coupling] {
+        if {"pin" ni $pair} continue
+        set other [lindex $pair [expr {[lindex $pair 0] eq "pin" ? 1 : 0}]]
+        set swing_other [expr {([dict get $after $other] - [dict get $before $other]) * $vdd}]
+        set charge [expr {$charge + $value * ($swing_pin - $swing_other)}]
+    }
+    return [expr {$charge / $swing_pin}]
+}

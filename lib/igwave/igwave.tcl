@@ -1,0 +1,16 @@
+package require Tcl 8.6
+package provide igwave 0.1
+
+namespace eval igwave {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+foreach igwave::module {
+    kit header netlist arcs spice measure waveform interp extract integrate csm liberty characterize
+} {
+    set igwave::path [file join [file dirname [info script]] $igwave::module.tcl]
+    if {[file exists $igwave::path]} {
+        source $igwave::path
+    }
+}
+unset igwave::module igwave::path

@@ -1,0 +1,393 @@
+namespace eval igwave::spice {
+    variable pool
+    variable serial 0
+}
+
+proc igwave::spice::render {template fields} {
+    set channel [open $template r]
+    set text [read $channel]
+    close $channel
+
+    set used {}
+    foreach {match name} [regexp -all -inline {\{\{([^{}]*)\}\}} $text] {
+        if {![dict exists $fields $name]} {
+            error "template $template: placeholder $match has no field"
+        }
+        dict set used $name 1
+    }
+    foreach name [dict keys $fields] {
+        if {![dict exists $used $name]} {
+            error "template $template: field $name is not used"
+        }
+    }
+
+    # string map makes one pass, so a value holding braces is not expanded again
+    set mapping {}
+    dict for {name value} $fields {
+        lappend mapping "{{$name}}" $value
+    }
+    return [string map $mapping $text]
+}
+
+proc igwave::spice::read_vectors {file {ncolumns {}}} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set rows {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set row {}
+        foreach word [regexp -all -inline {\S+} $line] {
+            if {![regexp $number $word]} {
+                error "$file line $line_number: not a finite number: $word"
+            }
+            set value [expr {double($word)}]
+            if {abs($value) > 1.7976931348623157e308} {
+                error "$file line $line_number: not a finite number: $word"
+            }
+            lappend row $value
+        }
+        if {$ncolumns eq ""} {
+            set ncolumns [llength $row]
+        }
+        if {[llength $row] != $ncolumns} {
+            error "$file line $line_number: [llength $row] columns, expected $ncolumns"
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$file holds no rows"
+    }
+    return $rows
+}
+
+proc igwave::spice::check_spiceinit {lines} {
+    foreach line $lines {
+        if {[regexp {^\s*set\s+num_threads\s*=\s*1\s*$} $line]} {
+            return
+        }
+    }
+    error "spiceinit lines must hold set num_threads=1"
+}
+
+proc igwave::spice::check_runs {runs} {
+    set names {}
+    foreach run $runs {
+        foreach key {name deck outputs dest} {
+            if {![dict exists $run $key]} {
+                error "run [list $run] has no $key"
+            }
+        }
+        set name [dict get $run name]
+        if {$name eq "" || [file tail $name] ne $name || ![regexp {^[-\w.]+$} $name]} {
+            error "run name [list $name] is not a plain file name"
+        }
+        if {[dict exists $names $name]} {
+            error "run name $name is used twice"
+        }
+        dict set names $name 1
+        if {[llength [dict get $run outputs]] % 2} {
+            error "run $name: outputs must be pairs of file and column count"
+        }
+        foreach {file ncolumns} [dict get $run outputs] {
+            if {[file tail $file] ne $file || $file in {. ..}} {
+                error "run $name: output $file is not a plain file name"
+            }
+            if {![string is integer -strict $ncolumns] || $ncolumns < 1} {
+                error "run $name: output $file has column count [list $ncolumns]"
+            }
+        }
+        if {[dict exists $run rows]} {
+            set rows [dict get $run rows]
+            if {![string is integer -strict $rows] || $rows < 1} {
+                error "run $name: rows [list $rows] is not a positive count"
+            }
+        }
+    }
+}
+
+proc igwave::spice::run {runs args} {
+    variable pool
+    variable serial
+
+    set options [dict create -jobs {} -root build/run -spiceinit {} -label spice]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "unknown option $option, expected one of [join [dict keys $options] {, }]"
+        }
+        dict set options $option $value
+    }
+    set jobs [dict get $options -jobs]
+    if {$jobs eq ""} {
+        set jobs [exec nproc]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "-jobs must be a positive count, got [list $jobs]"
+    }
+    check_spiceinit [dict get $options -spiceinit]
+    check_runs $runs
+
+    # worker folders
+    set root [file normalize [dict get $options -root]]
+    set workers {}
+    for {set index 1} {$index <= min($jobs, max(1, [llength $runs]))} {incr index} {
+        set folder [file join $root w$index]
+        file mkdir $folder
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel [join [dict get $options -spiceinit] \n]
+        close $channel
+        lappend workers $folder
+    }
+
+    set id [incr serial]
+    set pool($id) [dict create queue $runs free $workers active 0 \
+        done 0 total [llength $runs] label [dict get $options -label] \
+        results {}]
+    progress $id
+    foreach folder $workers {
+        after 0 [list igwave::spice::launch $id]
+    }
+    while {[dict get $pool($id) done] < [dict get $pool($id) total]} {
+        vwait igwave::spice::pool($id)
+    }
+    puts stderr ""
+
+    set results {}
+    foreach run $runs {
+        set name [dict get $run name]
+        dict set results $name [dict get $pool($id) results $name]
+    }
+    unset pool($id)
+    return $results
+}
+
+proc igwave::spice::progress {id} {
+    variable pool
+    puts -nonewline stderr "\r[dict get $pool($id) label]: [dict get $pool($id) done]/[dict get $pool($id) total] runs"
+    flush stderr
+}
+
+proc igwave::spice::launch {id} {
+    variable pool
+
+    if {![info exists pool($id)]} {
+        return
+    }
+    set queue [dict get $pool($id) queue]
+    set free [dict get $pool($id) free]
+    if {![llength $queue] || ![llength $free]} {
+        return
+    }
+    set run [lindex $queue 0]
+    dict set pool($id) queue [lrange $queue 1 end]
+    set folder [lindex $free 0]
+    dict set pool($id) free [lrange $free 1 end]
+    dict incr pool($id) active
+
+    set name [dict get $run name]
+    set job [dict create run $run folder $folder start [clock milliseconds] \
+        launched [clock seconds] log [file join $folder $name.log]]
+    try {
+        # stale outputs
+        foreach {file ncolumns} [dict get $run outputs] {
+            file delete -force [file join $folder $file] [file join [dict get $run dest] $file]
+        }
+
+        set channel [open [file join $folder $name.sp] w]
+        puts -nonewline $channel [dict get $run deck]
+        close $channel
+        dict set job out [open [file join $folder $name.out] w]
+
+        # ngspice reads .spiceinit and writes wrdata files in its working folder
+        set here [pwd]
+        cd $folder
+        try {
+            set pipe [open |[list ngspice -b $name.sp < /dev/null 2> $name.log] r]
+        } finally {
+            cd $here
+        }
+    } on error message {
+        if {[dict exists $job out]} {
+            close [dict get $job out]
+        }
+        finish $id $job 0 "start failed: $message"
+        return
+    }
+
+    dict set job pipe $pipe
+    fconfigure $pipe -blocking 0 -translation binary
+    fconfigure [dict get $job out] -translation binary
+    fileevent $pipe readable [list igwave::spice::readable $id $job]
+}
+
+proc igwave::spice::readable {id job} {
+    set pipe [dict get $job pipe]
+    puts -nonewline [dict get $job out] [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fileevent $pipe readable {}
+    close [dict get $job out]
+
+    # a non-blocking close does not return the exit status
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {set status $message}
+        }
+    }
+
+    try {
+        set reason [judge $job $status]
+    } on error message {
+        set reason "check failed: $message"
+    }
+    finish $id $job [expr {$reason eq ""}] $reason
+}
+
+proc igwave::spice::judge {job status} {
+    set run [dict get $job run]
+    set folder [dict get $job folder]
+    set name [dict get $run name]
+
+    set channel [open [dict get $job log] r]
+    set log [read $channel]
+    close $channel
+
+    if {$status ne "0"} {
+        foreach line [split $log \n] {
+            if {[string match -nocase *error* $line]} {
+                return "ngspice exit status $status, log holds: [string trim $line]"
+            }
+        }
+        return "ngspice exit status $status"
+    }
+    foreach pattern {error {singular matrix} {timestep too small}} {
+        foreach line [split $log \n] {
+            if {[string match -nocase "*$pattern*" $line]} {
+                return "log holds: [string trim $line]"
+            }
+        }
+    }
+
+    set rows 1
+    if {[dict exists $run rows]} {
+        set rows [dict get $run rows]
+    }
+    foreach {file ncolumns} [dict get $run outputs] {
+        set path [file join $folder $file]
+        if {![file exists $path]} {
+            return "output $file was not written"
+        }
+        if {[file mtime $path] < [dict get $job launched]} {
+            return "output $file is older than the run"
+        }
+        if {[catch {read_vectors $path $ncolumns} message]} {
+            return $message
+        }
+        if {[llength $message] < $rows} {
+            return "output $file has [llength $message] rows, expected at least $rows"
+        }
+    }
+    return ""
+}
+
+proc igwave::spice::finish {id job ok reason} {
+    variable pool
+
+    set run [dict get $job run]
+    set name [dict get $run name]
+    set folder [dict get $job folder]
+    if {$ok} {
+        try {
+            file mkdir [dict get $run dest]
+            foreach {file ncolumns} [dict get $run outputs] {
+                file rename -force [file join $folder $file] [file join [dict get $run dest] $file]
+            }
+        } on error message {
+            set ok 0
+            set reason "move failed: $message"
+        }
+    }
+
+    # analysis time that ngspice prints at rusage or at the end of a batch deck without .control
+    set cpu {}
+    set out [file join $folder $name.out]
+    if {[file exists $out]} {
+        set channel [open $out r]
+        foreach {match seconds} [regexp -all -inline -line {Total analysis time \(seconds\) = (\S+)} [read $channel]] {
+            set cpu $seconds
+        }
+        close $channel
+    }
+
+    set seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+    dict set pool($id) results $name [dict create ok $ok reason $reason \
+        log [dict get $job log] out $out seconds $seconds cpu $cpu]
+    dict incr pool($id) done
+    dict incr pool($id) active -1
+    dict lappend pool($id) free $folder
+    progress $id
+
+    if {[llength [dict get $pool($id) queue]]} {
+        after 0 [list igwave::spice::launch $id]
+    }
+}
+
+proc igwave::spice::command_file {runs root file args} {
+    set spiceinit {}
+    foreach {option value} $args {
+        if {$option ne "-spiceinit"} {
+            error "unknown option $option, expected -spiceinit"
+        }
+        check_spiceinit $value
+        set spiceinit $value
+    }
+    check_runs $runs
+
+    set root [file normalize $root]
+    file mkdir $root
+    if {[llength $spiceinit]} {
+        set channel [open [file join $root .spiceinit] w]
+        puts $channel [join $spiceinit \n]
+        close $channel
+    }
+
+    set lines {}
+    foreach run $runs {
+        set name [dict get $run name]
+        set channel [open [file join $root $name.sp] w]
+        puts -nonewline $channel [dict get $run deck]
+        close $channel
+        lappend lines "cd [shell_quote $root] && ngspice -b $name.sp 2>$name.log >$name.out"
+    }
+
+    file mkdir [file dirname [file normalize $file]]
+    set channel [open $file w]
+    puts -nonewline $channel [join $lines \n]
+    if {[llength $lines]} {
+        puts $channel ""
+    }
+    close $channel
+    return $file
+}
+
+proc igwave::spice::shell_quote {text} {
+    if {[regexp {^[-\w./+=:,@]+$} $text]} {
+        return $text
+    }
+    return '[string map {' '\\''} $text]'
+}

@@ -1,0 +1,6 @@
+* element type the reader does not know
+.subckt COIL VSS VDD A Y
+NM0 Y A VSS VSS nmos_rvt L=2e-08 nfin=2
+NM1 Y A VDD VDD pmos_rvt L=2e-08 nfin=2
+l1 Y N_1 1n
+.ends
