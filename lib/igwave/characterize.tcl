@@ -174,29 +174,6 @@ proc igwave::characterize::run {cells args} {
     return $summary
 }
 
-# arcs and cells that signoff/pending lists as left out of the library
-proc igwave::characterize::left_out {pending corner} {
-    set arcs {}
-    set cells {}
-    if {![file exists $pending]} {
-        error "$pending is missing"
-    }
-    set channel [open $pending r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set key [lindex [split $line] 0]
-        if {[regexp {^arc:([^/]+)/([^/]+)/([^/]+)$} $key -> cell id row_corner] && $row_corner eq $corner} {
-            dict set arcs $cell $id 1
-        } elseif {[regexp {^cellmodel:liberty:([^/]+)/([^/]+)/present$} $key -> cell row_corner] && $row_corner eq $corner} {
-            dict set cells $cell 1
-        }
-    }
-    return [dict create arcs $arcs cells $cells]
-}
-
 # the library of a corner from the written cell dicts, less the listed arcs
 proc igwave::characterize::liberty {cells args} {
     set options [dict merge {-kit asap7 -corner tt -build build -pending signoff/pending -output {}} $args]
@@ -206,7 +183,7 @@ proc igwave::characterize::liberty {cells args} {
     if {$output eq ""} {
         set output [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
     }
-    set leave [left_out [dict get $options -pending] $corner]
+    set leave [igwave::pending::left_out [dict get $options -pending] $corner]
     set written {}
     set header {}
     foreach cell $cells {

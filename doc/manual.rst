@@ -1,0 +1,109 @@
+igwave-cellmodel reference manual
+=================================
+
+igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at its output, read from a DC sweep, and constant capacitances between its nodes and to ground, read from triangle ramps.
+
+This release characterizes the single-stage cells NAND2xp5_ASAP7_75t_R and AOI22xp5_ASAP7_75t_L at tt. The other cells, the own accuracy checks and the faults of the design stand in ``signoff/pending``.
+
+Kit and netlists
+----------------
+
+The kit is found through ``$PDK_ROOT`` and ``$FLOW_HOME``. Nothing is copied from it into the repository.
+
+========================  =========================================================
+item                      source
+========================  =========================================================
+device models             ``models/ngspice/7nm_TT.pm`` and ``models/osdi/bsimcmg.osdi``
+cell netlists             ``netlist/asap7sc7p5t_28_{R,L,SL}.sp`` with RC parasitics
+reference Liberty         ``lib/NLDM/asap7sc7p5t_*_TT_nldm_*.lib(.gz)`` of the platform
+cell area                 ``SIZE`` of the cell's MACRO in the platform's LEF
+========================  =========================================================
+
+For each cell a netlist file is written that holds the cell's subcircuit and its ``PM_`` parasitic subcircuits only. Each transistor is renamed from ``M...`` to ``NM...`` and its ``W=`` is dropped, as the OSDI model needs. The reference Liberty supplies the header that the written library repeats (units, thresholds, slew derate, ``nom_*``, ``voltage_map`` and operating conditions) and each cell's index grid. No table value is read from it. The supply voltage and temperature of the corner are read from its ``nom_voltage`` and ``nom_temperature``. A missing or garbled reference Liberty, netlist or LEF stops the run with an error naming the file.
+
+Logic and arcs
+--------------
+
+One ngspice run per cell takes an operating point at every input vector. An output or internal stage output reads as 1 above VDD/2, and a level between 10% and 90% of VDD is an error. Each output's function is written as a minimal sum of products (Quine-McCluskey with a minimal cover), for example ``(!A) + (!B)``.
+
+An arc is a related pin, an output and a full side state under which toggling the pin toggles the output. Its ``when`` names the whole side state in pin order, for example ``(A2 * !B1 * !B2)``, and ``sdf_cond`` says the same in SDF syntax. Its sense is ``positive_unate`` where the output follows the pin and ``negative_unate`` otherwise. No arc without a ``when`` is written for a cell with side inputs, so each table belongs to exactly one simulated state.
+
+The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes. All arcs of NAND2xp5 and AOI22xp5 are single-stage: their nodes are the pin and the output.
+
+Characterization runs
+---------------------
+
+Every run is a deck made from a template in ``decks/`` and is run in batch by a pool of workers, each in its own folder ``build/run/wK`` whose ``.spiceinit`` sets one thread and loads the OSDI model.
+
+================  =================  =========================================================
+template          analysis           recorded
+================  =================  =========================================================
+``logic.sp``      ``op`` per vector  output and internal stage-output levels
+``dcsweep.sp``    nested ``.dc``     current into the output from its forcing source, with pin
+                                     and output each from -0.1 V to 0.8 V in 10 mV steps
+``capramp.sp``    ``.tran``          currents of the ramped and the held sources
+``transient.sp``  ``.tran``          pin and output of a direct transistor run
+================  =================  =========================================================
+
+ngspice prints model warnings on standard error for every run of this model card and exits 0 when a ``wrdata`` names a missing vector, so neither the exit code nor the log alone tells a good run. Standard error goes to a log per run, and the pipe is made blocking before ``close`` so the exit status comes back. Expected outputs are deleted before the run. A run is accepted only when it exited 0, each expected file is fresh with the expected column count and row count and no NaN, and the log holds no ``Error``, ``singular matrix`` or ``timestep too small``. A rejected run fails its arc and is never run again with looser options.
+
+Current tables
+~~~~~~~~~~~~~~
+
+The DC sweep forces the pin and the output with voltage sources while the side pins sit on the rails. ngspice gives the current into the positive terminal of a source, which for the output's forcing source is the current that the cell delivers into the output node. The table holds that current, rows by pin voltage and columns by output voltage. The grid reaches 0.1 V past each rail so that Miller overshoot stays inside the table. Past its edges the lookup extrapolates from the last interval.
+
+Capacitances
+~~~~~~~~~~~~
+
+Each model node is ramped in turn, 0 V to VDD in 200 ps and back, while the other model nodes are held at 10%, 50% and 90% of VDD, one cell instance per case in a single deck. At the same voltage the DC current is equal on the rising and falling halves, so it cancels in their difference with no table lookup. With the slope dV/dt of the ramp:
+
+===================  =======================================
+reading              formula
+===================  =======================================
+ramped node total    (i_down - i_up) / (2 dV/dt)
+coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
+===================  =======================================
+
+Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread. A coupling is taken from the run that ramps the node nearer the pin. In an arc that node moves first and the Miller current flows while it moves, and the reading of the other end, which is also kept, sees the gate capacitance at other terminal voltages. The ground capacitance of a node is its total less its couplings to other model nodes. Couplings to side pins and supplies count as ground, because those nodes do not move.
+
+A coupling below 0.05 fF or 1% of the smaller of its two node totals, whichever is larger, is written as zero. A node total, coupling or ground capacitance that is negative above that floor stops the arc's characterization with an error.
+
+Integration
+-----------
+
+The integrator solves the node equations of the arc model with its input source and its load::
+
+    C dV/dt = I(V, v_in(t)) + G V + C_in dv_in/dt
+
+V holds the output and the nodes of an RC load. C is the constant capacitance matrix, I the table current by bilinear lookup, and G the conductance of the load. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled to within 0.5 mV of its final DC value after 8 extensions of the window. The starting point is the DC solution at the initial input, found from the logic level of each node.
+
+===========  ========================================================================
+load         definition
+===========  ========================================================================
+C            a capacitor at the output
+RC           a ladder of resistor and capacitor segments, with an optional capacitor
+             at the output (one segment with it makes a pi network)
+===========  ========================================================================
+
+The input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike.
+
+Written library
+---------------
+
+=====================================  ==============================================  ===========================
+output                                 path                                            made by
+=====================================  ==============================================  ===========================
+models                                 ``build/models/tt/CELL/ARC.csm`` (Tcl dict)     ``characterize``
+cell tables                            ``build/models/tt/CELL/cell.dict``              ``characterize``
+Liberty                                ``build/liberty/tt/igwave_asap7_tt.lib``        ``liberty``
+committed sample                       ``liberty/igwave_asap7_tt.lib``                 ``make sample``
+=====================================  ==============================================  ===========================
+
+Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the cell's own index grid from the reference Liberty. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the ground part plus each coupling weighted by the swing across it. ``capacitance`` is the larger of the two.
+
+The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen.
+
+Checks
+------
+
+``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. The own accuracy checks of the design (unseen points, non-ramp inputs, playback, the timed path and the stage delays with RC nets) are not built in this release and stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.

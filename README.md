@@ -1,0 +1,41 @@
+# igwave-cellmodel
+
+igwave-cellmodel characterizes ASAP7 standard cells as current-source models (CSM). Each timing arc is reduced to a table of the output current over pin and output voltage, taken from an ngspice DC sweep of the kit's BSIM-CMG netlist, and a few constant capacitances, taken from triangle ramps. The model is integrated in Tcl against an input waveform and a load, and the NLDM Liberty that OpenSTA and Yosys read is written from those integrations. The method and its limits are described in the reference manual, `doc/manual.rst`.
+
+## Set-up and use
+
+The machine must have tclsh 8.6, ngspice with the kit's `bsimcmg.osdi`, OpenSTA (`sta`), Yosys and the sign-off command `signoff`, with the ASAP7 kit in `$PDK_ROOT` and the flow platform in `$FLOW_HOME`. Two commands do the rest on a fresh clone:
+
+    make models          # characterize the default cells at tt and write the Liberty
+    tclsh tests/all.tcl  # run the tests; the last line is 'N passed, N failed'
+
+`make models` writes `build/liberty/tt/igwave_asap7_tt.lib`. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`.
+
+The command line is `bin/igwave-cellmodel`:
+
+| command | what it does |
+|---|---|
+| `characterize ?CELL ...?` | logic runs, DC sweeps and capacitance ramps in ngspice, a model per arc in `build/models/CORNER/CELL/ARC.csm`, and the cell's NLDM tables |
+| `liberty ?CELL ...?` | the library of the corner, less the arcs and cells that `signoff/pending` lists |
+| `pending` | prints `signoff/pending`, and fails where a row stands in for a built accuracy gate |
+
+| option | default | meaning |
+|---|---|---|
+| `-kit NAME` | asap7 | process kit |
+| `-corner NAME` | tt | corner |
+| `-jobs N` | processor count | ngspice runs at once |
+| `-build DIR` | build | build folder |
+| `-pending FILE` | signoff/pending | list of what is not met |
+| `-help` | | usage |
+
+A progress line goes to standard error. Any failure ends the command with a one-line reason and a non-zero exit.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, a tool of the machine. `signoff run signoff/cellmodel.toml` reads the written library in OpenSTA and Yosys, simulates the cells again in ngspice and compares delays, slews, capacitances and the kit's tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+`signoff/pending` is the list of everything not met or not built yet, a row each, with its reason. The Liberty writer reads it: an arc listed as `arc:CELL/ARC/CORNER` is left out of the library, and a cell listed as `cellmodel:liberty:CELL/CORNER/present` is left out whole. `signoff/cellmodel.limits.toml` is a locked copy of the specification's limits and is never edited here.
+
+## Continuous integration
+
+`.ci/run` installs what it uses, runs the tests, builds the models afresh, runs `signoff run signoff/cellmodel.toml` whole and prints `signoff/pending`. It fails when the tests fail, when the verdict is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or when a row of the list stands in for a built accuracy gate.
