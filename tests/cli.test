@@ -1,0 +1,54 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require igwave
+
+set command [file join [file dirname [file dirname [file normalize [info script]]]] bin igwave-cellmodel]
+
+# exit status and the lines on standard error
+proc run_command {args} {
+    set status [catch {exec tclsh $::command {*}$args 2>@1} output options]
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    } else {
+        set code 0
+    }
+    return [list $code [llength [split [string trim $output] \n]] $output]
+}
+
+test cli-1 {-help prints the usage and exits 0} -body {
+    lassign [run_command -help] code lines output
+    list $code [string match "usage: igwave-cellmodel*" $output]
+} -result {0 1}
+
+test cli-2 {a kit not on the machine fails with one line} -body {
+    lassign [run_command characterize -kit nokit] code lines output
+    list $code $lines $output
+} -result {1 1 {igwave-cellmodel: unknown kit nokit}}
+
+test cli-3 {an unknown command fails with one line} -body {
+    lrange [run_command bogus] 0 1
+} -result {1 1}
+
+test cli-4 {an unknown option fails} -body {
+    lassign [run_command characterize -bogus 1] code lines output
+    list $code $output
+} -result {1 {igwave-cellmodel: unknown option -bogus}}
+
+test cli-5 {a job count that is no whole number fails} -body {
+    lassign [run_command characterize -jobs two] code lines output
+    list $code $output
+} -result {1 {igwave-cellmodel: -jobs takes a whole number}}
+
+test cli-6 {an option without its value fails} -body {
+    lassign [run_command liberty -corner] code lines output
+    list $code $output
+} -result {1 {igwave-cellmodel: option -corner needs a value}}
+
+test cli-7 {liberty of a cell never characterized fails naming it} -body {
+    lassign [run_command liberty -build [file join [file dirname $::command] .. build test cli-empty] MAJIxp5_ASAP7_75t_R] code lines output
+    list $code $lines [string match "*MAJIxp5_ASAP7_75t_R has no characterization at tt*" $output]
+} -result {1 1 1}
+
+cleanupTests
