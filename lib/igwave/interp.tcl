@@ -19,6 +19,9 @@ proc igwave::interp::locate {axis x} {
     }
     set left [lindex $axis $low]
     set right [lindex $axis $high]
+    if {!($right > $left)} {
+        error "axis is not ascending at point $low ($left, then $right)"
+    }
     return [list $low [expr {($x - $left) / double($right - $left)}] [expr {$right - $left}]]
 }
 

@@ -1,0 +1,217 @@
+package require tcltest; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]; package require igwave
+
+namespace eval csm_test {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $project build test csm]
+    file delete -force $scratch
+    file mkdir $scratch
+    variable kit [igwave::kit::open]
+    variable vdd [dict get $kit vdd]
+
+    variable cell NAND2xp5_ASAP7_75t_R
+    variable netlist [igwave::kit::cell_netlist $kit $cell [file join $scratch $cell.sp]]
+    variable ports [igwave::kit::cell_ports $kit $cell]
+    variable context [dict create kit $kit cell $cell netlist $netlist ports $ports inputs {A B} outputs Y]
+    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate}
+    variable nodes {pin A out Y}
+    variable header [igwave::header::read [igwave::kit::reference_liberty $kit $cell]]
+
+    # pi load: 1 fF at the output, 2000 ohm to 4 fF
+    variable pi_load {kind RC near 1e-15 segments {{2000 4e-15}}}
+    variable pi_lines "cnear out 0 1e-15\nrwire out far 2000\ncfar far 0 4e-15"
+    variable lumped_load {kind C farads 5e-15}
+    variable lumped_lines "cload out 0 5e-15"
+
+    # direct transient of the cell with the ramp ramp_point uses and any load lines
+    proc transient {name pin_edge slew lines} {
+        variable kit
+        variable vdd
+        variable netlist
+        variable ports
+        variable cell
+        variable header
+        variable scratch
+        set duration [igwave::waveform::ramp_duration $slew $header $pin_edge]
+        if {$pin_edge eq "rise"} {
+            set waveform [igwave::waveform::ramp 1e-12 $duration 0.0 $vdd]
+        } else {
+            set waveform [igwave::waveform::ramp 1e-12 $duration $vdd 0.0]
+        }
+        set connections [dict create VSS vss VDD vdd A pin B high Y out]
+        set fields [dict create title "$cell A to Y $pin_edge $name" \
+            models [dict get $kit models] netlist $netlist temp [dict get $kit temp] vdd $vdd \
+            sources "vpin pin 0 [igwave::waveform::pwl $waveform]" \
+            instances "xdut [lmap port $ports {dict get $connections $port}] $cell" \
+            load $lines step 1e-13 stop [format %g [expr {2 * $duration + 2e-10}]] \
+            output $name.dat vectors "v(pin) v(out)"]
+        dict create name $name deck [igwave::spice::render [file join $::igwave::root decks transient.sp] $fields] \
+            outputs [list $name.dat 4] rows 100 dest [file join $scratch tran]
+    }
+
+    # characterization and direct runs together
+    variable runs [list \
+        [igwave::extract::dc_run $context $arc [file join $scratch runs]] \
+        [igwave::extract::cap_run $context $arc $nodes [file join $scratch runs]] \
+        [transient pi_20_rise rise 20e-12 $pi_lines] \
+        [transient pi_20_fall fall 20e-12 $pi_lines] \
+        [transient pi_80_rise rise 80e-12 $pi_lines] \
+        [transient pi_80_fall fall 80e-12 $pi_lines] \
+        [transient lumped_20_rise rise 20e-12 $lumped_lines]]
+    variable results [igwave::spice::run $runs -jobs 2 -root [file join $scratch run] \
+        -spiceinit [dict get $kit spiceinit] -label csm]
+
+    proc result {name} {
+        variable results
+        set result [dict get $results $name]
+        if {![dict get $result ok]} {
+            error "run $name failed: [dict get $result reason]"
+        }
+        return $result
+    }
+
+    # the model of the arc, built as the characterizer builds it
+    proc model {} {
+        variable model
+        variable runs
+        variable scratch
+        variable cell
+        variable arc
+        variable vdd
+        variable nodes
+        if {[info exists model]} {
+            return $model
+        }
+        result [dict get [lindex $runs 0] name]
+        result [dict get [lindex $runs 1] name]
+        set table [igwave::extract::dc_table [file join $scratch runs dc.txt]]
+        set readings [igwave::extract::cap_readings [file join $scratch runs cap.txt] $nodes $vdd]
+        set caps [igwave::extract::capacitances $readings [dict keys $nodes]]
+        set model [dict create cell $cell arc $arc kind single vdd $vdd nodes $nodes \
+            tables [dict create out $table] caps $caps levels [igwave::characterize::levels $arc]]
+        return $model
+    }
+
+    # delay and slew of a direct run, measured by the same procedure
+    proc spice_figures {name pin_edge} {
+        variable scratch
+        variable vdd
+        variable header
+        result $name
+        set times {}
+        set vin {}
+        set vout {}
+        foreach row [igwave::spice::read_vectors [file join $scratch tran $name.dat] 4] {
+            lappend times [lindex $row 0]
+            lappend vin [lindex $row 1]
+            lappend vout [lindex $row 3]
+        }
+        set out_edge [expr {$pin_edge eq "rise" ? "fall" : "rise"}]
+        igwave::measure::arc $times $vin $vout $vdd $pin_edge $out_edge $header
+    }
+
+    proc bound {reference} {
+        expr {max(0.05 * abs($reference), 2e-12)}
+    }
+
+    # delay and slew of the model each within the bound of the direct run
+    proc compare {name pin_edge slew load} {
+        variable header
+        set direct [spice_figures $name $pin_edge]
+        set figures [igwave::csm::ramp_point [model] $header $pin_edge $slew $load]
+        set verdict [list [dict get $figures edge]]
+        foreach key {delay slew} {
+            set miss [expr {[dict get $figures $key] - [dict get $direct $key]}]
+            lappend verdict [expr {abs($miss) <= [bound [dict get $direct $key]]}]
+        }
+        return $verdict
+    }
+
+    # hand-made model for the pin capacitance: ground 0.3 fF, coupling 0.1 fF
+    proc pin_model {sense pair} {
+        set arc [dict create id A_Y related A output Y side {} sense $sense]
+        dict create vdd 0.7 arc $arc levels [igwave::characterize::levels $arc] \
+            caps [dict create ground {pin 3e-16 out 2e-16} coupling [dict create $pair 1e-16]]
+    }
+}
+
+# CSM against the transistor netlist with a pi load
+
+test csm-pi-1 {pin rise at 20 ps slew: delay and slew within 5% or 2 ps} -body {
+    csm_test::compare pi_20_rise rise 20e-12 $csm_test::pi_load
+} -result {fall 1 1}
+
+test csm-pi-2 {pin fall at 20 ps slew: delay and slew within 5% or 2 ps} -body {
+    csm_test::compare pi_20_fall fall 20e-12 $csm_test::pi_load
+} -result {rise 1 1}
+
+test csm-pi-3 {pin rise at 80 ps slew: delay and slew within 5% or 2 ps} -body {
+    csm_test::compare pi_80_rise rise 80e-12 $csm_test::pi_load
+} -result {fall 1 1}
+
+test csm-pi-4 {pin fall at 80 ps slew: delay and slew within 5% or 2 ps} -body {
+    csm_test::compare pi_80_fall fall 80e-12 $csm_test::pi_load
+} -result {rise 1 1}
+
+test csm-pi-5 {with the far capacitor moved to the driver the delay moves by more than the bound} -body {
+    set direct [dict get [csm_test::spice_figures pi_20_rise rise] delay]
+    set model [csm_test::model]
+    set resistive [dict get [igwave::csm::ramp_point $model $csm_test::header rise 20e-12 $csm_test::pi_load] delay]
+    set lumped [dict get [igwave::csm::ramp_point $model $csm_test::header rise 20e-12 $csm_test::lumped_load] delay]
+    list [expr {abs($lumped - $resistive) > [csm_test::bound $direct]}] \
+        [expr {abs($lumped - $direct) > [csm_test::bound $direct]}]
+} -result {1 1}
+
+test csm-lumped-1 {a 5 fF capacitor load at 20 ps pin rise: delay and slew within 5% or 2 ps} -body {
+    csm_test::compare lumped_20_rise rise 20e-12 $csm_test::lumped_load
+} -result {fall 1 1}
+
+# load network
+
+test csm-circuit-1 {a pi load puts the near capacitor at the output and the resistor to the far node} -body {
+    set circuit [igwave::csm::circuit [csm_test::model] $csm_test::pi_load]
+    list [dict get $circuit nodes] [dict get $circuit source] [lrange [dict get $circuit caps] end-1 end] \
+        [dict get $circuit res]
+} -result {{out load0} pin {{out 0 1e-15} {load0 0 4e-15}} {{out load0 2000}}}
+
+test csm-circuit-2 {a load of unknown kind fails} -body {
+    igwave::csm::circuit [csm_test::model] {kind L henry 1e-9}
+} -returnCodes error -result {load kind L}
+
+# pin capacitance by hand
+
+test csm-pin-1 {negative unate: 0.3 + 0.1 * 2 = 0.5 fF on both edges} -body {
+    set model [csm_test::pin_model negative_unate {pin out}]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.5000 0.5000}
+
+test csm-pin-2 {positive unate: the output moves with the pin, 0.3 fF on both edges} -body {
+    set model [csm_test::pin_model positive_unate {pin out}]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.3000 0.3000}
+
+test csm-pin-3 {a coupling stored as out to pin counts the same} -body {
+    set model [csm_test::pin_model negative_unate {out pin}]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.5000 0.5000}
+
+# model files
+
+test csm-file-1 {a saved model loads back unchanged} -body {
+    set file [file join $csm_test::scratch models A_Y_Bh.csm]
+    igwave::csm::save [csm_test::model] $file
+    set loaded [igwave::csm::load $file]
+    set model [csm_test::model]
+    list [expr {[dict keys $loaded] eq [dict keys $model]}] \
+        [lsort -unique [lmap key [dict keys $model] {expr {[dict get $loaded $key] eq [dict get $model $key]}}]]
+} -result {1 1}
+
+test csm-file-2 {a garbled model file fails} -body {
+    set file [file join $csm_test::scratch models garbled.csm]
+    set channel [open $file w]
+    puts $channel "cell NAND2xp5_ASAP7_75t_R tables \{out"
+    close $channel
+    igwave::csm::load $file
+} -returnCodes error -match glob -result {*garbled.csm is not a model file}
+
+namespace delete csm_test
+cleanupTests

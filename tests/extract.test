@@ -1,0 +1,290 @@
+package require tcltest; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]; package require igwave
+
+namespace eval extract_test {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $project tests cases]
+    variable scratch [file join $project build test extract]
+    file delete -force $scratch
+    file mkdir $scratch
+    variable kit [igwave::kit::open]
+    variable vdd [dict get $kit vdd]
+
+    variable cell NAND2xp5_ASAP7_75t_R
+    variable netlist [igwave::kit::cell_netlist $kit $cell [file join $scratch $cell.sp]]
+    variable context [dict create kit $kit cell $cell netlist $netlist \
+        ports [igwave::kit::cell_ports $kit $cell] inputs {A B} outputs Y]
+    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate}
+    variable nodes {pin A out Y}
+
+    proc case_deck {name output} {
+        variable cases
+        variable kit
+        variable netlist
+        set fields [dict create output $output]
+        set channel [open [file join $cases $name] r]
+        set text [read $channel]
+        close $channel
+        if {[string match "*{{models}}*" $text]} {
+            dict set fields models [dict get $kit models]
+            dict set fields netlist $netlist
+            dict set fields temp [dict get $kit temp]
+        }
+        igwave::spice::render [file join $cases $name] $fields
+    }
+
+    # every ngspice run of the file in one pool
+    variable runs [list \
+        [dict create name capacitor deck [case_deck extract_capacitor.sp capacitor.dat] \
+            outputs {capacitor.dat 6} rows 1000 dest [file join $scratch capacitor]] \
+        [igwave::extract::dc_run $context $arc [file join $scratch nand2]] \
+        [igwave::extract::cap_run $context $arc $nodes [file join $scratch nand2]] \
+        [dict create name nand2_op deck [case_deck extract_nand2_op.sp op.dat] \
+            outputs {op.dat 2} dest [file join $scratch op]] \
+        [dict create name nand2_ac deck [case_deck extract_nand2_ac.sp ac.dat] \
+            outputs {ac.dat 27} dest [file join $scratch ac]]]
+    variable results [igwave::spice::run $runs -jobs 2 -root [file join $scratch run] \
+        -spiceinit [dict get $kit spiceinit] -label extract]
+
+    proc result {name} {
+        variable results
+        set result [dict get $results $name]
+        if {![dict get $result ok]} {
+            error "run $name failed: [dict get $result reason]"
+        }
+        return $result
+    }
+
+    # time, v(a), i(vramp) and i(vhold) of the capacitor run
+    proc capacitor_columns {} {
+        variable scratch
+        result capacitor
+        set columns {{} {} {} {}}
+        foreach row [igwave::spice::read_vectors [file join $scratch capacitor capacitor.dat] 6] {
+            foreach index {0 1 3 5} position {0 1 2 3} {
+                lset columns $position end+1 [lindex $row $index]
+            }
+        }
+        return $columns
+    }
+
+    proc femto {value} {
+        format %.4f [expr {$value * 1e15}]
+    }
+
+    # readings in fF as cap_readings returns them, each value spread over
+    # the three biases around its mean
+    proc readings {pin out forward backward {coupling_order forward}} {
+        set spread {value {
+            list [expr {0.9e-15 * $value}] [expr {1e-15 * $value}] [expr {1.1e-15 * $value}]
+        }}
+        set coupling [dict create {pin out} [apply $spread $forward] {out pin} [apply $spread $backward]]
+        if {$coupling_order ne "forward"} {
+            set coupling [dict create {out pin} [dict get $coupling {out pin}] {pin out} [dict get $coupling {pin out}]]
+        }
+        dict create total [dict create pin [apply $spread $pin] out [apply $spread $out]] coupling $coupling
+    }
+
+    # totals, couplings and ground parts in fF
+    proc summary {caps} {
+        set lines {}
+        foreach key {total coupling ground} {
+            set line {}
+            dict for {name value} [dict get $caps $key] {
+                lappend line $name [format %.6g [expr {$value * 1e15}]]
+            }
+            lappend lines $line
+        }
+        return $lines
+    }
+
+    # DC table rows in the wrdata layout of the sweep (vout vpin vout vout vout
+    # current, output voltage inner), with a current of (pin - 2 out) uA
+    proc dc_rows {{inner out}} {
+        set grid [igwave::extract::dc_grid]
+        set rows {}
+        foreach outer $grid {
+            foreach inside $grid {
+                if {$inner eq "out"} {
+                    set pin $outer
+                    set out $inside
+                } else {
+                    set pin $inside
+                    set out $outer
+                }
+                lappend rows [list $out $pin $out $out $out [expr {($pin - 2 * $out) * 1e-6}]]
+            }
+        }
+        return $rows
+    }
+
+    proc write_rows {name rows} {
+        variable scratch
+        set path [file join $scratch tables $name]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        foreach row $rows {
+            puts $channel " [join [lmap value $row {format %.8e $value}] { }] "
+        }
+        close $channel
+        return $path
+    }
+}
+
+# difference on a plain 1 fF capacitor
+
+test extract-difference-1 {the ramped source reads a 1 fF capacitor as +1 fF} -body {
+    lassign [extract_test::capacitor_columns] times ramp ramped held
+    extract_test::femto [igwave::extract::difference $times $ramp $ramped $extract_test::vdd ramped]
+} -result 1.0000
+
+test extract-difference-2 {the held source reads the same capacitor as +1 fF} -body {
+    lassign [extract_test::capacitor_columns] times ramp ramped held
+    extract_test::femto [igwave::extract::difference $times $ramp $held $extract_test::vdd held]
+} -result 1.0000
+
+test extract-difference-3 {each source read with the other end's formula gives -1 fF} -body {
+    lassign [extract_test::capacitor_columns] times ramp ramped held
+    list [extract_test::femto [igwave::extract::difference $times $ramp $ramped $extract_test::vdd held]] \
+        [extract_test::femto [igwave::extract::difference $times $ramp $held $extract_test::vdd ramped]]
+} -result {-1.0000 -1.0000}
+
+test extract-difference-4 {a ramp that misses its expected levels fails} -body {
+    lassign [extract_test::capacitor_columns] times ramp ramped held
+    igwave::extract::difference $times [lmap value $ramp {expr {0.5 * $value}}] $ramped $extract_test::vdd ramped
+} -returnCodes error -match glob -result {ramp does not reach 0.070 V at the expected times}
+
+# capacitances: floor, sign and choice of coupling reading
+
+test extract-caps-1 {a coupling just under 1% of the smaller total (8 fF) is written as zero} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.079 0.05] {pin out}]
+} -result {{pin 8 out 10} {{pin out} 0} {pin 8 out 10}}
+
+test extract-caps-2 {a coupling just over 1% of the smaller total is kept} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.081 0.05] {pin out}]
+} -result {{pin 8 out 10} {{pin out} 0.081} {pin 7.919 out 9.919}}
+
+test extract-caps-3 {with small totals the 0.05 fF floor holds: 0.049 fF is zero, 0.051 fF is kept} -body {
+    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.049 0.01] {pin out}]] \
+        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.051 0.01] {pin out}]]
+} -result {{{pin 2 out 3} {{pin out} 0} {pin 2 out 3}} {{pin 2 out 3} {{pin out} 0.051} {pin 1.949 out 2.949}}}
+
+test extract-caps-4 {a negative coupling just under the floor is written as zero} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 -0.079 0.05] {pin out}]
+} -result {{pin 8 out 10} {{pin out} 0} {pin 8 out 10}}
+
+test extract-caps-5 {a negative coupling just over the floor fails} -body {
+    igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.05] {pin out}
+} -returnCodes error -match glob -result {coupling pin to out reads -0.081* fF, below zero and above the floor}
+
+test extract-caps-6 {a coupling of -0.004 to -0.021 fF over the biases is written as zero} -body {
+    set readings [dict create total [dict create pin {6e-16 6.2e-16 6.4e-16} out {9e-15 9.2e-15 9.4e-15}] \
+        coupling [dict create {pin out} {-4e-18 -1.2e-17 -2.1e-17} {out pin} {-5e-18 -1e-17 -1.5e-17}]]
+    dict get [igwave::extract::capacitances $readings {pin out}] coupling
+} -result {{pin out} 0.0}
+
+test extract-caps-7 {a coupling larger than a node total gives a negative ground part and fails} -body {
+    igwave::extract::capacitances [extract_test::readings 1 10 1.2 0.5] {pin out}
+} -returnCodes error -match glob -result {node pin has a ground capacitance of -0.2* fF}
+
+test extract-caps-8 {a negative node total fails} -body {
+    igwave::extract::capacitances [extract_test::readings -0.1 10 0.01 0.01] {pin out}
+} -returnCodes error -match glob -result {node pin reads a total capacitance of -0.1* fF}
+
+test extract-caps-9 {the coupling comes from the run that ramps pin, in either order of the readings} -body {
+    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 forward] {pin out}]] \
+        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 backward] {pin out}]]
+} -result [lrepeat 2 {{pin 0.4 out 0.36} {{pin out} 0.2} {pin 0.2 out 0.16}}]
+
+test extract-caps-10 {with the node order reversed the other reading is taken} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08] {out pin}]
+} -result {{pin 0.4 out 0.36} {{out pin} 0.08} {pin 0.32 out 0.28}}
+
+test extract-caps-11 {a coupling to a node with no total fails} -body {
+    set readings [dict create total [dict create pin {4e-16 4e-16 4e-16}] \
+        coupling [dict create {pin out} {1e-16 1e-16 1e-16}]]
+    igwave::extract::capacitances $readings {pin out}
+} -returnCodes error -match glob -result {*out*}
+
+# dc_table
+
+test extract-table-1 {a table file in sweep order reads back by pin row and output column} -body {
+    set table [igwave::extract::dc_table [extract_test::write_rows good.txt [extract_test::dc_rows]]]
+    set grid [lindex [dict get $table grids] 0]
+    set i [lsearch -exact $grid 0.3]
+    set j [lsearch -exact $grid 0.45]
+    list [dict get $table axes] [llength $grid] [lindex $grid 0] [lindex $grid end] $i $j \
+        [format %.4f [expr {[lindex [dict get $table values] $i $j] * 1e6}]]
+} -result {{pin out} 91 -0.1 0.8 40 55 -0.6000}
+
+test extract-table-2 {a file one row short fails} -body {
+    igwave::extract::dc_table [extract_test::write_rows short.txt [lrange [extract_test::dc_rows] 0 end-1]]
+} -returnCodes error -match glob -result {*short.txt: 8280 rows, expected 8281}
+
+test extract-table-3 {a file cut inside its last line fails} -body {
+    set rows [extract_test::dc_rows]
+    lset rows end [lrange [lindex $rows end] 0 2]
+    igwave::extract::dc_table [extract_test::write_rows cut.txt $rows]
+} -returnCodes error -match glob -result {*cut.txt line 8281: 3 columns, expected 6}
+
+test extract-table-4 {a garbled current fails} -body {
+    set path [extract_test::write_rows garbled.txt [extract_test::dc_rows]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {e-07 \n} $text "e-07x \n"]
+    close $channel
+    igwave::extract::dc_table $path
+} -returnCodes error -match glob -result {*garbled.txt line *: not a finite number: *e-07x}
+
+test extract-table-5 {a row at the wrong output voltage fails} -body {
+    set rows [extract_test::dc_rows]
+    lset rows 100 3 [expr {[lindex $rows 100 3] + 0.005}]
+    igwave::extract::dc_table [extract_test::write_rows offgrid.txt $rows]
+} -returnCodes error -match glob -result {*offgrid.txt: row 100 at pin -0.09 and output -0.00*, expected -0.09 and -0.01}
+
+test extract-table-6 {a sweep with the pin voltage inner fails at its second row} -body {
+    igwave::extract::dc_table [extract_test::write_rows transposed.txt [extract_test::dc_rows pin]]
+} -returnCodes error -match glob -result {*transposed.txt: row 1 at pin -0.09 and output -0.1, expected -0.1 and -0.09}
+
+test extract-table-7 {a missing file fails} -body {
+    igwave::extract::dc_table [file join $extract_test::scratch tables nosuch.txt]
+} -returnCodes error -match glob -result {*nosuch.txt*}
+
+# NAND2xp5 A to Y against separate ngspice runs
+
+test extract-nand2-1 {the kit's port order is the one the separate decks are written for} -body {
+    dict get $extract_test::context ports
+} -result {VSS VDD A B Y}
+
+test extract-nand2-2 {the table current at A 0.3 V, Y 0.45 V is within 1% of a separate operating point, and the swapped axes miss} -body {
+    extract_test::result [dict get [lindex $extract_test::runs 1] name]
+    extract_test::result nand2_op
+    set table [igwave::extract::dc_table [file join $extract_test::scratch nand2 dc.txt]]
+    set entry [igwave::interp::bilinear {*}[dict get $table grids] [dict get $table values] 0.3 0.45]
+    set point [lindex [igwave::spice::read_vectors [file join $extract_test::scratch op op.dat] 2] 0 1]
+    set swapped [igwave::interp::bilinear {*}[dict get $table grids] [dict get $table values] 0.45 0.3]
+    list [expr {$point > 1e-6}] [expr {abs($entry - $point) < 0.01 * abs($point)}] \
+        [expr {abs($swapped - $point) > 0.01 * abs($point)}]
+} -result {1 1 1}
+
+test extract-nand2-3 {the output total at A held at 50% of VDD is within 15% of a small-signal analysis, which a factor of 2 or a sign exceeds} -body {
+    extract_test::result [dict get [lindex $extract_test::runs 2] name]
+    extract_test::result nand2_ac
+    set readings [igwave::extract::cap_readings [file join $extract_test::scratch nand2 cap.txt] \
+        $extract_test::nodes $extract_test::vdd]
+    set ramp [lindex [dict get $readings total out] 1]
+
+    # the source current is -(G + j 2 pi f C) per volt of excitation
+    set row [lindex [igwave::spice::read_vectors [file join $extract_test::scratch ac ac.dat] 27] 0]
+    set frequency [lindex $row 0]
+    set values {}
+    for {set k 0} {$k < 9} {incr k} {
+        lappend values [expr {-[lindex $row [expr {3 * $k + 2}]] / (2 * acos(-1) * $frequency)}]
+    }
+    set small_signal [igwave::extract::mean $values]
+    list [expr {$small_signal > 1e-16}] [expr {abs($ramp - $small_signal) < 0.15 * $small_signal}]
+} -result {1 1}
+
+namespace delete extract_test
+cleanupTests

@@ -1,0 +1,160 @@
+package require tcltest; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]; package require igwave
+
+namespace eval integrate_test {
+    variable thresholds {
+        input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 10 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 90 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 1
+    }
+    variable defaults $igwave::integrate::limits
+
+    # I = -V/R into the output, the same on every pin row
+    proc drain_table {ohms} {
+        set pins {0.0 0.35 0.7}
+        set outs {-0.1 0.0 0.2 0.45 0.8}
+        dict create axes {pin out} grids [list $pins $outs] \
+            values [lmap pin $pins {lmap out $outs {expr {-$out / double($ohms)}}}]
+    }
+
+    # The integrator starts from the DC solution, where the drain holds the
+    # output at 0 V. A capacitor to the source lifts the output to 0.7 V when
+    # the source steps in 1 ps, and the source then stays at 0.7 V, so the
+    # output decays as V = 0.7 exp(-t / RC) into C.
+    proc decay_circuit {ohms farads} {
+        dict create nodes {out} source pin caps [list [list pin out $farads]] res {} \
+            currents [list out [drain_table $ohms]] guess {out 0.0}
+    }
+
+    proc step_source {} {
+        igwave::waveform::ramp 1e-12 1e-12 0.0 0.7
+    }
+
+    # one ladder segment from the source: R to node far, C to ground
+    proc ladder_circuit {ohms farads} {
+        dict create nodes {far} source pin caps [list [list far 0 $farads]] \
+            res [list [list pin far $ohms]] currents {} guess {far 0.0}
+    }
+
+    proc figures {result node in_edge out_edge} {
+        variable thresholds
+        igwave::measure::arc [dict get $result times] [dict get $result source] \
+            [dict get $result $node] 0.7 $in_edge $out_edge $thresholds
+    }
+
+    proc restore {} {
+        variable defaults
+        set igwave::integrate::limits $defaults
+    }
+}
+
+# hand calculations
+
+test integrate-hand-1 {an RC decay through a linear table crosses 50% at RC ln 2 = 69.315 ps within 0.5%} -body {
+    set result [igwave::integrate::run [integrate_test::decay_circuit 10000 1e-14] [integrate_test::step_source]]
+    set delay [dict get [integrate_test::figures $result out rise fall] delay]
+    set expected [expr {10000 * 1e-14 * log(2)}]
+    list [format %.3f [expr {$expected * 1e12}]] [expr {abs($delay - $expected) < 0.005 * $expected}]
+} -result {69.315 1}
+
+test integrate-hand-2 {a one-segment ladder after a 50 ps ramp matches the analytic solution} -body {
+    # with a = 0.7 V / 50 ps and tau = 100 ps, V(T) = a (T - tau (1 - exp(-T/tau)))
+    # = 0.14914 V at the ramp end T, and the 50% crossing comes
+    # tau ln((0.7 - V(T)) / 0.35) = 45.354 ps later, 70.354 ps after the source's
+    set source [igwave::waveform::ramp 1e-12 5e-11 0.0 0.7]
+    set result [igwave::integrate::run [integrate_test::ladder_circuit 10000 1e-14] $source]
+    set tau 1e-10
+    set end 5e-11
+    set at_end [expr {0.7 / $end * ($end - $tau * (1 - exp(-$end / $tau)))}]
+    set delay [expr {$end + $tau * log((0.7 - $at_end) / 0.35) - $end / 2}]
+    set index [lsearch -exact -real [dict get $result times] [lindex [dict get $source breakpoints] end]]
+    set integrated [lindex [dict get $result far] $index]
+    set measured [dict get [integrate_test::figures $result far rise rise] delay]
+    list [format %.5f $at_end] [format %.3f [expr {$delay * 1e12}]] [expr {$index > 0}] \
+        [expr {abs($integrated - $at_end) < 0.5e-3}] [expr {abs($measured - $delay) < 0.005 * $delay}]
+} -result {0.14914 70.354 1 1 1}
+
+# step, Newton and window limits
+
+test integrate-limits-1 {the default limits are 20,000 steps, 20 Newton iterations and 8 extensions} -body {
+    list [dict get $igwave::integrate::limits steps] [dict get $igwave::integrate::limits newton] \
+        [dict get $igwave::integrate::limits extensions]
+} -result {20000 20 8}
+
+test integrate-limits-2 {a run fails at one step under the count it takes and passes at that count} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    set steps [dict get [igwave::integrate::run $circuit [integrate_test::step_source]] steps]
+    dict set igwave::integrate::limits steps $steps
+    set passed [dict get [igwave::integrate::run $circuit [integrate_test::step_source]] steps]
+    dict set igwave::integrate::limits steps [expr {$steps - 1}]
+    list [expr {$passed == $steps}] \
+        [catch {igwave::integrate::run $circuit [integrate_test::step_source]} message] \
+        [expr {$message eq "integration took more than [expr {$steps - 1}] steps"}]
+} -cleanup {
+    integrate_test::restore
+} -result {1 1 1}
+
+test integrate-limits-3 {a linear circuit needs two Newton iterations a step and fails with one} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    dict set igwave::integrate::limits newton 2
+    set passed [expr {[dict get [igwave::integrate::run $circuit [integrate_test::step_source]] steps] > 0}]
+    dict set igwave::integrate::limits newton 1
+    list $passed [catch {igwave::integrate::run $circuit [integrate_test::step_source]} message] $message
+} -cleanup {
+    integrate_test::restore
+} -match glob -result {1 1 {Newton iterations reached 1 at *}}
+
+# The window starts at 24 ps for the 1 ps step and reaches 6.144 ns at its
+# eighth doubling. The settle check comes before the window check, so a
+# step may end up to one step past the window and still settle.
+
+test integrate-limits-4 {a decay with RC = 800 ps settles inside the eighth window extension} -body {
+    set result [igwave::integrate::run [integrate_test::decay_circuit 80000 1e-14] [integrate_test::step_source]]
+    expr {abs([lindex [dict get $result out] end]) < 0.5e-3}
+} -result 1
+
+test integrate-limits-5 {a decay with RC = 1 ns needs 7.2 ns to settle and fails} -body {
+    igwave::integrate::run [integrate_test::decay_circuit 100000 1e-14] [integrate_test::step_source]
+} -returnCodes error -result {waveform did not settle within 8 window extensions}
+
+# unknown or bad circuit elements
+
+test integrate-circuit-1 {a capacitor to an unknown node fails} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    dict set circuit caps {{out nosuch 1e-15}}
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {element out-nosuch names unknown node nosuch}
+
+test integrate-circuit-2 {a resistor to an unknown node fails} -body {
+    set circuit [integrate_test::ladder_circuit 10000 1e-14]
+    dict set circuit res {{nosuch far 10000}}
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {element nosuch-far names unknown node nosuch}
+
+test integrate-circuit-3 {a current table into an unknown node fails} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    dict set circuit currents [list nosuch [integrate_test::drain_table 10000]]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {current table drives unknown node nosuch}
+
+test integrate-circuit-4 {a current table on an unknown axis fails} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    set table [integrate_test::drain_table 10000]
+    dict set table axes {nosuch out}
+    dict set circuit currents [list out $table]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {current table of out reads unknown node nosuch}
+
+test integrate-circuit-5 {a resistor of zero ohm fails} -body {
+    igwave::integrate::run [integrate_test::ladder_circuit 0 1e-14] [integrate_test::step_source]
+} -returnCodes error -result {resistor pin-far of 0 ohm}
+
+test integrate-circuit-6 {a free node with no starting guess fails} -body {
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    dict set circuit guess {}
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -match glob -result {*out*}
+
+namespace delete integrate_test
+cleanupTests

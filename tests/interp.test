@@ -1,0 +1,131 @@
+package require tcltest; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]; package require igwave
+
+namespace eval interp_test {
+    proc rounded {values} {
+        lmap value $values {format %.6g $value}
+    }
+
+    # f = 1 + 2x + 3y + 5xy on uneven axes. Bilinear lookup is exact inside
+    # every cell, and the unequal coefficients catch swapped axes.
+    variable xaxis {0.0 0.1 0.3 0.7}
+    variable yaxis {-0.1 0.05 0.2 0.6}
+    variable plane [lmap x $xaxis {
+        lmap y $yaxis {expr {1 + 2 * $x + 3 * $y + 5 * $x * $y}}
+    }]
+
+    # f = 1 + 2x + 3y + 4z + 5xy + 6xz + 7yz + 8xyz, exact under trilinear lookup
+    variable zaxis {0.0 0.2 0.5 0.8}
+    variable cube [lmap x $xaxis {
+        lmap y $yaxis {
+            lmap z $zaxis {
+                expr {1 + 2 * $x + 3 * $y + 4 * $z + 5 * $x * $y + 6 * $x * $z + 7 * $y * $z + 8 * $x * $y * $z}
+            }
+        }
+    }]
+
+    # g(x) + h(y) with a kink on each axis, g = {0 1 5} on {0 1 3} (slopes 1
+    # and 2) and h = {0 2 5} on {0 2 3} (slopes 1 and 3)
+    variable kinked {{0 2 5} {1 3 6} {5 7 10}}
+}
+
+# locate
+
+test interp-locate-1 {a point inside an interval gives its left index, fraction and width} -body {
+    interp_test::rounded [igwave::interp::locate {0.0 0.1 0.3 0.7} 0.2]
+} -result {1 0.5 0.2}
+
+test interp-locate-2 {the last point falls at the end of the last interval} -body {
+    interp_test::rounded [igwave::interp::locate {0.0 0.1 0.3 0.7} 0.7]
+} -result {2 1 0.4}
+
+test interp-locate-3 {past the last point the last interval is used with a fraction above 1} -body {
+    interp_test::rounded [igwave::interp::locate {0.0 0.1 0.3 0.7} 0.9]
+} -result {2 1.5 0.4}
+
+test interp-locate-4 {an axis of one point fails} -body {
+    igwave::interp::locate {0.5} 0.5
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
+test interp-locate-5 {an empty axis fails} -body {
+    igwave::interp::locate {} 0.5
+} -returnCodes error -result {axis has 0 points, at least 2 are needed}
+
+test interp-locate-6 {a point that is not a number fails} -body {
+    igwave::interp::locate {0.0 0.1 0.3 0.7} NaN
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test interp-locate-7 {an axis in descending order fails} -body {
+    igwave::interp::locate {0.7 0.3 0.1 0.0} 0.2
+} -returnCodes error -match glob -result {*axis*}
+
+# bilinear
+
+test interp-bilinear-1 {off the grid on both axes: f(0.2, 0.1) = 1 + 0.4 + 0.3 + 0.1 = 1.8} -body {
+    interp_test::rounded [igwave::interp::bilinear $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.2 0.1]
+} -result 1.8
+
+test interp-bilinear-2 {in the last interval of both axes: f(0.5, 0.4) = 1 + 1 + 1.2 + 1 = 4.2} -body {
+    interp_test::rounded [igwave::interp::bilinear $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.5 0.4]
+} -result 4.2
+
+test interp-bilinear-3 {rows are the first axis: f(0.1, 0.2) = 1.9, not f(0.2, 0.1)} -body {
+    interp_test::rounded [igwave::interp::bilinear $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.1 0.2]
+} -result 1.9
+
+test interp-bilinear-4 {a 2 by 2 table at u = 0.25, v = 0.5: 0.75 * 2.5 + 0.25 * 5 = 3.125} -body {
+    interp_test::rounded [igwave::interp::bilinear {1.0 3.0} {10.0 20.0} {{1 4} {2 8}} 1.5 15.0]
+} -result 3.125
+
+test interp-bilinear-5 {past the last point on both axes: g(4) = 5 + 2 = 7, h(4) = 5 + 3 = 8, sum 15} -body {
+    interp_test::rounded [igwave::interp::bilinear {0 1 3} {0 2 3} $interp_test::kinked 4.0 4.0]
+} -result 15
+
+test interp-bilinear-6 {before the first point on both axes: g(-1) = -1, h(-1) = -1, sum -2} -body {
+    interp_test::rounded [igwave::interp::bilinear {0 1 3} {0 2 3} $interp_test::kinked -1.0 -1.0]
+} -result -2
+
+test interp-bilinear-7 {a table row shorter than its axis fails} -body {
+    igwave::interp::bilinear {0 1} {0 1 2} {{0 1 2} {3 4}} 0.5 1.5
+} -returnCodes error -match glob -result {*empty string*}
+
+test interp-bilinear-8 {an axis of one point fails} -body {
+    igwave::interp::bilinear {0.0} {0 1} {{1 2}} 0.0 0.5
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
+# bilinear_slope
+
+test interp-slope-1 {off the grid: df/dx = 2 + 5y = 2.5 and df/dy = 3 + 5x = 4 at (0.2, 0.1)} -body {
+    interp_test::rounded [igwave::interp::bilinear_slope $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.2 0.1]
+} -result {1.8 2.5 4}
+
+test interp-slope-2 {last interval: df/dx = 4 and df/dy = 5.5 at (0.5, 0.4)} -body {
+    interp_test::rounded [igwave::interp::bilinear_slope $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.5 0.4]
+} -result {4.2 4 5.5}
+
+test interp-slope-3 {past the last point the slopes are those of the last interval, 2 and 3} -body {
+    interp_test::rounded [igwave::interp::bilinear_slope {0 1 3} {0 2 3} $interp_test::kinked 4.0 4.0]
+} -result {15 2 3}
+
+# trilinear_slope
+
+test interp-trilinear-1 {off the grid on all axes at (0.2, 0.1, 0.3): 3.618, slopes 4.54, 6.58, 6.06} -body {
+    interp_test::rounded [igwave::interp::trilinear_slope $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::zaxis $interp_test::cube 0.2 0.1 0.3]
+} -result {3.618 4.54 6.58 6.06}
+
+test interp-trilinear-2 {last interval of all axes at (0.5, 0.4, 0.65): 11.61, slopes 9.98, 12.65, 11.4} -body {
+    interp_test::rounded [igwave::interp::trilinear_slope $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::zaxis $interp_test::cube 0.5 0.4 0.65]
+} -result {11.61 9.98 12.65 11.4}
+
+test interp-trilinear-3 {an axis of one point fails} -body {
+    igwave::interp::trilinear_slope {0 1} {0 1} {0.5} {{{1} {2}} {{3} {4}}} 0.5 0.5 0.5
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
+namespace delete interp_test
+cleanupTests
