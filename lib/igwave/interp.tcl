@@ -27,15 +27,7 @@ proc igwave::interp::locate {axis x} {
 
 # bilinear lookup of values(i,j) on axes x (rows) and y (columns)
 proc igwave::interp::bilinear {xaxis yaxis values x y} {
-    lassign [locate $xaxis $x] i u
-    lassign [locate $yaxis $y] j v
-    set row0 [lindex $values $i]
-    set row1 [lindex $values [expr {$i + 1}]]
-    set f00 [lindex $row0 $j]
-    set f01 [lindex $row0 [expr {$j + 1}]]
-    set f10 [lindex $row1 $j]
-    set f11 [lindex $row1 [expr {$j + 1}]]
-    return [expr {(1 - $u) * ((1 - $v) * $f00 + $v * $f01) + $u * ((1 - $v) * $f10 + $v * $f11)}]
+    return [lindex [bilinear_slope $xaxis $yaxis $values $x $y] 0]
 }
 
 # bilinear lookup with the partial derivatives in x and y
