@@ -51,4 +51,15 @@ test cli-7 {liberty of a cell never characterized fails naming it} -body {
     list $code $lines [string match "*MAJIxp5_ASAP7_75t_R has no characterization at tt*" $output]
 } -result {1 1 1}
 
+test cli-8 {a garbled list of what is not met stops characterize before any run} -body {
+    set folder [file join [file dirname $::command] .. build test cli]
+    file mkdir $folder
+    set list [file join $folder garbled_pending]
+    set channel [open $list w]
+    puts $channel "arc:NAND2xp5_ASAP7_75t_R/A_Y misses by 3 ps"
+    close $channel
+    lassign [run_command characterize -kit nokit -pending $list] code lines output
+    list $code $lines [string match "*is not arc:CELL/ARC/CORNER" $output]
+} -result {1 1 1}
+
 cleanupTests

@@ -64,12 +64,12 @@ test pending-left-2 {an arc row of another shape fails} -body {
     igwave::pending::left_out [write_file shape "arc:C/A_Y misses by 3 ps\n"] tt
 } -returnCodes error -match glob -result {*arc row arc:C/A_Y is not arc:CELL/ARC/CORNER}
 
-test pending-gates-1 {an unbuilt gate may stand, a built one may not} -body {
-    igwave::pending::gate_rows [write_file gates "check:unseen_points not built yet: later\ncheck:playback misses on one arc\ncellmodel:arcs:C/tt waived\ncheck:mapping not run\n"]
-} -result {{check:playback {misses on one arc}} {cellmodel:arcs:C/tt waived}}
+test pending-gates-1 {an unbuilt gate may stand, a built one may not, and a reason just short of the unbuilt prefix counts as built} -body {
+    igwave::pending::gate_rows [igwave::pending::read [write_file gates "check:unseen_points not built yet: later\ncheck:playback misses on one arc\ncellmodel:arcs:C/tt waived\ncheck:mapping not run\ncheck:timed_path not built yet later\n"]]
+} -result {{check:playback {misses on one arc}} {cellmodel:arcs:C/tt waived} {check:timed_path {not built yet later}}}
 
 test pending-gates-2 {a list with no gate row gives none} -body {
-    igwave::pending::gate_rows [write_file none "cell:X/tt not built yet: later\n"]
+    igwave::pending::gate_rows [igwave::pending::read [write_file none "cell:X/tt not built yet: later\n"]]
 } -result {}
 
 test pending-liberty-1 {the writer leaves out exactly the listed arcs and cells} -body {

@@ -50,12 +50,12 @@ proc igwave::pending::left_out {file corner} {
     return [dict create arcs $arcs cells $cells]
 }
 
-# rows that would waive a built accuracy gate
-proc igwave::pending::gate_rows {file} {
+# rows, as read, that would waive a built accuracy gate
+proc igwave::pending::gate_rows {rows} {
     variable gates
     variable unbuilt
     set found {}
-    foreach row [read $file] {
+    foreach row $rows {
         lassign $row key reason
         foreach pattern $gates {
             if {[string match $pattern $key] && ![string match "$unbuilt*" $reason]} {
