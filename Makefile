@@ -1,9 +1,10 @@
 CORNER ?= tt
 JOBS ?= 0
-CELLS ?= NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L
+CELLS ?= NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_R INVx1_ASAP7_75t_R
 LIBERTY = build/liberty/$(CORNER)/igwave_asap7_$(CORNER).lib
+REPORTS = build/reports/$(CORNER)
 
-.PHONY: models characterize liberty sample test signoff clean
+.PHONY: models characterize liberty sample check report reports test signoff clean
 
 models: liberty
 
@@ -15,6 +16,15 @@ liberty: characterize
 
 sample: liberty
 	cp $(LIBERTY) liberty/igwave_asap7_$(CORNER).lib
+
+check:
+	bin/igwave-cellmodel study -corner $(CORNER) -jobs $(JOBS) $(CELLS)
+
+report:
+	bin/igwave-cellmodel report -corner $(CORNER) -jobs $(JOBS) $(CELLS)
+
+reports: check report
+	cp $(REPORTS)/unseen_points.txt $(REPORTS)/simulation_cost.txt $(REPORTS)/grid_refinement.txt reports/
 
 test:
 	tclsh tests/all.tcl

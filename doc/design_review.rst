@@ -16,7 +16,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - An arc that missed was dropped by the build. BUFx8 with its Miller coupling zeroed loses its only arc and leaves the library, and neither signoff's ``arcs`` check nor an own check of written arcs sees it.
      - high
      - The arcs to leave out are an input, the rows of ``signoff/pending``. The writer leaves out exactly those and stops on a failed arc that is not listed.
-     - tests ``pending-liberty-1`` to ``pending-liberty-4``; the own gate that fails on a miss by an unlisted arc and on a listed arc that passes stands in ``check:unseen_points``; the ``[[fault]]`` entries stand in ``fault:xor2_transposed_axes`` and ``fault:bufx8_zero_miller``
+     - tests ``pending-liberty-1`` to ``pending-liberty-6``; the unseen-point check in CI (``make check``), which fails on a miss by an unlisted arc and on a listed arc that passes: tests ``study-judge-1`` to ``study-judge-10``, and ``gate-clean-1``, ``gate-listed-1``, ``gate-listed-2`` and ``gate-unlisted-1``, which apply the patches in ``tests/faults`` to a copy; the ``[[fault]]`` entries stand in ``fault:xor2_transposed_axes`` and ``fault:bufx8_zero_miller``
    * - 2
      - ``write_path_spice`` with the per-cell netlist stops with Error 1605, so the timed path cannot run.
      - high
@@ -51,12 +51,12 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Bilinear lookup between the kit's grid points was outside the error budget (NAND2 at 240 ps and 0.54 fF).
      - high
      - Intervals whose lookup misses the CSM at their midpoint by more than a quarter of the bound are split, up to 13 points per axis, and the unseen-point check compares the table lookup too.
-     - not built: ``check:grid_refinement`` and ``check:unseen_points``
+     - tests ``refine-select-1`` to ``refine-select-bend-4``, ``refine-share-1`` to ``refine-share-7`` and ``refine-cap-1`` to ``refine-cap-4``; the table prediction of the unseen-point check in CI; ``reports/grid_refinement.txt``
    * - 9
      - Six stages each allowed the 2 ps floor with the same sign use more than the timed path's 10%.
      - high
      - The signed mean error per arc class is reported with a design target of 1% or 0.3 ps, and the chain uses typical wire lengths.
-     - not built: ``report:unseen_bias`` and ``check:timed_path``
+     - the bias table of ``reports/unseen_points.txt``, printed by CI; tests ``study-bias-1`` to ``study-bias-4`` and ``study-target-1`` to ``study-target-5``; the chain stands in ``check:timed_path``
    * - 10
      - The runner could not tell a failed run: a non-blocking ``close`` returns success, a ``wrdata`` of a missing vector exits 0, and a reused folder hands over old output.
      - medium

@@ -3,7 +3,7 @@ igwave-cellmodel reference manual
 
 igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at its output, read from a DC sweep, and constant capacitances between its nodes and to ground, read from triangle ramps.
 
-This release characterizes the single-stage cells NAND2xp5_ASAP7_75t_R and AOI22xp5_ASAP7_75t_L at tt. The other cells, the own accuracy checks and the faults of the design stand in ``signoff/pending``.
+This release characterizes the single-stage cells NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check, the cells not built yet, the other own checks and the faults of the design stand in ``signoff/pending``.
 
 Kit and netlists
 ----------------
@@ -28,12 +28,12 @@ One ngspice run per cell takes an operating point at every input vector. An outp
 
 An arc is a related pin, an output and a full side state under which toggling the pin toggles the output. Its ``when`` names the whole side state in pin order, for example ``(A2 * !B1 * !B2)``, and ``sdf_cond`` says the same in SDF syntax. Its sense is ``positive_unate`` where the output follows the pin and ``negative_unate`` otherwise. No arc without a ``when`` is written for a cell with side inputs, so each table belongs to exactly one simulated state.
 
-The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes. All arcs of NAND2xp5 and AOI22xp5 are single-stage: their nodes are the pin and the output.
+The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes. All arcs of NAND2xp5, AOI22xp5, MAJIxp5 and INVx1 are single-stage: their nodes are the pin and the output.
 
 Characterization runs
 ---------------------
 
-Every run is a deck made from a template in ``decks/`` and is run in batch by a pool of workers, each in its own folder ``build/run/wK`` whose ``.spiceinit`` sets one thread and loads the OSDI model.
+Every run is a deck made from a template in ``decks/`` and is run in batch by a pool of workers, each in its own folder ``build/run/wK`` whose ``.spiceinit`` sets one thread and loads the OSDI model. The table integrations of each arc run on the same pool as child ``tclsh`` processes, one arc a job. Every run is timed by bash's ``time`` builtin, and its user and system seconds are kept for the cost report.
 
 ================  =================  =========================================================
 template          analysis           recorded
@@ -87,6 +87,11 @@ RC           a ladder of resistor and capacitor segments, with an optional capac
 
 The input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike.
 
+Index grids
+~~~~~~~~~~~
+
+Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells and 0.72 to 46.08 fF for INVx1). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
+
 Written library
 ---------------
 
@@ -97,13 +102,37 @@ models                                 ``build/models/tt/CELL/ARC.csm`` (Tcl dic
 cell tables                            ``build/models/tt/CELL/cell.dict``              ``characterize``
 Liberty                                ``build/liberty/tt/igwave_asap7_tt.lib``        ``liberty``
 committed sample                       ``liberty/igwave_asap7_tt.lib``                 ``make sample``
+unseen-point figures                   ``build/study/tt/unseen_points.dict``           ``study``
+reports                                ``build/reports/tt/*.txt``, committed in        ``study`` and ``report``
+                                       ``reports/`` by ``make reports``
 =====================================  ==============================================  ===========================
 
-Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the cell's own index grid from the reference Liberty. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the ground part plus each coupling weighted by the swing across it. ``capacitance`` is the larger of the two.
+Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the refined grid of the arc. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the ground part plus each coupling weighted by the swing across it. ``capacitance`` is the larger of the two.
 
-The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen.
+The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen. A cell whose every arc is listed must itself be listed as absent, and the writer stops otherwise.
 
 Checks
 ------
 
-``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. The own accuracy checks of the design (unseen points, non-ramp inputs, playback, the timed path and the stage delays with RC nets) are not built in this release and stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
+``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point check is built. The others (non-ramp inputs, playback, the timed path and the stage delays with RC nets) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
+
+Unseen-point check
+~~~~~~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel study`` (``make check``) runs every characterized arc at fixed points that no table holds: the midpoints of the first, a middle and the last interval of each axis of the arc's written grid, three slews times three loads, for both edges of the pin. Of n intervals, counted from 0, the middle one is interval n/2 rounded down. At each point a direct ngspice transient of the transistor netlist, with the same ramp and capacitor as the model, is compared with two predictions:
+
+==========  ===============================================================
+prediction  source
+==========  ===============================================================
+csm         the integration of the arc's model at the point
+table       bilinear lookup in the tables of the written library, read
+            back from the Liberty file; an arc left out of the library is
+            looked up in the tables that the writer would have written
+==========  ===============================================================
+
+The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay and slew alike. An arc misses when any of its comparisons passes the bound. The check fails on a miss by an arc that ``signoff/pending`` does not list as ``arc:CELL/ARC/CORNER``, on a listed arc that passes at every point, and on an unlisted arc that has no figures. A transistor run that fails stops the check. ``reports/unseen_points.txt`` gives the verdict of each arc with its worst comparison, and for each arc class (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) and prediction the signed mean error in ps and in percent, with the worst point. The signed mean has a design target of 1% or 0.3 ps, whichever is larger, because six stages of a timed path with errors of one sign add up. The target is printed and does not gate.
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt`` and ``reports/grid_refinement.txt``. The cost report gives per cell the ngspice runs, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate.

@@ -112,6 +112,33 @@ namespace eval arcs_test {
         {B2_Y_A1l_A2h_B1h {(!A1 * A2 * B1)} negative_unate}
         {B2_Y_A1h_A2l_B1h {(A1 * !A2 * B1)} negative_unate}
     }
+
+    variable maji [table {A B C} Y {
+        {0 0 0 1}
+        {0 0 1 1}
+        {0 1 0 1}
+        {0 1 1 0}
+        {1 0 0 1}
+        {1 0 1 0}
+        {1 1 0 0}
+        {1 1 1 0}
+    }]
+
+    variable maji_function {(!A * !B) + (!A * !C) + (!B * !C)}
+
+    variable maji_arcs {
+        {id A_Y_Bl_Ch related A output Y side {B 0 C 1} when {(!B * C)} sdf_cond {B == 1'b0 && C == 1'b1} sense negative_unate}
+        {id A_Y_Bh_Cl related A output Y side {B 1 C 0} when {(B * !C)} sdf_cond {B == 1'b1 && C == 1'b0} sense negative_unate}
+        {id B_Y_Al_Ch related B output Y side {A 0 C 1} when {(!A * C)} sdf_cond {A == 1'b0 && C == 1'b1} sense negative_unate}
+        {id B_Y_Ah_Cl related B output Y side {A 1 C 0} when {(A * !C)} sdf_cond {A == 1'b1 && C == 1'b0} sense negative_unate}
+        {id C_Y_Al_Bh related C output Y side {A 0 B 1} when {(!A * B)} sdf_cond {A == 1'b0 && B == 1'b1} sense negative_unate}
+        {id C_Y_Ah_Bl related C output Y side {A 1 B 0} when {(A * !B)} sdf_cond {A == 1'b1 && B == 1'b0} sense negative_unate}
+    }
+
+    variable inverter [table A Y {
+        {0 1}
+        {1 0}
+    }]
 }
 
 # logic levels
@@ -162,6 +189,18 @@ test arcs-logic-5 {a logic run that ngspice fails is an error} -body {
     igwave::arcs::logic $kit INVx1_ASAP7_75t_R [arcs_test::cell_file INVx1_ASAP7_75t_R] \
         [file join $arcs_test::scratch broken]
 } -returnCodes error -match glob -result {logic run of INVx1_ASAP7_75t_R failed: *}
+
+test arcs-logic-6 {MAJIxp5 logic run gives the inverting majority table} -body {
+    set levels [arcs_test::levels MAJIxp5_ASAP7_75t_R]
+    list [dict get $levels inputs] [dict get $levels outputs] [dict get $levels internal] \
+        [expr {[arcs_test::pins $levels] eq [arcs_test::pins $arcs_test::maji]}]
+} -result {{A B C} Y {} 1}
+
+test arcs-logic-7 {INVx1 logic run gives the inverter table} -body {
+    set levels [arcs_test::levels INVx1_ASAP7_75t_R]
+    list [dict get $levels inputs] [dict get $levels outputs] [dict get $levels internal] \
+        [arcs_test::pins $levels]
+} -result {A Y {} {{0 1} {1 0}}}
 
 # function strings
 
@@ -235,6 +274,16 @@ test arcs-function-12 {an output the table does not hold fails} -body {
     igwave::arcs::function $arcs_test::nand2 Z
 } -returnCodes error -result {truth table has no output Z}
 
+test arcs-function-13 {MAJIxp5 function from the logic run and from the table} -body {
+    list [igwave::arcs::function [arcs_test::levels MAJIxp5_ASAP7_75t_R] Y] \
+        [igwave::arcs::function $arcs_test::maji Y]
+} -result {{(!A * !B) + (!A * !C) + (!B * !C)} {(!A * !B) + (!A * !C) + (!B * !C)}}
+
+test arcs-function-14 {INVx1 function from the logic run and from the table} -body {
+    list [igwave::arcs::function [arcs_test::levels INVx1_ASAP7_75t_R] Y] \
+        [igwave::arcs::function $arcs_test::inverter Y]
+} -result {(!A) (!A)}
+
 # arcs
 
 test arcs-find-1 {NAND2xp5 arcs from the logic run} -body {
@@ -264,6 +313,31 @@ test arcs-find-6 {a positive unate arc follows its pin} -body {
 test arcs-find-7 {arcs of a table missing a row fail} -body {
     igwave::arcs::find [dict replace $arcs_test::nand2 rows [lrange [dict get $arcs_test::nand2 rows] 0 2]]
 } -returnCodes error -result {truth table has no row for input vector 1 1 of A B}
+
+test arcs-find-8 {MAJIxp5 has six arcs, each with its related pin, when, sdf_cond and sense} -body {
+    expr {[igwave::arcs::find [arcs_test::levels MAJIxp5_ASAP7_75t_R]] eq [lrange $arcs_test::maji_arcs 0 end]}
+} -result 1
+
+test arcs-find-9 {MAJIxp5 arcs are all negative unate with a two-pin when} -body {
+    arcs_test::summary [igwave::arcs::find [arcs_test::levels MAJIxp5_ASAP7_75t_R]]
+} -result {{A_Y_Bl_Ch {(!B * C)} negative_unate} {A_Y_Bh_Cl {(B * !C)} negative_unate} {B_Y_Al_Ch {(!A * C)} negative_unate} {B_Y_Ah_Cl {(A * !C)} negative_unate} {C_Y_Al_Bh {(!A * B)} negative_unate} {C_Y_Ah_Bl {(A * !B)} negative_unate}}
+
+test arcs-find-10 {MAJIxp5 sdf_cond names the whole side state} -body {
+    lmap arc [igwave::arcs::find [arcs_test::levels MAJIxp5_ASAP7_75t_R]] {dict get $arc sdf_cond}
+} -result {{B == 1'b0 && C == 1'b1} {B == 1'b1 && C == 1'b0} {A == 1'b0 && C == 1'b1} {A == 1'b1 && C == 1'b0} {A == 1'b0 && B == 1'b1} {A == 1'b1 && B == 1'b0}}
+
+test arcs-find-11 {MAJIxp5 arcs from the table equal those of the logic run} -body {
+    list [expr {[igwave::arcs::find $arcs_test::maji] eq [igwave::arcs::find [arcs_test::levels MAJIxp5_ASAP7_75t_R]]}] \
+        [expr {[igwave::arcs::find $arcs_test::maji] eq [lrange $arcs_test::maji_arcs 0 end]}]
+} -result {1 1}
+
+test arcs-find-12 {INVx1 has one arc with no when and no sdf_cond} -body {
+    igwave::arcs::find [arcs_test::levels INVx1_ASAP7_75t_R]
+} -result {{id A_Y related A output Y side {} when {} sdf_cond {} sense negative_unate}}
+
+test arcs-find-13 {INVx1 arcs from the table equal those of the logic run} -body {
+    expr {[igwave::arcs::find $arcs_test::inverter] eq [igwave::arcs::find [arcs_test::levels INVx1_ASAP7_75t_R]]}
+} -result 1
 
 # stage classification
 

@@ -47,8 +47,8 @@ test cli-6 {an option without its value fails} -body {
 } -result {1 {igwave-cellmodel: option -corner needs a value}}
 
 test cli-7 {liberty of a cell never characterized fails naming it} -body {
-    lassign [run_command liberty -build [file join [file dirname $::command] .. build test cli-empty] MAJIxp5_ASAP7_75t_R] code lines output
-    list $code $lines [string match "*MAJIxp5_ASAP7_75t_R has no characterization at tt*" $output]
+    lassign [run_command liberty -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    list $code $lines [string match "*INVx1_ASAP7_75t_R has no characterization at tt*" $output]
 } -result {1 1 1}
 
 test cli-8 {a garbled list of what is not met stops characterize before any run} -body {
@@ -60,6 +60,16 @@ test cli-8 {a garbled list of what is not met stops characterize before any run}
     close $channel
     lassign [run_command characterize -kit nokit -pending $list] code lines output
     list $code $lines [string match "*is not arc:CELL/ARC/CORNER" $output]
+} -result {1 1 1}
+
+test cli-9 {study without a written library fails with one line} -body {
+    lassign [run_command study -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    list $code $lines [string match "*library *igwave_asap7_tt.lib is missing" $output]
+} -result {1 1 1}
+
+test cli-10 {report of a cell never characterized fails naming it} -body {
+    lassign [run_command report -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    list $code $lines [string match "*INVx1_ASAP7_75t_R has no characterization at tt*" $output]
 } -result {1 1 1}
 
 cleanupTests

@@ -213,5 +213,22 @@ test csm-file-2 {a garbled model file fails} -body {
     igwave::csm::load $file
 } -returnCodes error -match glob -result {*garbled.csm is not a model file}
 
+# table integrations in a child tclsh on the worker pool
+
+test csm-pool-1 {one arc's table rows come out the same from a pool job and in process} -body {
+    set folder [file join $csm_test::scratch pool]
+    igwave::csm::save [csm_test::model] [file join $folder A_Y_Bh.csm]
+    set cell_data [dict create folder $folder context [dict create cell $csm_test::cell]]
+    set grid {slews {10 80} loads {0.72 5.76}}
+    set run [igwave::characterize::table_run $cell_data $csm_test::arc $csm_test::header $grid]
+    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $folder run] \
+        -spiceinit [dict get $csm_test::kit spiceinit] -label pool] [dict get $run name]]
+    set pooled [igwave::spice::read_vectors [file join $folder runs A_Y_Bh tables.txt] 5]
+    set direct [igwave::csm::grid_rows [csm_test::model] $csm_test::header {10 45 80} {0.72 3.24 5.76}]
+    list [dict get $result ok] [llength $pooled] \
+        [expr {[lmap row $pooled {lmap value $row {format %.12g $value}}]
+            eq [lmap row $direct {lmap value $row {format %.12g $value}}]}]
+} -result {1 18 1}
+
 namespace delete csm_test
 cleanupTests

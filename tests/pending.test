@@ -97,5 +97,21 @@ test pending-liberty-4 {a cell with no characterization stops the writer} -body 
         -pending [write_file missing_list "cell:X/tt not built yet: later\n"]
 } -returnCodes error -match glob -result {MAJIxp5_ASAP7_75t_R has no characterization at tt*}
 
+test pending-liberty-5 {every arc of a cell listed without the cell listed as absent stops the writer} -body {
+    set build [fake_build every {}]
+    set list [write_file every_list "arc:NAND2xp5_ASAP7_75t_R/A_Y_0/tt misses by 2.5 ps\narc:NAND2xp5_ASAP7_75t_R/B_Y_0/tt misses by 3.1 ps\n"]
+    igwave::characterize::liberty {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R} -build $build -pending $list
+} -returnCodes error -match glob -result {*every arc of NAND2xp5_ASAP7_75t_R is listed*}
+
+test pending-liberty-6 {all arcs of a cell but one listed writes the cell with that one arc} -body {
+    set build [fake_build one_left {}]
+    set list [write_file one_left_list "arc:NAND2xp5_ASAP7_75t_R/A_Y_0/tt misses by 2.5 ps\n"]
+    set output [igwave::characterize::liberty {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R} -build $build -pending $list]
+    set channel [open $output r]
+    set text [read $channel]
+    close $channel
+    list [library_arcs $output] [regexp -all -inline {related_pin : "[^"]*"} $text]
+} -result {{NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R 2} {{related_pin : "B"} {related_pin : "A"}}}
+
 file delete -force $scratch
 cleanupTests

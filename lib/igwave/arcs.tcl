@@ -112,7 +112,8 @@ proc igwave::arcs::logic {kit cell netfile workdir} {
         incr index
     }
     return [dict create cell [dict get $circuit cell] vdd $vdd inputs $inputs \
-        outputs $outputs internal $internal rows $rows volts $volts]
+        outputs $outputs internal $internal rows $rows volts $volts \
+        cost [dict create runs 1 analyses $count cpu [dict get $result cpu] seconds [dict get $result seconds]]]
 }
 
 proc igwave::arcs::vector_bits {index width} {

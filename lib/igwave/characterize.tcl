@@ -50,6 +50,7 @@ proc igwave::characterize::models {kit cells build jobs} {
     set runs {}
     foreach cell $cells {
         set cell_data [prepare $kit $cell $build]
+        dict set cell_data cost [dict create logic [list [dict get $cell_data logic cost]] dc {} cap {} tables {}]
         set context [dict get $cell_data context]
         foreach arc [dict get $cell_data arcs] {
             set dest [file join [dict get $cell_data folder] runs [dict get $arc id]]
@@ -75,6 +76,7 @@ proc igwave::characterize::models {kit cells build jobs} {
             set problems {}
             foreach kind {dc cap} {
                 set result [dict get $results ${kind}_${cell}_$id]
+                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end [Cost $result 1]]
                 if {![dict get $result ok]} {
                     lappend problems "$kind run: [dict get $result reason]"
                 }
@@ -102,29 +104,80 @@ proc igwave::characterize::models {kit cells build jobs} {
     return $prepared
 }
 
-# NLDM tables and pin capacitances of one cell from its models, written as
-# the cell's dict for the Liberty writer
-proc igwave::characterize::cell_tables {kit cell_data header grid} {
-    set context [dict get $cell_data context]
-    set cell [dict get $context cell]
+proc igwave::characterize::Cost {result analyses} {
+    return [dict create runs 1 analyses $analyses cpu [dict get $result cpu] seconds [dict get $result seconds]]
+}
+
+# a child tclsh that integrates one arc's model on the doubled grid
+proc igwave::characterize::table_run {cell_data arc thresholds grid} {
+    set id [dict get $arc id]
+    set folder [dict get $cell_data folder]
+    set slews [igwave::refine::doubled [dict get $grid slews]]
+    set loads [igwave::refine::doubled [dict get $grid loads]]
+    set script [join [list \
+        [list lappend auto_path [file join $igwave::root lib]] \
+        [list package require igwave] \
+        [list igwave::characterize::table_job [file normalize [file join $folder $id.csm]] \
+            $thresholds $slews $loads tables.txt]] \n]
+    return [dict create name tables_[dict get $cell_data context cell]_$id program tclsh deck $script \
+        outputs {tables.txt 5} rows [expr {2 * [llength $slews] * [llength $loads]}] \
+        dest [file normalize [file join $folder runs $id]]]
+}
+
+proc igwave::characterize::table_job {model_file thresholds slews loads output} {
+    set model [igwave::csm::load $model_file]
+    set channel [open $output.tmp w]
+    foreach row [igwave::csm::grid_rows $model $thresholds $slews $loads] {
+        puts $channel [join [lmap value $row {format %.12g $value}]]
+    }
+    close $channel
+    file rename -force $output.tmp $output
+}
+
+# NLDM tables of one arc from its doubled-grid rows, on the refined grid
+proc igwave::characterize::arc_tables {model rows grid} {
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
+    set doubled [igwave::csm::rows_tables $model $rows \
+        [igwave::refine::doubled $slews] [igwave::refine::doubled $loads]]
+    return [igwave::refine::select $slews $loads $doubled]
+}
+
+# NLDM tables and pin capacitances of one cell from its models and its
+# table runs, written as the cell's dict for the Liberty writer
+proc igwave::characterize::cell_tables {kit cell_data grid results} {
+    set context [dict get $cell_data context]
+    set cell [dict get $context cell]
     set arcs {}
     set pin_caps {}
     set failed [expr {[dict exists $cell_data failed] ? [dict get $cell_data failed] : {}}]
+    set cost [dict get $cell_data cost]
     foreach arc [dict get $cell_data arcs] {
         set id [dict get $arc id]
         if {[dict exists $failed $id]} continue
         set model [igwave::csm::load [file join [dict get $cell_data folder] $id.csm]]
-        if {[catch {igwave::csm::tables $model $header $slews $loads} tables]} {
-            dict set failed $id "integration: $tables"
+        set result [dict get $results tables_${cell}_$id]
+        set points [expr {2 * [llength [igwave::refine::doubled [dict get $grid slews]]]
+            * [llength [igwave::refine::doubled [dict get $grid loads]]]}]
+        dict lappend cost tables [Cost $result $points]
+        if {![dict get $result ok]} {
+            dict set failed $id "integration: [dict get $result reason]"
+            continue
+        }
+        if {[catch {
+            set rows [igwave::spice::read_vectors [file join [dict get $cell_data folder] runs $id tables.txt] 5]
+            set rows [lmap row $rows {lreplace $row 0 2 {*}[lmap index [lrange $row 0 2] {expr {int($index)}}]}]
+            arc_tables $model $rows $grid
+        } refined]} {
+            dict set failed $id "integration: $refined"
             continue
         }
         set entry [dict create id $id related [dict get $arc related] output [dict get $arc output] \
             when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] sense [dict get $arc sense] \
-            slews $slews loads $loads]
+            slews [dict get $refined slews] loads [dict get $refined loads] \
+            added [dict create slews [dict get $refined added_slews] loads [dict get $refined added_loads]]]
         foreach key {cell_rise rise_transition cell_fall fall_transition} {
-            dict set entry $key [dict get $tables $key]
+            dict set entry $key [dict get $refined tables $key]
         }
         lappend arcs $entry
         set pin [dict get $arc related]
@@ -137,13 +190,14 @@ proc igwave::characterize::cell_tables {kit cell_data header grid} {
     }
     set max_capacitance {}
     foreach output [dict get $context outputs] {
-        dict set max_capacitance $output [lindex $loads end]
+        dict set max_capacitance $output [lindex [dict get $grid loads] end]
     }
     return [dict create name $cell area [igwave::kit::cell_area $kit $cell] \
         pg_pins {VDD primary_power VSS primary_ground} \
         inputs [dict get $context inputs] outputs [dict get $context outputs] \
         function [dict get $cell_data functions] capacitance $pin_caps \
-        max_capacitance $max_capacitance arcs $arcs failed $failed]
+        max_capacitance $max_capacitance arcs $arcs failed $failed cost $cost \
+        grid $grid]
 }
 
 # the whole characterization of a list of cells at one corner
@@ -156,13 +210,29 @@ proc igwave::characterize::run {cells args} {
         set jobs [exec nproc]
     }
     set prepared [models $kit $cells $build $jobs]
-    set summary {}
+
+    # table integrations of every arc on the same pool
+    set runs {}
     dict for {cell cell_data} $prepared {
         set reference [igwave::kit::reference_liberty $kit $cell]
         set header [igwave::header::read $reference]
         set grid [igwave::header::cell_grid $reference $cell]
-        puts -nonewline stderr "tables: $cell\r"
-        set cell_dict [cell_tables $kit $cell_data $header $grid]
+        dict set prepared $cell reference $reference
+        dict set prepared $cell grid $grid
+        set failed [expr {[dict exists $cell_data failed] ? [dict get $cell_data failed] : {}}]
+        foreach arc [dict get $cell_data arcs] {
+            if {![dict exists $failed [dict get $arc id]]} {
+                lappend runs [table_run $cell_data $arc $header $grid]
+            }
+        }
+    }
+    set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label tables]
+
+    set summary {}
+    dict for {cell cell_data} $prepared {
+        set reference [dict get $cell_data reference]
+        set cell_dict [cell_tables $kit $cell_data [dict get $cell_data grid] $results]
         set file [file join [dict get $cell_data folder] cell.dict]
         set channel [open $file.tmp w]
         puts $channel [dict create reference $reference cell $cell_dict]
@@ -170,7 +240,6 @@ proc igwave::characterize::run {cells args} {
         file rename -force $file.tmp $file
         dict set summary $cell [dict get $cell_dict failed]
     }
-    puts stderr ""
     return $summary
 }
 
@@ -217,6 +286,10 @@ proc igwave::characterize::liberty {cells args} {
             if {![dict exists $leave arcs $cell [dict get $arc id]]} {
                 lappend kept $arc
             }
+        }
+        if {[llength $kept] == 0} {
+            error "every arc of $cell is listed in [dict get $options -pending], so the cell is listed\
+                whole as cellmodel:liberty:$cell/$corner/present"
         }
         dict set cell_dict arcs $kept
         dict unset cell_dict failed

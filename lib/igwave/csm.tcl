@@ -123,30 +123,67 @@ proc igwave::csm::measure_edge {model thresholds pin_edge result} {
     return $figures
 }
 
-# NLDM tables of one arc: delay and slew for each output edge at every
-# slew (ps) and load (fF) of the grid
-proc igwave::csm::tables {model thresholds slews loads} {
-    set tables [dict create]
-    foreach pin_edge {rise fall} {
-        set out_edge [out_edge $model $pin_edge]
-        set delays {}
-        set transitions {}
+# delay and slew in ps of both pin edges at every slew (ps) and load (fF),
+# as rows {edge slew_index load_index delay slew} with edge 0 for the pin's
+# rise and 1 for its fall
+proc igwave::csm::grid_rows {model thresholds slews loads} {
+    set rows {}
+    foreach pin_edge {rise fall} edge {0 1} {
+        set a 0
         foreach slew $slews {
-            set delay_row {}
-            set slew_row {}
+            set b 0
             foreach load $loads {
                 set figures [ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
                     [dict create kind C farads [expr {$load * 1e-15}]]]
-                lappend delay_row [expr {[dict get $figures delay] * 1e12}]
-                lappend slew_row [expr {[dict get $figures slew] * 1e12}]
+                lappend rows [list $edge $a $b [expr {[dict get $figures delay] * 1e12}] \
+                    [expr {[dict get $figures slew] * 1e12}]]
+                incr b
             }
-            lappend delays $delay_row
-            lappend transitions $slew_row
+            incr a
         }
-        dict set tables cell_$out_edge $delays
-        dict set tables ${out_edge}_transition $transitions
+    }
+    return $rows
+}
+
+# the four NLDM tables of an arc from its grid rows
+proc igwave::csm::rows_tables {model rows slews loads} {
+    set count [expr {2 * [llength $slews] * [llength $loads]}]
+    if {[llength $rows] != $count} {
+        error "[llength $rows] grid rows for $count points"
+    }
+    set empty [lrepeat [llength $slews] [lrepeat [llength $loads] {}]]
+    set tables {}
+    foreach pin_edge {rise fall} {
+        set out_edge [out_edge $model $pin_edge]
+        dict set tables cell_$out_edge $empty
+        dict set tables ${out_edge}_transition $empty
+    }
+    set k 0
+    foreach pin_edge {rise fall} edge {0 1} {
+        set out_edge [out_edge $model $pin_edge]
+        for {set a 0} {$a < [llength $slews]} {incr a} {
+            for {set b 0} {$b < [llength $loads]} {incr b} {
+                set row [lindex $rows $k]
+                if {[llength $row] != 5 || [lrange $row 0 2] != [list $edge $a $b]} {
+                    error "grid row $k is [list $row], expected edge $edge, slew $a and load $b"
+                }
+                set delays [dict get $tables cell_$out_edge]
+                lset delays $a $b [lindex $row 3]
+                dict set tables cell_$out_edge $delays
+                set transitions [dict get $tables ${out_edge}_transition]
+                lset transitions $a $b [lindex $row 4]
+                dict set tables ${out_edge}_transition $transitions
+                incr k
+            }
+        }
     }
     return $tables
+}
+
+# NLDM tables of one arc: delay and slew for each output edge at every
+# slew (ps) and load (fF) of the grid
+proc igwave::csm::tables {model thresholds slews loads} {
+    return [rows_tables $model [grid_rows $model $thresholds $slews $loads] $slews $loads]
 }
 
 # Liberty pin capacitance: charge drawn from an ideal source at the pin over

@@ -76,6 +76,26 @@ proc igwave::spice::check_spiceinit {lines} {
     error "spiceinit lines must hold set num_threads=1"
 }
 
+proc igwave::spice::command {program} {
+    return [dict get {ngspice {ngspice -b} tclsh tclsh} $program]
+}
+
+proc igwave::spice::script {run} {
+    return [dict get $run name].[dict get {ngspice sp tclsh tcl} [program $run]]
+}
+
+# the program of a run: ngspice by default, or tclsh for a script of the project
+proc igwave::spice::program {run} {
+    if {![dict exists $run program]} {
+        return ngspice
+    }
+    set program [dict get $run program]
+    if {$program ni {ngspice tclsh}} {
+        error "run [dict get $run name]: program [list $program] is not ngspice or tclsh"
+    }
+    return $program
+}
+
 proc igwave::spice::check_runs {runs} {
     set names {}
     foreach run $runs {
@@ -92,6 +112,7 @@ proc igwave::spice::check_runs {runs} {
             error "run name $name is used twice"
         }
         dict set names $name 1
+        program $run
         if {[llength [dict get $run outputs]] % 2} {
             error "run $name: outputs must be pairs of file and column count"
         }
@@ -202,16 +223,21 @@ proc igwave::spice::launch {id} {
             file delete -force [file join $folder $file] [file join [dict get $run dest] $file]
         }
 
-        set channel [open [file join $folder $name.sp] w]
+        set program [program $run]
+        set script [script $run]
+        set channel [open [file join $folder $script] w]
         puts -nonewline $channel [dict get $run deck]
         close $channel
+        file delete -force [file join $folder $name.cpu]
         dict set job out [open [file join $folder $name.out] w]
 
-        # ngspice reads .spiceinit and writes wrdata files in its working folder
+        # ngspice reads .spiceinit and writes wrdata files in its working
+        # folder; bash times the run, because Tcl cannot read a child's CPU time
         set here [pwd]
         cd $folder
         try {
-            set pipe [open |[list ngspice -b $name.sp < /dev/null 2> $name.log] r]
+            set pipe [open |[list bash -c {TIMEFORMAT='%3U %3S'; { time "${@:3}" < /dev/null 2> "$1"; } 2> "$2"} \
+                igwave $name.log $name.cpu {*}[command $program] $script] r]
         } finally {
             cd $here
         }
@@ -323,15 +349,17 @@ proc igwave::spice::finish {id job ok reason} {
         }
     }
 
-    # analysis time that ngspice prints at rusage or at the end of a batch deck without .control
+    # user and system seconds of the run, empty where bash wrote none
     set cpu {}
     set out [file join $folder $name.out]
-    if {[file exists $out]} {
-        set channel [open $out r]
-        foreach {match seconds} [regexp -all -inline -line {Total analysis time \(seconds\) = (\S+)} [read $channel]] {
-            set cpu $seconds
-        }
+    set times [file join $folder $name.cpu]
+    if {[file exists $times]} {
+        set channel [open $times r]
+        set text [string trim [read $channel]]
         close $channel
+        if {[regexp {^([0-9.]+) ([0-9.]+)$} $text -> user system]} {
+            set cpu [expr {$user + $system}]
+        }
     }
 
     set seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
@@ -369,10 +397,12 @@ proc igwave::spice::command_file {runs root file args} {
     set lines {}
     foreach run $runs {
         set name [dict get $run name]
-        set channel [open [file join $root $name.sp] w]
+        set program [program $run]
+        set script [script $run]
+        set channel [open [file join $root $script] w]
         puts -nonewline $channel [dict get $run deck]
         close $channel
-        lappend lines "cd [shell_quote $root] && ngspice -b $name.sp 2>$name.log >$name.out"
+        lappend lines "cd [shell_quote $root] && [command $program] $script 2>$name.log >$name.out"
     }
 
     file mkdir [file dirname [file normalize $file]]

@@ -1,0 +1,191 @@
+namespace eval igwave::cost {}
+
+# transistor transients of a brute-force table: every arc, both output edges, every grid point
+proc igwave::cost::brute_force_count {arcs slews loads} {
+    if {![string is integer -strict $arcs] || $arcs < 0} {
+        error "arc count [list $arcs] is not a count"
+    }
+    return [expr {$arcs * 2 * [llength $slews] * [llength $loads]}]
+}
+
+# runs, analyses and CPU seconds added up over cost entries; an entry
+# without its CPU time fails, because a missing figure is no zero
+proc igwave::cost::total {entries what} {
+    set runs 0
+    set analyses 0
+    set cpu 0.0
+    foreach entry $entries {
+        foreach key {runs analyses cpu} {
+            if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                error "$what: a run has no $key figure"
+            }
+        }
+        incr runs [dict get $entry runs]
+        incr analyses [dict get $entry analyses]
+        set cpu [expr {$cpu + [dict get $entry cpu]}]
+    }
+    return [dict create runs $runs analyses $analyses cpu $cpu]
+}
+
+# the cost of one characterized cell: ngspice runs and table integrations
+proc igwave::cost::cell {cell_dict} {
+    set name [dict get $cell_dict name]
+    if {![dict exists $cell_dict cost]} {
+        error "$name has no cost record"
+    }
+    set cost [dict get $cell_dict cost]
+    set spice {}
+    foreach kind {logic dc cap} {
+        if {![dict exists $cost $kind]} {
+            error "$name has no cost of its $kind runs"
+        }
+        lappend spice {*}[dict get $cost $kind]
+    }
+    set arcs [expr {[llength [dict get $cell_dict arcs]] + [dict size [dict get $cell_dict failed]]}]
+    set grid [dict get $cell_dict grid]
+    return [dict create cell $name arcs $arcs \
+        spice [total $spice "$name ngspice runs"] \
+        tables [total [dict get $cost tables] "$name table integrations"] \
+        brute_force [brute_force_count $arcs [dict get $grid slews] [dict get $grid loads]]]
+}
+
+# direct transients of one arc at every point of the kit grid, both pin edges
+proc igwave::cost::brute_force_runs {cell_data arc thresholds dest} {
+    set cell [dict get $cell_data cell name]
+    set grid [dict get $cell_data cell grid]
+    set runs {}
+    foreach pin_edge {rise fall} {
+        set a 0
+        foreach slew [dict get $grid slews] {
+            set b 0
+            foreach load [dict get $grid loads] {
+                set name brute_${cell}_[dict get $arc id]_${pin_edge}_${a}_$b
+                lappend runs [igwave::extract::transient_run [dict get $cell_data context] $arc $thresholds \
+                    $pin_edge [expr {$slew * 1e-12}] [expr {$load * 1e-15}] $name [file join $dest $name]]
+                incr b
+            }
+            incr a
+        }
+    }
+    return $runs
+}
+
+proc igwave::cost::report {costs brute corner made} {
+    set lines {}
+    lappend lines "Simulation cost at $corner"
+    lappend lines ""
+    lappend lines "Made by $made."
+    lappend lines "CPU seconds are the user and system time of each run as bash's time builtin reports it."
+    lappend lines "An analysis is one operating point, one DC sweep, one transient or one table integration."
+    lappend lines ""
+    lappend lines [format "%-24s %4s %6s %9s %9s %13s %9s %11s %11s" \
+        cell arcs runs analyses "spice s" integrations "tables s" "brute runs" "brute s"]
+    set mean [expr {[dict get $brute cpu] / [dict get $brute runs]}]
+    foreach cost $costs {
+        lappend lines [format "%-24s %4d %6d %9d %9.1f %13d %9.1f %11d %11.0f" \
+            [dict get $cost cell] [dict get $cost arcs] \
+            [dict get $cost spice runs] [dict get $cost spice analyses] [dict get $cost spice cpu] \
+            [dict get $cost tables analyses] [dict get $cost tables cpu] \
+            [dict get $cost brute_force] [expr {$mean * [dict get $cost brute_force]}]]
+    }
+    lappend lines ""
+    lappend lines [format "The brute-force table of %s %s was run in full: %d transients, %.1f CPU seconds,\
+        %.3f seconds a transient at a 0.1 ps maximum step. Each cell's brute-force seconds are that mean times\
+        its count of arcs x 2 output edges x grid points." \
+        [dict get $brute cell] [dict get $brute arc] [dict get $brute runs] [dict get $brute cpu] $mean]
+    return [join $lines \n]
+}
+
+# added grid points of each arc, by cell
+proc igwave::cost::refinement_report {cells corner made} {
+    set lines {}
+    lappend lines "Grid refinement at $corner"
+    lappend lines ""
+    lappend lines "Made by $made."
+    lappend lines "A point is added at the midpoint of a kit interval where the bilinear lookup on the kit grid"
+    lappend lines "misses the CSM integration there by more than a quarter of the bound (5% or 2 ps)."
+    foreach cell_dict $cells {
+        set grid [dict get $cell_dict grid]
+        lappend lines ""
+        lappend lines "[dict get $cell_dict name]: kit slews [join [dict get $grid slews] {, }] ps,\
+            kit loads [join [dict get $grid loads] {, }] fF"
+        lappend lines [format "  %-20s %7s  %-36s %s" arc table "added slews (ps)" "added loads (fF)"]
+        foreach arc [dict get $cell_dict arcs] {
+            lappend lines [format "  %-20s %7s  %-36s %s" [dict get $arc id] \
+                [llength [dict get $arc slews]]x[llength [dict get $arc loads]] \
+                [Points [dict get $arc added slews]] \
+                [Points [dict get $arc added loads]]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# both reports of a list of cells at one corner
+proc igwave::cost::reports {cells args} {
+    set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
+    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+    set corner [dict get $options -corner]
+    set build [dict get $options -build]
+    set jobs [dict get $options -jobs]
+    if {$jobs <= 0} {
+        set jobs [exec nproc]
+    }
+    set costs {}
+    set cell_dicts {}
+    foreach cell $cells {
+        set cell_data [igwave::study::cell $kit $build $cell]
+        lappend costs [cell [dict get $cell_data cell]]
+        lappend cell_dicts [dict get $cell_data cell]
+        if {![info exists first]} {
+            set first $cell_data
+        }
+    }
+
+    # the brute-force table of the first arc of the first cell
+    set arcs [dict get $first cell arcs]
+    if {[llength $arcs] == 0} {
+        error "[dict get $first cell name] has no characterized arc to run in full"
+    }
+    set id [dict get [lindex $arcs 0] id]
+    set arc [dict get $first models $id arc]
+    set thresholds [igwave::header::read [dict get $first reference]]
+    set dest [file join $build study $corner brute]
+    file delete -force $dest
+    set runs [brute_force_runs $first $arc $thresholds $dest]
+    set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label "brute force"]
+    set entries {}
+    dict for {name result} $results {
+        if {![dict get $result ok]} {
+            error "brute-force run $name failed: [dict get $result reason]"
+        }
+        lappend entries [dict create runs 1 analyses 1 cpu [dict get $result cpu]]
+    }
+    set brute [total $entries "brute-force runs"]
+    dict set brute cell [dict get $first cell name]
+    dict set brute arc $id
+
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set folder [file join $build reports $corner]
+    file mkdir $folder
+    set written {}
+    foreach {name text} [list \
+        simulation_cost.txt [report $costs $brute $corner \
+            "bin/igwave-cellmodel report on $date from the characterization in $build, on [exec nproc] cores"] \
+        grid_refinement.txt [refinement_report $cell_dicts $corner \
+            "bin/igwave-cellmodel report on $date from the characterization in $build"]] {
+        set file [file join $folder $name]
+        set channel [open $file w]
+        puts $channel $text
+        close $channel
+        lappend written $file
+    }
+    return $written
+}
+
+proc igwave::cost::Points {values} {
+    if {[llength $values] == 0} {
+        return none
+    }
+    return [join [lmap value $values {format %g $value}] {, }]
+}

@@ -9,7 +9,7 @@ The machine must have tclsh 8.6, ngspice with the kit's `bsimcmg.osdi`, OpenSTA 
     make models          # characterize the default cells at tt and write the Liberty
     tclsh tests/all.tcl  # run the tests; the last line is 'N passed, N failed'
 
-`make models` writes `build/liberty/tt/igwave_asap7_tt.lib`. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`.
+`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5 and INVx1. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point check on that library, `make report` writes the cost and grid reports, and `make reports` runs both and copies the reports into `reports/`.
 
 The command line is `bin/igwave-cellmodel`:
 
@@ -17,6 +17,8 @@ The command line is `bin/igwave-cellmodel`:
 |---|---|
 | `characterize ?CELL ...?` | logic runs, DC sweeps and capacitance ramps in ngspice, a model per arc in `build/models/CORNER/CELL/ARC.csm`, and the cell's NLDM tables |
 | `liberty ?CELL ...?` | the library of the corner, less the arcs and cells that `signoff/pending` lists |
+| `study ?CELL ...?` | the unseen-point check: the CSM and the written tables at fixed points between the grid points against direct transistor runs, with `build/reports/tt/unseen_points.txt`; fails on a miss by an arc that `signoff/pending` does not list and on a listed arc that passes |
+| `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (ngspice runs and CPU seconds per cell against a brute-force table, one arc of which is run in full) and `build/reports/tt/grid_refinement.txt` |
 | `pending` | prints `signoff/pending`, and fails where a row stands in for a built accuracy gate |
 
 | option | default | meaning |
@@ -38,4 +40,4 @@ The project needs the sign-off command `signoff`, a tool of the machine. `signof
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs the tests, builds the models afresh, runs `signoff run signoff/cellmodel.toml` whole and prints `signoff/pending`. It fails when the tests fail, when the verdict is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, or when a row of the list stands in for a built accuracy gate.
+`.ci/run` installs what it uses, runs the tests, builds the models afresh, runs `signoff run signoff/cellmodel.toml` whole, runs the unseen-point check and the reports, prints the three reports of that run and prints `signoff/pending`. It fails when the tests fail, when the verdict is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, when the unseen-point check fails, when a report is not written, or when a row of the list stands in for a built accuracy gate.
