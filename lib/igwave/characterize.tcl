@@ -205,10 +205,7 @@ proc igwave::characterize::run {cells args} {
     set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set build [dict get $options -build]
-    set jobs [dict get $options -jobs]
-    if {$jobs <= 0} {
-        set jobs [exec nproc]
-    }
+    set jobs [igwave::spice::job_count [dict get $options -jobs]]
     set prepared [models $kit $cells $build $jobs]
 
     # table integrations of every arc on the same pool

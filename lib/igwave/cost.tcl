@@ -126,10 +126,7 @@ proc igwave::cost::reports {cells args} {
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set corner [dict get $options -corner]
     set build [dict get $options -build]
-    set jobs [dict get $options -jobs]
-    if {$jobs <= 0} {
-        set jobs [exec nproc]
-    }
+    set jobs [igwave::spice::job_count [dict get $options -jobs]]
     set costs {}
     set cell_dicts {}
     foreach cell $cells {

@@ -76,6 +76,14 @@ proc igwave::spice::check_spiceinit {lines} {
     error "spiceinit lines must hold set num_threads=1"
 }
 
+# ngspice runs at once: the processor count where none is given
+proc igwave::spice::job_count {jobs} {
+    if {$jobs <= 0} {
+        return [exec nproc]
+    }
+    return $jobs
+}
+
 proc igwave::spice::command {program} {
     return [dict get {ngspice {ngspice -b} tclsh tclsh} $program]
 }

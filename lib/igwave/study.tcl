@@ -342,10 +342,7 @@ proc igwave::study::unseen {cells args} {
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set corner [dict get $options -corner]
     set build [dict get $options -build]
-    set jobs [dict get $options -jobs]
-    if {$jobs <= 0} {
-        set jobs [exec nproc]
-    }
+    set jobs [igwave::spice::job_count [dict get $options -jobs]]
     set liberty [dict get $options -liberty]
     if {$liberty eq ""} {
         set liberty [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
