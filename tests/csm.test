@@ -230,5 +230,22 @@ test csm-pool-1 {one arc's table rows come out the same from a pool job and in p
             eq [lmap row $direct {lmap value $row {format %.12g $value}}]}]
 } -result {1 18 1}
 
+test csm-rows-1 {grid rows read back as reals give the tables, each output edge in its own pair} -body {
+    set model {arc {sense negative_unate}}
+    set rows {{0.0 0.0 0.0 10.0 11.0} {0.0 0.0 1.0 20.0 21.0} {1.0 0.0 0.0 30.0 31.0} {1.0 0.0 1.0 40.0 41.0}}
+    set tables [igwave::csm::rows_tables $model $rows {5} {1 2}]
+    lmap kind {cell_fall fall_transition cell_rise rise_transition} {dict get $tables $kind}
+} -result {{{10.0 20.0}} {{11.0 21.0}} {{30.0 40.0}} {{31.0 41.0}}}
+
+test csm-rows-2 {grid rows out of order fail} -body {
+    set rows {{0 0 1 20 21} {0 0 0 10 11} {1 0 0 30 31} {1 0 1 40 41}}
+    igwave::csm::rows_tables {arc {sense negative_unate}} $rows {5} {1 2}
+} -returnCodes error -result {grid row 0 is {0 0 1 20 21}, expected edge 0, slew 0 and load 0}
+
+test csm-rows-3 {a garbled grid row index fails} -body {
+    set rows {{0 0 x 10 11} {0 0 1 20 21} {1 0 0 30 31} {1 0 1 40 41}}
+    igwave::csm::rows_tables {arc {sense negative_unate}} $rows {5} {1 2}
+} -returnCodes error -result {grid row 0 is {0 0 x 10 11}, expected edge 0, slew 0 and load 0}
+
 namespace delete csm_test
 cleanupTests

@@ -166,7 +166,6 @@ proc igwave::characterize::cell_tables {kit cell_data grid results} {
         }
         if {[catch {
             set rows [igwave::spice::read_vectors [file join [dict get $cell_data folder] runs $id tables.txt] 5]
-            set rows [lmap row $rows {lreplace $row 0 2 {*}[lmap index [lrange $row 0 2] {expr {int($index)}}]}]
             arc_tables $model $rows $grid
         } refined]} {
             dict set failed $id "integration: $refined"

@@ -164,7 +164,7 @@ proc igwave::csm::rows_tables {model rows slews loads} {
         for {set a 0} {$a < [llength $slews]} {incr a} {
             for {set b 0} {$b < [llength $loads]} {incr b} {
                 set row [lindex $rows $k]
-                if {[llength $row] != 5 || [lrange $row 0 2] != [list $edge $a $b]} {
+                if {[llength $row] != 5 || [lindex $row 0] != $edge || [lindex $row 1] != $a || [lindex $row 2] != $b} {
                     error "grid row $k is [list $row], expected edge $edge, slew $a and load $b"
                 }
                 set delays [dict get $tables cell_$out_edge]
