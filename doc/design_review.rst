@@ -16,7 +16,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - An arc that missed was dropped by the build. BUFx8 with its Miller coupling zeroed loses its only arc and leaves the library, and neither signoff's ``arcs`` check nor an own check of written arcs sees it.
      - high
      - The arcs to leave out are an input, the rows of ``signoff/pending``. The writer leaves out exactly those and stops on a failed arc that is not listed.
-     - tests ``pending-liberty-1`` to ``pending-liberty-6``; the unseen-point check in CI (``make check``), which fails on a miss by an unlisted arc and on a listed arc that passes: tests ``study-judge-1`` to ``study-judge-10``, and ``gate-clean-1``, ``gate-listed-1``, ``gate-listed-2`` and ``gate-unlisted-1``, which apply the patches in ``tests/faults`` to a copy; the ``[[fault]]`` entries stand in ``fault:xor2_transposed_axes`` and ``fault:bufx8_zero_miller``
+     - tests ``pending-liberty-1`` to ``pending-liberty-6``; the unseen-point check in CI (``make check``), which fails on a miss by an unlisted arc and on a listed arc that passes: tests ``study-judge-1`` to ``study-judge-10``, and ``gate-clean-1``, ``gate-listed-1``, ``gate-listed-2`` and ``gate-unlisted-1``, which apply the patches in ``tests/faults`` to a copy; the ``[[fault]]`` entries ``xor2_transposed_axes`` and ``bufx8_zero_miller`` of ``signoff/cellmodel.toml``, run by ``signoff run`` in CI, with their shifts in ``reports/faults.txt``
    * - 2
      - ``write_path_spice`` with the per-cell netlist stops with Error 1605, so the timed path cannot run.
      - high
@@ -31,7 +31,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Couplings with no layout capacitance between their nodes read slightly negative (BUFx8 A to Y -0.004 to -0.021 fF) and stopped their arcs.
      - high
      - A coupling below 0.05 fF or 1% of the smaller node total is written as zero. Only a negative value above that floor stops an arc. The spread over bias is recorded, not a stop rule.
-     - tests ``extract-caps-1`` to ``extract-caps-6``; the BUFx8 and XOR2 A to Y pairs stand in ``cell:BUFx8_ASAP7_75t_SL/tt`` and ``cell:XOR2xp5_ASAP7_75t_SL/tt``
+     - tests ``extract-caps-1`` to ``extract-caps-10``; ``stage-floor-1`` and ``stage-floor-2``, which ramp the BUFx8 and XOR2 A to Y pairs in ngspice and find them written as zero
    * - 5
      - A coupling read from the held source with the ramped-source formula gives the NAND2 Miller capacitance with the wrong sign, and the ground capacitance twice its value.
      - medium
@@ -41,7 +41,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Every switching net was taken as a model node, so the NAND2 stack node became a node that no table kind fits.
      - medium
      - Model nodes are stage outputs only: nets a stage drives that gate another stage, and output ports.
-     - tests ``netlist-stages-1`` and ``arcs-classify-1`` to ``arcs-classify-7``
+     - tests ``netlist-stages-1`` to ``netlist-stages-5``, ``arcs-classify-1`` to ``arcs-classify-7`` and ``stage-arcs-1`` to ``stage-arcs-3``
    * - 7
      - A shoulder held at 50% of VDD makes the pin's crossing a tie that moves the delay by the whole hold time.
      - medium
@@ -66,7 +66,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - The BUFx8 Miller fault aimed at A to Y moves the delay by about 0.1 ps, so it could never be caught.
      - medium
      - The fault zeroes the n to Y coupling of the output stage, and its shift is measured before the entry is relied on.
-     - not built: ``fault:bufx8_zero_miller``
+     - ``reports/faults.txt`` from ``make faults``; the ``[[fault]]`` entry ``bufx8_zero_miller``, whose copy fails signoff's ``arcs`` check
    * - 12
      - A three-point B-source hat goes negative outside its support, and a 25 mV three-axis deck is 1 MB and slow.
      - medium
@@ -77,3 +77,38 @@ The architecture was reviewed before any design work by reviewers who had only t
      - high
      - The CSM part of the stage-delay check gates CI at 5% or 2 ps, on a SPEF net and on a pi load whose resistance clearly moves the delay.
      - tests ``csm-pi-1`` to ``csm-pi-5`` (NAND2xp5 with a pi load against ngspice at 5% or 2 ps, and the far capacitor at the driver missing by more than the bound); the SPEF net and the chain stand in ``check:stage_delays``
+
+Two-stage arcs
+--------------
+
+The two-stage build departs from the architecture in three places: each coupling is kept in the direction it was read and the integrator uses a non-symmetric charge matrix, the DC sweep decks carry ``.option rshunt=1e10``, and the XOR2xp5 transposed-axes fault stops the characterization instead of reaching the accuracy checks. A reviewer who had no part in the change, with the architecture and the change only, worked cases on this machine (ngspice with the kit netlists, one thread a run). The charge matrix came out well-posed and stable on every two-stage arc (no eigenvalue of C^-1 J in the right half plane at 6,859 bias points), BUFx8 with a 10 fF, 200 ohm, 40 fF pi load stayed within 0.54 ps of ngspice, and the shunt moved no delay by more than 0.01 ps. The rows below are the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - The XOR2xp5 transposed-axes fault was caught only by the integrator's limit of 8 window extensions. The transposed table puts the DC point of n at -1.985 V on A_Y_Bl, far off the table grid, where the lookup extrapolated without a message, and the entry's message would match any two failed integrations.
+     - medium
+     - Every node a current table reads must stay on that table's grid at both DC solutions and at every accepted step, and a run that leaves it fails with the node and its voltage. The ``[[fault]]`` entry expects that message.
+     - tests ``integrate-range-1`` to ``integrate-range-3``; the ``[[fault]]`` entry ``xor2_transposed_axes``; ``reports/faults.txt``
+   * - 20
+     - The coupling floor zeroed a real directed reading. AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1, under the 0.05 fF floor, while the reading from A1 into Y is well above it, so the model's pin charge on that arc came out 10.6% under a direct ngspice run (0.4746 fF against 0.5306 fF).
+     - low
+     - A pair is written as zero only where both its readings are under the floor. A small reading whose reverse is above the floor is kept, unless it is negative.
+     - tests ``extract-caps-2``, ``extract-caps-3`` and ``extract-caps-11``
+   * - 21
+     - The written pin capacitance lies under the charge drawn from an ideal pin ramp in a direct run by up to 6.4% (AOI22xp5 B2 0.5595 fF against 0.5975 fF, NAND2xp5 B 0.4844 fF against 0.5153 fF). The architecture's form does better on those two pins and far worse on NAND2xp5 A (+16%) and AOI22xp5 A1 (+29%).
+     - low
+     - None. The specification states no bound for pin capacitance beyond signoff's comparison, which every written pin passes.
+     - signoff's ``arcs`` check, capacitance items
+   * - 22
+     - ``reports/faults.txt`` was not committed with the ``[[fault]]`` entries, and the BUFx8 zero-Miller fault moves the CSM delay by only 0.84 to 1.25 of the bound at some points.
+     - low
+     - ``make faults`` writes the report, which is committed. The entry relies on signoff's ``arcs`` check, whose failing item the report of the faults check names, and the unseen-point check misses the faulty BUFx8 by more than three times the bound on the fall slew.
+     - ``reports/faults.txt``; the faults check of ``signoff run``

@@ -1,9 +1,9 @@
 igwave-cellmodel reference manual
 =================================
 
-igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at its output, read from a DC sweep, and constant capacitances between its nodes and to ground, read from triangle ramps.
+igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and constant capacitances of its nodes, read from triangle ramps.
 
-This release characterizes the single-stage cells NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check, the cells not built yet, the other own checks and the faults of the design stand in ``signoff/pending``.
+This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check, the cell not built yet (FAx1) and the other own checks stand in ``signoff/pending``.
 
 Kit and netlists
 ----------------
@@ -28,7 +28,21 @@ One ngspice run per cell takes an operating point at every input vector. An outp
 
 An arc is a related pin, an output and a full side state under which toggling the pin toggles the output. Its ``when`` names the whole side state in pin order, for example ``(A2 * !B1 * !B2)``, and ``sdf_cond`` says the same in SDF syntax. Its sense is ``positive_unate`` where the output follows the pin and ``negative_unate`` otherwise. No arc without a ``when`` is written for a cell with side inputs, so each table belongs to exactly one simulated state.
 
-The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes. All arcs of NAND2xp5, AOI22xp5, MAJIxp5 and INVx1 are single-stage: their nodes are the pin and the output.
+The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes, and each has a current table over the model nodes that gate its stage:
+
+=========================================  =============  ==========================================
+arc kind                                   model nodes    current tables
+=========================================  =============  ==========================================
+single stage (NAND2xp5, AOI22xp5,          pin, out       I_out(V_pin, V_out)
+MAJIxp5, INVx1, XOR2xp5 with the side
+input at 1)
+two stages, the output stage gated by the  pin, n, out    I_n(V_pin, V_n), I_out(V_n, V_out)
+internal node only (BUFx8)
+two stages, the output stage gated by      pin, n, out    I_n(V_pin, V_n), I_out(V_pin, V_n, V_out)
+both (XOR2xp5 with the side input at 0)
+=========================================  =============  ==========================================
+
+An arc with more than one switching internal stage output stops with an error. The internal node n is driven in every run by a voltage source on its hierarchical name in the instance, on the first drain or source sub-node of the merged net (``xdut.N_M0_d`` in both BUFx8 and XOR2xp5). ngspice makes a new floating node of a hierarchical name it does not know, so names are only ever taken from the flattened netlist. The logic level of n before each pin edge comes from the logic run.
 
 Characterization runs
 ---------------------
@@ -39,8 +53,10 @@ Every run is a deck made from a template in ``decks/`` and is run in batch by a 
 template          analysis           recorded
 ================  =================  =========================================================
 ``logic.sp``      ``op`` per vector  output and internal stage-output levels
-``dcsweep.sp``    nested ``.dc``     current into the output from its forcing source, with pin
-                                     and output each from -0.1 V to 0.8 V in 10 mV steps
+``dcsweep.sp``    nested ``.dc``     current into a stage output from its forcing source over two
+                                     axes, each from -0.1 V to 0.8 V in 10 mV steps
+``dcsweep3.sp``   ``.dc`` per value  the same over three axes in 25 mV steps, the first axis
+                  of ``alter``       stepped by ``alter`` with one nested ``.dc`` a value
 ``capramp.sp``    ``.tran``          currents of the ramped and the held sources
 ``transient.sp``  ``.tran``          pin and output of a direct transistor run
 ================  =================  =========================================================
@@ -50,7 +66,9 @@ ngspice prints model warnings on standard error for every run of this model card
 Current tables
 ~~~~~~~~~~~~~~
 
-The DC sweep forces the pin and the output with voltage sources while the side pins sit on the rails. ngspice gives the current into the positive terminal of a source, which for the output's forcing source is the current that the cell delivers into the output node. The table holds that current, rows by pin voltage and columns by output voltage. The grid reaches 0.1 V past each rail so that Miller overshoot stays inside the table. Past its edges the lookup extrapolates from the last interval.
+Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The table holds that current, indexed by its axes in order with the last one inner. The grid reaches 0.1 V past each rail so that Miller overshoot stays inside the table. Past its edges the lookup extrapolates from the last interval.
+
+The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. Without it the XOR2xp5 B sweeps stopped once or twice on a singular matrix at the internal drain node of a transistor held off, which the runner rejects. The shunt passes at most 80 pA (0.8 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 116 uA into n and 173 uA into Y).
 
 Capacitances
 ~~~~~~~~~~~~
@@ -64,9 +82,11 @@ ramped node total    (i_down - i_up) / (2 dV/dt)
 coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
 ===================  =======================================
 
-Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread. A coupling is taken from the run that ramps the node nearer the pin. In an arc that node moves first and the Miller current flows while it moves, and the reading of the other end, which is also kept, sees the gate capacitance at other terminal voltages. The ground capacitance of a node is its total less its couplings to other model nodes. Couplings to side pins and supplies count as ground, because those nodes do not move.
+Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread.
 
-A coupling below 0.05 fF or 1% of the smaller of its two node totals, whichever is larger, is written as zero. A node total, coupling or ground capacitance that is negative above that floor stops the arc's characterization with an error.
+The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads about 2.3 fF from n into Y and 1.2 fF from Y into n, against a Y total of 1.5 fF. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
+
+The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1 reads 0.047 fF from Y into A1), unless it is negative. A node total or a coupling that is negative above the floor stops the arc's characterization with an error.
 
 Integration
 -----------
@@ -75,7 +95,7 @@ The integrator solves the node equations of the arc model with its input source 
 
     C dV/dt = I(V, v_in(t)) + G V + C_in dv_in/dt
 
-V holds the output and the nodes of an RC load. C is the constant capacitance matrix, I the table current by bilinear lookup, and G the conductance of the load. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled to within 0.5 mV of its final DC value after 8 extensions of the window. The starting point is the DC solution at the initial input, found from the logic level of each node.
+V holds the internal node, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total and the load capacitors, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled to within 0.5 mV of its final DC value after 8 extensions of the window. The starting point is the DC solution at the initial input, found from the logic level of each node.
 
 ===========  ========================================================================
 load         definition
@@ -90,7 +110,7 @@ The input is a straight ramp whose time between the slew thresholds, divided by 
 Index grids
 ~~~~~~~~~~~
 
-Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells and 0.72 to 46.08 fF for INVx1). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
+Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells, 0.72 to 46.08 fF for INVx1 and 5.76 to 368.64 fF for BUFx8). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
 
 Written library
 ---------------
@@ -107,7 +127,7 @@ reports                                ``build/reports/tt/*.txt``, committed in 
                                        ``reports/`` by ``make reports``
 =====================================  ==============================================  ===========================
 
-Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the refined grid of the arc. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the ground part plus each coupling weighted by the swing across it. ``capacitance`` is the larger of the two.
+Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the refined grid of the arc. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the pin's total times its swing less each coupling read into the pin times the swing of the node it was read from. ``capacitance`` is the larger of the two.
 
 The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen. A cell whose every arc is listed must itself be listed as absent, and the writer stops otherwise.
 
@@ -136,3 +156,21 @@ Simulation cost
 ~~~~~~~~~~~~~~~
 
 ``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt`` and ``reports/grid_refinement.txt``. The cost report gives per cell the ngspice runs, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two faults of the design are planted by the ``[[fault]]`` entries of ``signoff/cellmodel.toml``, each a patch in ``tests/faults`` whose first lines say that it is a deliberate test bug. The sign-off command applies the patch to a copy of the project and its build and expects the named check to fail there.
+
+========================  ==========================================  ===========================================
+fault                     patch                                       caught by
+========================  ==========================================  ===========================================
+xor2_transposed_axes      the XOR2xp5 table of the internal stage,    ``bin/igwave-cellmodel characterize``, which
+                          I_n(V_pin, V_n), read with its axes         stops on the two side-0 arcs whose
+                          transposed                                  integration no longer settles
+bufx8_zero_miller         the coupling between n and Y of BUFx8,      signoff's ``arcs`` check after the cell is
+                          both ways, set to zero                      characterized and the library written again
+========================  ==========================================  ===========================================
+
+``bin/igwave-cellmodel faults`` (``make faults``) measures each fault before its entry is relied on. It applies the patch to a copy of the project in ``build/faults/NAME``, characterizes the cell there, and compares the faulty predictions with the clean ones at every point of the last unseen-point study. The largest shift of each arc, in ps and as a share of the bound, and the verdict of the unseen-point check run in the copy go to ``reports/faults.txt``. A fault whose characterization stops is reported with the failed arcs instead.
+

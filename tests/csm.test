@@ -12,8 +12,7 @@ namespace eval csm_test {
     variable netlist [igwave::kit::cell_netlist $kit $cell [file join $scratch $cell.sp]]
     variable ports [igwave::kit::cell_ports $kit $cell]
     variable context [dict create kit $kit cell $cell netlist $netlist ports $ports inputs {A B} outputs Y]
-    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate}
-    variable nodes {pin A out Y}
+    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate stage {kind single nodes {A Y}}}
     variable header [igwave::header::read [igwave::kit::reference_liberty $kit $cell]]
 
     # pi load: 1 fF at the output, 2000 ohm to 4 fF
@@ -50,8 +49,7 @@ namespace eval csm_test {
 
     # characterization and direct runs together
     variable runs [list \
-        [igwave::extract::dc_run $context $arc [file join $scratch runs]] \
-        [igwave::extract::cap_run $context $arc $nodes [file join $scratch runs]] \
+        {*}[igwave::characterize::arc_runs $context $arc [file join $scratch runs]] \
         [transient pi_20_rise rise 20e-12 $pi_lines] \
         [transient pi_20_fall fall 20e-12 $pi_lines] \
         [transient pi_80_rise rise 80e-12 $pi_lines] \
@@ -77,17 +75,12 @@ namespace eval csm_test {
         variable cell
         variable arc
         variable vdd
-        variable nodes
         if {[info exists model]} {
             return $model
         }
         result [dict get [lindex $runs 0] name]
         result [dict get [lindex $runs 1] name]
-        set table [igwave::extract::dc_table [file join $scratch runs dc.txt]]
-        set readings [igwave::extract::cap_readings [file join $scratch runs cap.txt] $nodes $vdd]
-        set caps [igwave::extract::capacitances $readings [dict keys $nodes]]
-        set model [dict create cell $cell arc $arc kind single vdd $vdd nodes $nodes \
-            tables [dict create out $table] caps $caps levels [igwave::characterize::levels $arc]]
+        set model [igwave::characterize::build_model $cell $arc $vdd [file join $scratch runs]]
         return $model
     }
 
@@ -126,11 +119,12 @@ namespace eval csm_test {
         return $verdict
     }
 
-    # hand-made model for the pin capacitance: ground 0.3 fF, coupling 0.1 fF
+    # hand-made model for the pin capacitance: pin total 0.4 fF, a coupling
+    # of 0.1 fF read in the direction of pair
     proc pin_model {sense pair} {
         set arc [dict create id A_Y related A output Y side {} sense $sense]
         dict create vdd 0.7 arc $arc levels [igwave::characterize::levels $arc] \
-            caps [dict create ground {pin 3e-16 out 2e-16} coupling [dict create $pair 1e-16]]
+            caps [dict create total {pin 4e-16 out 3e-16} coupling [dict create $pair 1e-16]]
     }
 }
 
@@ -177,22 +171,33 @@ test csm-circuit-2 {a load of unknown kind fails} -body {
     igwave::csm::circuit [csm_test::model] {kind L henry 1e-9}
 } -returnCodes error -result {load kind L}
 
+test csm-circuit-3 {each coupling is stamped in the row of the node it was read at, the pin's as the source column} -body {
+    set model [dict create nodes {pin A n xdut.N_M0_d out Y} tables {} \
+        caps [dict create total {pin 6e-16 n 3.9e-15 out 1.5e-15} \
+            coupling {{pin n} 3e-16 {n out} 2.3e-15 {out n} 1.2e-15 {n pin} 2e-16 {pin out} 0.0}]]
+    set circuit [igwave::csm::circuit $model {kind C farads 1e-15}]
+    lmap element [dict get $circuit charges] {
+        lassign $element node by farads
+        list $node $by [format %.2g [expr {$farads * 1e15}]]
+    }
+} -result {{n n 3.9} {out out 1.5} {n pin -0.3} {out n -2.3} {n out -1.2}}
+
 # pin capacitance by hand
 
-test csm-pin-1 {negative unate: 0.3 + 0.1 * 2 = 0.5 fF on both edges} -body {
-    set model [csm_test::pin_model negative_unate {pin out}]
-    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
-} -result {0.5000 0.5000}
-
-test csm-pin-2 {positive unate: the output moves with the pin, 0.3 fF on both edges} -body {
-    set model [csm_test::pin_model positive_unate {pin out}]
-    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
-} -result {0.3000 0.3000}
-
-test csm-pin-3 {a coupling stored as out to pin counts the same} -body {
+test csm-pin-1 {negative unate: the output ramp's coupling into the pin adds, 0.4 + 0.1 = 0.5 fF on both edges} -body {
     set model [csm_test::pin_model negative_unate {out pin}]
     lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
 } -result {0.5000 0.5000}
+
+test csm-pin-2 {positive unate: the output moves with the pin, 0.4 - 0.1 = 0.3 fF on both edges} -body {
+    set model [csm_test::pin_model positive_unate {out pin}]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.3000 0.3000}
+
+test csm-pin-3 {a coupling read from the pin's own ramp does not load the pin, 0.4 fF} -body {
+    set model [csm_test::pin_model negative_unate {pin out}]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.4000 0.4000}
 
 # model files
 

@@ -13,7 +13,7 @@ namespace eval extract_test {
     variable netlist [igwave::kit::cell_netlist $kit $cell [file join $scratch $cell.sp]]
     variable context [dict create kit $kit cell $cell netlist $netlist \
         ports [igwave::kit::cell_ports $kit $cell] inputs {A B} outputs Y]
-    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate}
+    variable arc {id A_Y_Bh related A output Y side {B 1} sense negative_unate stage {kind single nodes {A Y}}}
     variable nodes {pin A out Y}
 
     proc case_deck {name output} {
@@ -36,7 +36,7 @@ namespace eval extract_test {
     variable runs [list \
         [dict create name capacitor deck [case_deck extract_capacitor.sp capacitor.dat] \
             outputs {capacitor.dat 6} rows 1000 dest [file join $scratch capacitor]] \
-        [igwave::extract::dc_run $context $arc [file join $scratch nand2]] \
+        [igwave::extract::dc_run $context $arc $nodes out {pin out} [file join $scratch nand2]] \
         [igwave::extract::cap_run $context $arc $nodes [file join $scratch nand2]] \
         [dict create name nand2_op deck [case_deck extract_nand2_op.sp op.dat] \
             outputs {op.dat 2} dest [file join $scratch op]] \
@@ -84,10 +84,10 @@ namespace eval extract_test {
         dict create total [dict create pin [apply $spread $pin] out [apply $spread $out]] coupling $coupling
     }
 
-    # totals, couplings and ground parts in fF
+    # totals and couplings in fF
     proc summary {caps} {
         set lines {}
-        foreach key {total coupling ground} {
+        foreach key {total coupling} {
             set line {}
             dict for {name value} [dict get $caps $key] {
                 lappend line $name [format %.6g [expr {$value * 1e15}]]
@@ -153,62 +153,62 @@ test extract-difference-4 {a ramp that misses its expected levels fails} -body {
     igwave::extract::difference $times [lmap value $ramp {expr {0.5 * $value}}] $ramped $extract_test::vdd ramped
 } -returnCodes error -match glob -result {ramp does not reach 0.070 V at the expected times}
 
-# capacitances: floor, sign and choice of coupling reading
+# capacitances: floor, sign and direction of each coupling reading
 
-test extract-caps-1 {a coupling just under 1% of the smaller total (8 fF) is written as zero} -body {
-    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.079 0.05] {pin out}]
-} -result {{pin 8 out 10} {{pin out} 0} {pin 8 out 10}}
+test extract-caps-1 {a pair read just under 1% of the smaller total (8 fF) both ways is written as zero} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.079 0.05]]
+} -result {{pin 8 out 10} {{pin out} 0 {out pin} 0}}
 
-test extract-caps-2 {a coupling just over 1% of the smaller total is kept} -body {
-    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.081 0.05] {pin out}]
-} -result {{pin 8 out 10} {{pin out} 0.081} {pin 7.919 out 9.919}}
+test extract-caps-2 {a reading just over 1% of the smaller total keeps its pair, the small reverse reading too} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.081 0.05]]
+} -result {{pin 8 out 10} {{pin out} 0.081 {out pin} 0.05}}
 
 test extract-caps-3 {with small totals the 0.05 fF floor holds: 0.049 fF is zero, 0.051 fF is kept} -body {
-    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.049 0.01] {pin out}]] \
-        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.051 0.01] {pin out}]]
-} -result {{{pin 2 out 3} {{pin out} 0} {pin 2 out 3}} {{pin 2 out 3} {{pin out} 0.051} {pin 1.949 out 2.949}}}
+    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.049 0.01]]] \
+        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 2 3 0.051 0.01]]]
+} -result {{{pin 2 out 3} {{pin out} 0 {out pin} 0}} {{pin 2 out 3} {{pin out} 0.051 {out pin} 0.01}}}
 
-test extract-caps-4 {a negative coupling just under the floor is written as zero} -body {
-    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 -0.079 0.05] {pin out}]
-} -result {{pin 8 out 10} {{pin out} 0} {pin 8 out 10}}
+test extract-caps-4 {a negative reading just under the floor, with a small reverse reading, is written as zero} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 -0.079 0.05]]
+} -result {{pin 8 out 10} {{pin out} 0 {out pin} 0}}
 
 test extract-caps-5 {a negative coupling just over the floor fails} -body {
-    igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.05] {pin out}
+    igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.05]
 } -returnCodes error -match glob -result {coupling pin to out reads -0.081* fF, below zero and above the floor}
 
 test extract-caps-6 {a coupling of -0.004 to -0.021 fF over the biases is written as zero} -body {
     set readings [dict create total [dict create pin {6e-16 6.2e-16 6.4e-16} out {9e-15 9.2e-15 9.4e-15}] \
         coupling [dict create {pin out} {-4e-18 -1.2e-17 -2.1e-17} {out pin} {-5e-18 -1e-17 -1.5e-17}]]
-    dict get [igwave::extract::capacitances $readings {pin out}] coupling
-} -result {{pin out} 0.0}
+    dict get [igwave::extract::capacitances $readings] coupling
+} -result {{pin out} 0.0 {out pin} 0.0}
 
-test extract-caps-7 {a coupling larger than a node total gives a negative ground part and fails} -body {
-    igwave::extract::capacitances [extract_test::readings 1 10 1.2 0.5] {pin out}
-} -returnCodes error -match glob -result {node pin has a ground capacitance of -0.2* fF}
+test extract-caps-11 {a negative reading under the floor is written as zero even where its reverse reading is kept} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.2 -0.05]]
+} -result {{pin 8 out 10} {{pin out} 0.2 {out pin} 0}}
+
+test extract-caps-7 {a coupling larger than the total of the node it is read at is kept, as BUFx8 n to Y reads} -body {
+    extract_test::summary [igwave::extract::capacitances [extract_test::readings 10 1 1.2 0.5]]
+} -result {{pin 10 out 1} {{pin out} 1.2 {out pin} 0.5}}
 
 test extract-caps-8 {a negative node total fails} -body {
-    igwave::extract::capacitances [extract_test::readings -0.1 10 0.01 0.01] {pin out}
+    igwave::extract::capacitances [extract_test::readings -0.1 10 0.01 0.01]
 } -returnCodes error -match glob -result {node pin reads a total capacitance of -0.1* fF}
 
-test extract-caps-9 {the coupling comes from the run that ramps pin, in either order of the readings} -body {
-    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 forward] {pin out}]] \
-        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 backward] {pin out}]]
-} -result [lrepeat 2 {{pin 0.4 out 0.36} {{pin out} 0.2} {pin 0.2 out 0.16}}]
+test extract-caps-9 {each coupling keeps the direction it was read in, in either order of the readings} -body {
+    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 forward]]] \
+        [extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08 backward]]]
+} -result {{{pin 0.4 out 0.36} {{pin out} 0.2 {out pin} 0.08}} {{pin 0.4 out 0.36} {{out pin} 0.08 {pin out} 0.2}}}
 
-test extract-caps-10 {with the node order reversed the other reading is taken} -body {
-    extract_test::summary [igwave::extract::capacitances [extract_test::readings 0.4 0.36 0.2 0.08] {out pin}]
-} -result {{pin 0.4 out 0.36} {{out pin} 0.08} {pin 0.32 out 0.28}}
-
-test extract-caps-11 {a coupling to a node with no total fails} -body {
+test extract-caps-10 {a coupling to a node with no total fails} -body {
     set readings [dict create total [dict create pin {4e-16 4e-16 4e-16}] \
         coupling [dict create {pin out} {1e-16 1e-16 1e-16}]]
-    igwave::extract::capacitances $readings {pin out}
-} -returnCodes error -match glob -result {*out*}
+    igwave::extract::capacitances $readings
+} -returnCodes error -result {coupling pin to out names node out, which has no total}
 
 # dc_table
 
 test extract-table-1 {a table file in sweep order reads back by pin row and output column} -body {
-    set table [igwave::extract::dc_table [extract_test::write_rows good.txt [extract_test::dc_rows]]]
+    set table [igwave::extract::dc_table [extract_test::write_rows good.txt [extract_test::dc_rows]] {pin out}]
     set grid [lindex [dict get $table grids] 0]
     set i [lsearch -exact $grid 0.3]
     set j [lsearch -exact $grid 0.45]
@@ -217,13 +217,13 @@ test extract-table-1 {a table file in sweep order reads back by pin row and outp
 } -result {{pin out} 91 -0.1 0.8 40 55 -0.6000}
 
 test extract-table-2 {a file one row short fails} -body {
-    igwave::extract::dc_table [extract_test::write_rows short.txt [lrange [extract_test::dc_rows] 0 end-1]]
+    igwave::extract::dc_table [extract_test::write_rows short.txt [lrange [extract_test::dc_rows] 0 end-1]] {pin out}
 } -returnCodes error -match glob -result {*short.txt: 8280 rows, expected 8281}
 
 test extract-table-3 {a file cut inside its last line fails} -body {
     set rows [extract_test::dc_rows]
     lset rows end [lrange [lindex $rows end] 0 2]
-    igwave::extract::dc_table [extract_test::write_rows cut.txt $rows]
+    igwave::extract::dc_table [extract_test::write_rows cut.txt $rows] {pin out}
 } -returnCodes error -match glob -result {*cut.txt line 8281: 3 columns, expected 6}
 
 test extract-table-4 {a garbled current fails} -body {
@@ -234,22 +234,43 @@ test extract-table-4 {a garbled current fails} -body {
     set channel [open $path w]
     puts -nonewline $channel [regsub {e-07 \n} $text "e-07x \n"]
     close $channel
-    igwave::extract::dc_table $path
+    igwave::extract::dc_table $path {pin out}
 } -returnCodes error -match glob -result {*garbled.txt line *: not a finite number: *e-07x}
 
 test extract-table-5 {a row at the wrong output voltage fails} -body {
     set rows [extract_test::dc_rows]
     lset rows 100 3 [expr {[lindex $rows 100 3] + 0.005}]
-    igwave::extract::dc_table [extract_test::write_rows offgrid.txt $rows]
-} -returnCodes error -match glob -result {*offgrid.txt: row 100 at pin -0.09 and output -0.00*, expected -0.09 and -0.01}
+    igwave::extract::dc_table [extract_test::write_rows offgrid.txt $rows] {pin out}
+} -returnCodes error -match glob -result {*offgrid.txt: row 100 at pin -0.09, out -0.00*, expected pin -0.09, out -0.01}
 
 test extract-table-6 {a sweep with the pin voltage inner fails at its second row} -body {
-    igwave::extract::dc_table [extract_test::write_rows transposed.txt [extract_test::dc_rows pin]]
-} -returnCodes error -match glob -result {*transposed.txt: row 1 at pin -0.09 and output -0.1, expected -0.1 and -0.09}
+    igwave::extract::dc_table [extract_test::write_rows transposed.txt [extract_test::dc_rows pin]] {pin out}
+} -returnCodes error -match glob -result {*transposed.txt: row 1 at pin -0.09, out -0.1, expected pin -0.1, out -0.09}
 
 test extract-table-7 {a missing file fails} -body {
-    igwave::extract::dc_table [file join $extract_test::scratch tables nosuch.txt]
+    igwave::extract::dc_table [file join $extract_test::scratch tables nosuch.txt] {pin out}
 } -returnCodes error -match glob -result {*nosuch.txt*}
+
+test extract-table-8 {a three-axis file reads back with the first axis outer and the last inner} -body {
+    set step [dict get $igwave::extract::settings dc_step3]
+    set grid [igwave::extract::grid -0.1 0.8 $step]
+    set rows {}
+    foreach pin $grid {
+        foreach n $grid {
+            foreach out $grid {
+                lappend rows [list $out $pin $out $n $out $out $out [expr {($pin + 10 * $n + 100 * $out) * 1e-6}]]
+            }
+        }
+    }
+    set table [igwave::extract::dc_table [extract_test::write_rows cube.txt $rows] {pin n out}]
+    set values [dict get $table values]
+    list [dict get $table axes] [llength $values] [llength [lindex $values 0]] [llength [lindex $values 0 0]] \
+        [lmap index {{4 0 0} {0 4 0} {0 0 4}} {format %.3f [expr {[lindex $values {*}$index] * 1e6}]}]
+} -result {{pin n out} 37 37 37 {-11.000 -10.100 -1.100}}
+
+test extract-table-9 {a table of one or four axes fails} -body {
+    igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}
+} -returnCodes error -result {a current table has 2 or 3 axes, not 1}
 
 # NAND2xp5 A to Y against separate ngspice runs
 
@@ -260,7 +281,7 @@ test extract-nand2-1 {the kit's port order is the one the separate decks are wri
 test extract-nand2-2 {the table current at A 0.3 V, Y 0.45 V is within 1% of a separate operating point, and the swapped axes miss} -body {
     extract_test::result [dict get [lindex $extract_test::runs 1] name]
     extract_test::result nand2_op
-    set table [igwave::extract::dc_table [file join $extract_test::scratch nand2 dc.txt]]
+    set table [igwave::extract::dc_table [file join $extract_test::scratch nand2 dc_out.txt] {pin out}]
     set entry [igwave::interp::bilinear {*}[dict get $table grids] [dict get $table values] 0.3 0.45]
     set point [lindex [igwave::spice::read_vectors [file join $extract_test::scratch op op.dat] 2] 0 1]
     set swapped [igwave::interp::bilinear {*}[dict get $table grids] [dict get $table values] 0.45 0.3]

@@ -75,6 +75,96 @@ test integrate-hand-2 {a one-segment ladder after a 50 ps ramp matches the analy
         [expr {abs($integrated - $at_end) < 0.5e-3}] [expr {abs($measured - $delay) < 0.005 * $delay}]
 } -result {0.14914 70.354 1 1 1}
 
+# charges of one node moved by another
+
+test integrate-charge-1 {a charge moved by the source lifts the node by Cm/C of a 1 ps step, 0.34826 V, then decays with RC} -body {
+    # C dV/dt = Cm dVs/dt - V/R with C = 10 fF, Cm = 5 fF, R = 10 kohm, so
+    # V(T) = (Cm/C) (0.7 / T) RC (1 - exp(-T / RC)) at the step's end T
+    set circuit [dict create nodes {out} source pin caps {} res {} \
+        charges {{out out 1e-14} {out pin -5e-15}} \
+        currents [list out [integrate_test::drain_table 10000]] guess {out 0.0}]
+    set result [igwave::integrate::run $circuit [integrate_test::step_source]]
+    set peak 0.0
+    foreach value [dict get $result out] {
+        set peak [expr {max($peak, $value)}]
+    }
+    set expected [expr {0.5 * 0.7 / 1e-12 * 1e-10 * (1 - exp(-0.01))}]
+    list [format %.5f $expected] [expr {abs($peak - $expected) < 0.002 * $expected}]
+} -result {0.34826 1}
+
+test integrate-charge-2 {a charge of an unknown node fails} -body {
+    set circuit [dict create nodes {out} source pin caps {} res {} charges {{far out 1e-15}} \
+        currents [list out [integrate_test::drain_table 10000]] guess {out 0.0}]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {charge of unknown node far}
+
+test integrate-charge-3 {a charge moved by an unknown node fails} -body {
+    set circuit [dict create nodes {out} source pin caps {} res {} charges {{out far 1e-15}} \
+        currents [list out [integrate_test::drain_table 10000]] guess {out 0.0}]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {charge of out names unknown node far}
+
+# nodes off the table grid
+
+test integrate-range-1 {a node lifted past the last output point of its table fails just past it} -body {
+    # the 1 ps step lifts out towards 0.7 V through the capacitor, past 0.5 V
+    set pins {0.0 0.35 0.7}
+    set outs {0.0 0.2 0.5}
+    set table [dict create axes {pin out} grids [list $pins $outs] \
+        values [lmap pin $pins {lmap out $outs {expr {-$out / 1e4}}}]]
+    set circuit [dict create nodes {out} source pin caps {{pin out 1e-14}} res {} \
+        currents [list out $table] guess {out 0.0}]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -match glob -result {node out at 0.50* V is off the grid of the current table of out (0 to 0.5 V)}
+
+test integrate-range-2 {a starting DC solution off the grid fails} -body {
+    # the table holds out at 0.6 V, beyond its last point of 0.5 V
+    set pins {0.0 0.35 0.7}
+    set outs {0.0 0.2 0.5}
+    set table [dict create axes {pin out} grids [list $pins $outs] \
+        values [lmap pin $pins {lmap out $outs {expr {(0.6 - $out) / 1e4}}}]]
+    set circuit [dict create nodes {out} source pin caps {{out 0 1e-14}} res {} \
+        currents [list out $table] guess {out 0.0}]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {node out at 0.600 V is off the grid of the current table of out (0 to 0.5 V)}
+
+test integrate-range-3 {a node that stays on the grid up to its last point runs} -body {
+    # the same capacitor lift with the output axis reaching 0.8 V
+    set pins {0.0 0.35 0.7}
+    set outs {0.0 0.2 0.5 0.8}
+    set table [dict create axes {pin out} grids [list $pins $outs] \
+        values [lmap pin $pins {lmap out $outs {expr {-$out / 1e4}}}]]
+    set circuit [dict create nodes {out} source pin caps {{pin out 1e-14}} res {} \
+        currents [list out $table] guess {out 0.0}]
+    set result [igwave::integrate::run $circuit [integrate_test::step_source]]
+    expr {[tcl::mathfunc::max {*}[dict get $result out]] > 0.6}
+} -result 1
+
+# three-axis tables
+
+test integrate-three-1 {a two-node chain gives the same output from a three-axis table as from the two-axis table it extends, and not with the pin and n axes swapped} -body {
+    # I_n = (pin - n) / 10 kohm, I_out = (n - out) / 20 kohm, 10 fF at each node
+    set grid {-0.1 0.2 0.45 0.8}
+    set chain {{grid out_table} {
+        set n_table [dict create axes {pin n} grids [list $grid $grid] \
+            values [lmap pin $grid {lmap n $grid {expr {($pin - $n) / 1e4}}}]]
+        set circuit [dict create nodes {n out} source pin caps {{n 0 1e-14} {out 0 1e-14}} res {} \
+            currents [list n $n_table out $out_table] guess {n 0.0 out 0.0}]
+        set result [igwave::integrate::run $circuit [igwave::waveform::ramp 1e-12 2e-11 0.0 0.7]]
+        dict get [integrate_test::figures $result out rise rise] delay
+    }}
+    set plane [dict create axes {n out} grids [list $grid $grid] \
+        values [lmap n $grid {lmap out $grid {expr {($n - $out) / 2e4}}}]]
+    set cube [dict create axes {pin n out} grids [list $grid $grid $grid] \
+        values [lmap pin $grid {lmap n $grid {lmap out $grid {expr {($n - $out) / 2e4}}}}]]
+    set swapped [dict create axes {n pin out} grids [list $grid $grid $grid] \
+        values [lmap pin $grid {lmap n $grid {lmap out $grid {expr {($n - $out) / 2e4}}}}]]
+    set two [apply $chain $grid $plane]
+    set three [apply $chain $grid $cube]
+    set wrong [apply $chain $grid $swapped]
+    list [expr {$two > 1e-11}] [expr {abs($three - $two) < 1e-15}] [expr {abs($wrong - $two) > 1e-12}]
+} -result {1 1 1}
+
 # step, Newton and window limits
 
 test integrate-limits-1 {the default limits are 20,000 steps, 20 Newton iterations and 8 extensions} -body {

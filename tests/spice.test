@@ -188,6 +188,14 @@ test spice-run-9 {a pool of workers runs a mixed list and keeps the list order} 
     list $summary [lsort [glob -tails -directory [file join $scratch pool] w*]]
 } -result {{good1 1 good2 1 good3 1 good4 1 good5 1 bad 0} {w1 w2 w3}}
 
+test spice-run-15 {a tclsh job that stops on an error is rejected with the error's message} -body {
+    set run [dict create name failing program tclsh deck {error "waveform did not settle"} \
+        outputs {never.txt 1} dest [file join $::scratch dest failing]]
+    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $::scratch run] \
+        -spiceinit $::spiceinit -label test] failing]
+    list [dict get $result ok] [dict get $result reason]
+} -result {0 {tclsh exit status 1: waveform did not settle}}
+
 test spice-run-10 {spiceinit lines without num_threads=1 fail} -body {
     igwave::spice::run [list [dict create name x deck [divider_deck] outputs {divider.dat 4} dest $scratch]] \
         -jobs 1 -root [file join $scratch threads] -spiceinit {{set num_threads=2}}

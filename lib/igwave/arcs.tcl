@@ -391,19 +391,11 @@ proc igwave::arcs::arc {pin output side sense} {
         when $when sdf_cond [join $conditions { && }] sense $sense]
 }
 
-# stage outputs that switch with the related pin, from pin to output
-proc igwave::arcs::classify {cell arc levels} {
-    foreach key {related output side} {
-        if {![dict exists $arc $key]} {
-            error "arc has no $key"
-        }
-    }
+# the logic rows of an arc with its pin at 0 and at 1
+proc igwave::arcs::rows {arc levels} {
     set pin [dict get $arc related]
-    set output [dict get $arc output]
     set side [dict get $arc side]
-    set name [expr {[dict exists $arc id] ? [dict get $arc id] : "$pin to $output"}]
-
-    # the two logic rows of the arc
+    set name [expr {[dict exists $arc id] ? [dict get $arc id] : "$pin to [dict get $arc output]"}]
     set pair {}
     foreach bit {0 1} {
         set found {}
@@ -427,7 +419,22 @@ proc igwave::arcs::classify {cell arc levels} {
         }
         lappend pair [lindex $found 0]
     }
-    lassign $pair low high
+    return $pair
+}
+
+# stage outputs that switch with the related pin, from pin to output
+proc igwave::arcs::classify {cell arc levels} {
+    foreach key {related output side} {
+        if {![dict exists $arc $key]} {
+            error "arc has no $key"
+        }
+    }
+    set pin [dict get $arc related]
+    set output [dict get $arc output]
+    set side [dict get $arc side]
+    set name [expr {[dict exists $arc id] ? [dict get $arc id] : "$pin to $output"}]
+
+    lassign [rows $arc $levels] low high
 
     set stages [igwave::netlist::stages $cell]
     set pinnet [dict get $cell portnets $pin]

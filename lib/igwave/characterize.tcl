@@ -21,25 +21,69 @@ proc igwave::characterize::prepare {kit cell build} {
     set circuit [igwave::netlist::read $netlist $cell]
     set arcs {}
     foreach arc [igwave::arcs::find $logic] {
-        dict set arc stage [igwave::arcs::classify $circuit $arc $logic]
+        set stage [igwave::arcs::classify $circuit $arc $logic]
+        if {[dict get $stage kind] ne "single"} {
+            set net [lindex [dict get $stage nodes] 1]
+            lassign [igwave::arcs::rows $arc $logic] low high
+            dict set stage force [igwave::netlist::force_node $circuit $net]
+            dict set stage levels [list [dict get $low $net] [dict get $high $net]]
+        }
+        dict set arc stage $stage
         lappend arcs $arc
     }
     return [dict create context $context logic $logic functions $functions arcs $arcs folder $folder]
 }
 
+# model nodes of an arc from pin to output: ports by name, the internal node
+# by its forcing sub-node
 proc igwave::characterize::model_nodes {arc} {
     set stage [dict get $arc stage]
+    set nodes [dict create pin [dict get $arc related]]
     if {[dict get $stage kind] ne "single"} {
-        error "arc [dict get $arc id] is [dict get $stage kind]-stage, and only single-stage arcs are built"
+        dict set nodes n [dict get $stage force]
     }
-    return [dict create pin [dict get $arc related] out [dict get $arc output]]
+    dict set nodes out [dict get $arc output]
+    return $nodes
 }
 
+# logic levels of the model nodes before each pin edge
 proc igwave::characterize::levels {arc} {
     set negative [expr {[dict get $arc sense] eq "negative_unate"}]
-    return [dict create \
+    set levels [dict create \
         rise [dict create pin 0 out [expr {$negative ? 1 : 0}]] \
         fall [dict create pin 1 out [expr {$negative ? 0 : 1}]]]
+    if {[dict exists $arc stage levels]} {
+        lassign [dict get $arc stage levels] low high
+        dict set levels rise n $low
+        dict set levels fall n $high
+    }
+    return $levels
+}
+
+# the model of an arc from its finished runs in dest
+proc igwave::characterize::build_model {cell arc vdd dest} {
+    set nodes [model_nodes $arc]
+    set kind [dict get $arc stage kind]
+    set tables {}
+    foreach {role axes} [igwave::extract::sweeps $kind] {
+        dict set tables $role [igwave::extract::dc_table [file join $dest dc_$role.txt] $axes]
+    }
+    set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes $vdd]
+    set caps [igwave::extract::capacitances $readings]
+    return [dict create cell $cell arc $arc kind $kind vdd $vdd \
+        nodes $nodes tables $tables caps $caps levels [levels $arc]]
+}
+
+# the ngspice runs of an arc model: a DC sweep per current table and the
+# capacitance ramps
+proc igwave::characterize::arc_runs {context arc dest} {
+    set nodes [model_nodes $arc]
+    set runs {}
+    foreach {role axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+        lappend runs [igwave::extract::dc_run $context $arc $nodes $role $axes $dest]
+    }
+    lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
+    return $runs
 }
 
 # characterization runs of every arc of the cells, run together, then one
@@ -54,12 +98,15 @@ proc igwave::characterize::models {kit cells build jobs} {
         set context [dict get $cell_data context]
         foreach arc [dict get $cell_data arcs] {
             set dest [file join [dict get $cell_data folder] runs [dict get $arc id]]
-            if {[catch {model_nodes $arc} nodes]} {
-                dict set cell_data failed [dict get $arc id] $nodes
+            if {[catch {arc_runs $context $arc $dest} arc_runs]} {
+                dict set cell_data failed [dict get $arc id] $arc_runs
                 continue
             }
-            lappend runs [igwave::extract::dc_run $context $arc $dest]
-            lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
+            foreach run $arc_runs {
+                set analyses [expr {[dict exists $run analyses] ? [dict get $run analyses] : 1}]
+                dict set cell_data runs [dict get $arc id] [dict get $run name] $analyses
+            }
+            lappend runs {*}$arc_runs
         }
         dict set prepared $cell $cell_data
     }
@@ -74,28 +121,22 @@ proc igwave::characterize::models {kit cells build jobs} {
             if {[dict exists $cell_data failed $id]} continue
             set dest [file join [dict get $cell_data folder] runs $id]
             set problems {}
-            foreach kind {dc cap} {
-                set result [dict get $results ${kind}_${cell}_$id]
-                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end [Cost $result 1]]
+            dict for {name analyses} [dict get $cell_data runs $id] {
+                set result [dict get $results $name]
+                set kind [lindex [split $name _] 0]
+                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end [Cost $result $analyses]]
                 if {![dict get $result ok]} {
-                    lappend problems "$kind run: [dict get $result reason]"
+                    lappend problems "$name: [dict get $result reason]"
                 }
             }
             if {[llength $problems]} {
                 dict set cell_data failed $id [join $problems "; "]
                 continue
             }
-            set nodes [model_nodes $arc]
-            if {[catch {
-                set table [igwave::extract::dc_table [file join $dest dc.txt]]
-                set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes [dict get $kit vdd]]
-                set caps [igwave::extract::capacitances $readings [dict keys $nodes]]
-            } message]} {
-                dict set cell_data failed $id $message
+            if {[catch {build_model $cell $arc [dict get $kit vdd] $dest} model]} {
+                dict set cell_data failed $id $model
                 continue
             }
-            set model [dict create cell $cell arc $arc kind single vdd [dict get $kit vdd] \
-                nodes $nodes tables [dict create out $table] caps $caps levels [levels $arc]]
             igwave::csm::save $model [file join [dict get $cell_data folder] $id.csm]
             dict lappend cell_data models $id
         }

@@ -1,7 +1,7 @@
 namespace eval igwave::csm {}
 
 # A model is a dict: cell, arc (the arc dict), kind, vdd, nodes (role ->
-# port or hierarchical net, ordered from pin to output), tables (role ->
+# port or forcing sub-node, ordered from pin to output), tables (role ->
 # current table into that node), caps (from igwave::extract::capacitances).
 
 proc igwave::csm::save {model file} {
@@ -33,17 +33,17 @@ proc igwave::csm::circuit {model load} {
             lappend nodes $role
         }
     }
-    set caps {}
-    dict for {role value} [dict get $model caps ground] {
-        if {$role ne "pin" && $value > 0} {
-            lappend caps [list $role 0 $value]
-        }
+    set charges {}
+    foreach role $nodes {
+        lappend charges [list $role $role [dict get $model caps total $role]]
     }
     dict for {pair value} [dict get $model caps coupling] {
-        if {$value > 0} {
-            lappend caps [list {*}$pair $value]
+        lassign $pair ramped held
+        if {$held ne "pin" && $value != 0} {
+            lappend charges [list $held $ramped [expr {-$value}]]
         }
     }
+    set caps {}
     set res {}
     switch -- [dict get $load kind] {
         C {
@@ -73,7 +73,7 @@ proc igwave::csm::circuit {model load} {
     dict for {role table} [dict get $model tables] {
         lappend currents $role $table
     }
-    return [dict create nodes $nodes source pin caps $caps res $res currents $currents]
+    return [dict create nodes $nodes source pin charges $charges caps $caps res $res currents $currents]
 }
 
 # starting levels of the free nodes before the pin edge
@@ -188,18 +188,19 @@ proc igwave::csm::tables {model thresholds slews loads} {
 
 # Liberty pin capacitance: charge drawn from an ideal source at the pin over
 # a full swing, divided by the swing. With constant capacitances it is the
-# ground part plus each coupling weighted by the swing across it.
+# pin's total less each coupling into the pin weighted by the other node's
+# swing.
 proc igwave::csm::pin_capacitance {model pin_edge} {
     set vdd [dict get $model vdd]
     set before [dict get $model levels $pin_edge]
     set after [dict get $model levels [expr {$pin_edge eq "rise" ? "fall" : "rise"}]]
     set swing_pin [expr {$pin_edge eq "rise" ? $vdd : -$vdd}]
-    set charge [expr {[dict get $model caps ground pin] * $swing_pin}]
+    set charge [expr {[dict get $model caps total pin] * $swing_pin}]
     dict for {pair value} [dict get $model caps coupling] {
-        if {"pin" ni $pair} continue
-        set other [lindex $pair [expr {[lindex $pair 0] eq "pin" ? 1 : 0}]]
-        set swing_other [expr {([dict get $after $other] - [dict get $before $other]) * $vdd}]
-        set charge [expr {$charge + $value * ($swing_pin - $swing_other)}]
+        lassign $pair ramped held
+        if {$held ne "pin"} continue
+        set swing [expr {([dict get $after $ramped] - [dict get $before $ramped]) * $vdd}]
+        set charge [expr {$charge - $value * $swing}]
     }
     return [expr {$charge / $swing_pin}]
 }

@@ -3,6 +3,7 @@ namespace eval igwave::extract {
         dc_low -0.1
         dc_high 0.8
         dc_step 0.01
+        dc_step3 0.025
         ramp_time 2e-10
         ramp_step 2e-13
         bias_fractions {0.1 0.5 0.9}
@@ -26,9 +27,9 @@ proc igwave::extract::grid {low high step} {
     return $points
 }
 
-proc igwave::extract::dc_grid {} {
+proc igwave::extract::dc_grid {{axes {pin out}}} {
     variable settings
-    return [grid [dict get $settings dc_low] [dict get $settings dc_high] [dict get $settings dc_step]]
+    return [grid [dict get $settings dc_low] [dict get $settings dc_high] [sweep_step $axes]]
 }
 
 # instance line of the cell, with model nodes on their own nets, side pins
@@ -63,52 +64,145 @@ proc igwave::extract::common_fields {context title} {
         vdd [dict get $kit vdd]]
 }
 
-# DC sweep of the output current over pin and output voltage
-proc igwave::extract::dc_run {context arc dest} {
-    variable settings
-    set pin [dict get $arc related]
-    set out [dict get $arc output]
-    set low [dict get $settings dc_low]
-    set high [dict get $settings dc_high]
-    set step [dict get $settings dc_step]
-    set name dc_[dict get $context cell]_[dict get $arc id]
-    set fields [common_fields $context "[dict get $context cell] [dict get $arc id]"]
-    dict set fields sources "vpin pin 0 0\nvout out 0 0"
-    dict set fields instances [instance $context $arc [dict create $pin pin $out out] dc]
-    dict set fields sweep "vout $low $high $step vpin $low $high $step"
-    dict set fields output dc.txt
-    dict set fields vectors "v(pin) v(out) i(vout)"
-    set count [llength [dc_grid]]
-    return [dict create name $name \
-        deck [igwave::spice::render [file join $::igwave::root decks dcsweep.sp] $fields] \
-        outputs {dc.txt 6} rows [expr {$count * $count}] dest $dest]
+# SPICE node of a model node in the instance of a suffix: a port gets a net
+# of its own, an internal net is driven at its forcing sub-node
+proc igwave::extract::node_point {name role suffix} {
+    if {[string match xdut.* $name]} {
+        return xdut_$suffix.[string range $name 5 end]
+    }
+    return ${role}_$suffix
 }
 
-# table of current into the output from the cell, rows by pin voltage and
-# columns by output voltage; ngspice gives the current into the positive
-# terminal of the forcing source, which is the current the cell delivers
-proc igwave::extract::dc_table {file} {
-    set axis [dc_grid]
-    set count [llength $axis]
-    set rows [igwave::spice::read_vectors $file 6]
-    if {[llength $rows] != $count * $count} {
-        error "$file: [llength $rows] rows, expected [expr {$count * $count}]"
-    }
-    set values {}
-    set k 0
-    for {set i 0} {$i < $count} {incr i} {
-        set line {}
-        for {set j 0} {$j < $count} {incr j} {
-            lassign [lindex $rows $k] scale vpin scale2 vout scale3 current
-            if {abs($vpin - [lindex $axis $i]) > 1e-6 || abs($vout - [lindex $axis $j]) > 1e-6} {
-                error "$file: row $k at pin $vpin and output $vout, expected [lindex $axis $i] and [lindex $axis $j]"
-            }
-            lappend line $current
-            incr k
+# instance port nets of the model nodes that are ports
+proc igwave::extract::port_nets {nodes suffix {roles {}}} {
+    set nets {}
+    dict for {role name} $nodes {
+        if {[llength $roles] && $role ni $roles} continue
+        if {![string match xdut.* $name]} {
+            dict set nets $name ${role}_$suffix
         }
-        lappend values $line
     }
-    return [dict create axes {pin out} grids [list $axis $axis] values $values]
+    return $nets
+}
+
+# the current tables of an arc kind: the node each feeds and the model nodes
+# it reads, the fed node last
+proc igwave::extract::sweeps {kind} {
+    switch -- $kind {
+        single {return {out {pin out}}}
+        two {return {n {pin n} out {n out}}}
+        two3 {return {n {pin n} out {pin n out}}}
+    }
+    error "arc kind [list $kind] has no current tables"
+}
+
+proc igwave::extract::sweep_step {axes} {
+    variable settings
+    return [dict get $settings [expr {[llength $axes] == 3 ? "dc_step3" : "dc_step"}]]
+}
+
+# DC sweep of the current into one model node over the nodes that gate it.
+# Two axes are a nested .dc; a third, the first, is stepped by alter with
+# one nested .dc per value. Model nodes off the axes are held at 0 V when
+# they are inputs and left open otherwise.
+proc igwave::extract::dc_run {context arc nodes role axes dest} {
+    variable settings
+    set low [dict get $settings dc_low]
+    set high [dict get $settings dc_high]
+    set step [sweep_step $axes]
+    set suffix dc
+    set sources {}
+    set vectors {}
+    foreach axis $axes {
+        set point [node_point [dict get $nodes $axis] $axis $suffix]
+        lappend sources "v$axis $point 0 0"
+        lappend vectors v($point)
+    }
+    lappend vectors i(v$role)
+    set held {}
+    dict for {other name} $nodes {
+        if {$other ni $axes && $name in [dict get $context inputs]} {
+            lappend sources "v$other [node_point $name $other $suffix] 0 0"
+            lappend held $other
+        }
+    }
+    set nets [port_nets $nodes $suffix [concat $axes $held]]
+    set output dc_$role.txt
+    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $role"]
+    dict set fields sources [join $sources \n]
+    dict set fields instances [instance $context $arc $nets $suffix]
+    dict set fields output $output
+    dict set fields vectors [join $vectors]
+    set count [llength [grid $low $high $step]]
+    lassign [lrange $axes end-1 end] outer inner
+    set sweep "v$inner $low $high $step v$outer $low $high $step"
+    if {[llength $axes] == 2} {
+        dict set fields sweep $sweep
+        set template dcsweep.sp
+    } else {
+        set commands {}
+        foreach value [grid $low $high $step] {
+            lappend commands "alter v[lindex $axes 0] $value" "dc $sweep" "wrdata $output [join $vectors]"
+        }
+        dict unset fields vectors
+        dict unset fields output
+        dict set fields commands [join $commands \n]
+        set template dcsweep3.sp
+    }
+    return [dict create name dc_${role}_[dict get $context cell]_[dict get $arc id] \
+        deck [igwave::spice::render [file join $::igwave::root decks $template] $fields] \
+        outputs [list $output [expr {2 * [llength $vectors]}]] \
+        rows [expr {int(pow($count, [llength $axes]))}] dest $dest \
+        analyses [expr {[llength $axes] == 3 ? $count : 1}]]
+}
+
+# table of the current into a model node from the cell, indexed by its axes
+# in order, the last axis inner; ngspice gives the current into the positive
+# terminal of the forcing source, which is the current the cell delivers
+proc igwave::extract::dc_table {file axes} {
+    variable settings
+    set axis [grid [dict get $settings dc_low] [dict get $settings dc_high] [sweep_step $axes]]
+    set count [llength $axis]
+    set dimensions [llength $axes]
+    if {$dimensions ni {2 3}} {
+        error "a current table has 2 or 3 axes, not [llength $axes]"
+    }
+    set rows [igwave::spice::read_vectors $file [expr {2 * $dimensions + 2}]]
+    set expected [expr {int(pow($count, $dimensions))}]
+    if {[llength $rows] != $expected} {
+        error "$file: [llength $rows] rows, expected $expected"
+    }
+    set k 0
+    set values {}
+    foreach row $rows {
+        set index {}
+        set rest $k
+        for {set d [expr {$dimensions - 1}]} {$d >= 0} {incr d -1} {
+            set index [linsert $index 0 [expr {$rest % $count}]]
+            set rest [expr {$rest / $count}]
+        }
+        foreach name $axes position $index column [lrange {1 3 5} 0 [expr {$dimensions - 1}]] {
+            set volts [lindex $row $column]
+            if {abs($volts - [lindex $axis $position]) > 1e-6} {
+                set found [join [lmap name $axes column [lrange {1 3 5} 0 [expr {$dimensions - 1}]] {
+                    string cat "$name " [lindex $row $column]}] {, }]
+                set wanted [join [lmap name $axes position $index {
+                    string cat "$name " [lindex $axis $position]}] {, }]
+                error "$file: row $k at $found, expected $wanted"
+            }
+        }
+        lappend values [lindex $row end]
+        incr k
+    }
+    set grids [lrepeat $dimensions $axis]
+    for {set d [expr {$dimensions - 1}]} {$d > 0} {incr d -1} {
+        set grouped {}
+        for {set start 0} {$start < [llength $values]} {incr start $count} {
+            lappend grouped [lrange $values $start [expr {$start + $count - 1}]]
+        }
+        set values $grouped
+    }
+    return [dict create axes $axes grids $grids values $values]
 }
 
 # triangle ramp of each model node in turn, the others held at each bias
@@ -125,25 +219,20 @@ proc igwave::extract::cap_run {context arc nodes dest} {
         set b 0
         foreach fraction [dict get $settings bias_fractions] {
             set suffix ${ramped}_$b
-            set nets {}
-            dict for {role port} $nodes {
-                dict set nets $port ${role}_$suffix
-                if {$role eq $ramped} {
-                    lappend sources [format "vramp_%s %s_%s 0 pwl(0 0 %g %g %g 0)" \
-                        $suffix $role $suffix $ramp $vdd [expr {2 * $ramp}]]
-                    lappend vectors v(${role}_$suffix) i(vramp_$suffix)
-                    incr columns 4
-                }
-            }
-            dict for {role port} $nodes {
+            set point [node_point [dict get $nodes $ramped] $ramped $suffix]
+            lappend sources [format "vramp_%s %s 0 pwl(0 0 %g %g %g 0)" \
+                $suffix $point $ramp $vdd [expr {2 * $ramp}]]
+            lappend vectors v($point) i(vramp_$suffix)
+            incr columns 4
+            dict for {role name} $nodes {
                 if {$role ne $ramped} {
-                    lappend sources [format "vhold_%s_%s %s_%s 0 %g" \
-                        $role $suffix $role $suffix [expr {$fraction * $vdd}]]
+                    lappend sources [format "vhold_%s_%s %s 0 %g" \
+                        $role $suffix [node_point $name $role $suffix] [expr {$fraction * $vdd}]]
                     lappend vectors i(vhold_${role}_$suffix)
                     incr columns 2
                 }
             }
-            lappend instances [instance $context $arc $nets $suffix]
+            lappend instances [instance $context $arc [port_nets $nodes $suffix] $suffix]
             incr b
         }
     }
@@ -249,12 +338,14 @@ proc igwave::extract::cap_readings {file nodes vdd} {
     return [dict create total $total coupling $coupling]
 }
 
-# constant capacitances of an arc model from the ramp readings: node totals,
-# couplings between model nodes (under the floor written as zero) and the
-# ground part of each node. A coupling is taken from the run that ramps the
-# node nearer the pin, because in an arc that node moves first and drives the
-# Miller current; the reading from the other end is kept in the spread.
-proc igwave::extract::capacitances {readings order} {
+# constant capacitances of an arc model from the ramp readings: the total
+# of each node, and each coupling in the direction it was read, the current
+# into the held node per volt a second of the ramped one. The two readings
+# of a pair differ where the channel charge of a stage moves with its gate
+# (BUFx8 n to Y reads about 2.3 fF from the n ramp, 1.2 fF from the Y ramp),
+# so both are kept and the model uses each where it applies. A pair whose
+# readings are both under the floor is written as zero.
+proc igwave::extract::capacitances {readings} {
     variable settings
     set totals {}
     set spread {}
@@ -266,35 +357,35 @@ proc igwave::extract::capacitances {readings order} {
         dict set totals $role $value
         dict set spread $role $values
     }
-    set couplings {}
+    set means {}
     dict for {pair values} [dict get $readings coupling] {
         lassign $pair ramped held
+        foreach role $pair {
+            if {![dict exists $totals $role]} {
+                error "coupling $ramped to $held names node $role, which has no total"
+            }
+        }
         dict set spread $pair $values
-        if {[lsearch -exact $order $ramped] > [lsearch -exact $order $held]} continue
-        set value [mean $values]
+        dict set means $pair [mean $values]
+    }
+
+    # a small reading is kept where the other reading of its pair shows
+    # real capacitance, unless it is negative
+    set couplings {}
+    dict for {pair value} $means {
+        lassign $pair ramped held
         set floor [expr {max([dict get $settings floor_farads],
             [dict get $settings floor_fraction] * min([dict get $totals $ramped], [dict get $totals $held]))}]
-        if {abs($value) < $floor} {
+        set reverse [list $held $ramped]
+        set paired [expr {[dict exists $means $reverse] && abs([dict get $means $reverse]) >= $floor}]
+        if {abs($value) < $floor && ($value < 0 || !$paired)} {
             set value 0.0
         } elseif {$value < 0} {
             error "coupling $ramped to $held reads [format %.4g [expr {$value * 1e15}]] fF, below zero and above the floor"
         }
         dict set couplings $pair $value
     }
-    set ground {}
-    dict for {role total} $totals {
-        set value $total
-        dict for {pair coupling} $couplings {
-            if {$role in $pair} {
-                set value [expr {$value - $coupling}]
-            }
-        }
-        if {$value < 0} {
-            error "node $role has a ground capacitance of [format %.4g [expr {$value * 1e15}]] fF"
-        }
-        dict set ground $role $value
-    }
-    return [dict create total $totals coupling $couplings ground $ground spread $spread]
+    return [dict create total $totals coupling $couplings spread $spread]
 }
 
 # direct transistor transient of one arc edge: a ramp at the pin and a

@@ -13,6 +13,8 @@ namespace eval igwave::integrate {
 # The circuit is a dict:
 #   nodes     free node names, solved for
 #   source    the node driven by the input waveform
+#   charges   {node by farads}: the charge of free node node moves by farads
+#             per volt of node by, a free node or the source (optional)
 #   caps      {a b farads} between any two of nodes, source and 0
 #   res       {a b ohms}
 #   currents  {node table}, table a dict: axes (node names), grids, values;
@@ -120,6 +122,23 @@ proc igwave::integrate::stamp {circuit} {
             }
         }
     }
+    if {[dict exists $circuit charges]} {
+        foreach element [dict get $circuit charges] {
+            lassign $element node by value
+            if {![dict exists $index $node]} {
+                error "charge of unknown node $node"
+            }
+            set i [dict get $index $node]
+            if {[dict exists $index $by]} {
+                set j [dict get $index $by]
+                lset cmatrix $i $j [expr {[lindex $cmatrix $i $j] + $value}]
+            } elseif {$by eq $source} {
+                lset csource $i [expr {[lindex $csource $i] + $value}]
+            } else {
+                error "charge of $node names unknown node $by"
+            }
+        }
+    }
     set tables {}
     foreach {node table} [dict get $circuit currents] {
         if {![dict exists $index $node]} {
@@ -168,6 +187,27 @@ proc igwave::integrate::currents {tables voltages source_value} {
         }
     }
     return [list $current $jacobian]
+}
+
+# Every free node a current table reads must lie on its grid. Past the grid
+# the lookup extrapolates the last interval, so a node driven there (XOR2xp5
+# with its internal table transposed puts n at -2 V) would give figures from
+# currents no sweep measured. Newton iterates may pass the grid on their way.
+proc igwave::integrate::check_range {stamps voltages names} {
+    lassign $stamps index cmatrix gmatrix csource gsource tables
+    foreach table $tables {
+        lassign $table node arguments grids values
+        foreach argument $arguments grid $grids {
+            if {$argument < 0} continue
+            set volts [lindex $voltages $argument]
+            set low [lindex $grid 0]
+            set high [lindex $grid end]
+            if {$volts < $low || $volts > $high} {
+                error [format "node %s at %.3f V is off the grid of the current table of %s (%g to %g V)" \
+                    [lindex $names $argument] $volts [lindex $names $node] $low $high]
+            }
+        }
+    }
 }
 
 # F = I(V, s) + G V + Gs s and dF/dV
@@ -240,7 +280,9 @@ proc igwave::integrate::run {circuit waveform} {
     set time 0.0
     set source_value [{*}$value_proc $time]
     set voltages [dc $stamps $start $source_value]
+    check_range $stamps $voltages $nodes
     set final [dc $stamps $voltages [{*}$value_proc $input_end]]
+    check_range $stamps $final $nodes
 
     set times [list $time]
     set sources [list $source_value]
@@ -334,6 +376,7 @@ proc igwave::integrate::run {circuit waveform} {
 
         set time $next
         set voltages $guess
+        check_range $stamps $voltages $nodes
         set source_value $source_next
         lassign [forcing $stamps $voltages $source_value] force0 jacobian0
         lappend times $time

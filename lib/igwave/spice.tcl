@@ -301,6 +301,14 @@ proc igwave::spice::judge {job status} {
     set log [read $channel]
     close $channel
 
+    if {$status ne "0" && [program $run] eq "tclsh"} {
+        foreach line [split $log \n] {
+            if {[string trim $line] ne ""} {
+                return "tclsh exit status $status: [string trim $line]"
+            }
+        }
+        return "tclsh exit status $status"
+    }
     if {$status ne "0"} {
         foreach line [split $log \n] {
             if {[string match -nocase *error* $line]} {

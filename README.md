@@ -1,6 +1,6 @@
 # igwave-cellmodel
 
-igwave-cellmodel characterizes ASAP7 standard cells as current-source models (CSM). Each timing arc is reduced to a table of the output current over pin and output voltage, taken from an ngspice DC sweep of the kit's BSIM-CMG netlist, and a few constant capacitances, taken from triangle ramps. The model is integrated in Tcl against an input waveform and a load, and the NLDM Liberty that OpenSTA and Yosys read is written from those integrations. The method and its limits are described in the reference manual, `doc/manual.rst`.
+igwave-cellmodel characterizes ASAP7 standard cells as current-source models (CSM). Each timing arc is reduced to tables of the current into each of its stage outputs over the voltages that gate it, taken from ngspice DC sweeps of the kit's BSIM-CMG netlist, and a few constant capacitances, taken from triangle ramps. The model is integrated in Tcl against an input waveform and a load, and the NLDM Liberty that OpenSTA and Yosys read is written from those integrations. The method and its limits are described in the reference manual, `doc/manual.rst`.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ The machine must have tclsh 8.6, ngspice with the kit's `bsimcmg.osdi`, OpenSTA 
     make models          # characterize the default cells at tt and write the Liberty
     tclsh tests/all.tcl  # run the tests; the last line is 'N passed, N failed'
 
-`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5 and INVx1. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point check on that library, `make report` writes the cost and grid reports, and `make reports` runs both and copies the reports into `reports/`.
+`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5, XOR2xp5, BUFx8 and INVx1, less what `signoff/pending` lists. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point check on that library, `make report` writes the cost and grid reports, `make faults` measures the planted faults against the last check, and `make reports` runs all three and copies the reports into `reports/`.
 
 The command line is `bin/igwave-cellmodel`:
 
@@ -19,6 +19,7 @@ The command line is `bin/igwave-cellmodel`:
 | `liberty ?CELL ...?` | the library of the corner, less the arcs and cells that `signoff/pending` lists |
 | `study ?CELL ...?` | the unseen-point check: the CSM and the written tables at fixed points between the grid points against direct transistor runs, with `build/reports/tt/unseen_points.txt`; fails on a miss by an arc that `signoff/pending` does not list and on a listed arc that passes |
 | `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (ngspice runs and CPU seconds per cell against a brute-force table, one arc of which is run in full) and `build/reports/tt/grid_refinement.txt` |
+| `faults` | applies each patch of `tests/faults` to a copy of the project in `build/faults/NAME`, characterizes its cell there and writes `build/reports/tt/faults.txt`, the shift of every prediction at the points of the last `study` |
 | `pending` | prints `signoff/pending`, and fails where a row stands in for a built accuracy gate |
 
 | option | default | meaning |
