@@ -31,7 +31,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Couplings with no layout capacitance between their nodes read slightly negative (BUFx8 A to Y -0.004 to -0.021 fF) and stopped their arcs.
      - high
      - A coupling below 0.05 fF or 1% of the smaller node total is written as zero. Only a negative value above that floor stops an arc. The spread over bias is recorded, not a stop rule.
-     - tests ``extract-caps-1`` to ``extract-caps-10``; ``stage-floor-1`` and ``stage-floor-2``, which ramp the BUFx8 and XOR2 A to Y pairs in ngspice and find them written as zero
+     - tests ``extract-caps-1`` to ``extract-caps-11``; ``stage-floor-1`` and ``stage-floor-2``, which ramp the BUFx8 and XOR2 A to Y pairs in ngspice and find them written as zero
    * - 5
      - A coupling read from the held source with the ramped-source formula gives the NAND2 Miller capacitance with the wrong sign, and the ground capacitance twice its value.
      - medium
@@ -95,7 +95,7 @@ The two-stage build departs from the architecture in three places: each coupling
    * - 19
      - The XOR2xp5 transposed-axes fault was caught only by the integrator's limit of 8 window extensions. The transposed table puts the DC point of n at -1.985 V on A_Y_Bl, far off the table grid, where the lookup extrapolated without a message, and the entry's message would match any two failed integrations.
      - medium
-     - Every node a current table reads must stay on that table's grid at both DC solutions and at every accepted step, and a run that leaves it fails with the node and its voltage. The ``[[fault]]`` entry expects that message.
+     - Every node a current table reads must stay on that table's grid at both DC solutions and at every accepted step, and a run that leaves it fails with the node and its voltage. The ``[[fault]]`` entry expects that message. Three MAJIxp5 arcs, whose models overshoot past the 0.8 V top of their tables at the fastest slews, now fail this way and stand in ``signoff/pending`` with the voltage reached, in place of their unseen-point figures.
      - tests ``integrate-range-1`` to ``integrate-range-3``; the ``[[fault]]`` entry ``xor2_transposed_axes``; ``reports/faults.txt``
    * - 20
      - The coupling floor zeroed a real directed reading. AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1, under the 0.05 fF floor, while the reading from A1 into Y is well above it, so the model's pin charge on that arc came out 10.6% under a direct ngspice run (0.4746 fF against 0.5306 fF).

@@ -431,9 +431,7 @@ proc igwave::arcs::classify {cell arc levels} {
     }
     set pin [dict get $arc related]
     set output [dict get $arc output]
-    set side [dict get $arc side]
     set name [expr {[dict exists $arc id] ? [dict get $arc id] : "$pin to $output"}]
-
     lassign [rows $arc $levels] low high
 
     set stages [igwave::netlist::stages $cell]

@@ -35,7 +35,7 @@ A progress line goes to standard error. Any failure ends the command with a one-
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, a tool of the machine. `signoff run signoff/cellmodel.toml` reads the written library in OpenSTA and Yosys, simulates the cells again in ngspice and compares delays, slews, capacitances and the kit's tables. Only a run whose last line begins with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs the sign-off command `signoff`, a tool of the machine. `signoff run signoff/cellmodel.toml` reads the written library in OpenSTA and Yosys, simulates the cells again in ngspice and compares delays, slews, capacitances and the kit's tables. It also plants the two faults of its `[[fault]]` entries, each a patch of `tests/faults` applied to a copy, and expects each to be caught. Only a run whose last line begins with `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 `signoff/pending` is the list of everything not met or not built yet, a row each, with its reason. The Liberty writer reads it: an arc listed as `arc:CELL/ARC/CORNER` is left out of the library, and a cell listed as `cellmodel:liberty:CELL/CORNER/present` is left out whole. `signoff/cellmodel.limits.toml` is a locked copy of the specification's limits and is never edited here.
 
