@@ -166,8 +166,8 @@ Two faults of the design are planted by the ``[[fault]]`` entries of ``signoff/c
 fault                     patch                                       caught by
 ========================  ==========================================  ===========================================
 xor2_transposed_axes      the XOR2xp5 table of the internal stage,    ``bin/igwave-cellmodel characterize``, which
-                          I_n(V_pin, V_n), read with its axes         stops on the two side-0 arcs whose
-                          transposed                                  integration no longer settles
+                          I_n(V_pin, V_n), read with its axes         stops on the two side-0 arcs, whose node n
+                          transposed                                  leaves the grid of its table
 bufx8_zero_miller         the coupling between n and Y of BUFx8,      signoff's ``arcs`` check after the cell is
                           both ways, set to zero                      characterized and the library written again
 ========================  ==========================================  ===========================================

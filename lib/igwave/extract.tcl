@@ -27,9 +27,9 @@ proc igwave::extract::grid {low high step} {
     return $points
 }
 
-proc igwave::extract::dc_grid {{axes {pin out}}} {
+proc igwave::extract::dc_grid {} {
     variable settings
-    return [grid [dict get $settings dc_low] [dict get $settings dc_high] [sweep_step $axes]]
+    return [grid [dict get $settings dc_low] [dict get $settings dc_high] [dict get $settings dc_step]]
 }
 
 # instance line of the cell, with model nodes on their own nets, side pins
