@@ -104,7 +104,7 @@ proc igwave::characterize::models {kit cells build jobs} {
             }
             foreach run $arc_runs {
                 set analyses [expr {[dict exists $run analyses] ? [dict get $run analyses] : 1}]
-                dict set cell_data runs [dict get $arc id] [dict get $run name] $analyses
+                dict set cell_data runs [dict get $arc id] [dict get $run name] [list [dict get $run kind] $analyses]
             }
             lappend runs {*}$arc_runs
         }
@@ -121,9 +121,9 @@ proc igwave::characterize::models {kit cells build jobs} {
             if {[dict exists $cell_data failed $id]} continue
             set dest [file join [dict get $cell_data folder] runs $id]
             set problems {}
-            dict for {name analyses} [dict get $cell_data runs $id] {
+            dict for {name run} [dict get $cell_data runs $id] {
+                lassign $run kind analyses
                 set result [dict get $results $name]
-                set kind [lindex [split $name _] 0]
                 dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end [Cost $result $analyses]]
                 if {![dict get $result ok]} {
                     lappend problems "$name: [dict get $result reason]"

@@ -153,7 +153,7 @@ proc igwave::extract::dc_run {context arc nodes role axes dest} {
         deck [igwave::spice::render [file join $::igwave::root decks $template] $fields] \
         outputs [list $output [expr {2 * [llength $vectors]}]] \
         rows [expr {int(pow($count, [llength $axes]))}] dest $dest \
-        analyses [expr {[llength $axes] == 3 ? $count : 1}]]
+        kind dc analyses [expr {[llength $axes] == 3 ? $count : 1}]]
 }
 
 # table of the current into a model node from the cell, indexed by its axes
@@ -172,6 +172,7 @@ proc igwave::extract::dc_table {file axes} {
     if {[llength $rows] != $expected} {
         error "$file: [llength $rows] rows, expected $expected"
     }
+    set columns [lrange {1 3 5} 0 [expr {$dimensions - 1}]]
     set k 0
     set values {}
     foreach row $rows {
@@ -181,10 +182,9 @@ proc igwave::extract::dc_table {file axes} {
             set index [linsert $index 0 [expr {$rest % $count}]]
             set rest [expr {$rest / $count}]
         }
-        foreach name $axes position $index column [lrange {1 3 5} 0 [expr {$dimensions - 1}]] {
-            set volts [lindex $row $column]
-            if {abs($volts - [lindex $axis $position]) > 1e-6} {
-                set found [join [lmap name $axes column [lrange {1 3 5} 0 [expr {$dimensions - 1}]] {
+        foreach position $index column $columns {
+            if {abs([lindex $row $column] - [lindex $axis $position]) > 1e-6} {
+                set found [join [lmap name $axes column $columns {
                     string cat "$name " [lindex $row $column]}] {, }]
                 set wanted [join [lmap name $axes position $index {
                     string cat "$name " [lindex $axis $position]}] {, }]
@@ -245,7 +245,7 @@ proc igwave::extract::cap_run {context arc nodes dest} {
     dict set fields vectors [join $vectors]
     return [dict create name cap_[dict get $context cell]_[dict get $arc id] \
         deck [igwave::spice::render [file join $::igwave::root decks capramp.sp] $fields] \
-        outputs [list cap.txt $columns] rows 1000 dest $dest]
+        outputs [list cap.txt $columns] rows 1000 dest $dest kind cap]
 }
 
 # value of column at a time, by linear interpolation on the time column

@@ -107,17 +107,8 @@ proc igwave::faults::predict {kit build liberty cell clean} {
         }
         set model [dict get $cell_data models $id]
         set pin_edge [expr {[igwave::csm::out_edge $model rise] eq [dict get $record edge] ? "rise" : "fall"}]
-        set slew [dict get $record slew]
-        set load [dict get $record load]
-        set figures [igwave::csm::ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
-            [dict create kind C farads [expr {$load * 1e-15}]]]
-        dict set record csm_delay [expr {[dict get $figures delay] * 1e12}]
-        dict set record csm_slew [expr {[dict get $figures slew] * 1e12}]
-        set edge [dict get $record edge]
-        foreach figure {delay slew} kind [list cell_$edge ${edge}_transition] {
-            dict set record table_$figure [igwave::interp::bilinear {*}[dict get $tables $id $kind] $slew $load]
-        }
-        lappend records $record
+        lappend records [dict merge $record [igwave::study::predictions $model $tables $id $thresholds \
+            $pin_edge [dict get $record slew] [dict get $record load]]]
     }
     return $records
 }

@@ -134,6 +134,20 @@ proc igwave::study::transistor_figures {file vdd pin_edge out_edge thresholds} {
     return [list [expr {[dict get $figures delay] * 1e12}] [expr {[dict get $figures slew] * 1e12}]]
 }
 
+# the two predictions at a point in ps: the CSM integration and the lookup
+# of the written table
+proc igwave::study::predictions {model tables id thresholds pin_edge slew load} {
+    set figures [igwave::csm::ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
+        [dict create kind C farads [expr {$load * 1e-15}]]]
+    set out_edge [igwave::csm::out_edge $model $pin_edge]
+    set predicted [dict create csm_delay [expr {[dict get $figures delay] * 1e12}] \
+        csm_slew [expr {[dict get $figures slew] * 1e12}]]
+    foreach figure {delay slew} kind [list cell_$out_edge ${out_edge}_transition] {
+        dict set predicted table_$figure [igwave::interp::bilinear {*}[dict get $tables $id $kind] $slew $load]
+    }
+    return $predicted
+}
+
 # one record per arc, pin edge and point: the transistor figures and the two
 # predictions, the CSM integration and the written table's lookup
 proc igwave::study::records {cell_data tables thresholds results dest} {
@@ -154,16 +168,10 @@ proc igwave::study::records {cell_data tables thresholds results dest} {
                 set out_edge [igwave::csm::out_edge $model $pin_edge]
                 lassign [transistor_figures [file join $dest $cell $id ${pin_edge}_$k tran.txt] \
                     [dict get $model vdd] $pin_edge $out_edge $thresholds] spice_delay spice_slew
-                set figures [igwave::csm::ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
-                    [dict create kind C farads [expr {$load * 1e-15}]]]
                 set record [dict create cell $cell arc $id edge $out_edge slew $slew load $load \
-                    spice_delay $spice_delay spice_slew $spice_slew \
-                    csm_delay [expr {[dict get $figures delay] * 1e12}] \
-                    csm_slew [expr {[dict get $figures slew] * 1e12}]]
-                foreach figure {delay slew} kind [list cell_$out_edge ${out_edge}_transition] {
-                    dict set record table_$figure [igwave::interp::bilinear {*}[dict get $tables $id $kind] $slew $load]
-                }
-                lappend records $record
+                    spice_delay $spice_delay spice_slew $spice_slew]
+                lappend records [dict merge $record \
+                    [predictions $model $tables $id $thresholds $pin_edge $slew $load]]
             }
             incr k
         }
