@@ -68,7 +68,7 @@ Current tables
 
 Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The table holds that current, indexed by its axes in order with the last one inner. The grid reaches 0.1 V past each rail so that Miller overshoot stays inside the table. Past its edges the lookup extrapolates from the last interval.
 
-The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. Without it the XOR2xp5 B sweeps stopped once or twice on a singular matrix at the internal drain node of a transistor held off, which the runner rejects. The shunt passes at most 80 pA (0.8 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 116 uA into n and 173 uA into Y).
+The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt passes at most 80 pA (0.8 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 116 uA into n and 173 uA into Y in the tables of ``make models`` in ``.ci/run``).
 
 Capacitances
 ~~~~~~~~~~~~
@@ -84,9 +84,9 @@ coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
 
 Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread.
 
-The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads about 2.3 fF from n into Y and 1.2 fF from Y into n, against a Y total of 1.5 fF. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
+The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 
-The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1 reads 0.047 fF from Y into A1), unless it is negative. A node total or a coupling that is negative above the floor stops the arc's characterization with an error.
+The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling that is negative above the floor stops the arc's characterization with an error.
 
 Integration
 -----------

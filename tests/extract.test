@@ -268,6 +268,20 @@ test extract-table-8 {a three-axis file reads back with the first axis outer and
         [lmap index {{4 0 0} {0 4 0} {0 0 4}} {format %.3f [expr {[lindex $values {*}$index] * 1e6}]}]
 } -result {{pin n out} 37 37 37 {-11.000 -10.100 -1.100}}
 
+test extract-table-10 {a three-axis row at the wrong internal-node voltage fails, naming all three axes} -body {
+    set grid [igwave::extract::grid -0.1 0.8 [dict get $igwave::extract::settings dc_step3]]
+    set rows {}
+    foreach pin $grid {
+        foreach n $grid {
+            foreach out $grid {
+                lappend rows [list $out $pin $out $n $out $out $out 1e-6]
+            }
+        }
+    }
+    lset rows 40 3 [expr {[lindex $rows 40 3] + 0.01}]
+    igwave::extract::dc_table [extract_test::write_rows cube_offgrid.txt $rows] {pin n out}
+} -returnCodes error -match glob -result {*cube_offgrid.txt: row 40 at pin -0.1, n -0.065, out -0.025, expected pin -0.1, n -0.075, out -0.025}
+
 test extract-table-9 {a table of one or four axes fails} -body {
     igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}
 } -returnCodes error -result {a current table has 2 or 3 axes, not 1}
