@@ -107,18 +107,8 @@ proc igwave::liberty::Table {rows slews loads what positive} {
     return $written
 }
 
-# one checked cell, with every number formatted as written
-proc igwave::liberty::Cell {cell voltages} {
-    variable cell_keys
-    variable arc_keys
-    variable tables
-    Keys $cell $cell_keys "cell"
-    set name [Name [dict get $cell name] "cell name"]
-    set what "cell $name"
-    set checked [dict create name $name]
-    dict set checked area [Number [dict get $cell area] "$what area" 0 1]
-
-    set pg_pins [Dict [dict get $cell pg_pins] "$what pg_pins"]
+proc igwave::liberty::PgPins {pg_pins voltages what} {
+    Dict $pg_pins "$what pg_pins"
     set power {}
     set ground {}
     dict for {pin type} $pg_pins {
@@ -135,11 +125,12 @@ proc igwave::liberty::Cell {cell voltages} {
     if {[llength $power] != 1 || [llength $ground] != 1} {
         error "$what needs one primary_power and one primary_ground pg_pin"
     }
-    dict set checked pg_pins $pg_pins
-    dict set checked power [lindex $power 0]
-    dict set checked ground [lindex $ground 0]
+    return [dict create pg_pins $pg_pins power [lindex $power 0] ground [lindex $ground 0]]
+}
 
-    set pins [dict keys $pg_pins]
+# input and output names, none repeated and none a pg_pin
+proc igwave::liberty::PinNames {cell taken what} {
+    set names {}
     foreach group {inputs outputs} {
         set list [dict get $cell $group]
         if {[llength $list] == 0} {
@@ -147,17 +138,39 @@ proc igwave::liberty::Cell {cell voltages} {
         }
         foreach pin $list {
             Name $pin "$what pin"
-            if {$pin in $pins} {
+            if {$pin in $taken} {
                 error "$what names pin $pin twice"
             }
-            lappend pins $pin
+            lappend taken $pin
         }
-        dict set checked $group $list
+        dict set names $group $list
     }
-    set inputs [dict get $checked inputs]
-    set outputs [dict get $checked outputs]
+    return $names
+}
 
-    set functions [Dict [dict get $cell function] "$what function"]
+proc igwave::liberty::InputPins {inputs capacitances what} {
+    Dict $capacitances "$what capacitance"
+    set checked {}
+    foreach input $inputs {
+        if {![dict exists $capacitances $input]} {
+            error "$what has no capacitance of $input"
+        }
+        set pin [dict get $capacitances $input]
+        Keys $pin {rise fall} "$what capacitance of $input"
+        foreach edge {rise fall} {
+            dict set checked $input $edge \
+                [Number [dict get $pin $edge] "$what $edge capacitance of $input" 0 1]
+        }
+    }
+    if {[dict size $capacitances] != [llength $inputs]} {
+        error "$what has a capacitance for a pin that is not an input"
+    }
+    return $checked
+}
+
+proc igwave::liberty::OutputPins {outputs inputs functions limits what} {
+    Dict $functions "$what function"
+    set checked {}
     foreach output $outputs {
         if {![dict exists $functions $output]} {
             error "$what has no function for $output"
@@ -169,23 +182,7 @@ proc igwave::liberty::Cell {cell voltages} {
         error "$what has a function for a pin that is not an output"
     }
 
-    set capacitances [Dict [dict get $cell capacitance] "$what capacitance"]
-    foreach input $inputs {
-        if {![dict exists $capacitances $input]} {
-            error "$what has no capacitance of $input"
-        }
-        set pin [dict get $capacitances $input]
-        Keys $pin {rise fall} "$what capacitance of $input"
-        foreach edge {rise fall} {
-            dict set checked capacitance $input $edge \
-                [Number [dict get $pin $edge] "$what $edge capacitance of $input" 0 1]
-        }
-    }
-    if {[dict size $capacitances] != [llength $inputs]} {
-        error "$what has a capacitance for a pin that is not an input"
-    }
-
-    set limits [Dict [dict get $cell max_capacitance] "$what max_capacitance"]
+    Dict $limits "$what max_capacitance"
     foreach output $outputs {
         if {![dict exists $limits $output]} {
             error "$what has no max_capacitance of $output"
@@ -196,57 +193,96 @@ proc igwave::liberty::Cell {cell voltages} {
     if {[dict size $limits] != [llength $outputs]} {
         error "$what has a max_capacitance for a pin that is not an output"
     }
+    return $checked
+}
 
-    set arcs {}
+# the arcs of every output in the order given, keyed by output
+proc igwave::liberty::Timing {arcs inputs outputs what} {
+    variable arc_keys
+    set groups {}
+    foreach output $outputs {
+        dict set groups $output {}
+    }
     set ids {}
     set states {}
-    foreach arc [dict get $cell arcs] {
+    foreach arc $arcs {
         Keys $arc $arc_keys "$what arc"
         set id [dict get $arc id]
-        set where "$what arc $id"
         if {$id eq "" || [dict exists $ids $id]} {
             error "$what has an empty or repeated arc id \"$id\""
         }
         dict set ids $id 1
-        set related [dict get $arc related]
-        set output [dict get $arc output]
-        if {$related ni $inputs} {
-            error "$where: related pin $related is not an input"
-        }
-        if {$output ni $outputs} {
-            error "$where: output $output is not an output"
-        }
-        set sense [dict get $arc sense]
-        if {$sense ni {positive_unate negative_unate non_unate}} {
-            error "$where: timing sense \"$sense\""
-        }
-        set when [dict get $arc when]
-        set sdf [dict get $arc sdf_cond]
-        if {($when eq "") != ($sdf eq "")} {
-            error "$where: when and sdf_cond must both be given or both be empty"
-        }
-        if {$when ne ""} {
-            Expression $when [lsearch -all -inline -not -exact $inputs $related] "$where when"
-            if {[regexp {["\\]} $sdf]} {
-                error "$where: sdf_cond \"$sdf\" holds a quote or backslash"
-            }
-        }
-        if {[dict exists $states [list $related $output $when]]} {
-            error "$where repeats the arc [dict get $states [list $related $output $when]]"
-        }
-        dict set states [list $related $output $when] $id
+        set where "$what arc $id"
 
-        set slews [Index [dict get $arc slews] "$where slews"]
-        set loads [Index [dict get $arc loads] "$where loads"]
-        set written [dict create related $related output $output when $when sdf_cond $sdf \
-            sense $sense slews $slews loads $loads]
-        foreach table $tables {
-            dict set written $table [Table [dict get $arc $table] $slews $loads "$where $table" \
-                [string match *_transition $table]]
+        set group [TimingGroup $arc $inputs $outputs $where]
+        set state [list [dict get $group related] [dict get $group output] [dict get $group when]]
+        if {[dict exists $states $state]} {
+            error "$where repeats the arc [dict get $states $state]"
         }
-        lappend arcs $written
+        dict set states $state $id
+
+        dict lappend groups [dict get $group output] [dict merge $group [Tables $arc $where]]
     }
-    dict set checked arcs $arcs
+    return $groups
+}
+
+proc igwave::liberty::TimingGroup {arc inputs outputs where} {
+    set related [dict get $arc related]
+    set output [dict get $arc output]
+    if {$related ni $inputs} {
+        error "$where: related pin $related is not an input"
+    }
+    if {$output ni $outputs} {
+        error "$where: output $output is not an output"
+    }
+    set sense [dict get $arc sense]
+    if {$sense ni {positive_unate negative_unate non_unate}} {
+        error "$where: timing sense \"$sense\""
+    }
+    set when [dict get $arc when]
+    set sdf [dict get $arc sdf_cond]
+    if {($when eq "") != ($sdf eq "")} {
+        error "$where: when and sdf_cond must both be given or both be empty"
+    }
+    if {$when ne ""} {
+        Expression $when [lsearch -all -inline -not -exact $inputs $related] "$where when"
+        if {[regexp {["\\]} $sdf]} {
+            error "$where: sdf_cond \"$sdf\" holds a quote or backslash"
+        }
+    }
+    return [dict create related $related output $output when $when sdf_cond $sdf sense $sense]
+}
+
+# both indexes and the four tables on them
+proc igwave::liberty::Tables {arc where} {
+    variable tables
+    set slews [Index [dict get $arc slews] "$where slews"]
+    set loads [Index [dict get $arc loads] "$where loads"]
+    set checked [dict create slews $slews loads $loads]
+    foreach table $tables {
+        dict set checked $table [Table [dict get $arc $table] $slews $loads "$where $table" \
+            [string match *_transition $table]]
+    }
+    return $checked
+}
+
+# one checked cell, with every number formatted as written and the arcs under their outputs
+proc igwave::liberty::Cell {cell voltages} {
+    variable cell_keys
+    Keys $cell $cell_keys "cell"
+    set name [Name [dict get $cell name] "cell name"]
+    set what "cell $name"
+    set checked [dict create name $name area [Number [dict get $cell area] "$what area" 0 1]]
+
+    set checked [dict merge $checked [PgPins [dict get $cell pg_pins] $voltages $what]]
+    set checked [dict merge $checked [PinNames $cell [dict keys [dict get $checked pg_pins]] $what]]
+    set inputs [dict get $checked inputs]
+    set outputs [dict get $checked outputs]
+    dict set checked capacitance [InputPins $inputs [dict get $cell capacitance] $what]
+    set checked [dict merge $checked [OutputPins $outputs $inputs [dict get $cell function] \
+        [dict get $cell max_capacitance] $what]]
+
+    dict set checked timing [Timing [dict get $cell arcs] $inputs $outputs $what]
     return $checked
 }
 
@@ -254,10 +290,103 @@ proc igwave::liberty::Quoted {values} {
     return "\"[join $values {, }]\""
 }
 
+# library text by group, each at its fixed indent
+proc igwave::liberty::TableText {table template slews loads rows} {
+    set lines {}
+    lappend lines "        $table ($template) \{"
+    lappend lines "          index_1 ([Quoted $slews]);"
+    lappend lines "          index_2 ([Quoted $loads]);"
+    lappend lines "          values ( \\"
+    set written {}
+    foreach row $rows {
+        lappend written "            [Quoted $row]"
+    }
+    lappend lines "[join $written ", \\\n"] \\"
+    lappend lines "          );"
+    lappend lines "        \}"
+    return $lines
+}
+
+proc igwave::liberty::TimingText {group templates} {
+    variable tables
+    set slews [dict get $group slews]
+    set loads [dict get $group loads]
+    set template [dict get $templates [list $slews $loads]]
+    set lines {}
+    lappend lines "      timing () \{"
+    lappend lines "        related_pin : \"[dict get $group related]\";"
+    lappend lines "        timing_sense : [dict get $group sense];"
+    lappend lines "        timing_type : combinational;"
+    if {[dict get $group when] ne ""} {
+        lappend lines "        when : \"[dict get $group when]\";"
+        lappend lines "        sdf_cond : \"[dict get $group sdf_cond]\";"
+    }
+    foreach table $tables {
+        lappend lines {*}[TableText $table $template $slews $loads [dict get $group $table]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+proc igwave::liberty::PgPinText {pin type} {
+    set lines {}
+    lappend lines "    pg_pin ($pin) \{"
+    lappend lines "      pg_type : $type;"
+    lappend lines "      voltage_name : \"$pin\";"
+    lappend lines "    \}"
+    return $lines
+}
+
+proc igwave::liberty::InputText {cell pin} {
+    set rise [dict get $cell capacitance $pin rise]
+    set fall [dict get $cell capacitance $pin fall]
+    set lines {}
+    lappend lines "    pin ($pin) \{"
+    lappend lines "      direction : input;"
+    lappend lines "      related_power_pin : [dict get $cell power];"
+    lappend lines "      related_ground_pin : [dict get $cell ground];"
+    lappend lines "      capacitance : [expr {$rise > $fall ? $rise : $fall}];"
+    lappend lines "      rise_capacitance : $rise;"
+    lappend lines "      fall_capacitance : $fall;"
+    lappend lines "    \}"
+    return $lines
+}
+
+proc igwave::liberty::OutputText {cell pin templates} {
+    set lines {}
+    lappend lines "    pin ($pin) \{"
+    lappend lines "      direction : output;"
+    lappend lines "      function : \"[dict get $cell function $pin]\";"
+    lappend lines "      max_capacitance : [dict get $cell max_capacitance $pin];"
+    lappend lines "      related_power_pin : [dict get $cell power];"
+    lappend lines "      related_ground_pin : [dict get $cell ground];"
+    foreach group [dict get $cell timing $pin] {
+        lappend lines {*}[TimingText $group $templates]
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+proc igwave::liberty::CellText {cell templates} {
+    set lines {}
+    lappend lines "  cell ([dict get $cell name]) \{"
+    lappend lines "    area : [dict get $cell area];"
+    dict for {pin type} [dict get $cell pg_pins] {
+        lappend lines {*}[PgPinText $pin $type]
+    }
+    foreach pin [dict get $cell inputs] {
+        lappend lines {*}[InputText $cell $pin]
+    }
+    foreach pin [dict get $cell outputs] {
+        lappend lines {*}[OutputText $cell $pin $templates]
+    }
+    lappend lines "  \}"
+    return $lines
+}
+
 proc igwave::liberty::write {header cells file args} {
     variable units
     variable attributes
-    variable tables
 
     set name [file rootname [file tail $file]]
     set generator "igwave::liberty::write"
@@ -309,12 +438,14 @@ proc igwave::liberty::write {header cells file args} {
             error "cell [dict get $cell name] is given twice"
         }
         lappend names [dict get $cell name]
-        foreach arc [dict get $cell arcs] {
-            set grid [list [dict get $arc slews] [dict get $arc loads]]
-            if {![dict exists $grids $grid]} {
-                set template [format "delay_template_%dx%d_%d" \
-                    [llength [lindex $grid 0]] [llength [lindex $grid 1]] [expr {[dict size $grids] + 1}]]
-                dict set grids $grid $template
+        foreach groups [dict values [dict get $cell timing]] {
+            foreach group $groups {
+                set grid [list [dict get $group slews] [dict get $group loads]]
+                if {![dict exists $grids $grid]} {
+                    set template [format "delay_template_%dx%d_%d" \
+                        [llength [lindex $grid 0]] [llength [lindex $grid 1]] [expr {[dict size $grids] + 1}]]
+                    dict set grids $grid $template
+                }
             }
         }
         lappend checked $cell
@@ -354,66 +485,7 @@ proc igwave::liberty::write {header cells file args} {
     }
 
     foreach cell $checked {
-        lappend lines "  cell ([dict get $cell name]) \{"
-        lappend lines "    area : [dict get $cell area];"
-        dict for {pin type} [dict get $cell pg_pins] {
-            lappend lines "    pg_pin ($pin) \{"
-            lappend lines "      pg_type : $type;"
-            lappend lines "      voltage_name : \"$pin\";"
-            lappend lines "    \}"
-        }
-        foreach pin [dict get $cell inputs] {
-            set rise [dict get $cell capacitance $pin rise]
-            set fall [dict get $cell capacitance $pin fall]
-            lappend lines "    pin ($pin) \{"
-            lappend lines "      direction : input;"
-            lappend lines "      related_power_pin : [dict get $cell power];"
-            lappend lines "      related_ground_pin : [dict get $cell ground];"
-            lappend lines "      capacitance : [expr {$rise > $fall ? $rise : $fall}];"
-            lappend lines "      rise_capacitance : $rise;"
-            lappend lines "      fall_capacitance : $fall;"
-            lappend lines "    \}"
-        }
-        foreach pin [dict get $cell outputs] {
-            lappend lines "    pin ($pin) \{"
-            lappend lines "      direction : output;"
-            lappend lines "      function : \"[dict get $cell function $pin]\";"
-            lappend lines "      max_capacitance : [dict get $cell max_capacitance $pin];"
-            lappend lines "      related_power_pin : [dict get $cell power];"
-            lappend lines "      related_ground_pin : [dict get $cell ground];"
-            foreach arc [dict get $cell arcs] {
-                if {[dict get $arc output] ne $pin} {
-                    continue
-                }
-                set slews [dict get $arc slews]
-                set loads [dict get $arc loads]
-                set template [dict get $grids [list $slews $loads]]
-                lappend lines "      timing () \{"
-                lappend lines "        related_pin : \"[dict get $arc related]\";"
-                lappend lines "        timing_sense : [dict get $arc sense];"
-                lappend lines "        timing_type : combinational;"
-                if {[dict get $arc when] ne ""} {
-                    lappend lines "        when : \"[dict get $arc when]\";"
-                    lappend lines "        sdf_cond : \"[dict get $arc sdf_cond]\";"
-                }
-                foreach table $tables {
-                    lappend lines "        $table ($template) \{"
-                    lappend lines "          index_1 ([Quoted $slews]);"
-                    lappend lines "          index_2 ([Quoted $loads]);"
-                    lappend lines "          values ( \\"
-                    set rows {}
-                    foreach row [dict get $arc $table] {
-                        lappend rows "            [Quoted $row]"
-                    }
-                    lappend lines "[join $rows ", \\\n"] \\"
-                    lappend lines "          );"
-                    lappend lines "        \}"
-                }
-                lappend lines "      \}"
-            }
-            lappend lines "    \}"
-        }
-        lappend lines "  \}"
+        lappend lines {*}[CellText $cell $grids]
     }
     lappend lines "\}"
 
