@@ -6,7 +6,7 @@ namespace eval igwave {
 }
 
 foreach igwave::module {
-    kit header netlist arcs spice measure waveform interp refine extract integrate csm liberty pending characterize study cost faults
+    kit header netlist arcs spice measure waveform interp refine extract integrate csm liberty pending characterize study cost faults histogram
 } {
     set igwave::path [file join [file dirname [info script]] $igwave::module.tcl]
     if {[file exists $igwave::path]} {
