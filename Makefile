@@ -1,10 +1,10 @@
 CORNER ?= tt
 JOBS ?= 0
-CELLS ?= NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_SL BUFx8_ASAP7_75t_SL INVx1_ASAP7_75t_R
+CELLS ?= NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_SL FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL INVx1_ASAP7_75t_R
 LIBERTY = build/liberty/$(CORNER)/igwave_asap7_$(CORNER).lib
 REPORTS = build/reports/$(CORNER)
 
-.PHONY: models characterize liberty sample check report faults reports test signoff clean
+.PHONY: models characterize liberty sample check report faults reports histogram test signoff clean
 
 models: liberty
 
@@ -29,6 +29,9 @@ faults:
 reports: check report faults
 	cp $(REPORTS)/unseen_points.txt $(REPORTS)/simulation_cost.txt $(REPORTS)/grid_refinement.txt \
 		$(REPORTS)/faults.txt reports/
+
+histogram:
+	bin/igwave-cellmodel histogram -corner $(CORNER)
 
 test:
 	tclsh tests/all.tcl

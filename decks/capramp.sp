@@ -10,6 +10,7 @@ vlow low 0 0
 {{instances}}
 .tran {{step}} {{stop}} 0 {{step}}
 .control
+optran 1 1 1 0 0 0
 run
 wrdata {{output}} {{vectors}}
 quit

@@ -2,15 +2,16 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temp}}
-.option rshunt=1e10
+.option rshunt=1e10 abstol=1e-11 itl1=100 itl2=200
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vhigh high 0 {{vdd}}
 vlow low 0 0
 {{sources}}
 {{instances}}
-.dc {{sweep}}
+.dc vsweep 0 {{last}} 1
 .control
+optran 1 1 1 0 0 0
 run
 wrdata {{output}} {{vectors}}
 quit

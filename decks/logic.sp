@@ -2,6 +2,7 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temp}}
+.option abstol=1e-11
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {{sources}}
@@ -9,6 +10,7 @@ xdut {{nodes}} {{cell}}
 .control
 set wr_singlescale
 set appendwrite
+optran 1 1 1 0 0 0
 {{vectors}}
 quit
 .endc

@@ -11,6 +11,7 @@ vlow low 0 0
 {{load}}
 .tran {{step}} {{stop}} 0 {{step}}
 .control
+optran 1 1 1 0 0 0
 run
 wrdata {{output}} {{vectors}}
 quit

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had only the requirements and the plan. Each row below is a failing case that a reviewer showed, with the fix that the architecture took and the test or run that covers it here. Where the part is not built yet, the row names the ``signoff/pending`` row that holds it. Rows 13 and on come from a second review of the plan, which worked cases by reading alone.
+The architecture was reviewed before any design work by reviewers who had only the requirements and the plan. Each row below is a failing case that a reviewer showed, with the fix that the architecture took and the test or run that covers it here. Where the part is not built yet, the row names the ``signoff/pending`` row that holds it. Row 13 comes from a review of the plan that worked cases by reading alone, and rows 14 to 18 from a second round on FAx1, non-ramp inputs and RC loads, which worked cases on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Every switching net was taken as a model node, so the NAND2 stack node became a node that no table kind fits.
      - medium
      - Model nodes are stage outputs only: nets a stage drives that gate another stage, and output ports.
-     - tests ``netlist-stages-1`` to ``netlist-stages-5``, ``arcs-classify-1`` to ``arcs-classify-7`` and ``stage-arcs-1`` to ``stage-arcs-3``
+     - tests ``netlist-stages-1`` to ``netlist-stages-5``, ``arcs-classify-1`` to ``arcs-classify-7``, ``stage-arcs-1`` to ``stage-arcs-3``, and ``stage-fax1-1`` to ``stage-fax1-3``, which check the FAx1 functions and every ``when`` and sense against truth tables and find exactly the six SN arcs in which CON switches two-stage
    * - 7
      - A shoulder held at 50% of VDD makes the pin's crossing a tie that moves the delay by the whole hold time.
      - medium
@@ -77,6 +77,31 @@ The architecture was reviewed before any design work by reviewers who had only t
      - high
      - The CSM part of the stage-delay check gates CI at 5% or 2 ps, on a SPEF net and on a pi load whose resistance clearly moves the delay.
      - tests ``csm-pi-1`` to ``csm-pi-5`` (NAND2xp5 with a pi load against ngspice at 5% or 2 ps, and the far capacitor at the driver missing by more than the bound); the SPEF net and the chain stand in ``check:stage_delays``
+   * - 14
+     - FAx1's nested ``.dc`` sweeps do not converge: A to CON, CI to CON and A to SN fail gmin and source stepping, fall back to a transient operating point and were still running after 120 to 600 s. A 1e12 ohm shunt rescued only one. The pool would wait until CI's time runs out.
+     - high
+     - One serpentine ``.dc`` per table, each point started from its neighbour's solution, on every cell. Every deck turns the transient operating point off, so a point that Newton, gmin and source stepping cannot reach within ngspice's iteration counts fails its run and its arc.
+     - tests ``stage-fax1-5`` (all 24 FAx1 sweeps converge on a coarse grid), ``stage-fax1-6`` (a sweep with a node of no DC solution stops on its counts and is rejected), ``extract-nand2-4`` (the sweep order), ``spice-run-16`` and ``spice-run-17``; the FAx1 characterization in CI
+   * - 15
+     - At the decks' 0.1 ps maximum step the unseen-point runs alone cost about 30 CPU minutes (FAx1 21.6), and CI needs over 80 CPU minutes with the other checks, more than 60 minutes on two cores.
+     - high
+     - A 1 ps maximum step, shown within 0.05 ps of a 0.1 ps run on each cell's slowest and fastest point; integrations on the worker pool; the two-core wall time measured and reported.
+     - tests ``step-1`` to ``step-3`` and ``csm-pool-1``; ``reports/simulation_cost.txt``, which gives the wall time of a two-core ``.ci/run``
+   * - 16
+     - The CSM timed an RC-filtered edge from the ideal source and the transistor deck from the pin, 32.17 against 21.32 ps on NAND2 A, and timing both from the pin hides the pin capacitance.
+     - high
+     - Both sides timed from the source and from the pin, with R and C chosen so that a 30% pin-capacitance change moves the source-referenced delay past the bound.
+     - not built: ``check:non_ramp_inputs``
+   * - 17
+     - A non-ramp miss could only be listed as ``arc:``, which the Liberty writer leaves out, so an arc whose tables pass would vanish, and INVx1 with it.
+     - medium
+     - Own-check misses under their check's key (``non_ramp:``, ``rc_load:``), read only by that check and the B-source writer.
+     - not built: ``check:non_ramp_inputs``
+   * - 18
+     - One pi load (1 fF, 2 kohm, 4 fF) for every cell cannot tell BUFx8's far capacitor from a lumped one (18.02 against 19.48 ps, inside 2 ps).
+     - medium
+     - Pi loads and SPEF nets sized per cell from its load grid, and each arc confirms that resistive and lumped delays differ by more than the bound.
+     - not built: ``check:stage_delays``
 
 Two-stage arcs
 --------------
@@ -112,3 +137,33 @@ The two-stage build departs from the architecture in three places: each coupling
      - low
      - ``make faults`` writes the report, which is committed. The entry relies on signoff's ``arcs`` check, whose failing item the report of the faults check names, and the unseen-point check misses the faulty BUFx8 by more than three times the bound on the fall slew.
      - ``reports/faults.txt``; the faults check of ``signoff run``
+
+FAx1 and the sweep form
+-----------------------
+
+The FAx1 build departs from the architecture in five places. The DC sweep is one serpentine ``.dc`` with ngspice's transient operating point turned off in every deck (row 14). The grid spans -0.15 to 0.85 V instead of -0.1 to 0.8 V, because FAx1's unloaded CON passes 0.8 V at a 5 ps slew. A negative coupling into the pin is written as zero. Output crossings are read through a cubic, so that the 1 ps step holds at the fastest points (row 15). The sweep and logic decks set ``abstol`` to 10 pA. A reviewer who had no part in the change, with the architecture and the change only, worked cases on this machine. Sweeps run in reverse order matched within 0.15% of the local current (three FAx1 and XOR2 tables), so the serpentine order leaves no path in the tables. ``abstol`` moved no table current by more than 0.1%. The 1 ps step with the cubic reading stayed within 0.036 ps of a 0.1 ps run at 226 points, the whole NAND2xp5 grid among them, where a linear reading missed by up to 0.12 ps. The rows below are the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - The 0.85 V grid top leaves little margin on MAJIxp5. At 5 ps and 0.36 fF, B_Y_Ah_Cl peaks at 0.844 V in a direct run and B_Y_Al_Ch reaches -0.135 V, and with the exponential input of the non-ramp check the model of B_Y_Ah_Cl leaves the grid where the transistor peaks at 0.836 V.
+     - medium
+     - None yet. The range check fails the integration with the node and its voltage, so no extrapolated current reaches a table. The two MAJIxp5 arcs that leave the grid in ``make models`` stand in ``signoff/pending`` with the voltage reached. The span is to be set from measured peaks with a stated margin when the non-ramp check is built, and its cost measured then.
+     - tests ``integrate-range-1`` to ``integrate-range-3`` and ``stage-fax1-7``; not built: ``check:non_ramp_inputs``
+   * - 24
+     - Keeping a negative coupling into the pin made the pin capacitance worse. On FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl the model gave 1.1966 and 1.1881 fF against 1.2584 to 1.2696 fF drawn by a 5 ps ramp at CI in a direct run with 0.72 fF on CON, 4.9 to 6.4% low. With the coupling at zero it gave 1.2585 and 1.2523 fF.
+     - low
+     - A negative coupling into the pin is written as zero at any size. The Liberty value of CI comes from CI_SN_Ah_Bh and was not changed by it.
+     - test ``extract-caps-12``; the direct runs were made in the review and are not repeated in CI
+   * - 25
+     - The plan's budget no longer holds. The DC sweeps of the seven cells took 1,217 CPU s and the ramps 583 CPU s in one characterization, against about 5 minutes planned, most of it FAx1 (three-axis sweeps of 68,921 points at 107 to 120 s each).
+     - low
+     - Ramps at a 1 ps step, which reads every capacitance of NAND2xp5 within 0.002 fF of the 0.2 ps step and cuts the ramp runs by three to five times. The measured cost and the two-core wall time of ``.ci/run`` are reported.
+     - test ``extract-ramp-1``; ``reports/simulation_cost.txt``

@@ -3,7 +3,7 @@ igwave-cellmodel reference manual
 
 igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and constant capacitances of its nodes, read from triangle ramps.
 
-This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check, the cell not built yet (FAx1) and the other own checks stand in ``signoff/pending``.
+This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check or the sign-off's comparison, and the own checks not built yet, stand in ``signoff/pending``.
 
 Kit and netlists
 ----------------
@@ -53,20 +53,23 @@ Every run is a deck made from a template in ``decks/`` and is run in batch by a 
 template          analysis           recorded
 ================  =================  =========================================================
 ``logic.sp``      ``op`` per vector  output and internal stage-output levels
-``dcsweep.sp``    nested ``.dc``     current into a stage output from its forcing source over two
-                                     axes, each from -0.1 V to 0.8 V in 10 mV steps
-``dcsweep3.sp``   ``.dc`` per value  the same over three axes in 25 mV steps, the first axis
-                  of ``alter``       stepped by ``alter`` with one nested ``.dc`` a value
+``dcsweep.sp``    serpentine         current into a stage output from its forcing source over two
+                  ``.dc``            axes from -0.15 V to 0.85 V in 10 mV steps, or over three
+                                     axes in 25 mV steps
 ``capramp.sp``    ``.tran``          currents of the ramped and the held sources
 ``transient.sp``  ``.tran``          pin and output of a direct transistor run
 ================  =================  =========================================================
 
-ngspice prints model warnings on standard error for every run of this model card and exits 0 when a ``wrdata`` names a missing vector, so neither the exit code nor the log alone tells a good run. Standard error goes to a log per run, and the pipe is made blocking before ``close`` so the exit status comes back. Expected outputs are deleted before the run. A run is accepted only when it exited 0, each expected file is fresh with the expected column count and row count and no NaN, and the log holds no ``Error``, ``singular matrix`` or ``timestep too small``. A rejected run fails its arc and is never run again with looser options.
+ngspice prints model warnings on standard error for every run of this model card and exits 0 when a ``wrdata`` names a missing vector, so neither the exit code nor the log alone tells a good run. Standard error goes to a log per run, and the pipe is made blocking before ``close`` so the exit status comes back. Expected outputs are deleted before the run. A run is accepted only when it exited 0, each expected file is fresh with the expected column count and row count and no NaN, and the log holds no ``Error``, ``singular matrix``, ``timestep too small`` or ``Transient op started``. A rejected run fails its arc and is never run again with looser options.
+
+Every deck turns off ngspice's last way to an operating point, a transient from the initial state, with ``optran 1 1 1 0 0 0`` in its control section. That leaves Newton iteration, gmin stepping and source stepping, each bounded by ngspice's iteration counts, so an operating point that cannot be found stops the run with an error instead of running for minutes, and its end state is never taken for a DC solution. The test decks ``spice_no_solution.sp`` and ``spice_transient_op.sp`` show both cases on a node with no DC solution. The sweep and logic decks set ``abstol=1e-11``, because at the default of 1 pA the first operating point of the FAx1 logic deck fails every step (test ``stage-fax1-8``), where only leakage of about a nanoampere flows in the supplies. 10 pA is five orders under the currents of the tables.
 
 Current tables
 ~~~~~~~~~~~~~~
 
-Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The table holds that current, indexed by its axes in order with the last one inner. The grid reaches 0.1 V past each rail so that Miller overshoot stays inside the table. Past its edges the lookup extrapolates from the last interval.
+Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. Because every axis holds an odd number of points, the direction of an axis is the parity of the count of the axes outside it. A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds. In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
+
+ The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. The grid reaches 0.15 V past each rail so that Miller overshoot stays inside the table. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drives its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
 The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt passes at most 80 pA (0.8 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 116 uA into n and 173 uA into Y in the tables of ``make models`` in ``.ci/run``).
 
@@ -86,7 +89,7 @@ Each reading is the mean over 33 voltages between 10% and 90% of the swing, and 
 
 The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 
-The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling that is negative above the floor stops the arc's characterization with an error.
+The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error. A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI, where the open SN output, which CI also gates, moves against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
 
 Integration
 -----------
@@ -105,12 +108,12 @@ RC           a ladder of resistor and capacitor segments, with an optional capac
              at the output (one segment with it makes a pi network)
 ===========  ========================================================================
 
-The input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike.
+The input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike. The input is read as linear between samples, which is exact for a ramp whose corners are samples. The output is read through the cubic of the two samples on either side of the crossing, where all four move in the edge's direction, and as linear otherwise. The direct transistor runs use a 1 ps maximum step. With a linear reading, the output slew of the fastest kit point at 1 ps missed a 0.1 ps run by up to 0.108 ps (XOR2xp5 A_Y_Bl, pin fall at 5 ps and 0.36 fF, in a run of test ``step-2`` before the cubic was added), and with the cubic the test ``step-2`` finds every cell's slowest and fastest point, both pin edges, within 0.05 ps in delay and slew.
 
 Index grids
 ~~~~~~~~~~~
 
-Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells, 0.72 to 46.08 fF for INVx1 and 5.76 to 368.64 fF for BUFx8). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
+Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells, 0.72 to 46.08 fF for INVx1 and FAx1, and 5.76 to 368.64 fF for BUFx8). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
 
 Written library
 ---------------
@@ -125,9 +128,13 @@ committed sample                       ``liberty/igwave_asap7_tt.lib``          
 unseen-point figures                   ``build/study/tt/unseen_points.dict``           ``study``
 reports                                ``build/reports/tt/*.txt``, committed in        ``study`` and ``report``
                                        ``reports/`` by ``make reports``
+kit histogram                          ``build/reports/tt/kit_histogram.txt``          ``histogram``, after a
+                                                                                       sign-off run
 =====================================  ==============================================  ===========================
 
 Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the refined grid of the arc. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the pin's total times its swing less each coupling read into the pin times the swing of the node it was read from. ``capacitance`` is the larger of the two.
+
+Each output pin holds its own ``function``, its ``max_capacitance`` and the timing groups of the arcs to it, in the order of the cell's arcs. A cell with two outputs, such as FAx1 with CON and SN, is written the same way, and the tests ``liberty-adder-*`` check it on a cell of that shape written out in the test. The writer stops on an arc to a pin that is not one of the cell's outputs, on an output without a function or a ``max_capacitance``, and on two arcs with the same related pin, output and ``when``. A table template is made for each distinct grid and numbered in the order in which the library first uses it.
 
 The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen. A cell whose every arc is listed must itself be listed as absent, and the writer stops otherwise.
 
@@ -139,7 +146,7 @@ Checks
 Unseen-point check
 ~~~~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel study`` (``make check``) runs every characterized arc at fixed points that no table holds: the midpoints of the first, a middle and the last interval of each axis of the arc's written grid, three slews times three loads, for both edges of the pin. Of n intervals, counted from 0, the middle one is interval n/2 rounded down. At each point a direct ngspice transient of the transistor netlist, with the same ramp and capacitor as the model, is compared with two predictions:
+``bin/igwave-cellmodel study`` (``make check``) runs every characterized arc at fixed points that no table holds: the midpoints of the first, a middle and the last interval of each axis of the arc's written grid, three slews times three loads, for both edges of the pin. Of n intervals, counted from 0, the middle one is interval n/2 rounded down. At each point a direct ngspice transient of the transistor netlist, with the same ramp and capacitor as the model, is compared with two predictions. The transient lasts twice the ramp plus 100 ps plus 40 ps a femtofarad of load. At 20 ps a femtofarad, the SN output of FAx1 A_SN_Bl_CIl, rising through its three-transistor pull-up stack, had reached only 0.628 V when the run ended, with the pin falling at 7.5 ps and a 34.56 fF load, and a run whose output does not cross a threshold stops the check with the point named.
 
 ==========  ===============================================================
 prediction  source
@@ -155,7 +162,28 @@ The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt`` and ``reports/grid_refinement.txt``. The cost report gives per cell the ngspice runs, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate.
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt`` and ``reports/grid_refinement.txt``. The cost report gives per cell the ngspice runs, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the two-core run that made it.
+
+Kit histogram
+~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel histogram`` (``make histogram``) reads ``models/reference.tt.csv`` in the folder of a sign-off run, ``build/signoff/cellmodel`` unless ``-signoff`` names another, and writes ``build/reports/tt/kit_histogram.txt``. The csv is written by signoff's ``reference`` check, so the run must include that check (``signoff run signoff/cellmodel.toml`` whole, or with ``--only reference``). It lists the entries of the written delay and slew tables (``own_ps``) with the kit's value at the same index (``kit_ps``) and holds no error column. The error of an entry is formed here as ``100 (own_ps - kit_ps) / |kit_ps|`` percent, so a positive error is a library value above the kit's.
+
+For each arc class (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) the report gives the count of entries, the median of the signed error and the median of its magnitude, the worst entry and a text histogram of the signed error. The median is the middle value of the sorted errors, or the mean of the two middle values for an even count. The worst entry has the largest magnitude, and of equal ones the first in the file is kept. It is named by its cell, its arc as the csv writes it (related pin, output and ``when``, for example ``A1-Y@(A2&!B1&!B2)``), its slew and load position in the written table counted from 0, and its line in the csv. The bin edges are -50, -20, -10, -5, -2, 0, 2, 5, 10, 20 and 50 percent, with one bin below the first edge and one from the last edge up. Each bin holds its lower edge. The longest bar of a class is 50 marks, and a bin with any entry shows at least one.
+
+The run is named by its folder, by the signoff version, configuration name, verdict and reference status that its ``report.json`` gives, and by the time of the last change of ``report.json``, which holds no time of its own. Each input that ``report.json`` lists is printed with its sha256 and whether the file in its place now has the same digest, so a library written again after the run is seen.
+
+The columns are found by their header names (``cell``, ``arc``, ``table``, ``index``, ``own_ps`` and ``kit_ps``). Each of these stops the command with one line that names the file and, where there is one, the line, and no report is written:
+
+* a missing file, an empty file, or a header with no entries
+* a missing or repeated column
+* a row whose field count differs from the header's
+* a value that is not a decimal number, or a kit value of zero
+* an index that is not a slew and a load position
+* an arc class other than the four, or one of the four with no entries
+* a missing or unreadable ``report.json``, or one without the reference check
+
+The percent error is large where the kit's delay is close to zero. In the sign-off run of 2026-12-20 02:46 UTC (``--only reference``, signoff 1.6c) on the library of ``make models JOBS=2``, the worst ``cell_fall`` entry is XOR2xp5_ASAP7_75t_SL ``A-Y@(B)`` at slew position 8 and load position 0, 3.947 ps against the kit's 0.191 ps (+1970%), while the median of that class is +4.1%.
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -21,12 +21,11 @@ namespace eval cost_test {
                 cap [list [entry 1 1 2.0] [entry 1 1 2.25]] tables [list [entry 1 338 10.0] [entry 1 338 12.5]]]
     }
 
-    # a child tclsh that spins for about half a second of CPU and writes
-    # the user and system time that the kernel counts for itself
+    # a child tclsh that spins for a fixed count, about half a second of CPU,
+    # and writes the user and system time that the kernel counts for itself
     variable spinner {
-        set start [clock milliseconds]
         set x 0.0
-        while {[clock milliseconds] - $start < 500} {
+        for {set i 0} {$i < 400000} {incr i} {
             set x [expr {$x + sin($x)}]
         }
         set channel [open /proc/self/stat r]
@@ -90,6 +89,30 @@ test cost-report-1 {brute-force seconds are the measured mean times the count} -
     set row [lindex [regexp -inline -line {^NAND2xp5_ASAP7_75t_R .*$} $text] 0]
     list [lrange $row 1 end] [string match "*5 transients, 10.0 CPU seconds, 2.000 seconds a transient*" $text]
 } -result {{2 5 8 7.0 676 22.5 196 392} 1}
+
+test cost-report-2 {the wall time line gives the record's figures and the CPU sums of every cell} -body {
+    set costs [list [igwave::cost::cell [cost_test::cell_dict NAND2xp5_ASAP7_75t_R {{id A_Y_Bh}} {}]] \
+        [igwave::cost::cell [cost_test::cell_dict INVx1_ASAP7_75t_R {{id A_Y}} {}]]]
+    set brute {runs 5 analyses 5 cpu 10.0 cell NAND2xp5_ASAP7_75t_R arc A_Y_Bh}
+    set wall {cells {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R} jobs 2 spice 30.4 tables 12.6 total 44.0 date {2026-12-20 03:00}}
+    set text [igwave::cost::report $costs $brute tt "a test" $wall]
+    list [lrange [lindex [regexp -inline -line {^all .*$} $text] 0] 1 end] \
+        [regexp {took 44 s wall with 2 jobs: 30 s for the ngspice runs \(14 CPU s\) and 13 s for the table integrations \(45 CPU s\)} $text]
+} -result {{14.0 45.0} 1}
+
+test cost-wall-1 {a wall record of other cells, a missing record and a garbled time fail} -body {
+    set file [file join $cost_test::scratch wall.dict]
+    set channel [open $file w]
+    puts $channel {cells {NAND2xp5_ASAP7_75t_R} jobs 2 spice 30.4 tables 12.6 total 44.0 date {2026-12-20 03:00}}
+    close $channel
+    set found [list [dict get [igwave::cost::wall $file NAND2xp5_ASAP7_75t_R] total]]
+    lappend found [catch {igwave::cost::wall $file {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R}} message] $message
+    lappend found [catch {igwave::cost::wall [file join $cost_test::scratch nosuch.dict] NAND2xp5_ASAP7_75t_R} message] $message
+    set channel [open $file w]
+    puts $channel {cells {NAND2xp5_ASAP7_75t_R} jobs 2 spice 30.4 tables 12,6 total 44.0 date {2026-12-20 03:00}}
+    close $channel
+    lappend found [catch {igwave::cost::wall $file NAND2xp5_ASAP7_75t_R} message] $message
+} -match glob -result {44.0 1 {*wall.dict records a characterization of NAND2xp5_ASAP7_75t_R, not of the cells reported} 1 {*nosuch.dict is missing, so the wall time of the characterization is unknown} 1 {*wall.dict: tables 12,6 is not a time}}
 
 test cost-refinement-1 {the grid report lists added points and none where nothing was added} -body {
     set arcs [list \

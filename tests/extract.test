@@ -176,6 +176,11 @@ test extract-caps-5 {a negative coupling just over the floor fails} -body {
     igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.05]
 } -returnCodes error -match glob -result {coupling pin to out reads -0.081* fF, below zero and above the floor}
 
+test extract-caps-12 {a negative coupling into the pin over the floor is written as zero, into the output it fails} -body {
+    list [extract_test::summary [igwave::extract::capacitances [extract_test::readings 8 10 0.2 -0.081]]] \
+        [catch {igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.2]} message] $message
+} -match glob -result {{{pin 8 out 10} {{pin out} 0.2 {out pin} 0}} 1 {coupling pin to out reads -0.081* fF, below zero and above the floor}}
+
 test extract-caps-6 {a coupling of -0.004 to -0.021 fF over the biases is written as zero} -body {
     set readings [dict create total [dict create pin {6e-16 6.2e-16 6.4e-16} out {9e-15 9.2e-15 9.4e-15}] \
         coupling [dict create {pin out} {-4e-18 -1.2e-17 -2.1e-17} {out pin} {-5e-18 -1e-17 -1.5e-17}]]
@@ -214,17 +219,17 @@ test extract-table-1 {a table file in sweep order reads back by pin row and outp
     set j [lsearch -exact $grid 0.45]
     list [dict get $table axes] [llength $grid] [lindex $grid 0] [lindex $grid end] $i $j \
         [format %.4f [expr {[lindex [dict get $table values] $i $j] * 1e6}]]
-} -result {{pin out} 91 -0.1 0.8 40 55 -0.6000}
+} -result {{pin out} 101 -0.15 0.85 45 60 -0.6000}
 
 test extract-table-2 {a file one row short fails} -body {
     igwave::extract::dc_table [extract_test::write_rows short.txt [lrange [extract_test::dc_rows] 0 end-1]] {pin out}
-} -returnCodes error -match glob -result {*short.txt: 8280 rows, expected 8281}
+} -returnCodes error -match glob -result {*short.txt: 10200 rows, expected 10201}
 
 test extract-table-3 {a file cut inside its last line fails} -body {
     set rows [extract_test::dc_rows]
     lset rows end [lrange [lindex $rows end] 0 2]
     igwave::extract::dc_table [extract_test::write_rows cut.txt $rows] {pin out}
-} -returnCodes error -match glob -result {*cut.txt line 8281: 3 columns, expected 6}
+} -returnCodes error -match glob -result {*cut.txt line 10201: 3 columns, expected 6}
 
 test extract-table-4 {a garbled current fails} -body {
     set path [extract_test::write_rows garbled.txt [extract_test::dc_rows]]
@@ -237,15 +242,42 @@ test extract-table-4 {a garbled current fails} -body {
     igwave::extract::dc_table $path {pin out}
 } -returnCodes error -match glob -result {*garbled.txt line *: not a finite number: *e-07x}
 
-test extract-table-5 {a row at the wrong output voltage fails} -body {
+test extract-table-5 {a row at an output voltage between grid points fails} -body {
     set rows [extract_test::dc_rows]
-    lset rows 100 3 [expr {[lindex $rows 100 3] + 0.005}]
+    lset rows 110 3 [expr {[lindex $rows 110 3] + 0.005}]
     igwave::extract::dc_table [extract_test::write_rows offgrid.txt $rows] {pin out}
-} -returnCodes error -match glob -result {*offgrid.txt: row 100 at pin -0.09, out -0.00*, expected pin -0.09, out -0.01}
+} -returnCodes error -match glob -result {*offgrid.txt: row 110 at pin -0.14, out -0.05*, off the grid of pin, out in 0.01 V steps}
 
-test extract-table-6 {a sweep with the pin voltage inner fails at its second row} -body {
-    igwave::extract::dc_table [extract_test::write_rows transposed.txt [extract_test::dc_rows pin]] {pin out}
-} -returnCodes error -match glob -result {*transposed.txt: row 1 at pin -0.09, out -0.1, expected pin -0.1, out -0.09}
+test extract-table-6 {a file in serpentine order and one with the pin voltage inner read back the table of the sweep order} -body {
+    set table [igwave::extract::dc_table [extract_test::write_rows plain.txt [extract_test::dc_rows]] {pin out}]
+    set rows [extract_test::dc_rows]
+    set count [llength [igwave::extract::dc_grid]]
+    set serpentine {}
+    for {set start 0} {$start < [llength $rows]} {incr start $count} {
+        set line [lrange $rows $start [expr {$start + $count - 1}]]
+        if {($start / $count) % 2} {
+            set line [lreverse $line]
+        }
+        lappend serpentine {*}$line
+    }
+    list [expr {[igwave::extract::dc_table [extract_test::write_rows serpentine.txt $serpentine] {pin out}] eq $table}] \
+        [expr {[igwave::extract::dc_table [extract_test::write_rows transposed.txt [extract_test::dc_rows pin]] {pin out}] eq $table}]
+} -result {1 1}
+
+test extract-table-11 {a row just past either end of the grid fails} -body {
+    set rows [extract_test::dc_rows]
+    set low $rows
+    lset low 0 3 -0.16
+    lset rows end 1 0.86
+    list [catch {igwave::extract::dc_table [extract_test::write_rows low.txt $low] {pin out}} message] $message \
+        [catch {igwave::extract::dc_table [extract_test::write_rows high.txt $rows] {pin out}} message] $message
+} -match glob -result {1 {*low.txt: row 0 at pin -0.15, out -0.16, off the grid*} 1 {*high.txt: row 10200 at pin 0.86, out 0.85, off the grid*}}
+
+test extract-table-12 {a row that repeats a point in place of another fails} -body {
+    set rows [extract_test::dc_rows]
+    lset rows 5000 [lindex $rows 4999]
+    igwave::extract::dc_table [extract_test::write_rows repeated.txt $rows] {pin out}
+} -returnCodes error -match glob -result {*repeated.txt: row 5000 repeats the point at pin 0.34, out 0.35}
 
 test extract-table-7 {a missing file fails} -body {
     igwave::extract::dc_table [file join $extract_test::scratch tables nosuch.txt] {pin out}
@@ -253,7 +285,7 @@ test extract-table-7 {a missing file fails} -body {
 
 test extract-table-8 {a three-axis file reads back with the first axis outer and the last inner} -body {
     set step [dict get $igwave::extract::settings dc_step3]
-    set grid [igwave::extract::grid -0.1 0.8 $step]
+    set grid [igwave::extract::grid -0.15 0.85 $step]
     set rows {}
     foreach pin $grid {
         foreach n $grid {
@@ -266,10 +298,10 @@ test extract-table-8 {a three-axis file reads back with the first axis outer and
     set values [dict get $table values]
     list [dict get $table axes] [llength $values] [llength [lindex $values 0]] [llength [lindex $values 0 0]] \
         [lmap index {{4 0 0} {0 4 0} {0 0 4}} {format %.3f [expr {[lindex $values {*}$index] * 1e6}]}]
-} -result {{pin n out} 37 37 37 {-11.000 -10.100 -1.100}}
+} -result {{pin n out} 41 41 41 {-16.550 -15.650 -6.650}}
 
 test extract-table-10 {a three-axis row at the wrong internal-node voltage fails, naming all three axes} -body {
-    set grid [igwave::extract::grid -0.1 0.8 [dict get $igwave::extract::settings dc_step3]]
+    set grid [igwave::extract::grid -0.15 0.85 [dict get $igwave::extract::settings dc_step3]]
     set rows {}
     foreach pin $grid {
         foreach n $grid {
@@ -280,7 +312,7 @@ test extract-table-10 {a three-axis row at the wrong internal-node voltage fails
     }
     lset rows 40 3 [expr {[lindex $rows 40 3] + 0.01}]
     igwave::extract::dc_table [extract_test::write_rows cube_offgrid.txt $rows] {pin n out}
-} -returnCodes error -match glob -result {*cube_offgrid.txt: row 40 at pin -0.1, n -0.065, out -0.025, expected pin -0.1, n -0.075, out -0.025}
+} -returnCodes error -match glob -result {*cube_offgrid.txt: row 40 at pin -0.15, n -0.14*, out 0.85, off the grid of pin, n, out in 0.025 V steps}
 
 test extract-table-9 {a table of one or four axes fails} -body {
     igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}
@@ -302,6 +334,54 @@ test extract-nand2-2 {the table current at A 0.3 V, Y 0.45 V is within 1% of a s
     list [expr {$point > 1e-6}] [expr {abs($entry - $point) < 0.01 * abs($point)}] \
         [expr {abs($swapped - $point) > 0.01 * abs($point)}]
 } -result {1 1 1}
+
+test extract-nand2-4 {the NAND2 sweep steps one axis by one grid step from each point to the next, from its first corner to the pin's top row} -body {
+    extract_test::result [dict get [lindex $extract_test::runs 1] name]
+    set rows [igwave::spice::read_vectors [file join $extract_test::scratch nand2 dc_out.txt] 6]
+    set moves {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        set steps [lmap column {1 3} {
+            expr {round(([lindex $rows $k $column] - [lindex $rows $k-1 $column]) / 0.01)}}]
+        dict incr moves $steps
+    }
+    list [lrange [lindex $rows 0] 1 3] [lrange [lindex $rows end] 1 3] [lsort [dict keys $moves]] \
+        [dict get $moves {1 0}]
+} -result {{-0.15 0.0 -0.15} {0.85 10200.0 0.85} {{0 -1} {0 1} {1 0}} 100}
+
+test extract-serpentine-1 {a serpentine sweep of an even point count fails} -body {
+    igwave::extract::serpentine_sources {pin out} 90 -0.1 0.01 dc
+} -returnCodes error -result {a serpentine sweep needs an odd point count per axis, not 90}
+
+test extract-ramp-1 {the NAND2 capacitances at the 1 ps ramp step are within 0.002 fF of a 0.2 ps run in every reading} -body {
+    set saved [dict get $igwave::extract::settings ramp_step]
+    set runs {}
+    foreach step {2e-13 1e-12} {
+        dict set igwave::extract::settings ramp_step $step
+        set run [igwave::extract::cap_run $extract_test::context $extract_test::arc $extract_test::nodes \
+            [file join $extract_test::scratch ramp $step]]
+        dict set run name ramp_$step
+        lappend runs $run
+    }
+    dict set igwave::extract::settings ramp_step $saved
+    set results [igwave::spice::run $runs -jobs 2 -root [file join $extract_test::scratch run_ramp] \
+        -spiceinit [dict get $extract_test::kit spiceinit] -label ramp]
+    set caps {}
+    foreach step {2e-13 1e-12} {
+        if {![dict get $results ramp_$step ok]} {
+            error "ramp_$step: [dict get $results ramp_$step reason]"
+        }
+        lappend caps [igwave::extract::capacitances [igwave::extract::cap_readings \
+            [file join $extract_test::scratch ramp $step cap.txt] $extract_test::nodes $extract_test::vdd]]
+    }
+    lassign $caps fine coarse
+    set largest 0.0
+    foreach key {total coupling} {
+        dict for {name value} [dict get $fine $key] {
+            set largest [expr {max($largest, abs($value - [dict get $coarse $key $name]))}]
+        }
+    }
+    list $saved [expr {$largest < 2e-18}] [expr {[dict get $fine total out] > 1e-16}]
+} -result {1e-12 1 1}
 
 test extract-nand2-3 {the output total at A held at 50% of VDD is within 15% of a small-signal analysis, which a factor of 2 or a sign exceeds} -body {
     extract_test::result [dict get [lindex $extract_test::runs 2] name]

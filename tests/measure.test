@@ -116,6 +116,42 @@ test measure-crossing-18 {an empty waveform fails} -body {
 
 # arc
 
+# cubic reading of a curved output
+
+proc tanh_edge {step} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= 100.0} {set t [expr {$t + $step}]} {
+        lappend times [expr {$t * 1e-12}]
+        lappend values [expr {0.35 * (1.0 + tanh(($t - 50.0) / 10.0))}]
+    }
+    list $times $values
+}
+
+test measure-cubic-1 {on a tanh edge sampled every 4 ps the cubic finds the 10% and 90% times within 0.02 ps, where the linear reading is off by more than 0.05 ps} -body {
+    lassign [tanh_edge 4.0] times values
+    # atanh(-0.8) is 0.5 log(0.2 / 1.8)
+    set exact [expr {10.0 * 0.5 * log(0.2 / 1.8) + 50.0}]
+    set results {}
+    foreach shape {cubic linear} {
+        set time [expr {[igwave::measure::crossing $times $values 0.07 rise {} $shape] * 1e12}]
+        lappend results [expr {abs($time - $exact) < 0.02}] [expr {abs($time - $exact) > 0.05}]
+    }
+    set results
+} -result {1 0 0 1}
+
+test measure-cubic-2 {a crossing in the first interval, with no sample before it, is read as linear} -body {
+    ps [igwave::measure::crossing {0 1e-12 2e-12 3e-12} {0.2 0.5 0.6 0.65} 0.3 rise {} cubic]
+} -result 0.333333
+
+test measure-cubic-3 {where a sample of the four stands still the interval is read as linear} -body {
+    ps [igwave::measure::crossing {0 1e-12 2e-12 3e-12 4e-12} {0.0 0.0 0.5 0.6 0.65} 0.3 rise {} cubic]
+} -result 1.600000
+
+test measure-cubic-4 {an unknown shape fails} -body {
+    igwave::measure::crossing {0 1e-12 2e-12} {0.0 0.5 0.7} 0.3 rise {} spline
+} -returnCodes error -result {shape must be linear or cubic, got spline}
+
 test measure-arc-1 {ideal ramps from a wrdata file match the hand calculation} -body {
     # input 50% at 50 ps, output 50% at 70 + 20 = 90 ps, 90% at 74 ps, 10% at 106 ps
     lassign [ramps measure_ramps.dat] times vin vout

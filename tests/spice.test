@@ -196,6 +196,16 @@ test spice-run-15 {a tclsh job that stops on an error is rejected with the error
     list [dict get $result ok] [dict get $result reason]
 } -result {0 {tclsh exit status 1: waveform did not settle}}
 
+test spice-run-16 {an operating point that gmin and source stepping cannot reach fails on its count limits, with no transient fallback} -body {
+    set result [spice_run no_solution [case_text spice_no_solution.sp] {no_solution.dat 2}]
+    list [dict get $result ok] [dict get $result reason]
+} -match glob -result {0 {log holds: Error: The operating point could not be simulated successfully.}}
+
+test spice-run-17 {a point that only ngspice's transient operating point reaches is rejected} -body {
+    set result [spice_run transient_op [case_text spice_transient_op.sp] {transient_op.dat 2}]
+    list [dict get $result ok] [dict get $result reason]
+} -result {0 {log holds: Note: Transient op started}}
+
 test spice-run-10 {spiceinit lines without num_threads=1 fail} -body {
     igwave::spice::run [list [dict create name x deck [divider_deck] outputs {divider.dat 4} dest $scratch]] \
         -jobs 1 -root [file join $scratch threads] -spiceinit {{set num_threads=2}}

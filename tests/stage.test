@@ -9,13 +9,13 @@ namespace eval stage_test {
     variable kit [igwave::kit::open]
     variable vdd [dict get $kit vdd]
 
-    # the three-axis sweep at a 100 mV step, ten points an axis, to keep the
+    # the three-axis sweep at a 50 mV step, 21 points an axis, to keep the
     # test short; the step is put back when the file ends
     variable step3 [dict get $igwave::extract::settings dc_step3]
-    dict set igwave::extract::settings dc_step3 0.1
+    dict set igwave::extract::settings dc_step3 0.05
 
     variable prepared [dict create]
-    foreach cell {BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_SL} {
+    foreach cell {BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_SL FAx1_ASAP7_75t_L} {
         dict set prepared $cell [igwave::characterize::prepare $kit $cell $scratch]
     }
 
@@ -112,6 +112,143 @@ test stage-arcs-3 {an arc kind with no tables fails} -body {
     igwave::extract::sweeps three
 } -returnCodes error -result {arc kind three has no current tables}
 
+# FAx1 functions and arcs against truth tables written out
+
+namespace eval stage_test {
+    # CON and SN for A B CI = 000, 001, 010, ... 111
+    variable truth {CON {1 1 1 0 1 0 0 0} SN {1 0 0 1 0 1 1 0}}
+
+    proc evaluate {function A B CI} {
+        expr [regsub -all {\m(A|B|CI)\M} [string map {* && + ||} $function] {$\1}]
+    }
+}
+
+test stage-fax1-1 {FAx1 CON and SN functions give the full adder's inverted carry and sum at all eight input vectors} -body {
+    set functions [dict get $stage_test::prepared FAx1_ASAP7_75t_L functions]
+    set found {}
+    foreach output {CON SN} {
+        set column {}
+        foreach vector {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {
+            lappend column [stage_test::evaluate [dict get $functions $output] {*}$vector]
+        }
+        lappend found $output [expr {$column eq [dict get $stage_test::truth $output]}]
+    }
+    list [lsort [dict keys $functions]] $found
+} -result {{CON SN} {CON 1 SN 1}}
+
+test stage-fax1-2 {FAx1 has 18 arcs, each with the side state, when and sense of the truth tables} -body {
+    lmap arc [dict get $stage_test::prepared FAx1_ASAP7_75t_L arcs] {
+        list [dict get $arc id] [dict get $arc when] [dict get $arc sense]
+    }
+} -result {{A_CON_Bl_CIh {(!B * CI)} negative_unate} {A_CON_Bh_CIl {(B * !CI)} negative_unate} {B_CON_Al_CIh {(!A * CI)} negative_unate} {B_CON_Ah_CIl {(A * !CI)} negative_unate} {CI_CON_Al_Bh {(!A * B)} negative_unate} {CI_CON_Ah_Bl {(A * !B)} negative_unate} {A_SN_Bl_CIl {(!B * !CI)} negative_unate} {A_SN_Bl_CIh {(!B * CI)} positive_unate} {A_SN_Bh_CIl {(B * !CI)} positive_unate} {A_SN_Bh_CIh {(B * CI)} negative_unate} {B_SN_Al_CIl {(!A * !CI)} negative_unate} {B_SN_Al_CIh {(!A * CI)} positive_unate} {B_SN_Ah_CIl {(A * !CI)} positive_unate} {B_SN_Ah_CIh {(A * CI)} negative_unate} {CI_SN_Al_Bl {(!A * !B)} negative_unate} {CI_SN_Al_Bh {(!A * B)} positive_unate} {CI_SN_Ah_Bl {(A * !B)} positive_unate} {CI_SN_Ah_Bh {(A * B)} negative_unate}}
+
+test stage-fax1-3 {exactly the six SN arcs in which CON switches are two-stage through CON, with a three-axis SN table} -body {
+    set found {}
+    foreach arc [dict get $stage_test::prepared FAx1_ASAP7_75t_L arcs] {
+        set kind [dict get $arc stage kind]
+        if {$kind ne "single"} {
+            lappend found [dict get $arc id] [dict get $arc stage nodes] $kind [dict get $arc stage levels]
+        }
+    }
+    set found
+} -result {A_SN_Bl_CIh {A CON SN} two3 {1 0} A_SN_Bh_CIl {A CON SN} two3 {1 0} B_SN_Al_CIh {B CON SN} two3 {1 0} B_SN_Ah_CIl {B CON SN} two3 {1 0} CI_SN_Al_Bh {CI CON SN} two3 {1 0} CI_SN_Ah_Bl {CI CON SN} two3 {1 0}}
+
+test stage-fax1-4 {a function evaluated at a vector that differs from the truth table by one output bit is caught} -body {
+    set column {}
+    foreach vector {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {
+        lappend column [stage_test::evaluate {(!A * !B) + (!A * !CI)} {*}$vector]
+    }
+    expr {$column eq [dict get $stage_test::truth CON]}
+} -result 0
+
+# FAx1 sweeps: every table of the 18 arcs converges, on a coarse grid of
+# 50 mV (two axes) and 100 mV (three axes) to keep the test short
+
+namespace eval stage_test {
+    proc fax1_sweeps {name extra} {
+        variable prepared
+        variable scratch
+        variable kit
+        set saved $igwave::extract::settings
+        dict set igwave::extract::settings dc_step 0.05
+        dict set igwave::extract::settings dc_step3 0.1
+        set cell_data [dict get $prepared FAx1_ASAP7_75t_L]
+        set runs {}
+        set tables {}
+        foreach arc [dict get $cell_data arcs] {
+            set nodes [igwave::characterize::model_nodes $arc]
+            foreach {role axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+                set dest [file join $scratch $name [dict get $arc id]]
+                set run [igwave::extract::dc_run [dict get $cell_data context] $arc $nodes $role $axes $dest]
+                dict set run deck [string map [list "\n.dc " "\n$extra\n.dc "] [dict get $run deck]]
+                lappend runs $run
+                lappend tables [dict get $run name] [file join $dest dc_$role.txt] $axes
+            }
+        }
+        set results [igwave::spice::run $runs -jobs 2 -root [file join $scratch run_$name] \
+            -spiceinit [dict get $kit spiceinit] -label $name]
+        set found {}
+        foreach {run file axes} $tables {
+            set result [dict get $results $run]
+            if {[dict get $result ok]} {
+                set table [igwave::extract::dc_table $file $axes]
+                lappend found $run [llength [join [join [dict get $table values]]]]
+            } else {
+                lappend found $run [dict get $result reason]
+            }
+        }
+        set igwave::extract::settings $saved
+        return $found
+    }
+}
+
+test stage-fax1-5 {every FAx1 sweep converges to a full table: 21 x 21 points on two axes, 11 x 11 x 11 on three} -body {
+    set counts {}
+    foreach {run outcome} [stage_test::fax1_sweeps fax1_sweeps {}] {
+        dict incr counts $outcome
+    }
+    set counts
+} -result {441 18 1331 6}
+
+test stage-fax1-6 {a FAx1 sweep made to fail by a node with no DC solution stops on its count limits and is rejected} -body {
+    set extra "btrap 0 trap I = v(trap) > 0.5 ? 0 : 2e-3\nrtrap trap 0 1k"
+    set outcomes [stage_test::fax1_sweeps fax1_trapped $extra]
+    set reasons {}
+    foreach {run outcome} $outcomes {
+        dict incr reasons $outcome
+    }
+    set reasons
+} -result {{log holds: Error: The operating point could not be simulated successfully.} 24}
+
+test stage-fax1-7 {in a transistor run of FAx1 B_SN_Al_CIh at a 5 ps pin rise and 0.72 fF, the unloaded CON passes 0.8 V and stays under the 0.85 V top of the grid} -body {
+    set cell FAx1_ASAP7_75t_L
+    set arc [stage_test::arc $cell B_SN_Al_CIh]
+    set reference [igwave::kit::reference_liberty $stage_test::kit $cell]
+    set run [igwave::extract::transient_run [stage_test::context $cell] $arc [igwave::header::read $reference] \
+        rise 5e-12 0.72e-15 fax1_overshoot [file join $stage_test::scratch fax1_overshoot]]
+    dict set run deck [string map {"v(pin) v(out)" "v(pin) v(open_CON_tran)"} [dict get $run deck]]
+    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $stage_test::scratch run_overshoot] \
+        -spiceinit [dict get $stage_test::kit spiceinit] -label overshoot] fax1_overshoot]
+    set peak -1.0
+    foreach row [igwave::spice::read_vectors [file join $stage_test::scratch fax1_overshoot tran.txt] 4] {
+        set peak [expr {max($peak, [lindex $row 3])}]
+    }
+    list [dict get $result ok] [expr {$peak > 0.8}] [expr {$peak < 0.85}]
+} -result {1 1 1}
+
+test stage-fax1-8 {the FAx1 logic deck without its abstol of 10 pA fails its first operating point} -body {
+    set folder [file join $stage_test::scratch run logic FAx1_ASAP7_75t_L run]
+    set channel [open [lindex [glob [file join $folder w* logic_FAx1_ASAP7_75t_L.sp]] 0] r]
+    set deck [read $channel]
+    close $channel
+    set run [dict create name fax1_abstol deck [string map {".option abstol=1e-11\n" ""} $deck] \
+        outputs {logic.dat 3} rows 8 dest [file join $stage_test::scratch fax1_abstol]]
+    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $stage_test::scratch run_abstol] \
+        -spiceinit [dict get $stage_test::kit spiceinit] -label abstol] fax1_abstol]
+    list [string match "*abstol=1e-11*" $deck] [string match "*abstol*" [dict get $run deck]] \
+        [dict get $result ok] [dict get $result reason]
+} -result {1 0 0 {log holds: Error: The operating point could not be simulated successfully.}}
+
 # capacitance floor on pairs with no layout capacitance between them
 
 test stage-floor-1 {BUFx8 A to Y reads under 0.05 fF both ways and is written as zero, n to Y is kept} -body {
@@ -138,7 +275,7 @@ test stage-sweep-1 {the XOR2 output current at A 0.3 V, n 0.4 V, Y 0.2 V is with
     set point [lindex [igwave::spice::read_vectors [file join $stage_test::scratch op op.dat] 2] 0 1]
     list [expr {abs($point) > 1e-6}] [expr {abs($entry - $point) < 0.01 * abs($point)}] \
         [expr {abs($swapped - $point) > 0.01 * abs($point)}] [llength [dict get $table values]]
-} -result {1 1 1 10}
+} -result {1 1 1 21}
 
 dict set igwave::extract::settings dc_step3 $stage_test::step3
 namespace delete stage_test

@@ -232,6 +232,13 @@ test study-judge-11 {figures of an arc outside the study fail the judgement} -bo
 # transistor results
 
 namespace eval study_test {
+    variable thresholds {
+        input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 10 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 90 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 1
+    }
     variable studied [dict create \
         cell [dict create name $cell arcs [list {id A_Y_Bh slews {5 10 20 40} loads {0.36 0.72 1.44 2.88}}]] \
         models [dict create A_Y_Bh {vdd 0.7 arc {id A_Y_Bh sense negative_unate}}]]
@@ -245,7 +252,19 @@ test study-records-1 {a transistor run that failed stops the check} -body {
 test study-records-2 {a transistor run that left no waveform stops the check} -body {
     igwave::study::records $study_test::studied {} {} \
         {unseen_NAND2xp5_ASAP7_75t_R_A_Y_Bh_rise_0 {ok 1 reason {}}} [file join $study_test::scratch none]
-} -returnCodes error -match glob -result {couldn't open "*tran.txt": no such file or directory}
+} -returnCodes error -match glob -result {NAND2xp5_ASAP7_75t_R A_Y_Bh rise at 7.5 ps and 0.54 fF: transistor run not measured: couldn't open "*tran.txt": no such file or directory}
+
+test study-records-4 {a transistor run whose output stops short of the lower slew threshold stops the check, naming the point} -body {
+    set folder [file join $study_test::scratch short NAND2xp5_ASAP7_75t_R A_Y_Bh rise_0]
+    file mkdir $folder
+    set channel [open [file join $folder tran.txt] w]
+    foreach {time pin out} {0 0 0.7 1e-11 0.35 0.6 2e-11 0.7 0.3 3e-11 0.7 0.1 4e-11 0.7 0.08} {
+        puts $channel " $time $pin $time $out"
+    }
+    close $channel
+    igwave::study::records $study_test::studied {} $study_test::thresholds \
+        {unseen_NAND2xp5_ASAP7_75t_R_A_Y_Bh_rise_0 {ok 1 reason {}}} [file join $study_test::scratch short]
+} -returnCodes error -result {NAND2xp5_ASAP7_75t_R A_Y_Bh rise at 7.5 ps and 0.54 fF: transistor run not measured: waveform has no fall crossing of 0.07}
 
 test study-records-3 {a point with no transistor result stops the check} -body {
     igwave::study::records $study_test::studied {} {} {} $study_test::scratch

@@ -246,7 +246,9 @@ proc igwave::characterize::run {cells args} {
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set build [dict get $options -build]
     set jobs [igwave::spice::job_count [dict get $options -jobs]]
+    set started [clock milliseconds]
     set prepared [models $kit $cells $build $jobs]
+    set spice_wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # table integrations of every arc on the same pool
     set runs {}
@@ -263,8 +265,10 @@ proc igwave::characterize::run {cells args} {
             }
         }
     }
+    set tables_started [clock milliseconds]
     set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
         -spiceinit [dict get $kit spiceinit] -label tables]
+    set tables_wall [expr {([clock milliseconds] - $tables_started) / 1000.0}]
 
     set summary {}
     dict for {cell cell_data} $prepared {
@@ -277,6 +281,15 @@ proc igwave::characterize::run {cells args} {
         file rename -force $file.tmp $file
         dict set summary $cell [dict get $cell_dict failed]
     }
+
+    # wall time of this characterization, for the cost report
+    set file [file join $build models [dict get $kit corner] wall.dict]
+    set channel [open $file.tmp w]
+    puts $channel [dict create cells $cells jobs $jobs spice $spice_wall tables $tables_wall \
+        total [expr {([clock milliseconds] - $started) / 1000.0}] \
+        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]]
+    close $channel
+    file rename -force $file.tmp $file
     return $summary
 }
 

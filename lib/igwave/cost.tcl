@@ -70,7 +70,32 @@ proc igwave::cost::brute_force_runs {cell_data arc thresholds dest} {
     return $runs
 }
 
-proc igwave::cost::report {costs brute corner made} {
+# the wall time record of the characterization that made the cells
+proc igwave::cost::wall {file cells} {
+    if {![file exists $file]} {
+        error "$file is missing, so the wall time of the characterization is unknown"
+    }
+    set channel [open $file r]
+    set record [read $channel]
+    close $channel
+    foreach key {cells jobs spice tables total date} {
+        if {[catch {dict exists $record $key} found] || !$found} {
+            error "$file has no $key"
+        }
+    }
+    foreach key {spice tables total} {
+        if {![string is double -strict [dict get $record $key]] || [dict get $record $key] < 0} {
+            error "$file: $key [list [dict get $record $key]] is not a time"
+        }
+    }
+    if {[lsort [dict get $record cells]] ne [lsort $cells]} {
+        error "$file records a characterization of [join [dict get $record cells] {, }],\
+            not of the cells reported"
+    }
+    return $record
+}
+
+proc igwave::cost::report {costs brute corner made {wall {}}} {
     set lines {}
     lappend lines "Simulation cost at $corner"
     lappend lines ""
@@ -88,11 +113,26 @@ proc igwave::cost::report {costs brute corner made} {
             [dict get $cost tables analyses] [dict get $cost tables cpu] \
             [dict get $cost brute_force] [expr {$mean * [dict get $cost brute_force]}]]
     }
+    set spice 0.0
+    set tables 0.0
+    foreach cost $costs {
+        set spice [expr {$spice + [dict get $cost spice cpu]}]
+        set tables [expr {$tables + [dict get $cost tables cpu]}]
+    }
+    lappend lines [format "%-24s %4s %6s %9s %9.1f %13s %9.1f" all "" "" "" $spice "" $tables]
+    if {$wall ne ""} {
+        lappend lines ""
+        lappend lines [format "The characterization of %s took %.0f s wall with %d jobs: %.0f s for the ngspice\
+            runs (%.0f CPU s) and %.0f s for the table integrations (%.0f CPU s)." \
+            [dict get $wall date] [dict get $wall total] [dict get $wall jobs] [dict get $wall spice] $spice \
+            [dict get $wall tables] $tables]
+    }
     lappend lines ""
     lappend lines [format "The brute-force table of %s %s was run in full: %d transients, %.1f CPU seconds,\
-        %.3f seconds a transient at a 0.1 ps maximum step. Each cell's brute-force seconds are that mean times\
+        %.3f seconds a transient at a %g ps maximum step. Each cell's brute-force seconds are that mean times\
         its count of arcs x 2 output edges x grid points." \
-        [dict get $brute cell] [dict get $brute arc] [dict get $brute runs] [dict get $brute cpu] $mean]
+        [dict get $brute cell] [dict get $brute arc] [dict get $brute runs] [dict get $brute cpu] $mean \
+        [expr {[dict get $igwave::extract::settings transient_step] * 1e12}]]
     return [join $lines \n]
 }
 
@@ -168,7 +208,8 @@ proc igwave::cost::reports {cells args} {
     set written {}
     foreach {name text} [list \
         simulation_cost.txt [report $costs $brute $corner \
-            "bin/igwave-cellmodel report on $date from the characterization in $build, on [exec nproc] cores"] \
+            "bin/igwave-cellmodel report on $date from the characterization in $build, on [exec nproc] cores" \
+            [wall [file join $build models $corner wall.dict] $cells]] \
         grid_refinement.txt [refinement_report $cell_dicts $corner \
             "bin/igwave-cellmodel report on $date from the characterization in $build"]] {
         set file [file join $folder $name]

@@ -1,11 +1,12 @@
 namespace eval igwave::extract {
     variable settings {
-        dc_low -0.1
-        dc_high 0.8
+        dc_low -0.15
+        dc_high 0.85
         dc_step 0.01
         dc_step3 0.025
+        transient_step 1e-12
         ramp_time 2e-10
-        ramp_step 2e-13
+        ramp_step 1e-12
         bias_fractions {0.1 0.5 0.9}
         sample_low 0.1
         sample_high 0.9
@@ -101,21 +102,48 @@ proc igwave::extract::sweep_step {axes} {
     return [dict get $settings [expr {[llength $axes] == 3 ? "dc_step3" : "dc_step"}]]
 }
 
-# DC sweep of the current into one model node over the nodes that gate it.
-# Two axes are a nested .dc; a third, the first, is stepped by alter with
-# one nested .dc per value. Model nodes off the axes are held at 0 V when
-# they are inputs and left open otherwise.
+# sources of a serpentine sweep over the axes: one .dc of vsweep counts
+# through every grid point in reflected order, so that each point differs
+# from the one before by one step on one axis and starts from its solution.
+# A nested .dc starts every row from a fresh operating point, and on FAx1
+# those restarts fell back to gmin stepping or a transient operating point.
+# Each axis voltage is a function of the sweep count alone, never of another
+# solved node, so that it is exact from the second Newton iteration on. With
+# an odd point count a digit's reflection is the parity of the count above it.
+proc igwave::extract::serpentine_sources {axes points low step suffix} {
+    if {$points % 2 == 0} {
+        error "a serpentine sweep needs an odd point count per axis, not $points"
+    }
+    set dimensions [llength $axes]
+    set count "(v(sweep_$suffix)+0.5)"
+    set lines [list "vsweep sweep_$suffix 0 0"]
+    set d 0
+    foreach axis $axes {
+        set below [expr {int(pow($points, $dimensions - 1 - $d))}]
+        set above [expr {$below * $points}]
+        set digit "(floor($count/$below) - $points*floor($count/$above))"
+        set parity "(floor($count/$above) - 2*floor((floor($count/$above)+0.5)/2))"
+        lappend lines "b$axis ${axis}_drive_$suffix 0 V = $low + $step*($digit + $parity*([expr {$points - 1}] - 2*$digit))"
+        incr d
+    }
+    return $lines
+}
+
+# DC sweep of the current into one model node over the nodes that gate it,
+# as one serpentine .dc. Model nodes off the axes are held at 0 V when they
+# are inputs and left open otherwise.
 proc igwave::extract::dc_run {context arc nodes role axes dest} {
     variable settings
     set low [dict get $settings dc_low]
     set high [dict get $settings dc_high]
     set step [sweep_step $axes]
+    set count [llength [grid $low $high $step]]
     set suffix dc
-    set sources {}
+    set sources [serpentine_sources $axes $count $low $step $suffix]
     set vectors {}
     foreach axis $axes {
         set point [node_point [dict get $nodes $axis] $axis $suffix]
-        lappend sources "v$axis $point 0 0"
+        lappend sources "v$axis $point ${axis}_drive_$suffix 0"
         lappend vectors v($point)
     }
     lappend vectors i(v$role)
@@ -128,32 +156,17 @@ proc igwave::extract::dc_run {context arc nodes role axes dest} {
     }
     set nets [port_nets $nodes $suffix [concat $axes $held]]
     set output dc_$role.txt
+    set rows [expr {int(pow($count, [llength $axes]))}]
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $role"]
     dict set fields sources [join $sources \n]
     dict set fields instances [instance $context $arc $nets $suffix]
+    dict set fields last [expr {$rows - 1}]
     dict set fields output $output
     dict set fields vectors [join $vectors]
-    set count [llength [grid $low $high $step]]
-    lassign [lrange $axes end-1 end] outer inner
-    set sweep "v$inner $low $high $step v$outer $low $high $step"
-    if {[llength $axes] == 2} {
-        dict set fields sweep $sweep
-        set template dcsweep.sp
-    } else {
-        set commands {}
-        foreach value [grid $low $high $step] {
-            lappend commands "alter v[lindex $axes 0] $value" "dc $sweep" "wrdata $output [join $vectors]"
-        }
-        dict unset fields vectors
-        dict unset fields output
-        dict set fields commands [join $commands \n]
-        set template dcsweep3.sp
-    }
     return [dict create name dc_${role}_[dict get $context cell]_[dict get $arc id] \
-        deck [igwave::spice::render [file join $::igwave::root decks $template] $fields] \
+        deck [igwave::spice::render [file join $::igwave::root decks dcsweep.sp] $fields] \
         outputs [list $output [expr {2 * [llength $vectors]}]] \
-        rows [expr {int(pow($count, [llength $axes]))}] dest $dest \
-        kind dc analyses [expr {[llength $axes] == 3 ? $count : 1}]]
+        rows $rows dest $dest kind dc analyses 1]
 }
 
 # table of the current into a model node from the cell, indexed by its axes
@@ -161,7 +174,9 @@ proc igwave::extract::dc_run {context arc nodes role axes dest} {
 # terminal of the forcing source, which is the current the cell delivers
 proc igwave::extract::dc_table {file axes} {
     variable settings
-    set axis [grid [dict get $settings dc_low] [dict get $settings dc_high] [sweep_step $axes]]
+    set low [dict get $settings dc_low]
+    set step [sweep_step $axes]
+    set axis [grid $low [dict get $settings dc_high] $step]
     set count [llength $axis]
     set dimensions [llength $axes]
     if {$dimensions ni {2 3}} {
@@ -172,37 +187,55 @@ proc igwave::extract::dc_table {file axes} {
     if {[llength $rows] != $expected} {
         error "$file: [llength $rows] rows, expected $expected"
     }
+
+    # each row by its voltages, whatever the order of the sweep
     set columns [lrange {1 3 5} 0 [expr {$dimensions - 1}]]
     set k 0
-    set values {}
     foreach row $rows {
         set index {}
-        set rest $k
-        for {set d [expr {$dimensions - 1}]} {$d >= 0} {incr d -1} {
-            set index [linsert $index 0 [expr {$rest % $count}]]
-            set rest [expr {$rest / $count}]
-        }
-        foreach position $index column $columns {
-            if {abs([lindex $row $column] - [lindex $axis $position]) > 1e-6} {
+        foreach column $columns {
+            set value [lindex $row $column]
+            set position [expr {int(round(($value - $low) / $step))}]
+            if {$position < 0 || $position >= $count || abs($value - [lindex $axis $position]) > 1e-6} {
                 set found [join [lmap name $axes column $columns {
                     string cat "$name " [lindex $row $column]}] {, }]
-                set wanted [join [lmap name $axes position $index {
-                    string cat "$name " [lindex $axis $position]}] {, }]
-                error "$file: row $k at $found, expected $wanted"
+                error "$file: row $k at $found, off the grid of [join $axes {, }] in [format %g $step] V steps"
             }
+            lappend index $position
         }
-        lappend values [lindex $row end]
+        if {[info exists current($index)]} {
+            set found [join [lmap name $axes position $index {
+                string cat "$name " [lindex $axis $position]}] {, }]
+            error "$file: row $k repeats the point at $found"
+        }
+        set current($index) [lindex $row end]
         incr k
     }
-    set grids [lrepeat $dimensions $axis]
-    for {set d [expr {$dimensions - 1}]} {$d > 0} {incr d -1} {
-        set grouped {}
-        for {set start 0} {$start < [llength $values]} {incr start $count} {
-            lappend grouped [lrange $values $start [expr {$start + $count - 1}]]
+
+    # nested lists, the first axis outer
+    set values {}
+    if {$dimensions == 2} {
+        for {set i 0} {$i < $count} {incr i} {
+            set line {}
+            for {set j 0} {$j < $count} {incr j} {
+                lappend line $current([list $i $j])
+            }
+            lappend values $line
         }
-        set values $grouped
+    } else {
+        for {set i 0} {$i < $count} {incr i} {
+            set plane {}
+            for {set j 0} {$j < $count} {incr j} {
+                set line {}
+                for {set l 0} {$l < $count} {incr l} {
+                    lappend line $current([list $i $j $l])
+                }
+                lappend plane $line
+            }
+            lappend values $plane
+        }
     }
-    return [dict create axes $axes grids $grids values $values]
+    return [dict create axes $axes grids [lrepeat $dimensions $axis] values $values]
 }
 
 # triangle ramp of each model node in turn, the others held at each bias
@@ -245,7 +278,8 @@ proc igwave::extract::cap_run {context arc nodes dest} {
     dict set fields vectors [join $vectors]
     return [dict create name cap_[dict get $context cell]_[dict get $arc id] \
         deck [igwave::spice::render [file join $::igwave::root decks capramp.sp] $fields] \
-        outputs [list cap.txt $columns] rows 1000 dest $dest kind cap]
+        outputs [list cap.txt $columns] rows [expr {int(round(2 * $ramp / [dict get $settings ramp_step]))}] \
+        dest $dest kind cap]
 }
 
 # value of column at a time, by linear interpolation on the time column
@@ -370,7 +404,10 @@ proc igwave::extract::capacitances {readings} {
     }
 
     # a small reading is kept where the other reading of its pair shows
-    # real capacitance, unless it is negative
+    # real capacitance, unless it is negative. A negative reading into the
+    # pin is zero at any size: it enters only the pin capacitance, and on
+    # FAx1 CI_CON_Al_Bh, where the open SN output moves against CON, keeping
+    # it put the pin capacitance 5 to 6% under the charge of a direct run.
     set couplings {}
     dict for {pair value} $means {
         lassign $pair ramped held
@@ -378,7 +415,7 @@ proc igwave::extract::capacitances {readings} {
             [dict get $settings floor_fraction] * min([dict get $totals $ramped], [dict get $totals $held]))}]
         set reverse [list $held $ramped]
         set paired [expr {[dict exists $means $reverse] && abs([dict get $means $reverse]) >= $floor}]
-        if {abs($value) < $floor && ($value < 0 || !$paired)} {
+        if {(abs($value) < $floor && ($value < 0 || !$paired)) || ($value < 0 && $held eq "pin")} {
             set value 0.0
         } elseif {$value < 0} {
             error "coupling $ramped to $held reads [format %.4g [expr {$value * 1e15}]] fF, below zero and above the floor"
@@ -391,6 +428,7 @@ proc igwave::extract::capacitances {readings} {
 # direct transistor transient of one arc edge: a ramp at the pin and a
 # capacitor at the output
 proc igwave::extract::transient_run {context arc thresholds pin_edge slew load name dest} {
+    variable settings
     set kit [dict get $context kit]
     set vdd [dict get $kit vdd]
     set pin [dict get $arc related]
@@ -401,13 +439,16 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
     } else {
         set waveform [igwave::waveform::ramp 1e-12 $duration $vdd 0.0]
     }
-    set stop [expr {2 * $duration + 1e-10 + 2e-11 * $load * 1e15}]
+    # the stop is a whole number of steps: ngspice stopped a BUFx8 run at
+    # 280 ps and 276.48 fF with a step too small, 0.2 ps short of its stop
+    set step [dict get $settings transient_step]
+    set stop [expr {ceil((2 * $duration + 1e-10 + 4e-11 * $load * 1e15) / $step - 1e-6) * $step}]
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge"]
     dict set fields sources "vpin pin 0 [igwave::waveform::pwl $waveform]"
     dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
     dict set fields load [format "cload out 0 %g" $load]
-    dict set fields step 1e-13
-    dict set fields stop [format %g $stop]
+    dict set fields step $step
+    dict set fields stop [format %.12g $stop]
     dict set fields output tran.txt
     dict set fields vectors "v(pin) v(out)"
     return [dict create name $name \

@@ -317,7 +317,7 @@ proc igwave::spice::judge {job status} {
         }
         return "ngspice exit status $status"
     }
-    foreach pattern {error {singular matrix} {timestep too small}} {
+    foreach pattern {error {singular matrix} {timestep too small} {transient op started}} {
         foreach line [split $log \n] {
             if {[string match -nocase "*$pattern*" $line]} {
                 return "log holds: [string trim $line]"

@@ -166,8 +166,11 @@ proc igwave::study::records {cell_data tables thresholds results dest} {
                     error "$cell $id $pin_edge at $slew ps and $load fF: transistor run failed: [dict get $result reason]"
                 }
                 set out_edge [igwave::csm::out_edge $model $pin_edge]
-                lassign [transistor_figures [file join $dest $cell $id ${pin_edge}_$k tran.txt] \
-                    [dict get $model vdd] $pin_edge $out_edge $thresholds] spice_delay spice_slew
+                if {[catch {transistor_figures [file join $dest $cell $id ${pin_edge}_$k tran.txt] \
+                        [dict get $model vdd] $pin_edge $out_edge $thresholds} figures]} {
+                    error "$cell $id $pin_edge at $slew ps and $load fF: transistor run not measured: $figures"
+                }
+                lassign $figures spice_delay spice_slew
                 set record [dict create cell $cell arc $id edge $out_edge slew $slew load $load \
                     spice_delay $spice_delay spice_slew $spice_slew]
                 lappend records [dict merge $record \
