@@ -83,7 +83,7 @@ test step-2 {at each cell's slowest and fastest kit grid point, both pin edges, 
     list [dict size $step_test::points] $misses
 } -result {28 {}}
 
-test step-3 {the 0.1 ps and 1 ps decks of a point differ in their step alone} -body {
+test step-3 {the 0.1 ps and 1 ps decks of a point differ in their .tran line alone} -body {
     set context [dict create kit $step_test::kit cell INVx1_ASAP7_75t_R netlist inv.sp ports {VSS VDD A Y} \
         inputs A outputs Y]
     set arc {id A_Y related A output Y side {} sense negative_unate}
@@ -97,20 +97,22 @@ test step-3 {the 0.1 ps and 1 ps decks of a point differ in their step alone} -b
     }
     dict set igwave::extract::settings transient_step $step_test::product_step
     lassign $decks fine coarse
-    list [expr {$fine eq $coarse}] [expr {[string map {1e-13 1e-12} $fine] eq $coarse}] \
-        [regexp {\.tran 1e-12 \S+ 0 1e-12} $coarse]
-} -result {0 1 1}
+    set strip {deck {regsub -line {^\.tran .*$} $deck {}}}
+    list [expr {$fine eq $coarse}] [expr {[apply $strip $fine] eq [apply $strip $coarse]}] \
+        [regexp {\.tran 1e-13 \S+ 0 1e-13} $fine] [regexp {\.tran 1e-12 \S+ 0 1e-12} $coarse]
+} -result {0 1 1 1}
 
-test step-4 {a transient stops on a whole number of steps, as at BUFx8's 280 ps and 276.48 fF where ngspice stopped 0.2 ps short} -body {
+test step-4 {a transient stops half a step off the step grid, as at BUFx8's 280 ps and 276.48 fF, where ngspice ended on a step too small at a stop 0.2 ps off it} -body {
     set context [dict create kit $step_test::kit cell BUFx8_ASAP7_75t_SL netlist buf.sp ports {VSS VDD A Y} \
         inputs A outputs Y]
     set arc {id A_Y related A output Y side {} sense positive_unate}
     set thresholds {slew_lower_threshold_pct_fall 10 slew_upper_threshold_pct_fall 90 slew_derate_from_library 1}
     set deck [dict get [igwave::extract::transient_run $context $arc $thresholds fall 2.8e-10 2.7648e-13 x x] deck]
     regexp {\.tran (\S+) (\S+) 0} $deck -> step stop
-    # 2 x 350 ps + 100 ps + 40 ps/fF x 276.48 fF = 11859.2 ps, up to 11860 steps
-    list $step $stop [expr {abs($stop / $step - round($stop / $step)) < 1e-6}]
-} -result {1e-12 1.186e-08 1}
+    # 2 x 350 ps + 100 ps + 40 ps/fF x 276.48 fF = 11859.2 ps, up to 11860 steps and a half
+    set fraction [expr {$stop / $step - floor($stop / $step)}]
+    list $step $stop [expr {abs($fraction - 0.5) < 1e-6}]
+} -result {1e-12 1.18605e-08 1}
 
 namespace delete step_test
 cleanupTests

@@ -439,10 +439,13 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
     } else {
         set waveform [igwave::waveform::ramp 1e-12 $duration $vdd 0.0]
     }
-    # the stop is a whole number of steps: ngspice stopped a BUFx8 run at
-    # 280 ps and 276.48 fF with a step too small, 0.2 ps short of its stop
+    # the stop lies half a step off the step grid. Near a multiple of the
+    # step ngspice ended some runs with a step too small at the stop time,
+    # as BUFx8 at 5 ps and 5.76 fF with a 0.1 ps step and at 280 ps and
+    # 276.48 fF with a 1 ps step, and half a step off it ended every run
+    # tried so.
     set step [dict get $settings transient_step]
-    set stop [expr {ceil((2 * $duration + 1e-10 + 4e-11 * $load * 1e15) / $step - 1e-6) * $step}]
+    set stop [expr {(ceil((2 * $duration + 1e-10 + 4e-11 * $load * 1e15) / $step - 1e-6) + 0.5) * $step}]
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge"]
     dict set fields sources "vpin pin 0 [igwave::waveform::pwl $waveform]"
     dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
