@@ -163,7 +163,7 @@ The FAx1 build departs from the architecture in five places. The DC sweep is one
      - A negative coupling into the pin is written as zero at any size. The Liberty value of CI comes from CI_SN_Ah_Bh and was not changed by it.
      - test ``extract-caps-12``; the direct runs were made in the review and are not repeated in CI
    * - 25
-     - The plan's budget no longer holds. The DC sweeps of the seven cells took 1,217 CPU s and the ramps 583 CPU s in one characterization, against about 5 minutes planned, most of it FAx1 (three-axis sweeps of 68,921 points at 107 to 120 s each).
+     - The plan's budget no longer holds. The DC sweeps of the seven cells took 1,217 CPU s and the ramps 583 CPU s in the characterization the review read (ramps at 0.2 ps, eight jobs), against about 5 minutes planned, most of it FAx1 (three-axis sweeps of 68,921 points at 107 to 120 s each).
      - low
-     - Ramps at a 1 ps step, which reads every capacitance of NAND2xp5 within 0.002 fF of the 0.2 ps step and cuts the ramp runs by three to five times. The measured cost and the two-core wall time of ``.ci/run`` are reported.
+     - Ramps at a 1 ps step, which reads every capacitance of NAND2xp5 within 0.002 fF of the 0.2 ps step. In the two-core ``.ci/run`` that made ``reports/simulation_cost.txt`` all ngspice runs of the characterization took 917 CPU s and the table integrations 902 CPU s, and the whole run 2,137 s wall, inside CI's 60 minutes.
      - test ``extract-ramp-1``; ``reports/simulation_cost.txt``
