@@ -274,22 +274,16 @@ proc igwave::characterize::run {cells args} {
     dict for {cell cell_data} $prepared {
         set reference [dict get $cell_data reference]
         set cell_dict [cell_tables $kit $cell_data [dict get $cell_data grid] $results]
-        set file [file join [dict get $cell_data folder] cell.dict]
-        set channel [open $file.tmp w]
-        puts $channel [dict create reference $reference cell $cell_dict]
-        close $channel
-        file rename -force $file.tmp $file
+        igwave::write_file [file join [dict get $cell_data folder] cell.dict] \
+            [dict create reference $reference cell $cell_dict]
         dict set summary $cell [dict get $cell_dict failed]
     }
 
     # wall time of this characterization, for the cost report
-    set file [file join $build models [dict get $kit corner] wall.dict]
-    set channel [open $file.tmp w]
-    puts $channel [dict create cells $cells jobs $jobs spice $spice_wall tables $tables_wall \
-        total [expr {([clock milliseconds] - $started) / 1000.0}] \
-        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]]
-    close $channel
-    file rename -force $file.tmp $file
+    igwave::write_file [file join $build models [dict get $kit corner] wall.dict] \
+        [dict create cells $cells jobs $jobs spice $spice_wall tables $tables_wall \
+            total [expr {([clock milliseconds] - $started) / 1000.0}] \
+            date [clock format [clock seconds] -format "%Y-%m-%d %H:%M" -gmt 1]]
     return $summary
 }
 

@@ -204,7 +204,6 @@ proc igwave::cost::reports {cells args} {
 
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set folder [file join $build reports $corner]
-    file mkdir $folder
     set written {}
     foreach {name text} [list \
         simulation_cost.txt [report $costs $brute $corner \
@@ -212,11 +211,7 @@ proc igwave::cost::reports {cells args} {
             [wall [file join $build models $corner wall.dict] $cells]] \
         grid_refinement.txt [refinement_report $cell_dicts $corner \
             "bin/igwave-cellmodel report on $date from the characterization in $build"]] {
-        set file [file join $folder $name]
-        set channel [open $file w]
-        puts $channel $text
-        close $channel
-        lappend written $file
+        lappend written [igwave::write_file [file join $folder $name] $text]
     }
     return $written
 }

@@ -5,11 +5,7 @@ namespace eval igwave::csm {}
 # current table into that node), caps (from igwave::extract::capacitances).
 
 proc igwave::csm::save {model file} {
-    file mkdir [file dirname $file]
-    set channel [open $file.tmp w]
-    puts $channel $model
-    close $channel
-    file rename -force $file.tmp $file
+    igwave::write_file $file $model
 }
 
 proc igwave::csm::load {file} {

@@ -294,10 +294,5 @@ proc igwave::histogram::write {args} {
     set made "bin/igwave-cellmodel histogram on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
         [llength $entries] entries of $csv"
     set text [report $entries $run $csv $corner $made]
-    set file [file join $build reports $corner kit_histogram.txt]
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel $text
-    close $channel
-    return $file
+    return [igwave::write_file [file join $build reports $corner kit_histogram.txt] $text]
 }

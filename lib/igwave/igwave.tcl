@@ -5,6 +5,17 @@ namespace eval igwave {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
+# a text file written whole under a temporary name, then renamed, with its
+# folder made where it is missing
+proc igwave::write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file.tmp w]
+    puts $channel $text
+    close $channel
+    file rename -force $file.tmp $file
+    return $file
+}
+
 foreach igwave::module {
     kit header netlist arcs spice measure waveform interp refine extract integrate csm liberty pending characterize study cost faults histogram
 } {

@@ -34,10 +34,24 @@ proc igwave::measure::check_waveform {times values} {
     }
 }
 
+# value less the level of the Lagrange cubic through four sample times
+proc igwave::measure::Cubic {times weights level time} {
+    set sum [expr {-$level}]
+    foreach ti $times weight $weights k {0 1 2 3} {
+        set term $weight
+        foreach tj $times j {0 1 2 3} {
+            if {$j != $k} {
+                set term [expr {$term * ($time - $tj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}
+
 # time at which a cubic through four samples reaches the level, found by
 # bisection inside the interval of samples 1 and 2, which it brackets
 proc igwave::measure::cubic_crossing {times values level} {
-    lassign $times t0 t1 t2 t3
     set weights {}
     foreach ti $times k {0 1 2 3} {
         set denominator 1.0
@@ -51,25 +65,11 @@ proc igwave::measure::cubic_crossing {times values level} {
         }
         lappend weights [expr {[lindex $values $k] / $denominator}]
     }
-    set cubic {{times weights level time} {
-        set sum [expr {-$level}]
-        foreach ti $times weight $weights k {0 1 2 3} {
-            set term $weight
-            foreach tj $times j {0 1 2 3} {
-                if {$j != $k} {
-                    set term [expr {$term * ($time - $tj)}]
-                }
-            }
-            set sum [expr {$sum + $term}]
-        }
-        return $sum
-    }}
-    set low $t1
-    set high $t2
+    lassign [lrange $times 1 2] low high
     set low_value [expr {[lindex $values 1] - $level}]
     for {set iteration 0} {$iteration < 60} {incr iteration} {
         set middle [expr {0.5 * ($low + $high)}]
-        set value [apply $cubic $times $weights $level $middle]
+        set value [Cubic $times $weights $level $middle]
         if {($value < 0.0) == ($low_value < 0.0)} {
             set low $middle
             set low_value $value

@@ -397,13 +397,8 @@ proc igwave::study::unseen {cells args} {
     set made "bin/igwave-cellmodel study on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
         [llength $records] points of [llength $cells] cells, from $liberty and the models beside it"
     set text [report $records $judged $listed $corner $made]
-    set file [file join $build reports $corner unseen_points.txt]
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel $text
-    close $channel
-    set channel [open [file join $build study $corner unseen_points.dict] w]
-    puts $channel [dict create records $records verdicts [dict get $judged verdicts]]
-    close $channel
+    set file [igwave::write_file [file join $build reports $corner unseen_points.txt] $text]
+    igwave::write_file [file join $build study $corner unseen_points.dict] \
+        [dict create records $records verdicts [dict get $judged verdicts]]
     return [dict create report $file failures [dict get $judged failures] records [llength $records]]
 }
