@@ -62,12 +62,12 @@ template          analysis           recorded
 
 ngspice prints model warnings on standard error for every run of this model card and exits 0 when a ``wrdata`` names a missing vector, so neither the exit code nor the log alone tells a good run. Standard error goes to a log per run, and the pipe is made blocking before ``close`` so the exit status comes back. Expected outputs are deleted before the run. A run is accepted only when it exited 0, each expected file is fresh with the expected column count and row count and no NaN, and the log holds no ``Error``, ``singular matrix``, ``timestep too small`` or ``Transient op started``. A rejected run fails its arc and is never run again with looser options.
 
-Every deck turns off ngspice's last way to an operating point, a transient from the initial state, with ``optran 1 1 1 0 0 0`` in its control section. That leaves Newton iteration, gmin stepping and source stepping, each bounded by ngspice's iteration counts, so an operating point that cannot be found stops the run with an error instead of running for minutes, and its end state is never taken for a DC solution. The test decks ``spice_no_solution.sp`` and ``spice_transient_op.sp`` show both cases on a node with no DC solution. The sweep and logic decks set ``abstol=1e-11``, because at the default of 1 pA the first operating point of the FAx1 logic deck fails every step (test ``stage-fax1-8``), where only leakage of about a nanoampere flows in the supplies. 10 pA is five orders under the currents of the tables.
+Every deck turns off ngspice's last way to an operating point, a transient from the initial state, with ``optran 1 1 1 0 0 0`` in its control section. That leaves Newton iteration, gmin stepping and source stepping, each bounded by ngspice's iteration counts, so an operating point that cannot be found stops the run with an error instead of running for minutes, and its end state is never taken for a DC solution. The test decks ``spice_no_solution.sp`` and ``spice_transient_op.sp`` show both cases on a node with no DC solution. The sweep and logic decks set ``abstol=1e-11``, because at the default of 1 pA the first operating point of the FAx1 logic deck fails every step (test ``stage-fax1-8``), where only leakage flows in the supplies. 10 pA is five orders under the currents of the tables.
 
 Current tables
 ~~~~~~~~~~~~~~
 
-Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. Because every axis holds an odd number of points, the direction of an axis is the parity of the count of the axes outside it. A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds. In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
+Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. Because every axis holds an odd number of points, the direction of an axis is the parity of the count of the axes outside it. A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds (design review, row 14). In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
 
  The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. The grid reaches 0.15 V past each rail so that Miller overshoot stays inside the table. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drives its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
