@@ -28,7 +28,7 @@ faults:
 
 reports: check report faults
 	cp $(REPORTS)/unseen_points.txt $(REPORTS)/simulation_cost.txt $(REPORTS)/grid_refinement.txt \
-		$(REPORTS)/faults.txt reports/
+		$(REPORTS)/stack_nodes.txt $(REPORTS)/faults.txt reports/
 
 histogram:
 	bin/igwave-cellmodel histogram -corner $(CORNER)

@@ -2,6 +2,7 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temp}}
+.option rshunt=1e10
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vhigh high 0 {{vdd}}

@@ -167,3 +167,68 @@ The FAx1 build departs from the architecture in five places. The DC sweep is one
      - low
      - Ramps at a 1 ps step, which reads every capacitance of NAND2xp5 within 0.002 fF of the 0.2 ps step. In the two-core ``.ci/run`` that made ``reports/simulation_cost.txt`` all ngspice runs of the characterization took 917 CPU s and the table integrations 902 CPU s, and the whole run 2,137 s wall, inside CI's 60 minutes.
      - test ``extract-ramp-1``; ``reports/simulation_cost.txt``
+
+Stack nodes and the other output
+--------------------------------
+
+The third round reviewed the change that makes one series stack net of each single-stage arc a model node, loads every other output of a multi-output cell like the timed one, and sizes each DC axis from measured excursions. Its reviewer had the requirements, the plan and the built project, and worked cases on this machine (ngspice with the prepared netlists, one thread a run; OpenSTA 3.1.0 for the path deck). Rows 26 to 29 are its rows. Rows 30 to 35 are the project's own, found while the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - With node x free the window never closes. A stack node settles through subthreshold current: NAND2xp5 A_Y_Bh with the output rising at 5 ps and 0.36 fF still has x 2.4 mV from its DC level at 100 ns, and the 0.5 mV rule with 8 window doublings ends at 8.8 ns.
+     - high
+     - The window closes on the output and the stage outputs within 0.5 mV, and on x when its charge still to move is under 1% of the charge the output moved.
+     - tests ``integrate-slow-1`` to ``integrate-slow-3`` and ``stacks-window-1`` (both pin edges of NAND2xp5 A_Y_Bh at 5 ps and 0.36 fF complete); the stack-node arcs of ``make models`` in CI
+   * - 27
+     - A grid span from the output's overshoot is too narrow for x: on NAND2xp5 A_Y_Bh the pin's gate coupling kicks x to 0.823 V while the output peaks at 0.756 V.
+     - medium
+     - Each axis is sized from its own node's excursion in transistor runs that record every model node, plus 50 mV, and never narrower than -0.15 to 0.85 V.
+     - tests ``stacks-nand2-3``, ``stacks-span-1`` to ``stacks-span-4``, ``stacks-grid-1`` to ``stacks-grid-3`` and ``extract-serpentine-3`` (a sweep with axes of unequal point counts)
+   * - 28
+     - The stack-node sweeps break the budget: a DC point costs 1.55 to 1.6 ms on FAx1 whatever the sweep form, so whole-cell three-axis sweeps of every stack-node arc take characterization to about 2,400 CPU s, and three-node integrations add about 1,000 CPU s.
+     - high
+     - Stage-only sweeps, 50 mV pin and x axes and a faster integrator are the next change. This change sweeps the whole cell at 25 mV and gives the measured cost.
+     - ``reports/simulation_cost.txt``
+   * - 29
+     - The timed path through FAx1 A to SN compares two loadings: ``write_path_spice`` leaves CON open while the SN table assumes CON loaded like SN.
+     - high
+     - The chain times FAx1 through A to CON.
+     - not built: ``check:timed_path``
+   * - 30
+     - 8 window doublings are too few for the charge rule of row 26. MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF reaches the 1% bound on x (15 mV, with 0.33 fF on x) after about 70 ns, and A_Y_Bl_Ch with the pin rising after about 10 ns, where 8 doublings of the 35 ps window end at 8.9 ns. Three MAJIxp5 arcs failed their table integration on it.
+     - medium
+     - 12 doublings, 143 ns for a 5 ps edge. A doubling costs a few steps, because the step grows as the nodes settle.
+     - tests ``integrate-limits-1``, ``integrate-limits-4`` and ``integrate-limits-5``; the MAJIxp5 arcs of ``make models``
+   * - 31
+     - The final DC solution, found by Newton iteration from the starting one, diverges on NAND2xp5 A_Y_Bh with the pin falling: from x and the output at 0 V with the pin at 0 V, the damped steps carry x past the top of its grid to 9.5 V in 200 iterations, where the lookup extrapolates.
+     - medium
+     - The final DC solution starts from the levels of the other state in the logic run, as the starting one does from its own state.
+     - test ``stacks-window-1``; every stack-node arc of ``make models``
+   * - 32
+     - One capacitance ramp deck that forced every stack net of the FAx1 SN stage at once was still running after 6 minutes. With the nets ramped in turn in one deck, the 21 instances of B_SN_Al_CIl took over 4 minutes, because one instance needs 10 s alone where the others take 0.4 s and the deck steps at the pace of its slowest instance.
+     - medium
+     - For the charge rule each stack net and the output are ramped in a deck of their own, with the pin and the output held and the other nets free.
+     - the sizing round of ``make models`` in CI; ``reports/simulation_cost.txt``
+   * - 33
+     - The sweep decks' ``rshunt=1e10`` pulls down a free net that only leakage holds. In the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level, FAx1 B_SN_Ah_CIh net 17 at 2 mV against 657 mV without the shunt.
+     - low
+     - None. A characterization of MAJIxp5 and XOR2xp5 without the shunt converged on every sweep in the serpentine form and moved no unseen-point figure by more than 0.04 of the bound, and the three MAJIxp5 misses stayed. The charge rule reads DC levels from the logic run, which has no shunt.
+     - the stack-node report; the run without the shunt was made while the change was built and is not repeated in CI
+   * - 34
+     - Forcing stack nets failed FAx1 arcs in the runner. With net 7 forced at the source of an NMOS whose drain is VSS, the ramps of A_CON_Bl_CIh and B_CON_Al_CIh logged singular-matrix warnings at that transistor's internal drain node, and the ramp of net 16 on B_SN_Ah_CIh, with the other stack nets free and no shunt, found no operating point. The three-axis sweeps of A_CON_Bl_CIh, B_CON_Ah_CIl and B_CON_Al_CIh log singular-matrix warnings at an internal node of an SN-stage transistor, after which gmin stepping goes on, and which sweeps do so moves with the sub-node that forces x.
+     - medium
+     - A stack net is forced at the terminal of a transistor whose other channel terminal is not a supply, where there is one, and the ramp deck carries the sweep deck's ``rshunt=1e10``, whose DC current cancels in the up and down difference. That cleared the ramps. The three sweeps are not cleared: a grid half a step off the rails ran one of them clean with its output axis moved by 1 mV, but in a whole characterization it left the same three failing and stopped the sweep of B_SN_Ah_CIh at its first point, so it was not kept. The three arcs stand in ``signoff/pending`` with the log line. Stage-only sweeps, which leave the SN stage out of the CON sweeps, are the next change.
+     - tests ``netlist-stack-1`` to ``netlist-stack-3``; the FAx1 characterization in CI
+   * - 35
+     - The stack node and SN of FAx1 CI_SN_Al_Bl, A_SN_Bl_CIl and B_SN_Al_CIl read -0.050 to -0.051 fF from x into SN and -0.056 to -0.059 fF from SN into x, just over the floor, so the arcs stopped. Per bias the readings go from +0.03 fF at 10% of VDD to -0.15 to -0.21 fF at 90%, where the transistor between x and SN conducts, both ways alike: the transcapacitance of its channel.
+     - medium
+     - A pair of nodes other than the pin that reads negative both ways is kept in the charge matrix. At the kit grid's unseen points of the three arcs, kept against written as zero, the worst share of the bound was 0.87 against 1.23, 0.44 against 0.93 and 1.77 against 1.05, in a comparison made while the change was built. A negative reading whose reverse is positive still stops the arc.
+     - tests ``extract-caps-13`` to ``extract-caps-15``; the unseen-point check of the three arcs in CI

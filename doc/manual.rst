@@ -28,21 +28,31 @@ One ngspice run per cell takes an operating point at every input vector. An outp
 
 An arc is a related pin, an output and a full side state under which toggling the pin toggles the output. Its ``when`` names the whole side state in pin order, for example ``(A2 * !B1 * !B2)``, and ``sdf_cond`` says the same in SDF syntax. Its sense is ``positive_unate`` where the output follows the pin and ``negative_unate`` otherwise. No arc without a ``when`` is written for a cell with side inputs, so each table belongs to exactly one simulated state.
 
-The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. Stack nodes inside a stage are never model nodes. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes, and each has a current table over the model nodes that gate its stage:
+The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes, and each has a current table over the model nodes that gate its stage. A single-stage arc also takes one series stack net of its stage as node x, by the charge rule below, as the multi-port CSM of Amin et al. (DAC 2006) does:
 
 =========================================  =============  ==========================================
 arc kind                                   model nodes    current tables
 =========================================  =============  ==========================================
-single stage (NAND2xp5, AOI22xp5,          pin, out       I_out(V_pin, V_out)
-MAJIxp5, INVx1, XOR2xp5 with the side
-input at 1)
+single stage whose stack nets move little  pin, out       I_out(V_pin, V_out)
+charge (INVx1, NAND2xp5 B_Y_Ah)
+single stage with a stack node (NAND2xp5   pin, x, out    I_x(V_pin, V_x, V_out),
+A_Y_Bh, AOI22xp5, MAJIxp5, CON of FAx1                    I_out(V_pin, V_x, V_out)
+and its single-stage SN arcs, XOR2xp5
+with the side input at 1)
 two stages, the output stage gated by the  pin, n, out    I_n(V_pin, V_n), I_out(V_n, V_out)
 internal node only (BUFx8)
 two stages, the output stage gated by      pin, n, out    I_n(V_pin, V_n), I_out(V_pin, V_n, V_out)
-both (XOR2xp5 with the side input at 0)
+both (XOR2xp5 with the side input at 0,
+FAx1 SN where CON switches)
 =========================================  =============  ==========================================
 
-An arc with more than one switching internal stage output stops with an error. The internal node n is driven in every run by a voltage source on its hierarchical name in the instance, on the first drain or source sub-node of the merged net (``xdut.N_M0_d`` in both BUFx8 and XOR2xp5). ngspice makes a new floating node of a hierarchical name it does not know, so names are only ever taken from the flattened netlist. The logic level of n before each pin edge comes from the logic run.
+Without node x the charge of a stack net is taken to follow its DC value at every instant. That fails at small loads, where the stack net holds a large share of the charge the output moves: before x, every single-stage arc through a series stack missed the unseen-point check at the midpoint of the first load interval, with the transistor output starting late and then moving faster than the model. ``reports/stack_nodes.txt`` gives the stack nets of those arcs against their DC levels in transistor runs at the points where they missed.
+
+The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the change of its DC level between the arc's two states in the logic run. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.085 fC against the output's 0.453 fC, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``). Two-stage arcs keep their model, because node x there would need four-axis tables.
+
+A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
+
+An arc with more than one switching internal stage output stops with an error. The internal node n is driven in every run by a voltage source on its hierarchical name in the instance, on the first drain or source sub-node of the merged net (``xdut.N_M0_d`` in both BUFx8 and XOR2xp5). A stack net is driven at the terminal of a transistor whose other channel terminal is not a supply, where there is one (``xdut.N_M1_s`` on NAND2xp5, ``xdut.N_M3_d`` on FAx1 net 7), because with a source at the terminal of a transistor that ends on a supply the FAx1 ramps logged singular-matrix warnings (design review, row 34). ngspice makes a new floating node of a hierarchical name it does not know, so names are only ever taken from the flattened netlist. The logic level of n before each pin edge comes from the logic run.
 
 Characterization runs
 ---------------------
@@ -52,13 +62,18 @@ Every run is a deck made from a template in ``decks/`` and is run in batch by a 
 ================  =================  =========================================================
 template          analysis           recorded
 ================  =================  =========================================================
-``logic.sp``      ``op`` per vector  output and internal stage-output levels
-``dcsweep.sp``    serpentine         current into a stage output from its forcing source over two
-                  ``.dc``            axes from -0.15 V to 0.85 V in 10 mV steps, or over three
-                                     axes in 25 mV steps
-``capramp.sp``    ``.tran``          currents of the ramped and the held sources
-``transient.sp``  ``.tran``          pin and output of a direct transistor run
+``logic.sp``      ``op`` per vector  output and internal stage-output levels, and the voltage of
+                                     every stack net
+``dcsweep.sp``    serpentine         current into a stage output, or into node x and the output,
+                  ``.dc``            from its forcing source over two axes in 10 mV steps or over
+                                     three axes in 25 mV steps
+``capramp.sp``    ``.tran``          currents of the ramped and the held sources; for the charge
+                                     rule, one ramped stack net or output a deck
+``transient.sp``  ``.tran``          pin, output and chosen sub-nodes of a direct transistor run,
+                                     every other output loaded like the timed one
 ================  =================  =========================================================
+
+The runs of each arc come in two rounds on the pool. The sizing round runs, for every arc, a transistor run of each pin edge at the fastest slew and the smallest load of the cell's grid that records every model node and every stack net, and, for a single-stage arc with stack nets, their capacitance ramps. From these the charge rule picks node x and each axis gets its span. The model round then runs the DC sweeps and the capacitance ramps of the model nodes.
 
 ngspice prints model warnings on standard error for every run of this model card and exits 0 when a ``wrdata`` names a missing vector, so neither the exit code nor the log alone tells a good run. Standard error goes to a log per run, and the pipe is made blocking before ``close`` so the exit status comes back. Expected outputs are deleted before the run. A run is accepted only when it exited 0, each expected file is fresh with the expected column count and row count and no NaN, and the log holds no ``Error``, ``singular matrix``, ``timestep too small`` or ``Transient op started``. A rejected run fails its arc and is never run again with looser options.
 
@@ -67,16 +82,16 @@ Every deck turns off ngspice's last way to an operating point, a transient from 
 Current tables
 ~~~~~~~~~~~~~~
 
-Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. Because every axis holds an odd number of points, the direction of an axis is the parity of the count of the axes outside it. A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds (design review, row 14). In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
+Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. An axis runs backward while the count of the axes outside it is odd, whatever its own point count (test ``extract-serpentine-3`` visits every point of a 3 by 4 by 5 sweep once, each a step on one axis from the one before). A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds (design review, row 14). In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
 
- The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. The grid reaches 0.15 V past each rail so that Miller overshoot stays inside the table. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drives its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
+ The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
-The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the two-core ``.ci/run`` of ``reports/simulation_cost.txt``).
+The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, in the nested sweep form used before the serpentine one, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt pulls down a free net that only leakage holds: in the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level (FAx1 B_SN_Ah_CIh net 17 reads 2 mV against 657 mV without the shunt). A characterization of MAJIxp5 and XOR2xp5 without the shunt, in the serpentine form, converged on every sweep and moved no unseen-point figure by more than 0.04 of the bound (design review, row 33). The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the two-core ``.ci/run`` of ``reports/simulation_cost.txt``).
 
 Capacitances
 ~~~~~~~~~~~~
 
-Each model node is ramped in turn, 0 V to VDD in 200 ps and back, while the other model nodes are held at 10%, 50% and 90% of VDD, one cell instance per case in a single deck. At the same voltage the DC current is equal on the rising and falling halves, so it cancels in their difference with no table lookup. With the slope dV/dt of the ramp:
+The ramp decks carry the sweep decks' ``rshunt=1e10``, whose DC current cancels in the difference below. Each model node is ramped in turn, 0 V to VDD in 200 ps and back, while the other model nodes are held at 10%, 50% and 90% of VDD, one cell instance per case in a single deck. At the same voltage the DC current is equal on the rising and falling halves, so it cancels in their difference with no table lookup. With the slope dV/dt of the ramp:
 
 ===================  =======================================
 reading              formula
@@ -89,7 +104,7 @@ Each reading is the mean over 33 voltages between 10% and 90% of the swing, and 
 
 The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 
-The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error. A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI, where the open SN output, which CI also gates, moves against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
+The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error, unless the pair is of two nodes other than the pin and reads negative both ways. That is the transcapacitance of a channel between them: FAx1 CI_SN_Al_Bl reads -0.050 fF from x into SN and -0.059 fF from SN into x, from +0.03 fF at 10% of VDD to -0.15 and -0.21 fF at 90%, where the transistor between them conducts, and such a pair is kept (design review, row 35). A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI, where the open SN output, which CI also gates, moves against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
 
 Integration
 -----------
@@ -98,7 +113,7 @@ The integrator solves the node equations of the arc model with its input source 
 
     C dV/dt = I(V, v_in(t)) + G V + C_in dv_in/dt
 
-V holds the internal node, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total and the load capacitors, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled to within 0.5 mV of its final DC value after 8 extensions of the window. The starting point is the DC solution at the initial input, found from the logic level of each node.
+V holds the internal node or node x, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
 
 ===========  ========================================================================
 load         definition
@@ -146,7 +161,7 @@ Checks
 Unseen-point check
 ~~~~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel study`` (``make check``) runs every characterized arc at fixed points that no table holds: the midpoints of the first, a middle and the last interval of each axis of the arc's written grid, three slews times three loads, for both edges of the pin. Of n intervals, counted from 0, the middle one is interval n/2 rounded down. At each point a direct ngspice transient of the transistor netlist, with the same ramp and capacitor as the model, is compared with two predictions. The transient lasts twice the ramp plus 100 ps plus 40 ps a femtofarad of load. At 20 ps a femtofarad, the SN output of FAx1 A_SN_Bl_CIl, rising through its three-transistor pull-up stack, had reached only 0.628 V when the run ended, with the pin falling at 7.5 ps and a 34.56 fF load, and a run whose output does not cross a threshold stops the check with the point named.
+``bin/igwave-cellmodel study`` (``make check``) runs every characterized arc at fixed points that no table holds: the midpoints of the first, a middle and the last interval of each axis of the arc's written grid, three slews times three loads, for both edges of the pin. Of n intervals, counted from 0, the middle one is interval n/2 rounded down. At each point a direct ngspice transient of the transistor netlist, with the same ramp and capacitor as the model and the same capacitor on every other output, is compared with two predictions. A point found past the bound between the fixed points on a written arc is added to that arc's set in ``tests/cases/unseen_points_added.txt`` (a row of cell, arc, slew in ps and load in fF), so that every run sees it, and both pin edges are run there. The transient lasts twice the ramp plus 100 ps plus 40 ps a femtofarad of load. At 20 ps a femtofarad, the SN output of FAx1 A_SN_Bl_CIl, rising through its three-transistor pull-up stack, had reached only 0.628 V when the run ended, with the pin falling at 7.5 ps and a 34.56 fF load, and a run whose output does not cross a threshold stops the check with the point named.
 
 ==========  ===============================================================
 prediction  source
@@ -162,7 +177,7 @@ The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt`` and ``reports/grid_refinement.txt``. The cost report gives per cell the ngspice runs, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the two-core run that made it.
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge. The cost report gives per cell the ngspice runs of both rounds, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the two-core run that made it.
 
 Kit histogram
 ~~~~~~~~~~~~~

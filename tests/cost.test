@@ -17,7 +17,7 @@ namespace eval cost_test {
         variable kit_slews
         variable xp5_loads
         dict create name $name arcs $arcs failed $failed grid [dict create slews $kit_slews loads $xp5_loads] \
-            cost [dict create logic [list [entry 1 4 0.5]] dc [list [entry 1 1 1.25] [entry 1 1 1.0]] \
+            cost [dict create logic [list [entry 1 4 0.5]] span [list [entry 2 2 0.5]] dc [list [entry 1 1 1.25] [entry 1 1 1.0]] \
                 cap [list [entry 1 1 2.0] [entry 1 1 2.25]] tables [list [entry 1 338 10.0] [entry 1 338 12.5]]]
     }
 
@@ -66,7 +66,7 @@ test cost-total-2 {a run without its CPU time fails, it is no zero} -body {
 test cost-cell-1 {a cell's ngspice and table figures, with a failed arc counted in the brute force} -body {
     set cost [igwave::cost::cell [cost_test::cell_dict NAND2xp5_ASAP7_75t_R {{id A_Y_Bh}} {B_Y_Ah {dc run failed}}]]
     list [dict get $cost arcs] [dict get $cost spice] [dict get $cost tables] [dict get $cost brute_force]
-} -result {2 {runs 5 analyses 8 cpu 7.0} {runs 2 analyses 676 cpu 22.5} 196}
+} -result {2 {runs 7 analyses 10 cpu 7.5} {runs 2 analyses 676 cpu 22.5} 196}
 
 test cost-cell-2 {a cell without its cost record fails} -body {
     set cell [cost_test::cell_dict NAND2xp5_ASAP7_75t_R {} {}]
@@ -88,7 +88,7 @@ test cost-report-1 {brute-force seconds are the measured mean times the count} -
     set text [igwave::cost::report [list $cost] $brute tt "a test"]
     set row [lindex [regexp -inline -line {^NAND2xp5_ASAP7_75t_R .*$} $text] 0]
     list [lrange $row 1 end] [string match "*5 transients, 10.0 CPU seconds, 2.000 seconds a transient*" $text]
-} -result {{2 5 8 7.0 676 22.5 196 392} 1}
+} -result {{2 7 10 7.5 676 22.5 196 392} 1}
 
 test cost-report-2 {the wall time line gives the record's figures and the CPU sums of every cell} -body {
     set costs [list [igwave::cost::cell [cost_test::cell_dict NAND2xp5_ASAP7_75t_R {{id A_Y_Bh}} {}]] \
@@ -97,8 +97,8 @@ test cost-report-2 {the wall time line gives the record's figures and the CPU su
     set wall {cells {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R} jobs 2 spice 30.4 tables 12.6 total 44.0 date {2026-12-20 03:00}}
     set text [igwave::cost::report $costs $brute tt "a test" $wall]
     list [lrange [lindex [regexp -inline -line {^all .*$} $text] 0] 1 end] \
-        [regexp {took 44 s wall with 2 jobs: 30 s for the ngspice runs \(14 CPU s\) and 13 s for the table integrations \(45 CPU s\)} $text]
-} -result {{14.0 45.0} 1}
+        [regexp {took 44 s wall with 2 jobs: 30 s for the ngspice runs \(15 CPU s\) and 13 s for the table integrations \(45 CPU s\)} $text]
+} -result {{15.0 45.0} 1}
 
 test cost-wall-1 {a wall record of other cells, a missing record and a garbled time fail} -body {
     set file [file join $cost_test::scratch wall.dict]

@@ -182,6 +182,30 @@ test csm-circuit-3 {each coupling is stamped in the row of the node it was read 
     }
 } -result {{n n 3.9} {out out 1.5} {n pin -0.3} {out n -2.3} {n out -1.2}}
 
+test csm-circuit-4 {another output that is a model node carries the same capacitor load as the timed output} -body {
+    set model [dict create nodes {pin B n xdut.N_M2_d out SN} tables {} loaded n \
+        caps [dict create total {pin 6e-16 n 1.2e-15 out 1.5e-15} coupling {}]]
+    set circuit [igwave::csm::circuit $model {kind C farads 23.04e-15}]
+    dict get $circuit caps
+} -result {{out 0 23.04e-15} {n 0 23.04e-15}}
+
+test csm-circuit-5 {with a pi load the other output carries the load's whole capacitance, lumped} -body {
+    set model [dict create nodes {pin B n xdut.N_M2_d out SN} tables {} loaded n \
+        caps [dict create total {pin 6e-16 n 1.2e-15 out 1.5e-15} coupling {}]]
+    set circuit [igwave::csm::circuit $model $csm_test::pi_load]
+    lmap element [dict get $circuit caps] {
+        lassign $element node ground farads
+        list $node $ground [format %.3g $farads]
+    }
+} -result {{out 0 1e-15} {load0 0 4e-15} {n 0 5e-15}}
+
+test csm-circuit-6 {a model without another output adds no capacitor, and a stack-node model marks x slow against the output} -body {
+    set model [dict create nodes {pin A x xdut.N_M0_d out Y} tables {} slow x \
+        caps [dict create total {pin 4e-16 x 1.3e-16 out 2.9e-16} coupling {}]]
+    set circuit [igwave::csm::circuit $model {kind C farads 1e-15}]
+    list [dict get $circuit caps] [dict get $circuit slow] [dict get $circuit output]
+} -result {{{out 0 1e-15}} x out}
+
 # pin capacitance by hand
 
 test csm-pin-1 {negative unate: the output ramp's coupling into the pin adds, 0.4 + 0.1 = 0.5 fF on both edges} -body {
@@ -198,6 +222,13 @@ test csm-pin-3 {a coupling read from the pin's own ramp does not load the pin, 0
     set model [csm_test::pin_model negative_unate {pin out}]
     lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
 } -result {0.4000 0.4000}
+
+test csm-pin-4 {a stack node read into the pin counts by its DC swing, against the pin like the output: 0.4 + 0.1 + 0.2 x 0.95 = 0.69 fF} -body {
+    set model [dict create vdd 0.7 \
+        levels {rise {pin 0 out 1 x 0.95} fall {pin 1 out 0 x 0.0}} \
+        caps [dict create total {pin 4e-16 x 1.3e-16 out 2.9e-16} coupling {{out pin} 1e-16 {x pin} 2e-16}]]
+    lmap edge {rise fall} {format %.4f [expr {[igwave::csm::pin_capacitance $model $edge] * 1e15}]}
+} -result {0.6900 0.6900}
 
 # model files
 

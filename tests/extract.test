@@ -181,6 +181,35 @@ test extract-caps-12 {a negative coupling into the pin over the floor is written
         [catch {igwave::extract::capacitances [extract_test::readings 8 10 -0.081 0.2]} message] $message
 } -match glob -result {{{pin 8 out 10} {{pin out} 0.2 {out pin} 0}} 1 {coupling pin to out reads -0.081* fF, below zero and above the floor}}
 
+# a stack node and the output joined by a transistor's channel: FAx1
+# CI_SN_Al_Bl reads -0.0502 fF from x into SN and -0.0591 fF from SN into x
+
+namespace eval extract_test {
+    proc channel_readings {forward backward} {
+        set readings [readings 0.31 0.43 $forward $backward]
+        dict create total [dict create x [dict get $readings total pin] out [dict get $readings total out]] \
+            coupling [dict create {x out} [dict get $readings coupling {pin out}] \
+                {out x} [dict get $readings coupling {out pin}]]
+    }
+}
+
+test extract-caps-13 {between two nodes other than the pin a pair negative both ways over the floor is kept, the channel's transcapacitance} -body {
+    dict map {pair value} [dict get [igwave::extract::capacitances [extract_test::channel_readings -0.0502 -0.0591]] coupling] {
+        format %.4f [expr {$value * 1e15}]
+    }
+} -result {{x out} -0.0502 {out x} -0.0591}
+
+test extract-caps-14 {a negative reading over the floor whose reverse reading is positive fails, in either direction} -body {
+    list [catch {igwave::extract::capacitances [extract_test::channel_readings -0.0502 0.0591]} message] $message \
+        [catch {igwave::extract::capacitances [extract_test::channel_readings 0.0591 -0.0502]} message] $message
+} -match glob -result {1 {coupling x to out reads -0.0502* fF, below zero and above the floor} 1 {coupling out to x reads -0.0502* fF, below zero and above the floor}}
+
+test extract-caps-15 {of a pair negative both ways the reading under the floor is written as zero and the one over it kept} -body {
+    dict map {pair value} [dict get [igwave::extract::capacitances [extract_test::channel_readings -0.0502 -0.0498]] coupling] {
+        format %.4f [expr {$value * 1e15}]
+    }
+} -result {{x out} -0.0502 {out x} 0.0000}
+
 test extract-caps-6 {a coupling of -0.004 to -0.021 fF over the biases is written as zero} -body {
     set readings [dict create total [dict create pin {6e-16 6.2e-16 6.4e-16} out {9e-15 9.2e-15 9.4e-15}] \
         coupling [dict create {pin out} {-4e-18 -1.2e-17 -2.1e-17} {out pin} {-5e-18 -1e-17 -1.5e-17}]]
@@ -284,8 +313,7 @@ test extract-table-7 {a missing file fails} -body {
 } -returnCodes error -match glob -result {*nosuch.txt*}
 
 test extract-table-8 {a three-axis file reads back with the first axis outer and the last inner} -body {
-    set step [dict get $igwave::extract::settings dc_step3]
-    set grid [igwave::extract::grid -0.15 0.85 $step]
+    set grid [lindex [igwave::extract::sweep_grids {pin n out}] 0]
     set rows {}
     foreach pin $grid {
         foreach n $grid {
@@ -301,7 +329,7 @@ test extract-table-8 {a three-axis file reads back with the first axis outer and
 } -result {{pin n out} 41 41 41 {-16.550 -15.650 -6.650}}
 
 test extract-table-10 {a three-axis row at the wrong internal-node voltage fails, naming all three axes} -body {
-    set grid [igwave::extract::grid -0.15 0.85 [dict get $igwave::extract::settings dc_step3]]
+    set grid [lindex [igwave::extract::sweep_grids {pin n out}] 0]
     set rows {}
     foreach pin $grid {
         foreach n $grid {
@@ -348,9 +376,42 @@ test extract-nand2-4 {the NAND2 sweep steps one axis by one grid step from each 
         [dict get $moves {1 0}]
 } -result {{-0.15 0.0 -0.15} {0.85 10200.0 0.85} {{0 -1} {0 1} {1 0}} 100}
 
-test extract-serpentine-1 {a serpentine sweep of an even point count fails} -body {
-    igwave::extract::serpentine_sources {pin out} 90 -0.1 0.01 dc
-} -returnCodes error -result {a serpentine sweep needs an odd point count per axis, not 90}
+test extract-serpentine-1 {a serpentine sweep with fewer grids than axes fails} -body {
+    igwave::extract::serpentine_sources {pin out} [list [igwave::extract::dc_grid]] dc
+} -returnCodes error -result {a serpentine sweep of 2 axes has 1 grids}
+
+test extract-serpentine-2 {a serpentine axis of one point fails} -body {
+    igwave::extract::serpentine_sources {pin out} {{0.0} {0.0 0.1}} dc
+} -returnCodes error -result {axis pin of a serpentine sweep has 1 points}
+
+test extract-serpentine-3 {a sweep of 3, 4 and 5 points an axis, from three spans, visits every point once, each one step on one axis from the one before} -body {
+    set grids [list [igwave::extract::grid -0.2 0.0 0.1] [igwave::extract::grid 0.1 0.4 0.1] \
+        [igwave::extract::grid -0.1 0.3 0.1]]
+    set sources [igwave::extract::serpentine_sources {pin x out} $grids dc]
+    set deck [igwave::spice::render [file join $extract_test::cases extract_serpentine.sp] \
+        [dict create sources [join $sources \n] last 59 output serpentine.dat]]
+    set run [dict create name serpentine deck $deck outputs {serpentine.dat 6} rows 60 \
+        dest [file join $extract_test::scratch serpentine]]
+    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $extract_test::scratch run] \
+        -spiceinit [dict get $extract_test::kit spiceinit] -label serpentine] serpentine]
+    if {![dict get $result ok]} {
+        error "serpentine: [dict get $result reason]"
+    }
+    set rows [igwave::spice::read_vectors [file join $extract_test::scratch serpentine serpentine.dat] 6]
+    set seen {}
+    set moves {}
+    set previous {}
+    foreach row $rows {
+        set point [lmap column {1 3 5} {expr {round([lindex $row $column] * 10)}}]
+        dict incr seen $point
+        if {$previous ne ""} {
+            dict incr moves [lmap a $point b $previous {expr {abs($a - $b)}}]
+        }
+        set previous $point
+    }
+    list [llength $rows] [dict size $seen] [lsort -unique [dict values $seen]] [lsort [dict keys $moves]] \
+        [lindex $rows 0 1] [lindex $rows 0 3] [lindex $rows 0 5]
+} -result {60 60 1 {{0 0 1} {0 1 0} {1 0 0}} -0.2 0.1 -0.1}
 
 test extract-ramp-1 {the NAND2 capacitances at the 1 ps ramp step are within 0.002 fF of a 0.2 ps run in every reading} -body {
     set saved [dict get $igwave::extract::settings ramp_step]

@@ -16,6 +16,8 @@ namespace eval gate_test {
         foreach part {bin lib decks signoff} {
             file copy [file join $project $part] $folder
         }
+        file mkdir [file join $folder tests cases]
+        file copy [file join $project tests cases unseen_points_added.txt] [file join $folder tests cases]
         return $folder
     }
 
@@ -78,18 +80,18 @@ test gate-clean-1 {the clean copy is characterized, written and passes the unsee
         lappend statuses $status
     }
     list $statuses [string match "unseen points: 36 points, 0 failures*" $output] [gate_test::verdicts $folder]
-} -result {{0 0 0} 1 {A_Y_Bh {miss, listed} B_Y_Ah pass}}
+} -result {{0 0 0} 1 {A_Y_Bh pass B_Y_Ah pass}}
 
 # the patch touches only the list, so the clean copy's models are reused
-test gate-listed-1 {B_Y_Ah listed though it passes: the writer refuses the cell, every arc being listed} -body {
+test gate-listed-1 {B_Y_Ah listed though it passes: the writer leaves it out and writes A_Y_Bh alone} -body {
     set folder [gate_test::copy listed_pass]
     file mkdir [file join $folder build]
     file copy [file join $gate_test::scratch clean build models] [file join $folder build]
     gate_test::patched $folder unseen_listed_pass.patch
     lassign [gate_test::run $folder liberty -jobs 2 $gate_test::cell] status output lines
-    list $status $lines
-} -result [list 1 [list "igwave-cellmodel: every arc of NAND2xp5_ASAP7_75t_R is listed in signoff/pending,\
-    so the cell is listed whole as cellmodel:liberty:NAND2xp5_ASAP7_75t_R/tt/present"]]
+    set groups [igwave::header::cell_tables [file join $folder build liberty tt igwave_asap7_tt.lib] $gate_test::cell]
+    list $status [lmap group $groups {dict get $group related_pin}]
+} -result {0 A}
 
 test gate-listed-2 {B_Y_Ah listed though it passes: the check, on the clean copy's library, fails naming the arc} -body {
     set folder [file join $gate_test::scratch listed_pass]
@@ -99,9 +101,9 @@ test gate-listed-2 {B_Y_Ah listed though it passes: the check, on the clean copy
     list $status [lsearch -all -inline -glob $lines "$gate_test::cell *"] [lindex $lines end] \
         [gate_test::verdicts $folder]
 } -match glob -result [list 1 [list "NAND2xp5_ASAP7_75t_R B_Y_Ah is listed but passes at every unseen point: *"] \
-    "igwave-cellmodel: 1 arcs fail the unseen-point check" {A_Y_Bh {miss, listed} B_Y_Ah {passes, listed}}]
+    "igwave-cellmodel: 1 arcs fail the unseen-point check" {A_Y_Bh pass B_Y_Ah {passes, listed}}]
 
-test gate-unlisted-1 {delay tables 10% slow: characterize and liberty pass, the check fails naming B_Y_Ah} -body {
+test gate-unlisted-1 {delay tables 10% slow: characterize and liberty pass, the check fails naming both arcs} -body {
     set folder [gate_test::copy unlisted_miss]
     gate_test::patched $folder unseen_unlisted_miss.patch
     set statuses {}
@@ -111,7 +113,8 @@ test gate-unlisted-1 {delay tables 10% slow: characterize and liberty pass, the 
     }
     list $statuses [lsearch -all -inline -glob $lines "$gate_test::cell *"] [lindex $lines end] \
         [gate_test::verdicts $folder]
-} -match glob -result [list {0 0 1} [list "NAND2xp5_ASAP7_75t_R B_Y_Ah misses and is not listed: table delay *"] \
-    "igwave-cellmodel: 1 arcs fail the unseen-point check" {A_Y_Bh {miss, listed} B_Y_Ah miss}]
+} -match glob -result [list {0 0 1} [list "NAND2xp5_ASAP7_75t_R A_Y_Bh misses and is not listed: table delay *" \
+    "NAND2xp5_ASAP7_75t_R B_Y_Ah misses and is not listed: table delay *"] \
+    "igwave-cellmodel: 2 arcs fail the unseen-point check" {A_Y_Bh miss B_Y_Ah miss}]
 
 cleanupTests

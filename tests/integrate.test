@@ -167,10 +167,10 @@ test integrate-three-1 {a two-node chain gives the same output from a three-axis
 
 # step, Newton and window limits
 
-test integrate-limits-1 {the default limits are 20,000 steps, 20 Newton iterations and 8 extensions} -body {
+test integrate-limits-1 {the default limits are 20,000 steps, 20 Newton iterations and 12 extensions} -body {
     list [dict get $igwave::integrate::limits steps] [dict get $igwave::integrate::limits newton] \
         [dict get $igwave::integrate::limits extensions]
-} -result {20000 20 8}
+} -result {20000 20 12}
 
 test integrate-limits-2 {a run fails at one step under the count it takes and passes at that count} -body {
     set circuit [integrate_test::decay_circuit 10000 1e-14]
@@ -195,18 +195,58 @@ test integrate-limits-3 {a linear circuit needs two Newton iterations a step and
     integrate_test::restore
 } -match glob -result {1 1 {Newton iterations reached 1 at *}}
 
-# The window starts at 24 ps for the 1 ps step and reaches 6.144 ns at its
-# eighth doubling. The settle check comes before the window check, so a
-# step may end up to one step past the window and still settle.
+# The window starts at 24 ps for the 1 ps step and reaches 98.3 ns at its
+# twelfth doubling. The settle check comes before the window check, so a
+# step may end up to one step past the window and still settle. A decay
+# from 0.7 V to 0.5 mV takes ln 1400 = 7.24 time constants.
 
-test integrate-limits-4 {a decay with RC = 800 ps settles inside the eighth window extension} -body {
-    set result [igwave::integrate::run [integrate_test::decay_circuit 80000 1e-14] [integrate_test::step_source]]
-    expr {abs([lindex [dict get $result out] end]) < 0.5e-3}
-} -result 1
+test integrate-limits-4 {a decay with RC = 12.8 ns settles inside the twelfth window extension} -body {
+    set result [igwave::integrate::run [integrate_test::decay_circuit 1280000 1e-14] [integrate_test::step_source]]
+    list [expr {abs([lindex [dict get $result out] end]) < 0.5e-3}] [expr {[lindex [dict get $result times] end] > 49e-9}]
+} -result {1 1}
 
-test integrate-limits-5 {a decay with RC = 1 ns needs 7.2 ns to settle and fails} -body {
-    igwave::integrate::run [integrate_test::decay_circuit 100000 1e-14] [integrate_test::step_source]
-} -returnCodes error -result {waveform did not settle within 8 window extensions}
+test integrate-limits-5 {a decay with RC = 16 ns needs 116 ns to settle and fails} -body {
+    igwave::integrate::run [integrate_test::decay_circuit 1600000 1e-14] [integrate_test::step_source]
+} -returnCodes error -result {waveform did not settle within 12 window extensions}
+
+# A slow node settles by charge: x charges through 2 Mohm into 1 fF (2 ns)
+# while the output charges through 1 kohm into 10 fF (10 ps), both from 0
+# to 0.7 V. x is settled once 1 fF times its distance from 0.7 V is under 1%
+# of the 7 fC the output moved, within 70 mV, after 2.3 time constants,
+# where the 0.5 mV rule would take 7.24.
+
+namespace eval integrate_test {
+    proc slow_circuit {} {
+        dict create nodes {out x} source pin caps {{out 0 1e-14} {x 0 1e-15}} \
+            res {{pin out 1000} {pin x 2e6}} currents {} guess {out 0.0 x 0.0} slow x output out
+    }
+}
+
+test integrate-slow-1 {a slow node ends at the first step whose charge still to move is under 1% of the output's, the step before it over} -body {
+    set result [igwave::integrate::run [integrate_test::slow_circuit] [integrate_test::step_source]]
+    set shares [lmap volts [lrange [dict get $result x] end-1 end] {
+        expr {1e-15 * (0.7 - $volts) / (0.01 * 1e-14 * 0.7)}}]
+    list [expr {[lindex $shares 0] >= 1.0}] [expr {[lindex $shares 1] < 1.0}] \
+        [expr {abs([lindex [dict get $result out] end] - 0.7) < 0.5e-3}]
+} -result {1 1 1}
+
+test integrate-slow-2 {the same node judged by voltage runs past 14 ns, and with ten times its capacitance by charge it needs 4.6 time constants} -body {
+    set plain [dict remove [integrate_test::slow_circuit] slow output]
+    set heavy [integrate_test::slow_circuit]
+    dict set heavy caps {{out 0 1e-14} {x 0 1e-14}}
+    dict set heavy res {{pin out 1000} {pin x 2e5}}
+    set voltage_end [lindex [dict get [igwave::integrate::run $plain [integrate_test::step_source]] times] end]
+    set heavy_result [igwave::integrate::run $heavy [integrate_test::step_source]]
+    list [expr {$voltage_end > 14e-9}] \
+        [expr {abs(0.7 - [lindex [dict get $heavy_result x] end]) < 0.007}] \
+        [expr {abs(0.7 - [lindex [dict get $heavy_result x] end-1]) >= 0.007}]
+} -result {1 1 1}
+
+test integrate-slow-3 {a slow node that is not a free node fails} -body {
+    set circuit [integrate_test::slow_circuit]
+    dict set circuit slow y
+    igwave::integrate::run $circuit [integrate_test::step_source]
+} -returnCodes error -result {slow node y is not a free node}
 
 # unknown or bad circuit elements
 

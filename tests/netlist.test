@@ -133,6 +133,22 @@ test netlist-force-3 {an unknown net fails} -body {
     igwave::netlist::force_node [netlist_test::cell NAND2xp5_ASAP7_75t_R] 7
 } -returnCodes error -result {cell NAND2xp5_ASAP7_75t_R has no net 7}
 
+test netlist-stack-1 {a stack net is forced at a terminal of a transistor whose other channel terminal is no supply} -body {
+    set fax1 [netlist_test::cell FAx1_ASAP7_75t_L]
+    set nand2 [netlist_test::cell NAND2xp5_ASAP7_75t_R]
+    list [igwave::netlist::force_node $fax1 8] [igwave::netlist::stack_node $fax1 8] \
+        [igwave::netlist::force_node $fax1 7] [igwave::netlist::stack_node $fax1 7] \
+        [igwave::netlist::stack_node $nand2 6]
+} -result {xdut.N_M12_s xdut.N_M15_d xdut.N_M0_s xdut.N_M3_d xdut.N_M1_s}
+
+test netlist-stack-2 {a net whose transistors all end on a supply keeps its first terminal} -body {
+    igwave::netlist::stack_node [netlist_test::cell BUFx8_ASAP7_75t_SL] 4
+} -result xdut.N_M0_d
+
+test netlist-stack-3 {an unknown stack net fails} -body {
+    igwave::netlist::stack_node [netlist_test::cell NAND2xp5_ASAP7_75t_R] 7
+} -returnCodes error -result {cell NAND2xp5_ASAP7_75t_R has no net 7}
+
 test netlist-force-4 {ngspice drives the BUFx8 internal net from its forcing node and reads it at a PM_ node} -body {
     set circuit [netlist_test::cell BUFx8_ASAP7_75t_SL]
     set force [igwave::netlist::force_node $circuit 4]

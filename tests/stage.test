@@ -220,21 +220,29 @@ test stage-fax1-6 {a FAx1 sweep made to fail by a node with no DC solution stops
     set reasons
 } -result {{log holds: Error: The operating point could not be simulated successfully.} 24}
 
-test stage-fax1-7 {in a transistor run of FAx1 B_SN_Al_CIh at a 5 ps pin rise and 0.72 fF, the unloaded CON passes 0.8 V and stays under the 0.85 V top of the grid} -body {
+test stage-fax1-7 {in a transistor run of FAx1 B_SN_Al_CIh at a 5 ps pin rise and 0.72 fF, CON loaded like SN stays under 0.8 V, and left open it passes 0.8 V and stays under 0.85 V} -body {
     set cell FAx1_ASAP7_75t_L
     set arc [stage_test::arc $cell B_SN_Al_CIh]
     set reference [igwave::kit::reference_liberty $stage_test::kit $cell]
     set run [igwave::extract::transient_run [stage_test::context $cell] $arc [igwave::header::read $reference] \
         rise 5e-12 0.72e-15 fax1_overshoot [file join $stage_test::scratch fax1_overshoot]]
     dict set run deck [string map {"v(pin) v(out)" "v(pin) v(open_CON_tran)"} [dict get $run deck]]
-    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $stage_test::scratch run_overshoot] \
-        -spiceinit [dict get $stage_test::kit spiceinit] -label overshoot] fax1_overshoot]
-    set peak -1.0
-    foreach row [igwave::spice::read_vectors [file join $stage_test::scratch fax1_overshoot tran.txt] 4] {
-        set peak [expr {max($peak, [lindex $row 3])}]
+    set open $run
+    dict set open name fax1_overshoot_open
+    dict set open dest [file join $stage_test::scratch fax1_overshoot_open]
+    dict set open deck [string map {"cload_CON open_CON_tran 0 7.2e-16\n" ""} [dict get $run deck]]
+    set results [igwave::spice::run [list $run $open] -jobs 2 -root [file join $stage_test::scratch run_overshoot] \
+        -spiceinit [dict get $stage_test::kit spiceinit] -label overshoot]
+    set found {}
+    foreach name {fax1_overshoot fax1_overshoot_open} {
+        set peak -1.0
+        foreach row [igwave::spice::read_vectors [file join $stage_test::scratch $name tran.txt] 4] {
+            set peak [expr {max($peak, [lindex $row 3])}]
+        }
+        lappend found [dict get $results $name ok] [expr {$peak > 0.8}] [expr {$peak < 0.85}]
     }
-    list [dict get $result ok] [expr {$peak > 0.8}] [expr {$peak < 0.85}]
-} -result {1 1 1}
+    list [string match "*cload_CON open_CON_tran 0 7.2e-16*" [dict get $run deck]] {*}$found
+} -result {1 1 0 1 1 1 1}
 
 test stage-fax1-8 {the FAx1 logic deck without its abstol of 10 pA fails its first operating point} -body {
     set folder [file join $stage_test::scratch run logic FAx1_ASAP7_75t_L run]
@@ -248,6 +256,51 @@ test stage-fax1-8 {the FAx1 logic deck without its abstol of 10 pA fails its fir
     list [string match "*abstol=1e-11*" $deck] [string match "*abstol*" [dict get $run deck]] \
         [dict get $result ok] [dict get $result reason]
 } -result {1 0 0 {log holds: Error: The operating point could not be simulated successfully.}}
+
+# the other output loaded like the timed one, against the committed sample
+
+test stage-other-1 {the sample's FAx1 CI_SN_Ah_Bl delays at 320 ps and 23.04 fF lie within the bound of transistor runs with CON loaded by 23.04 fF, and more than twice the bound from runs with CON open} -body {
+    set cell FAx1_ASAP7_75t_L
+    set arc [stage_test::arc $cell CI_SN_Ah_Bl]
+    set thresholds [igwave::header::read [igwave::kit::reference_liberty $stage_test::kit $cell]]
+    set runs {}
+    foreach pin_edge {rise fall} {
+        set run [igwave::extract::transient_run [stage_test::context $cell] $arc $thresholds $pin_edge \
+            320e-12 23.04e-15 other_loaded_$pin_edge [file join $stage_test::scratch other loaded_$pin_edge]]
+        lappend runs $run
+        dict set run name other_open_$pin_edge
+        dict set run dest [file join $stage_test::scratch other open_$pin_edge]
+        dict set run deck [string map {"cload_CON open_CON_tran 0 2.304e-14\n" ""} [dict get $run deck]]
+        lappend runs $run
+    }
+    set results [igwave::spice::run $runs -jobs 2 -root [file join $stage_test::scratch run_other] \
+        -spiceinit [dict get $stage_test::kit spiceinit] -label other]
+    set sample [file join $stage_test::project liberty igwave_asap7_tt.lib]
+    set found {}
+    foreach group [igwave::header::cell_tables $sample $cell] {
+        if {[dict get $group related_pin] ne "CI" || [dict get $group output] ne "SN" || [dict get $group when] ne "(A * !B)"} {
+            continue
+        }
+        foreach pin_edge {rise fall} {
+            set table [dict get $group cell_$pin_edge]
+            set entry [igwave::interp::bilinear [dict get $table index_1] [dict get $table index_2] \
+                [dict get $table values] 320 23.04]
+            set shares {}
+            foreach loading {loaded open} {
+                set name other_${loading}_$pin_edge
+                if {![dict get $results $name ok]} {
+                    error "$name: [dict get $results $name reason]"
+                }
+                lassign [igwave::study::transistor_figures [file join $stage_test::scratch other ${loading}_$pin_edge tran.txt] \
+                    $stage_test::vdd $pin_edge $pin_edge $thresholds] delay
+                lappend shares [expr {abs($entry - $delay) / [igwave::refine::bound $delay]}]
+            }
+            lassign $shares loaded open
+            lappend found $pin_edge [expr {$loaded <= 1.0}] [expr {$open > 2.0}]
+        }
+    }
+    set found
+} -result {rise 1 1 fall 1 1}
 
 # capacitance floor on pairs with no layout capacitance between them
 

@@ -41,12 +41,27 @@ proc igwave::arcs::logic {kit cell netfile workdir} {
     }
     set internal [lsort -dictionary $internal]
 
+    # nets inside a stage, recorded as voltages, never as logic levels,
+    # because a stack node between two off transistors floats
+    set stack {}
+    foreach stage [igwave::netlist::stages $circuit] {
+        foreach net [dict get $stage internal] {
+            if {$net ni $stack} {
+                lappend stack $net
+            }
+        }
+    }
+    set stack [lsort -dictionary $stack]
+
     set probes {}
     foreach port $outputs {
         lappend probes "v($port)"
     }
     foreach net $internal {
         lappend probes "v([igwave::netlist::force_node $circuit $net])"
+    }
+    foreach net $stack {
+        lappend probes "v([igwave::netlist::stack_node $circuit $net])"
     }
 
     # testbench
@@ -100,19 +115,21 @@ proc igwave::arcs::logic {kit cell netfile workdir} {
             dict set row $pin $bit
         }
         set measured {}
-        foreach key [concat $outputs $internal] value [lrange $values 1 end] {
+        set leveled [concat $outputs $internal]
+        foreach key [concat $leveled $stack] value [lrange $values 1 end] {
+            dict set measured $key $value
+            if {$key ni $leveled} continue
             if {[catch {level $value $vdd} bit]} {
                 error "logic run of $cell, vector [list $row]: $key at $bit"
             }
             dict set row $key $bit
-            dict set measured $key $value
         }
         lappend rows $row
         lappend volts $measured
         incr index
     }
     return [dict create cell [dict get $circuit cell] vdd $vdd inputs $inputs \
-        outputs $outputs internal $internal rows $rows volts $volts \
+        outputs $outputs internal $internal stack $stack rows $rows volts $volts \
         cost [dict create runs 1 analyses $count cpu [dict get $result cpu] seconds [dict get $result seconds]]]
 }
 

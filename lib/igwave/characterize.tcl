@@ -4,7 +4,7 @@ proc igwave::characterize::cell_folder {build corner cell} {
     return [file join $build models $corner $cell]
 }
 
-# netlist, ports, logic and arcs of one cell
+# netlist, ports, logic, grid and arcs of one cell
 proc igwave::characterize::prepare {kit cell build} {
     set folder [cell_folder $build [dict get $kit corner] $cell]
     file mkdir $folder
@@ -18,20 +18,53 @@ proc igwave::characterize::prepare {kit cell build} {
     foreach output [dict get $logic outputs] {
         dict set functions $output [igwave::arcs::function $logic $output]
     }
+    set reference [igwave::kit::reference_liberty $kit $cell]
     set circuit [igwave::netlist::read $netlist $cell]
+    set stages [igwave::netlist::stages $circuit]
     set arcs {}
     foreach arc [igwave::arcs::find $logic] {
         set stage [igwave::arcs::classify $circuit $arc $logic]
+        lassign [igwave::arcs::rows $arc $logic] low high
+        set volts_low [lindex [dict get $logic volts] [lsearch -exact [dict get $logic rows] $low]]
+        set volts_high [lindex [dict get $logic volts] [lsearch -exact [dict get $logic rows] $high]]
         if {[dict get $stage kind] ne "single"} {
             set net [lindex [dict get $stage nodes] 1]
-            lassign [igwave::arcs::rows $arc $logic] low high
             dict set stage force [igwave::netlist::force_node $circuit $net]
             dict set stage levels [list [dict get $low $net] [dict get $high $net]]
+            dict for {port portnet} [dict get $circuit portnets] {
+                if {$portnet eq $net && $port in [dict get $logic outputs]} {
+                    dict set stage other n
+                }
+            }
+        } else {
+            set outnet [dict get $circuit portnets [dict get $arc output]]
+            set candidates {}
+            foreach each $stages {
+                if {$outnet ni [dict get $each outputs]} continue
+                foreach net [dict get $each internal] {
+                    dict set candidates $net [dict create node [igwave::netlist::stack_node $circuit $net] \
+                        low [dict get $volts_low $net] high [dict get $volts_high $net]]
+                }
+            }
+            dict set stage candidates $candidates
         }
+        dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
+            [dict get $volts_high [dict get $arc output]]]
         dict set arc stage $stage
         lappend arcs $arc
     }
-    return [dict create context $context logic $logic functions $functions arcs $arcs folder $folder]
+    return [dict create context $context logic $logic functions $functions arcs $arcs folder $folder \
+        reference $reference thresholds [igwave::header::read $reference] \
+        grid [igwave::header::cell_grid $reference $cell]]
+}
+
+# role of the model node between pin and output, if the arc has one
+proc igwave::characterize::middle_role {arc} {
+    switch -- [dict get $arc stage kind] {
+        single {return {}}
+        stack {return x}
+    }
+    return n
 }
 
 # model nodes of an arc from pin to output: ports by name, the internal node
@@ -39,23 +72,26 @@ proc igwave::characterize::prepare {kit cell build} {
 proc igwave::characterize::model_nodes {arc} {
     set stage [dict get $arc stage]
     set nodes [dict create pin [dict get $arc related]]
-    if {[dict get $stage kind] ne "single"} {
-        dict set nodes n [dict get $stage force]
+    set role [middle_role $arc]
+    if {$role ne ""} {
+        dict set nodes $role [dict get $stage force]
     }
     dict set nodes out [dict get $arc output]
     return $nodes
 }
 
-# logic levels of the model nodes before each pin edge
+# levels of the model nodes before each pin edge, as shares of VDD: logic
+# levels, and the DC level of a stack node
 proc igwave::characterize::levels {arc} {
     set negative [expr {[dict get $arc sense] eq "negative_unate"}]
     set levels [dict create \
         rise [dict create pin 0 out [expr {$negative ? 1 : 0}]] \
         fall [dict create pin 1 out [expr {$negative ? 0 : 1}]]]
     if {[dict exists $arc stage levels]} {
+        set role [middle_role $arc]
         lassign [dict get $arc stage levels] low high
-        dict set levels rise n $low
-        dict set levels fall n $high
+        dict set levels rise $role $low
+        dict set levels fall $role $high
     }
     return $levels
 }
@@ -64,26 +100,134 @@ proc igwave::characterize::levels {arc} {
 proc igwave::characterize::build_model {cell arc vdd dest} {
     set nodes [model_nodes $arc]
     set kind [dict get $arc stage kind]
+    set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set tables {}
-    foreach {role axes} [igwave::extract::sweeps $kind] {
-        dict set tables $role [igwave::extract::dc_table [file join $dest dc_$role.txt] $axes]
+    foreach {roles axes} [igwave::extract::sweeps $kind] {
+        set tables [dict merge $tables [igwave::extract::dc_tables [file join $dest dc_[join $roles _].txt] \
+            $axes $roles [igwave::extract::sweep_grids $axes $spans]]]
     }
     set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes $vdd]
     set caps [igwave::extract::capacitances $readings]
-    return [dict create cell $cell arc $arc kind $kind vdd $vdd \
+    set model [dict create cell $cell arc $arc kind $kind vdd $vdd \
         nodes $nodes tables $tables caps $caps levels [levels $arc]]
+    if {[dict exists $arc stage other]} {
+        dict set model loaded [list [dict get $arc stage other]]
+    }
+    if {$kind eq "stack"} {
+        dict set model slow x
+    }
+    return $model
 }
 
 # the ngspice runs of an arc model: a DC sweep per current table and the
 # capacitance ramps
 proc igwave::characterize::arc_runs {context arc dest} {
     set nodes [model_nodes $arc]
+    set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set runs {}
-    foreach {role axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
-        lappend runs [igwave::extract::dc_run $context $arc $nodes $role $axes $dest]
+    foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+        lappend runs [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans]
     }
     lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
     return $runs
+}
+
+# The runs that size an arc's model before its sweeps: a transistor run of
+# each pin edge at the fastest slew and the smallest load of the grid, which
+# records every model node and stack net for the span of each axis, and,
+# for a single-stage arc with stack nets, the capacitance ramps of those
+# nets for the charge rule of node x.
+proc igwave::characterize::sizing_runs {cell_data arc dest} {
+    set context [dict get $cell_data context]
+    set grid [dict get $cell_data grid]
+    set stage [dict get $arc stage]
+    set probes {}
+    set roles {pin out}
+    if {[dict exists $stage force]} {
+        lappend probes [dict get $stage force]
+        lappend roles n
+    }
+    set candidates [expr {[dict exists $stage candidates] ? [dict get $stage candidates] : {}}]
+    dict for {net candidate} $candidates {
+        lappend probes [dict get $candidate node]
+        lappend roles net_$net
+    }
+    set runs {}
+    set id [dict get $arc id]
+    set cell [dict get $context cell]
+    foreach pin_edge {rise fall} {
+        set run [igwave::extract::transient_run $context $arc [dict get $cell_data thresholds] $pin_edge \
+            [expr {[lindex [dict get $grid slews] 0] * 1e-12}] [expr {[lindex [dict get $grid loads] 0] * 1e-15}] \
+            span_${pin_edge}_${cell}_$id [file join $dest span_$pin_edge] $probes]
+        lappend runs [dict merge $run [dict create kind span analyses 1]]
+    }
+    dict for {role nodes} [charge_ramps $arc] {
+        lappend runs [igwave::extract::cap_run $context $arc $nodes [file join $dest stack $role] [list $role]]
+    }
+    return [list $roles $runs]
+}
+
+# ramps of the charge rule by ramped node: the output with the pin held,
+# and each stack net with the pin and the output held, the other nets free
+proc igwave::characterize::charge_ramps {arc} {
+    set stage [dict get $arc stage]
+    if {![dict exists $stage candidates] || ![dict size [dict get $stage candidates]]} {
+        return {}
+    }
+    set ports [dict create pin [dict get $arc related] out [dict get $arc output]]
+    set ramps [dict create out $ports]
+    dict for {net candidate} [dict get $stage candidates] {
+        dict set ramps net_$net [dict merge $ports [dict create net_$net [dict get $candidate node]]]
+    }
+    return $ramps
+}
+
+# node x and the axis spans of an arc from its sizing runs
+proc igwave::characterize::size_arc {cell_data arc roles dest} {
+    set stage [dict get $arc stage]
+    set vdd [dict get $cell_data context kit vdd]
+    set files [lmap pin_edge {rise fall} {file join $dest span_$pin_edge tran.txt}]
+    set excursions [igwave::stacks::excursions $files $roles]
+
+    set candidates [expr {[dict exists $stage candidates] ? [dict get $stage candidates] : {}}]
+    if {[dict size $candidates]} {
+        set totals {}
+        dict for {role nodes} [charge_ramps $arc] {
+            set readings [igwave::extract::cap_readings [file join $dest stack $role cap.txt] $nodes $vdd [list $role]]
+            dict set totals $role [igwave::extract::mean [dict get $readings total $role]]
+        }
+        dict for {net candidate} $candidates {
+            dict set candidates $net capacitance [dict get $totals net_$net]
+        }
+        lassign [dict get $stage out_levels] out_low out_high
+        set first_load [expr {[lindex [dict get $cell_data grid loads] 0] * 1e-15}]
+        set output_charge [expr {([dict get $totals out] + $first_load) * abs($out_high - $out_low)}]
+        set selection [igwave::stacks::select $candidates $output_charge]
+        dict set selection capacitances [dict map {net candidate} $candidates {dict get $candidate capacitance}]
+        dict set selection levels [dict map {net candidate} $candidates {
+            list [dict get $candidate low] [dict get $candidate high]}]
+        dict set stage selection $selection
+        set x [dict get $selection x]
+        if {$x ne ""} {
+            dict set stage kind stack
+            dict set stage x $x
+            dict set stage force [dict get $candidates $x node]
+            dict set stage levels [list [expr {[dict get $candidates $x low] / $vdd}] \
+                [expr {[dict get $candidates $x high] / $vdd}]]
+            dict set stage nodes [list [dict get $arc related] $x [dict get $arc output]]
+            dict set excursions x [dict get $excursions net_$x]
+        }
+    }
+
+    set spans {}
+    set role [expr {[dict get $stage kind] eq "single" ? "" : [dict get $stage kind] eq "stack" ? "x" : "n"}]
+    foreach each [concat pin $role out] {
+        dict set spans $each [igwave::extract::span {*}[dict get $excursions $each]]
+    }
+    dict set stage spans $spans
+    dict set stage excursions $excursions
+    dict set arc stage $stage
+    return $arc
 }
 
 # characterization runs of every arc of the cells, run together, then one
@@ -94,41 +238,76 @@ proc igwave::characterize::models {kit cells build jobs} {
     set runs {}
     foreach cell $cells {
         set cell_data [prepare $kit $cell $build]
-        dict set cell_data cost [dict create logic [list [dict get $cell_data logic cost]] dc {} cap {} tables {}]
-        set context [dict get $cell_data context]
+        dict set cell_data cost [dict create logic [list [dict get $cell_data logic cost]] \
+            span {} dc {} cap {} tables {}]
         foreach arc [dict get $cell_data arcs] {
-            set dest [file join [dict get $cell_data folder] runs [dict get $arc id]]
-            if {[catch {arc_runs $context $arc $dest} arc_runs]} {
-                dict set cell_data failed [dict get $arc id] $arc_runs
+            set id [dict get $arc id]
+            set dest [file join [dict get $cell_data folder] runs $id]
+            if {[catch {sizing_runs $cell_data $arc $dest} sizing]} {
+                dict set cell_data failed $id $sizing
                 continue
             }
+            lassign $sizing roles arc_runs
+            dict set cell_data roles $id $roles
             foreach run $arc_runs {
-                set analyses [expr {[dict exists $run analyses] ? [dict get $run analyses] : 1}]
-                dict set cell_data runs [dict get $arc id] [dict get $run name] [list [dict get $run kind] $analyses]
+                dict set cell_data runs $id [dict get $run name] [list [dict get $run kind] 1]
             }
             lappend runs {*}$arc_runs
         }
         dict set prepared $cell $cell_data
     }
-
     set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
-        -spiceinit [dict get $kit spiceinit] -label characterize]
+        -spiceinit [dict get $kit spiceinit] -label sizing]
 
+    # node x, spans and the model runs
+    set runs {}
     dict for {cell cell_data} $prepared {
         set context [dict get $cell_data context]
+        set arcs {}
         foreach arc [dict get $cell_data arcs] {
             set id [dict get $arc id]
-            if {[dict exists $cell_data failed $id]} continue
             set dest [file join [dict get $cell_data folder] runs $id]
-            set problems {}
-            dict for {name run} [dict get $cell_data runs $id] {
-                lassign $run kind analyses
-                set result [dict get $results $name]
-                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end [Cost $result $analyses]]
-                if {![dict get $result ok]} {
-                    lappend problems "$name: [dict get $result reason]"
+            if {![dict exists $cell_data failed $id]} {
+                set problems [Problems $results [dict get $cell_data runs $id]]
+                if {[llength $problems]} {
+                    dict set cell_data failed $id [join $problems "; "]
+                } elseif {[catch {size_arc $cell_data $arc [dict get $cell_data roles $id] $dest} sized]} {
+                    dict set cell_data failed $id "sizing: $sized"
+                } else {
+                    set arc $sized
                 }
             }
+            lappend arcs $arc
+            if {[dict exists $cell_data failed $id]} continue
+            if {[catch {arc_runs $context $arc $dest} arc_runs]} {
+                dict set cell_data failed $id $arc_runs
+                continue
+            }
+            foreach run $arc_runs {
+                set analyses [expr {[dict exists $run analyses] ? [dict get $run analyses] : 1}]
+                dict set cell_data runs $id [dict get $run name] [list [dict get $run kind] $analyses]
+            }
+            lappend runs {*}$arc_runs
+        }
+        dict set cell_data arcs $arcs
+        dict set prepared $cell $cell_data
+    }
+    set results [dict merge $results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label characterize]]
+
+    dict for {cell cell_data} $prepared {
+        foreach arc [dict get $cell_data arcs] {
+            set id [dict get $arc id]
+            if {![dict exists $cell_data runs $id]} continue
+            dict for {name run} [dict get $cell_data runs $id] {
+                lassign $run kind analyses
+                if {![dict exists $results $name]} continue
+                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end \
+                    [Cost [dict get $results $name] $analyses]]
+            }
+            if {[dict exists $cell_data failed $id]} continue
+            set dest [file join [dict get $cell_data folder] runs $id]
+            set problems [Problems $results [dict get $cell_data runs $id]]
             if {[llength $problems]} {
                 dict set cell_data failed $id [join $problems "; "]
                 continue
@@ -143,6 +322,18 @@ proc igwave::characterize::models {kit cells build jobs} {
         dict set prepared $cell $cell_data
     }
     return $prepared
+}
+
+# reasons of the failed runs among the named runs that have results
+proc igwave::characterize::Problems {results runs} {
+    set problems {}
+    dict for {name run} $runs {
+        if {![dict exists $results $name]} continue
+        if {![dict get $results $name ok]} {
+            lappend problems "$name: [dict get $results $name reason]"
+        }
+    }
+    return $problems
 }
 
 proc igwave::characterize::Cost {result analyses} {
@@ -253,11 +444,8 @@ proc igwave::characterize::run {cells args} {
     # table integrations of every arc on the same pool
     set runs {}
     dict for {cell cell_data} $prepared {
-        set reference [igwave::kit::reference_liberty $kit $cell]
-        set header [igwave::header::read $reference]
-        set grid [igwave::header::cell_grid $reference $cell]
-        dict set prepared $cell reference $reference
-        dict set prepared $cell grid $grid
+        set header [dict get $cell_data thresholds]
+        set grid [dict get $cell_data grid]
         set failed [expr {[dict exists $cell_data failed] ? [dict get $cell_data failed] : {}}]
         foreach arc [dict get $cell_data arcs] {
             if {![dict exists $failed [dict get $arc id]]} {

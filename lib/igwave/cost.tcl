@@ -35,7 +35,7 @@ proc igwave::cost::cell {cell_dict} {
     }
     set cost [dict get $cell_dict cost]
     set spice {}
-    foreach kind {logic dc cap} {
+    foreach kind {logic span dc cap} {
         if {![dict exists $cost $kind]} {
             error "$name has no cost of its $kind runs"
         }
@@ -169,10 +169,12 @@ proc igwave::cost::reports {cells args} {
     set jobs [igwave::spice::job_count [dict get $options -jobs]]
     set costs {}
     set cell_dicts {}
+    set models {}
     foreach cell $cells {
         set cell_data [igwave::study::cell $kit $build $cell]
         lappend costs [cell [dict get $cell_data cell]]
         lappend cell_dicts [dict get $cell_data cell]
+        lappend models {*}[dict values [dict get $cell_data models]]
         if {![info exists first]} {
             set first $cell_data
         }
@@ -202,10 +204,21 @@ proc igwave::cost::reports {cells args} {
     dict set brute cell [dict get $first cell name]
     dict set brute arc $id
 
+    # stack nets of the points where the single-stage model missed
+    set lag_cells {}
+    foreach cell $cells {
+        if {[lsearch -exact -index 0 [igwave::lag::points] $cell] >= 0} {
+            lappend lag_cells $cell
+        }
+    }
+    set lag [igwave::lag::measure $kit $lag_cells $build $jobs]
+
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set folder [file join $build reports $corner]
     set written {}
     foreach {name text} [list \
+        stack_nodes.txt [stack_report $models $lag $corner \
+            "bin/igwave-cellmodel report on $date from the models in $build and its own lag runs"] \
         simulation_cost.txt [report $costs $brute $corner \
             "bin/igwave-cellmodel report on $date from the characterization in $build, on [exec nproc] cores" \
             [wall [file join $build models $corner wall.dict] $cells]] \
@@ -221,4 +234,21 @@ proc igwave::cost::Points {values} {
         return none
     }
     return [join [lmap value $values {format %g $value}] {, }]
+}
+
+proc igwave::cost::stack_report {models lag corner made} {
+    set lines {}
+    lappend lines "Stack nodes at $corner" ""
+    lappend lines "Made by $made."
+    lappend lines "A single-stage arc takes as node x the internal net of its stage that moves the most charge\
+        between the arc's two DC states, its total capacitance from the ramp runs times its change of DC level,\
+        when that charge is at least [format %g [expr {100 * $igwave::stacks::least_share}]]% of the charge\
+        the output moves into the first load index and its own capacitance (output)."
+    lappend lines "" "Charge rule" ""
+    lappend lines {*}[igwave::stacks::selection_lines $models]
+    lappend lines "" "Stack nets against their DC levels at the points where the single-stage model missed" ""
+    lappend lines "Each point is a transistor run with the stage's internal nets recorded, and a DC run with the pin"
+    lappend lines "and the output forced to the transient's voltages at 41 times over the edge." ""
+    lappend lines {*}[igwave::lag::report $lag]
+    return [join $lines \n]
 }

@@ -44,10 +44,16 @@ proc igwave::csm::circuit {model load} {
     switch -- [dict get $load kind] {
         C {
             lappend caps [list out 0 [dict get $load farads]]
+            set lumped [dict get $load farads]
         }
         RC {
+            set lumped 0.0
             if {[dict exists $load near]} {
                 lappend caps [list out 0 [dict get $load near]]
+                set lumped [dict get $load near]
+            }
+            foreach segment [dict get $load segments] {
+                set lumped [expr {$lumped + [lindex $segment 1]}]
             }
             set previous out
             set k 0
@@ -65,11 +71,24 @@ proc igwave::csm::circuit {model load} {
             error "load kind [dict get $load kind]"
         }
     }
+
+    # another output of the cell that is a model node carries the same
+    # load, lumped, as the kit's tables were made
+    if {[dict exists $model loaded]} {
+        foreach role [dict get $model loaded] {
+            lappend caps [list $role 0 $lumped]
+        }
+    }
     set currents {}
     dict for {role table} [dict get $model tables] {
         lappend currents $role $table
     }
-    return [dict create nodes $nodes source pin charges $charges caps $caps res $res currents $currents]
+    set circuit [dict create nodes $nodes source pin charges $charges caps $caps res $res currents $currents]
+    if {[dict exists $model slow]} {
+        dict set circuit slow [dict get $model slow]
+        dict set circuit output out
+    }
+    return $circuit
 }
 
 # starting levels of the free nodes before the pin edge
@@ -79,9 +98,9 @@ proc igwave::csm::guess {model circuit pin_edge} {
     set guess {}
     foreach node [dict get $circuit nodes] {
         if {[dict exists $levels $node]} {
-            dict set guess $node [expr {[dict get $levels $node] ? $vdd : 0.0}]
+            dict set guess $node [expr {[dict get $levels $node] * $vdd}]
         } else {
-            dict set guess $node [expr {[dict get $levels out] ? $vdd : 0.0}]
+            dict set guess $node [expr {[dict get $levels out] * $vdd}]
         }
     }
     return $guess
@@ -92,6 +111,7 @@ proc igwave::csm::ramp_point {model thresholds pin_edge slew load} {
     set vdd [dict get $model vdd]
     set circuit [circuit $model $load]
     dict set circuit guess [guess $model $circuit $pin_edge]
+    dict set circuit final_guess [guess $model $circuit [expr {$pin_edge eq "rise" ? "fall" : "rise"}]]
     set duration [igwave::waveform::ramp_duration $slew $thresholds $pin_edge]
     if {$pin_edge eq "rise"} {
         set waveform [igwave::waveform::ramp 1e-12 $duration 0.0 $vdd]

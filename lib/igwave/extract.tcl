@@ -4,6 +4,7 @@ namespace eval igwave::extract {
         dc_high 0.85
         dc_step 0.01
         dc_step3 0.025
+        span_margin 0.05
         transient_step 1e-12
         ramp_time 2e-10
         ramp_step 1e-12
@@ -30,7 +31,41 @@ proc igwave::extract::grid {low high step} {
 
 proc igwave::extract::dc_grid {} {
     variable settings
-    return [grid [dict get $settings dc_low] [dict get $settings dc_high] [dict get $settings dc_step]]
+    return [axis_grid [list [dict get $settings dc_low] [dict get $settings dc_high]] [dict get $settings dc_step]]
+}
+
+# span of an axis from the lowest and highest voltage its node reached in
+# the transistor runs, widened by the margin and never narrower than the
+# default span
+proc igwave::extract::span {lowest highest} {
+    variable settings
+    foreach value [list $lowest $highest] {
+        if {![string is double -strict $value]} {
+            error "excursion [list $value] is not a voltage"
+        }
+    }
+    if {$lowest > $highest} {
+        error "excursion from $lowest V to $highest V is not ascending"
+    }
+    set margin [dict get $settings span_margin]
+    set low [expr {double([format %.6f [expr {$lowest - $margin}]])}]
+    set high [expr {double([format %.6f [expr {$highest + $margin}]])}]
+    return [list [expr {min([dict get $settings dc_low], $low)}] [expr {max([dict get $settings dc_high], $high)}]]
+}
+
+# grid of an axis at a step over a span, on the lattice of the default span
+# and widened outward to whole steps
+proc igwave::extract::axis_grid {span step} {
+    variable settings
+    lassign $span low high
+    set base [dict get $settings dc_low]
+    set top [dict get $settings dc_high]
+    if {$low > $base + 1e-9 || $high < $top - 1e-9} {
+        error "span $low to $high V is narrower than the default $base to $top V"
+    }
+    set below [expr {int(ceil(($base - $low) / $step - 1e-6))}]
+    set above [expr {int(ceil(($high - $top) / $step - 1e-6))}]
+    return [grid [expr {$base - $below * $step}] [expr {$top + $above * $step}] $step]
 }
 
 # instance line of the cell, with model nodes on their own nets, side pins
@@ -86,13 +121,14 @@ proc igwave::extract::port_nets {nodes suffix {roles {}}} {
     return $nets
 }
 
-# the current tables of an arc kind: the node each feeds and the model nodes
-# it reads, the fed node last
+# the DC sweeps of an arc kind: the nodes whose currents each records and
+# the model nodes it steps, the fed node last
 proc igwave::extract::sweeps {kind} {
     switch -- $kind {
         single {return {out {pin out}}}
         two {return {n {pin n} out {n out}}}
         two3 {return {n {pin n} out {pin n out}}}
+        stack {return {{x out} {pin x out}}}
     }
     error "arc kind [list $kind] has no current tables"
 }
@@ -102,25 +138,51 @@ proc igwave::extract::sweep_step {axes} {
     return [dict get $settings [expr {[llength $axes] == 3 ? "dc_step3" : "dc_step"}]]
 }
 
+# grid of each axis of a sweep: the default span, or the span of its node
+proc igwave::extract::sweep_grids {axes {spans {}}} {
+    set step [sweep_step $axes]
+    set grids {}
+    foreach axis $axes {
+        if {[dict exists $spans $axis]} {
+            lappend grids [axis_grid [dict get $spans $axis] $step]
+        } else {
+            lappend grids [axis_grid [list [dict get $igwave::extract::settings dc_low] \
+                [dict get $igwave::extract::settings dc_high]] $step]
+        }
+    }
+    return $grids
+}
+
 # sources of a serpentine sweep over the axes: one .dc of vsweep counts
 # through every grid point in reflected order, so that each point differs
 # from the one before by one step on one axis and starts from its solution.
 # A nested .dc starts every row from a fresh operating point, and on FAx1
 # those restarts fell back to gmin stepping or a transient operating point.
 # Each axis voltage is a function of the sweep count alone, never of another
-# solved node, so that it is exact from the second Newton iteration on. With
-# an odd point count a digit's reflection is the parity of the count above it.
-proc igwave::extract::serpentine_sources {axes points low step suffix} {
-    if {$points % 2 == 0} {
-        error "a serpentine sweep needs an odd point count per axis, not $points"
+# solved node, so that it is exact from the second Newton iteration on. A
+# digit runs backward while the count of the axes above it is odd.
+proc igwave::extract::serpentine_sources {axes grids suffix} {
+    if {[llength $grids] != [llength $axes]} {
+        error "a serpentine sweep of [llength $axes] axes has [llength $grids] grids"
     }
-    set dimensions [llength $axes]
+    set counts {}
+    foreach axis $axes grid $grids {
+        if {[llength $grid] < 2} {
+            error "axis $axis of a serpentine sweep has [llength $grid] points"
+        }
+        lappend counts [llength $grid]
+    }
     set count "(v(sweep_$suffix)+0.5)"
     set lines [list "vsweep sweep_$suffix 0 0"]
     set d 0
-    foreach axis $axes {
-        set below [expr {int(pow($points, $dimensions - 1 - $d))}]
+    foreach axis $axes grid $grids points $counts {
+        set below 1
+        foreach inner [lrange $counts [expr {$d + 1}] end] {
+            set below [expr {$below * $inner}]
+        }
         set above [expr {$below * $points}]
+        set low [lindex $grid 0]
+        set step [format %.6g [expr {([lindex $grid end] - $low) / ($points - 1)}]]
         set digit "(floor($count/$below) - $points*floor($count/$above))"
         set parity "(floor($count/$above) - 2*floor((floor($count/$above)+0.5)/2))"
         lappend lines "b$axis ${axis}_drive_$suffix 0 V = $low + $step*($digit + $parity*([expr {$points - 1}] - 2*$digit))"
@@ -129,24 +191,25 @@ proc igwave::extract::serpentine_sources {axes points low step suffix} {
     return $lines
 }
 
-# DC sweep of the current into one model node over the nodes that gate it,
+# DC sweep of the currents into model nodes over the nodes that gate them,
 # as one serpentine .dc. Model nodes off the axes are held at 0 V when they
 # are inputs and left open otherwise.
-proc igwave::extract::dc_run {context arc nodes role axes dest} {
-    variable settings
-    set low [dict get $settings dc_low]
-    set high [dict get $settings dc_high]
-    set step [sweep_step $axes]
-    set count [llength [grid $low $high $step]]
+proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}}} {
+    set grids [sweep_grids $axes $spans]
     set suffix dc
-    set sources [serpentine_sources $axes $count $low $step $suffix]
+    set sources [serpentine_sources $axes $grids $suffix]
     set vectors {}
     foreach axis $axes {
         set point [node_point [dict get $nodes $axis] $axis $suffix]
         lappend sources "v$axis $point ${axis}_drive_$suffix 0"
         lappend vectors v($point)
     }
-    lappend vectors i(v$role)
+    foreach role $roles {
+        if {$role ni $axes} {
+            error "sweep of [join $axes {, }] records the current of $role, which it does not force"
+        }
+        lappend vectors i(v$role)
+    }
     set held {}
     dict for {other name} $nodes {
         if {$other ni $axes && $name in [dict get $context inputs]} {
@@ -155,15 +218,18 @@ proc igwave::extract::dc_run {context arc nodes role axes dest} {
         }
     }
     set nets [port_nets $nodes $suffix [concat $axes $held]]
-    set output dc_$role.txt
-    set rows [expr {int(pow($count, [llength $axes]))}]
-    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $role"]
+    set output dc_[join $roles _].txt
+    set rows 1
+    foreach grid $grids {
+        set rows [expr {$rows * [llength $grid]}]
+    }
+    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] [join $roles { }]"]
     dict set fields sources [join $sources \n]
     dict set fields instances [instance $context $arc $nets $suffix]
     dict set fields last [expr {$rows - 1}]
     dict set fields output $output
     dict set fields vectors [join $vectors]
-    return [dict create name dc_${role}_[dict get $context cell]_[dict get $arc id] \
+    return [dict create name dc_[join $roles _]_[dict get $context cell]_[dict get $arc id] \
         deck [igwave::spice::render [file join $::igwave::root decks dcsweep.sp] $fields] \
         outputs [list $output [expr {2 * [llength $vectors]}]] \
         rows $rows dest $dest kind dc analyses 1]
@@ -172,18 +238,36 @@ proc igwave::extract::dc_run {context arc nodes role axes dest} {
 # table of the current into a model node from the cell, indexed by its axes
 # in order, the last axis inner; ngspice gives the current into the positive
 # terminal of the forcing source, which is the current the cell delivers
-proc igwave::extract::dc_table {file axes} {
-    variable settings
-    set low [dict get $settings dc_low]
-    set step [sweep_step $axes]
-    set axis [grid $low [dict get $settings dc_high] $step]
-    set count [llength $axis]
+proc igwave::extract::dc_table {file axes {grids {}}} {
+    return [dict get [dc_tables $file $axes [lindex $axes end] $grids] [lindex $axes end]]
+}
+
+# tables of the currents of each role from one sweep file, in the order the
+# sweep recorded them
+proc igwave::extract::dc_tables {file axes roles {grids {}}} {
     set dimensions [llength $axes]
     if {$dimensions ni {2 3}} {
         error "a current table has 2 or 3 axes, not [llength $axes]"
     }
-    set rows [igwave::spice::read_vectors $file [expr {2 * $dimensions + 2}]]
-    set expected [expr {int(pow($count, $dimensions))}]
+    if {$grids eq ""} {
+        set grids [sweep_grids $axes]
+    }
+    if {[llength $grids] != $dimensions} {
+        error "$file: [llength $grids] grids for the [llength $axes] axes [join $axes {, }]"
+    }
+    set counts {}
+    set lows {}
+    set steps {}
+    foreach grid $grids {
+        lappend counts [llength $grid]
+        lappend lows [lindex $grid 0]
+        lappend steps [expr {([lindex $grid end] - [lindex $grid 0]) / ([llength $grid] - 1)}]
+    }
+    set rows [igwave::spice::read_vectors $file [expr {2 * ($dimensions + [llength $roles])}]]
+    set expected 1
+    foreach count $counts {
+        set expected [expr {$expected * $count}]
+    }
     if {[llength $rows] != $expected} {
         error "$file: [llength $rows] rows, expected $expected"
     }
@@ -193,53 +277,59 @@ proc igwave::extract::dc_table {file axes} {
     set k 0
     foreach row $rows {
         set index {}
-        foreach column $columns {
+        foreach column $columns grid $grids low $lows step $steps count $counts {
             set value [lindex $row $column]
             set position [expr {int(round(($value - $low) / $step))}]
-            if {$position < 0 || $position >= $count || abs($value - [lindex $axis $position]) > 1e-6} {
+            if {$position < 0 || $position >= $count || abs($value - [lindex $grid $position]) > 1e-6} {
                 set found [join [lmap name $axes column $columns {
                     string cat "$name " [lindex $row $column]}] {, }]
                 error "$file: row $k at $found, off the grid of [join $axes {, }] in [format %g $step] V steps"
             }
             lappend index $position
         }
-        if {[info exists current($index)]} {
-            set found [join [lmap name $axes position $index {
-                string cat "$name " [lindex $axis $position]}] {, }]
+        if {[info exists seen($index)]} {
+            set found [join [lmap name $axes grid $grids position $index {
+                string cat "$name " [lindex $grid $position]}] {, }]
             error "$file: row $k repeats the point at $found"
         }
-        set current($index) [lindex $row end]
+        set seen($index) $k
         incr k
     }
 
     # nested lists, the first axis outer
-    set values {}
-    if {$dimensions == 2} {
-        for {set i 0} {$i < $count} {incr i} {
-            set line {}
-            for {set j 0} {$j < $count} {incr j} {
-                lappend line $current([list $i $j])
-            }
-            lappend values $line
-        }
-    } else {
-        for {set i 0} {$i < $count} {incr i} {
+    set tables {}
+    set r 0
+    foreach role $roles {
+        set column [expr {2 * ($dimensions + $r) + 1}]
+        lassign $counts first second third
+        set values {}
+        for {set i 0} {$i < $first} {incr i} {
             set plane {}
-            for {set j 0} {$j < $count} {incr j} {
+            for {set j 0} {$j < $second} {incr j} {
+                if {$dimensions == 2} {
+                    lappend plane [lindex $rows $seen([list $i $j]) $column]
+                    continue
+                }
                 set line {}
-                for {set l 0} {$l < $count} {incr l} {
-                    lappend line $current([list $i $j $l])
+                for {set l 0} {$l < $third} {incr l} {
+                    lappend line [lindex $rows $seen([list $i $j $l]) $column]
                 }
                 lappend plane $line
             }
             lappend values $plane
         }
+        dict set tables $role [dict create axes $axes grids $grids values $values]
+        incr r
     }
-    return [dict create axes $axes grids [lrepeat $dimensions $axis] values $values]
+    return $tables
 }
 
-# triangle ramp of each model node in turn, the others held at each bias
-proc igwave::extract::cap_run {context arc nodes dest} {
+# Triangle ramp of each model node in turn, or of the ramped ones, the
+# others held at each bias. Nodes of the cell that are not given are free.
+# The charge rule ramps each stack net in a deck of its own: with one
+# instance of FAx1 B_SN_Al_CIl that needs 10 s alone where the others take
+# 0.4 s, the 21 instances of all its nets in one deck took over 4 minutes.
+proc igwave::extract::cap_run {context arc nodes dest {ramped_roles {}}} {
     variable settings
     set kit [dict get $context kit]
     set vdd [dict get $kit vdd]
@@ -248,7 +338,13 @@ proc igwave::extract::cap_run {context arc nodes dest} {
     set instances {}
     set vectors {}
     set columns 0
-    foreach ramped [dict keys $nodes] {
+    if {![llength $ramped_roles]} {
+        set ramped_roles [dict keys $nodes]
+    }
+    foreach ramped $ramped_roles {
+        if {![dict exists $nodes $ramped]} {
+            error "ramped node $ramped is not a node of the arc"
+        }
         set b 0
         foreach fraction [dict get $settings bias_fractions] {
             set suffix ${ramped}_$b
@@ -269,6 +365,10 @@ proc igwave::extract::cap_run {context arc nodes dest} {
             incr b
         }
     }
+    set name cap_[dict get $context cell]_[dict get $arc id]
+    if {$ramped_roles ne [dict keys $nodes]} {
+        set name cap_[join $ramped_roles _]_[dict get $context cell]_[dict get $arc id]
+    }
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id]"]
     dict set fields sources [join $sources \n]
     dict set fields instances [join $instances \n]
@@ -276,7 +376,7 @@ proc igwave::extract::cap_run {context arc nodes dest} {
     dict set fields stop [expr {2 * $ramp}]
     dict set fields output cap.txt
     dict set fields vectors [join $vectors]
-    return [dict create name cap_[dict get $context cell]_[dict get $arc id] \
+    return [dict create name $name \
         deck [igwave::spice::render [file join $::igwave::root decks capramp.sp] $fields] \
         outputs [list cap.txt $columns] rows [expr {int(round(2 * $ramp / [dict get $settings ramp_step]))}] \
         dest $dest kind cap]
@@ -331,12 +431,15 @@ proc igwave::extract::mean {values} {
 }
 
 # per-bias readings of node totals and couplings from the ramp run
-proc igwave::extract::cap_readings {file nodes vdd} {
+proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
     variable settings
     set roles [dict keys $nodes]
+    if {![llength $ramped_roles]} {
+        set ramped_roles $roles
+    }
     set biases [llength [dict get $settings bias_fractions]]
     set columns 0
-    foreach ramped $roles {
+    foreach ramped $ramped_roles {
         incr columns [expr {4 + 2 * ([llength $roles] - 1)}]
     }
     set rows [igwave::spice::read_vectors $file [expr {$columns * $biases}]]
@@ -347,7 +450,7 @@ proc igwave::extract::cap_readings {file nodes vdd} {
     set total {}
     set coupling {}
     set column 0
-    foreach ramped $roles {
+    foreach ramped $ramped_roles {
         for {set b 0} {$b < $biases} {incr b} {
             set ramp {}
             set current {}
@@ -408,6 +511,9 @@ proc igwave::extract::capacitances {readings} {
     # pin is zero at any size: it enters only the pin capacitance, and on
     # FAx1 CI_CON_Al_Bh, where the open SN output moves against CON, keeping
     # it put the pin capacitance 5 to 6% under the charge of a direct run.
+    # A pair of other nodes that reads negative both ways is the
+    # transcapacitance of a channel between them (FAx1 CI_SN_Al_Bl, x and
+    # SN at 90% of VDD with the pin held high), and is kept.
     set couplings {}
     dict for {pair value} $means {
         lassign $pair ramped held
@@ -415,9 +521,11 @@ proc igwave::extract::capacitances {readings} {
             [dict get $settings floor_fraction] * min([dict get $totals $ramped], [dict get $totals $held]))}]
         set reverse [list $held $ramped]
         set paired [expr {[dict exists $means $reverse] && abs([dict get $means $reverse]) >= $floor}]
+        set channel [expr {$value < 0 && "pin" ni $pair && [dict exists $means $reverse]
+            && [dict get $means $reverse] < 0}]
         if {(abs($value) < $floor && ($value < 0 || !$paired)) || ($value < 0 && $held eq "pin")} {
             set value 0.0
-        } elseif {$value < 0} {
+        } elseif {$value < 0 && !$channel} {
             error "coupling $ramped to $held reads [format %.4g [expr {$value * 1e15}]] fF, below zero and above the floor"
         }
         dict set couplings $pair $value
@@ -426,8 +534,10 @@ proc igwave::extract::capacitances {readings} {
 }
 
 # direct transistor transient of one arc edge: a ramp at the pin and a
-# capacitor at the output
-proc igwave::extract::transient_run {context arc thresholds pin_edge slew load name dest} {
+# capacitor at the output and on every other output of the cell, as the
+# kit's tables were made; probes are sub-nodes of the cell whose voltages
+# are recorded after the pin and the output
+proc igwave::extract::transient_run {context arc thresholds pin_edge slew load name dest {probes {}}} {
     variable settings
     set kit [dict get $context kit]
     set vdd [dict get $kit vdd]
@@ -446,15 +556,28 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
     # tried so.
     set step [dict get $settings transient_step]
     set stop [expr {(ceil((2 * $duration + 1e-10 + 4e-11 * $load * 1e15) / $step - 1e-6) + 0.5) * $step}]
+    set loads [list [format "cload out 0 %g" $load]]
+    foreach other [dict get $context outputs] {
+        if {$other ne $out} {
+            lappend loads [format "cload_%s open_%s_tran 0 %g" $other $other $load]
+        }
+    }
+    set vectors [list v(pin) v(out)]
+    foreach probe $probes {
+        if {![string match xdut.* $probe]} {
+            error "probe $probe is not a sub-node of the cell"
+        }
+        lappend vectors v([node_point $probe probe tran])
+    }
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge"]
     dict set fields sources "vpin pin 0 [igwave::waveform::pwl $waveform]"
     dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
-    dict set fields load [format "cload out 0 %g" $load]
+    dict set fields load [join $loads \n]
     dict set fields step $step
     dict set fields stop [format %.12g $stop]
     dict set fields output tran.txt
-    dict set fields vectors "v(pin) v(out)"
+    dict set fields vectors [join $vectors]
     return [dict create name $name \
         deck [igwave::spice::render [file join $::igwave::root decks transient.sp] $fields] \
-        outputs {tran.txt 4} rows 10 dest $dest]
+        outputs [list tran.txt [expr {2 * [llength $vectors]}]] rows 10 dest $dest]
 }

@@ -16,8 +16,28 @@ proc igwave::write_file {file text} {
     return $file
 }
 
+# the lines of a text file that are neither blank nor comments, trimmed,
+# each with its line number
+proc igwave::text_lines {file} {
+    if {![file exists $file]} {
+        error "$file is missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines $number $line
+    }
+    return $lines
+}
+
 foreach igwave::module {
-    kit header netlist arcs spice measure waveform interp refine extract integrate csm liberty pending characterize study cost faults histogram
+    kit header netlist arcs spice measure waveform interp refine extract stacks integrate csm liberty pending characterize study cost faults histogram lag
 } {
     set igwave::path [file join [file dirname [info script]] $igwave::module.tcl]
     if {[file exists $igwave::path]} {

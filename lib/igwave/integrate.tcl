@@ -4,7 +4,8 @@ namespace eval igwave::integrate {
         steps 20000
         newton 20
         settle 0.0005
-        extensions 8
+        slow_share 0.01
+        extensions 12
         newton_tolerance 1e-7
         first_step 5e-14
     }
@@ -20,6 +21,9 @@ namespace eval igwave::integrate {
 #   currents  {node table}, table a dict: axes (node names), grids, values;
 #             the current flows into node from the cell
 #   guess     dict node -> starting voltage of the DC solution
+#   final_guess  the same for the DC solution at the end of the input (optional)
+#   slow      nodes that settle by charge, not by voltage (optional)
+#   output    the node whose moved charge the slow nodes are judged against
 # The waveform is a dict made by igwave::waveform (value proc and breakpoints).
 
 proc igwave::integrate::solve {matrix vector} {
@@ -281,7 +285,11 @@ proc igwave::integrate::run {circuit waveform} {
     set source_value [{*}$value_proc $time]
     set voltages [dc $stamps $start $source_value]
     check_range $stamps $voltages $nodes
-    set final [dc $stamps $voltages [{*}$value_proc $input_end]]
+    set final_start $voltages
+    if {[dict exists $circuit final_guess]} {
+        set final_start [lmap node $nodes {dict get $circuit final_guess $node}]
+    }
+    set final [dc $stamps $final_start [{*}$value_proc $input_end]]
     check_range $stamps $final $nodes
 
     set times [list $time]
@@ -289,6 +297,22 @@ proc igwave::integrate::run {circuit waveform} {
     set traces [lrepeat $size {}]
     for {set i 0} {$i < $size} {incr i} {
         lset traces $i [list [lindex $voltages $i]]
+    }
+
+    # A stack node settles through subthreshold current over nanoseconds, so
+    # it is settled once the charge it has still to move is a small share of
+    # the charge the output moved, while every other node settles by voltage.
+    set slow {}
+    if {[dict exists $circuit slow]} {
+        set output [dict get $index [dict get $circuit output]]
+        set moved [expr {abs([lindex $cmatrix $output $output] * ([lindex $final $output] - [lindex $voltages $output]))}]
+        foreach node [dict get $circuit slow] {
+            if {![dict exists $index $node]} {
+                error "slow node $node is not a free node"
+            }
+            set i [dict get $index $node]
+            dict set slow $i [expr {[dict get $limits slow_share] * $moved / abs([lindex $cmatrix $i $i])}]
+        }
     }
 
     set window [expr {2.0 * $input_end + 2e-11}]
@@ -301,7 +325,8 @@ proc igwave::integrate::run {circuit waveform} {
         if {$time >= $input_end} {
             set settled 1
             for {set i 0} {$i < $size} {incr i} {
-                if {abs([lindex $voltages $i] - [lindex $final $i]) > [dict get $limits settle]} {
+                set allowed [expr {[dict exists $slow $i] ? [dict get $slow $i] : [dict get $limits settle]}]
+                if {abs([lindex $voltages $i] - [lindex $final $i]) > $allowed} {
                     set settled 0
                     break
                 }

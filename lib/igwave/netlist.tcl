@@ -415,6 +415,24 @@ proc igwave::netlist::force_node {cell net} {
     return [lindex [dict get $cell channel $net] 0]
 }
 
+# Sub-node where a source forcing a stack net is attached: the first drain
+# or source terminal on the net of a transistor whose other channel terminal
+# is not a supply, else the first terminal on the net. With net 7 of FAx1
+# forced at the source of an NMOS whose drain is VSS, the ramps of B_CON_Al_CIh
+# and A_CON_Bl_CIh logged singular-matrix warnings at that transistor's
+# internal drain node.
+proc igwave::netlist::stack_node {cell net} {
+    set first [force_node $cell $net]
+    foreach device [dict get $cell devices] {
+        foreach {terminal other} {d s s d} {
+            if {[dict get $device $terminal] eq $net && [dict get $device $other] ni [dict get $cell supplies]} {
+                return [dict get $device subnodes $terminal]
+            }
+        }
+    }
+    return $first
+}
+
 proc igwave::netlist::stages {cell} {
     set supplies [dict get $cell supplies]
     set devices [dict get $cell devices]

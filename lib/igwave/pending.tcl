@@ -9,18 +9,8 @@ namespace eval igwave::pending {
 
 # rows of the list as {key reason}; a row without a reason is an error
 proc igwave::pending::read {file} {
-    if {![file exists $file]} {
-        error "$file is missing"
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
+    foreach {number line} [igwave::text_lines $file] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "$file line $number: a row needs a key and a reason"
         }

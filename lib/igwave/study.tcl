@@ -33,6 +33,40 @@ proc igwave::study::points {slews loads} {
     return $points
 }
 
+# Points added to the fixed set of an arc, {slew load} in ps and fF by cell
+# and arc, from a file of rows "CELL ARC SLEW LOAD". Each is a point found
+# past the bound on a written arc, kept so that every run sees it.
+proc igwave::study::added_points {file} {
+    set added {}
+    foreach {number line} [igwave::text_lines $file] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            error "$file line $number: a row is CELL ARC SLEW LOAD"
+        }
+        lassign $words cell arc slew load
+        foreach value [list $slew $load] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$file line $number: [list $value] is not a positive slew or load"
+            }
+        }
+        dict lappend added $cell $arc [list [expr {double($slew)}] [expr {double($load)}]]
+    }
+    return $added
+}
+
+# every point of an arc: the fixed set, then its added points
+proc igwave::study::arc_points {arc cell added} {
+    set points [points [dict get $arc slews] [dict get $arc loads]]
+    if {[dict exists $added $cell]} {
+        foreach {id point} [dict get $added $cell] {
+            if {$id eq [dict get $arc id]} {
+                lappend points $point
+            }
+        }
+    }
+    return $points
+}
+
 # the characterized cell as the study needs it: cell dict, context and models
 proc igwave::study::cell {kit build cell} {
     set folder [igwave::characterize::cell_folder $build [dict get $kit corner] $cell]
@@ -100,13 +134,13 @@ proc igwave::study::written_tables {liberty cell_data listed} {
 }
 
 # direct transistor runs at every unseen point of every arc of a cell
-proc igwave::study::runs {cell_data thresholds dest} {
+proc igwave::study::runs {cell_data thresholds dest {added {}}} {
     set cell [dict get $cell_data cell name]
     set runs {}
     foreach arc [dict get $cell_data cell arcs] {
         set id [dict get $arc id]
         set k 0
-        foreach point [points [dict get $arc slews] [dict get $arc loads]] {
+        foreach point [arc_points $arc $cell $added] {
             lassign $point slew load
             foreach pin_edge {rise fall} {
                 set name unseen_${cell}_${id}_${pin_edge}_$k
@@ -150,14 +184,14 @@ proc igwave::study::predictions {model tables id thresholds pin_edge slew load} 
 
 # one record per arc, pin edge and point: the transistor figures and the two
 # predictions, the CSM integration and the written table's lookup
-proc igwave::study::records {cell_data tables thresholds results dest} {
+proc igwave::study::records {cell_data tables thresholds results dest {added {}}} {
     set cell [dict get $cell_data cell name]
     set records {}
     foreach arc [dict get $cell_data cell arcs] {
         set id [dict get $arc id]
         set model [dict get $cell_data models $id]
         set k 0
-        foreach point [points [dict get $arc slews] [dict get $arc loads]] {
+        foreach point [arc_points $arc $cell $added] {
             lassign $point slew load
             foreach pin_edge {rise fall} {
                 set name unseen_${cell}_${id}_${pin_edge}_$k
@@ -349,7 +383,8 @@ proc igwave::study::report {records judged listed corner made} {
 
 # the unseen-point check of a list of cells at one corner
 proc igwave::study::unseen {cells args} {
-    set options [dict merge {-kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending -liberty {}} $args]
+    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending -liberty {} \
+        -added [file join $igwave::root tests cases unseen_points_added.txt]] $args]
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set corner [dict get $options -corner]
     set build [dict get $options -build]
@@ -365,6 +400,16 @@ proc igwave::study::unseen {cells args} {
     set listed [dict get $leave arcs]
     set dest [file join $build study $corner unseen]
     file delete -force $dest
+    set added [added_points [dict get $options -added]]
+    dict for {cell rows} $added {
+        if {$cell ni $cells} continue
+        foreach {id point} $rows {
+            if {![file exists [file join [igwave::characterize::cell_folder $build $corner $cell] $id.csm]]
+                    && ![dict exists $listed $cell $id]} {
+                error "[dict get $options -added] adds a point to $cell $id, which has no model"
+            }
+        }
+    }
 
     set studied {}
     set runs {}
@@ -382,7 +427,7 @@ proc igwave::study::unseen {cells args} {
         foreach id [dict keys [dict get $cell_data cell failed]] {
             lappend arcs [list $cell $id]
         }
-        lappend runs {*}[runs $cell_data $thresholds $dest]
+        lappend runs {*}[runs $cell_data $thresholds $dest $added]
         dict set studied $cell $cell_data
     }
     set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
@@ -391,7 +436,7 @@ proc igwave::study::unseen {cells args} {
     set records {}
     dict for {cell cell_data} $studied {
         lappend records {*}[records $cell_data [dict get $cell_data tables] [dict get $cell_data thresholds] \
-            $results $dest]
+            $results $dest $added]
     }
     set judged [judge $arcs $records $listed]
     set made "bin/igwave-cellmodel study on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\

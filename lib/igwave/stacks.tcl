@@ -1,0 +1,104 @@
+namespace eval igwave::stacks {
+    # a stack net becomes node x when it moves this share of the output's charge
+    variable least_share 0.1
+    # a second net above this share of node x's charge is named in the report
+    variable second_share 0.25
+}
+
+# Node x of a single-stage arc. Each candidate is a dict of its total
+# capacitance (F) and its DC levels in the two states (V); the output
+# charge is what the output moves into the first load index and its own
+# capacitance (C). Returns the charge of every candidate, the chosen net or
+# none, and a second net that moves more than a quarter of its charge.
+proc igwave::stacks::select {candidates output_charge} {
+    variable least_share
+    variable second_share
+    if {![string is double -strict $output_charge] || $output_charge <= 0} {
+        error "output charge [list $output_charge] is not a positive charge"
+    }
+    set charges {}
+    dict for {net candidate} $candidates {
+        foreach key {capacitance low high} {
+            if {![dict exists $candidate $key] || ![string is double -strict [dict get $candidate $key]]} {
+                error "stack net $net has no $key"
+            }
+        }
+        if {[dict get $candidate capacitance] <= 0} {
+            error "stack net $net reads a total capacitance of\
+                [format %.4g [expr {[dict get $candidate capacitance] * 1e15}]] fF"
+        }
+        dict set charges $net [expr {[dict get $candidate capacitance]
+            * abs([dict get $candidate high] - [dict get $candidate low])}]
+    }
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $charges]
+    set result [dict create charges $charges output_charge $output_charge x {} second {}]
+    if {[llength $ranked] == 0} {
+        return $result
+    }
+    lassign $ranked net charge
+    if {$charge < $least_share * $output_charge} {
+        return $result
+    }
+    dict set result x $net
+    if {[llength $ranked] > 2 && [lindex $ranked 3] > $second_share * $charge} {
+        dict set result second [lindex $ranked 2]
+    }
+    return $result
+}
+
+# lowest and highest voltage of each column of span runs, by role; files
+# are wrdata outputs whose value columns follow the roles in order
+proc igwave::stacks::excursions {files roles} {
+    set found {}
+    foreach file $files {
+        set rows [igwave::spice::read_vectors $file [expr {2 * [llength $roles]}]]
+        set k 0
+        foreach role $roles {
+            set column [expr {2 * $k + 1}]
+            foreach row $rows {
+                set value [lindex $row $column]
+                if {![dict exists $found $role]} {
+                    dict set found $role [list $value $value]
+                    continue
+                }
+                lassign [dict get $found $role] low high
+                dict set found $role [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+            }
+            incr k
+        }
+    }
+    return $found
+}
+
+# rows of the charge rule of every single-stage arc of the models
+proc igwave::stacks::selection_lines {models} {
+    variable least_share
+    variable second_share
+    set lines {}
+    set format "%-22s %-18s %-10s %7s %8s %8s %9s %8s  %s"
+    lappend lines [format $format cell arc net "C fF" "low V" "high V" "charge fC" "share %" rule]
+    foreach model $models {
+        set stage [dict get $model arc stage]
+        if {![dict exists $stage selection]} continue
+        set selection [dict get $stage selection]
+        set output [dict get $selection output_charge]
+        set ranked [lsort -real -decreasing -stride 2 -index 1 [dict get $selection charges]]
+        foreach {net charge} $ranked {
+            lassign [dict get $selection levels $net] low high
+            if {$net eq [dict get $selection x]} {
+                set rule "node x"
+            } elseif {$net eq [dict get $selection second]} {
+                set rule "left out, over [format %g [expr {100 * $second_share}]]% of node x"
+            } else {
+                set rule ""
+            }
+            lappend lines [format $format [dict get $model cell] [dict get $model arc id] $net \
+                [format %.3f [expr {[dict get $selection capacitances $net] * 1e15}]] \
+                [format %.3f $low] [format %.3f $high] [format %.4f [expr {$charge * 1e15}]] \
+                [format %.1f [expr {100 * $charge / $output}]] $rule]
+        }
+        lappend lines [format "%-22s %-18s %-10s %7s %8s %8s %9s" [dict get $model cell] [dict get $model arc id] \
+            output "" "" "" [format %.4f [expr {$output * 1e15}]]]
+    }
+    return $lines
+}
