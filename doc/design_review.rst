@@ -155,8 +155,8 @@ The FAx1 build departs from the architecture in five places. The DC sweep is one
    * - 23
      - The 0.85 V grid top leaves little margin on MAJIxp5. At 5 ps and 0.36 fF, B_Y_Ah_Cl peaks at 0.844 V in a direct run and B_Y_Al_Ch reaches -0.135 V, and with the exponential input of the non-ramp check the model of B_Y_Ah_Cl leaves the grid where the transistor peaks at 0.836 V.
      - medium
-     - None yet. The range check fails the integration with the node and its voltage, so no extrapolated current reaches a table. The two MAJIxp5 arcs that leave the grid in ``make models`` stand in ``signoff/pending`` with the voltage reached. The span is to be set from measured peaks with a stated margin when the non-ramp check is built, and its cost measured then.
-     - tests ``integrate-range-1`` to ``integrate-range-3`` and ``stage-fax1-7``; not built: ``check:non_ramp_inputs``
+     - Each axis is sized from its own node's excursion in the transistor runs plus 50 mV (row 27). B_Y_Ah_Cl's output axis now reaches 0.893 V and B_Y_Al_Ch's -0.185 V, and both arcs have models. The range check still fails an integration that leaves its grid, with the node and its voltage.
+     - tests ``integrate-range-1`` to ``integrate-range-3``, ``stage-fax1-7`` and ``stacks-nand2-3``; the MAJIxp5 characterization in CI; the exponential input stands in ``check:non_ramp_inputs``
    * - 24
      - Keeping a negative coupling into the pin made the pin capacitance worse. On FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl the model gave 1.1966 and 1.1881 fF against 1.2584 to 1.2696 fF drawn by a 5 ps ramp at CI in a direct run with 0.72 fF on CON, 4.9 to 6.4% low. With the coupling at zero it gave 1.2585 and 1.2523 fF.
      - low

@@ -48,7 +48,7 @@ FAx1 SN where CON switches)
 
 Without node x the charge of a stack net is taken to follow its DC value at every instant. That fails at small loads, where the stack net holds a large share of the charge the output moves: before x, every single-stage arc through a series stack missed the unseen-point check at the midpoint of the first load interval, with the transistor output starting late and then moving faster than the model. ``reports/stack_nodes.txt`` gives the stack nets of those arcs against their DC levels in transistor runs at the points where they missed.
 
-The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the change of its DC level between the arc's two states in the logic run. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.085 fC against the output's 0.453 fC, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``). Two-stage arcs keep their model, because node x there would need four-axis tables.
+The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the change of its DC level between the arc's two states in the logic run. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.085 fC against the output's 0.506 fC in ``reports/stack_nodes.txt``, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``). Two-stage arcs keep their model, because node x there would need four-axis tables.
 
 A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
 
@@ -177,7 +177,7 @@ The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge. The cost report gives per cell the ngspice runs of both rounds, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the two-core run that made it.
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge. The cost report gives per cell the ngspice runs of both rounds, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the run that made it.
 
 Kit histogram
 ~~~~~~~~~~~~~

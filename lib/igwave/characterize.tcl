@@ -39,9 +39,9 @@ proc igwave::characterize::prepare {kit cell build} {
         } else {
             set outnet [dict get $circuit portnets [dict get $arc output]]
             set candidates {}
-            foreach each $stages {
-                if {$outnet ni [dict get $each outputs]} continue
-                foreach net [dict get $each internal] {
+            foreach driver $stages {
+                if {$outnet ni [dict get $driver outputs]} continue
+                foreach net [dict get $driver internal] {
                     dict set candidates $net [dict create node [igwave::netlist::stack_node $circuit $net] \
                         low [dict get $volts_low $net] high [dict get $volts_high $net]]
                 }
@@ -219,14 +219,13 @@ proc igwave::characterize::size_arc {cell_data arc roles dest} {
         }
     }
 
-    set spans {}
-    set role [expr {[dict get $stage kind] eq "single" ? "" : [dict get $stage kind] eq "stack" ? "x" : "n"}]
-    foreach each [concat pin $role out] {
-        dict set spans $each [igwave::extract::span {*}[dict get $excursions $each]]
-    }
-    dict set stage spans $spans
-    dict set stage excursions $excursions
     dict set arc stage $stage
+    set spans {}
+    foreach role [concat pin [middle_role $arc] out] {
+        dict set spans $role [igwave::extract::span {*}[dict get $excursions $role]]
+    }
+    dict set arc stage spans $spans
+    dict set arc stage excursions $excursions
     return $arc
 }
 
