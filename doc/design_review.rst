@@ -195,7 +195,7 @@ The third round reviewed the change that makes one series stack net of each sing
    * - 28
      - The stack-node sweeps break the budget: a DC point costs 1.55 to 1.6 ms on FAx1 whatever the sweep form, so whole-cell three-axis sweeps of every stack-node arc take characterization to about 2,400 CPU s, and three-node integrations add about 1,000 CPU s.
      - high
-     - Stage-only sweeps, 50 mV pin and x axes and a faster integrator are the next change. This change sweeps the whole cell at 25 mV and gives the measured cost.
+     - Stage-only sweeps, 50 mV pin and x axes and a faster integrator are the next change. This change sweeps the whole cell at 25 mV. In the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt`` (1,593 s wall for the whole run) the ngspice runs of the characterization took 2,007 CPU s, FAx1's 1,493, and the table integrations 1,523 CPU s, against 917 and 902 CPU s before node x, and the characterization 708 s wall with 8 jobs.
      - ``reports/simulation_cost.txt``
    * - 29
      - The timed path through FAx1 A to SN compares two loadings: ``write_path_spice`` leaves CON open while the SN table assumes CON loaded like SN.

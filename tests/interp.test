@@ -123,6 +123,19 @@ test interp-trilinear-2 {last interval of all axes at (0.5, 0.4, 0.65): 11.61, s
         $interp_test::zaxis $interp_test::cube 0.5 0.4 0.65]
 } -result {11.61 9.98 12.65 11.4}
 
+test interp-trilinear-4 {axes of 3, 4 and 5 points, as stack-node spans give, in the last interval of each at (0.5, 0.4, 0.85): 13.89, slopes 11.82, 14.85, 11.4} -body {
+    set xaxis {0.0 0.3 0.7}
+    set zaxis {0.0 0.2 0.5 0.8 0.9}
+    set cube [lmap x $xaxis {
+        lmap y $interp_test::yaxis {
+            lmap z $zaxis {
+                expr {1 + 2 * $x + 3 * $y + 4 * $z + 5 * $x * $y + 6 * $x * $z + 7 * $y * $z + 8 * $x * $y * $z}
+            }
+        }
+    }]
+    interp_test::rounded [igwave::interp::trilinear_slope $xaxis $interp_test::yaxis $zaxis $cube 0.5 0.4 0.85]
+} -result {13.89 11.82 14.85 11.4}
+
 test interp-trilinear-3 {an axis of one point fails} -body {
     igwave::interp::trilinear_slope {0 1} {0 1} {0.5} {{{1} {2}} {{3} {4}}} 0.5 0.5 0.5
 } -returnCodes error -result {axis has 1 points, at least 2 are needed}
