@@ -248,7 +248,8 @@ proc igwave::cost::stack_report {models lag corner made} {
     lappend lines {*}[igwave::stacks::selection_lines $models]
     lappend lines "" "Stack nets against their DC levels at the points where the single-stage model missed" ""
     lappend lines "Each point is a transistor run with the stage's internal nets recorded, and a DC run with the pin"
-    lappend lines "and the output forced to the transient's voltages at 41 times over the edge." ""
+    lappend lines "and the output forced to the transient's voltages at\
+        [dict get $igwave::lag::settings samples] times over the edge." ""
     lappend lines {*}[igwave::lag::report $lag]
     return [join $lines \n]
 }

@@ -295,7 +295,7 @@ proc igwave::lag::measure {kit cells build jobs} {
         if {[lsearch -exact -index 0 [points] $cell] < 0} {
             error "cell $cell has no point in the list"
         }
-        set cell_data [igwave::characterize::prepare $kit $cell $build]
+        set cell_data [igwave::characterize::prepare $kit $cell $root]
         set context [dict get $cell_data context]
         dict set cell_data circuit [igwave::netlist::read [dict get $context netlist] $cell]
         dict set prepared $cell $cell_data
