@@ -4,7 +4,7 @@ CELLS ?= NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_R XOR2xp5_A
 LIBERTY = build/liberty/$(CORNER)/igwave_asap7_$(CORNER).lib
 REPORTS = build/reports/$(CORNER)
 
-.PHONY: models characterize liberty sample check report faults reports histogram test signoff clean
+.PHONY: models characterize liberty sample check report faults reports histogram bench test signoff clean
 
 models: liberty
 
@@ -32,6 +32,9 @@ reports: check report faults
 
 histogram:
 	bin/igwave-cellmodel histogram -corner $(CORNER)
+
+bench:
+	bin/igwave-cellmodel bench -corner $(CORNER) -jobs $(JOBS)
 
 test:
 	tclsh tests/all.tcl

@@ -195,7 +195,7 @@ The third round reviewed the change that makes one series stack net of each sing
    * - 28
      - The stack-node sweeps break the budget: a DC point costs 1.55 to 1.6 ms on FAx1 whatever the sweep form, so whole-cell three-axis sweeps of every stack-node arc take characterization to about 2,400 CPU s, and three-node integrations add about 1,000 CPU s.
      - high
-     - Stage-only sweeps, 50 mV pin and x axes and a faster integrator are the next change. This change sweeps the whole cell at 25 mV. In the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt`` (1,593 s wall for the whole run) the ngspice runs of the characterization took 2,007 CPU s, FAx1's 1,493, and the table integrations 1,523 CPU s, against 917 and 902 CPU s before node x, and the characterization 708 s wall with 8 jobs.
+     - Stage-only sweeps, 50 mV pin and x axes and a faster integrator were the next change, and rows 36, 39 and 43 give what each brought. This change sweeps the whole cell at 25 mV. In the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt`` (1,593 s wall for the whole run) the ngspice runs of the characterization took 2,007 CPU s, FAx1's 1,493, and the table integrations 1,523 CPU s, against 917 and 902 CPU s before node x, and the characterization 708 s wall with 8 jobs.
      - ``reports/simulation_cost.txt``
    * - 29
      - The timed path through FAx1 A to SN compares two loadings: ``write_path_spice`` leaves CON open while the SN table assumes CON loaded like SN.
@@ -225,10 +225,75 @@ The third round reviewed the change that makes one series stack net of each sing
    * - 34
      - Forcing stack nets failed FAx1 arcs in the runner. With net 7 forced at the source of an NMOS whose drain is VSS, the ramps of A_CON_Bl_CIh and B_CON_Al_CIh logged singular-matrix warnings at that transistor's internal drain node, and the ramp of net 16 on B_SN_Ah_CIh, with the other stack nets free and no shunt, found no operating point. The three-axis sweeps of A_CON_Bl_CIh, B_CON_Ah_CIl and B_CON_Al_CIh log singular-matrix warnings at an internal node of an SN-stage transistor, after which gmin stepping goes on, and which sweeps do so moves with the sub-node that forces x.
      - medium
-     - A stack net is forced at the terminal of a transistor whose other channel terminal is not a supply, where there is one, and the ramp deck carries the sweep deck's ``rshunt=1e10``, whose DC current cancels in the up and down difference. That cleared the ramps. The three sweeps are not cleared: a grid half a step off the rails ran one of them clean with its output axis moved by 1 mV, but in a whole characterization it left the same three failing and stopped the sweep of B_SN_Ah_CIh at its first point, so it was not kept. The three arcs stand in ``signoff/pending`` with the log line. Stage-only sweeps, which leave the SN stage out of the CON sweeps, are the next change.
+     - A stack net is forced at the terminal of a transistor whose other channel terminal is not a supply, where there is one, and the ramp deck carries the sweep deck's ``rshunt=1e10``, whose DC current cancels in the up and down difference. That cleared the ramps. The stage-only sweeps of row 36 later cleared the three sweeps. Before them the three were not cleared: a grid half a step off the rails ran one of them clean with its output axis moved by 1 mV, but in a whole characterization it left the same three failing and stopped the sweep of B_SN_Ah_CIh at its first point, so it was not kept. With the stage-only sweeps A_CON_Bl_CIh passes the unseen-point check, and B_CON_Al_CIh and B_CON_Ah_CIl characterize and stand in ``signoff/pending`` as misses of that check.
      - tests ``netlist-stack-1`` to ``netlist-stack-3``; the FAx1 characterization in CI
    * - 35
      - The stack node and SN of FAx1 CI_SN_Al_Bl, A_SN_Bl_CIl and B_SN_Al_CIl read -0.050 to -0.051 fF from x into SN and -0.056 to -0.059 fF from SN into x, just over the floor, so the arcs stopped. Per bias the readings go from +0.03 fF at 10% of VDD to -0.15 to -0.21 fF at 90%, where the transistor between x and SN conducts, both ways alike: the transcapacitance of its channel.
      - medium
      - A pair of nodes other than the pin that reads negative both ways is kept in the charge matrix. At the kit grid's unseen points of the three arcs, kept against written as zero, the worst share of the bound was 0.87 against 1.23, 0.44 against 0.93 and 1.77 against 1.05, in a comparison made while the change was built. A negative reading whose reverse is positive still stops the arc.
      - tests ``extract-caps-13`` to ``extract-caps-15``; the unseen-point check of the three arcs in CI
+
+Stage-only sweeps and a cheaper model
+-------------------------------------
+
+The fourth round reviewed the change that runs the stack-node sweeps on one stage, generates the integration loop per circuit, measures brute force per cell on the written grid and cuts the runner's own overhead. Its reviewer had the requirements, the plan and the built change, and worked cases on this machine. Rows 36 to 45 are the project's own, found while the change was built, and the rows after them are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 36
+     - The plan's 400 CPU s for the characterization's ngspice runs assumed stage-only sweeps with 50 mV pin and x axes. With 50 mV rejected (row 39), the stage-only sweeps at 25 mV bring FAx1's ten stack-node sweeps from 971 to 334 CPU s and FAx1's ngspice runs from 1,729 to 917 CPU s (4 jobs against 8), about 1,425 CPU s for the seven cells.
+     - medium
+     - Stage-only sweeps for stack-node arcs. The target is not met, and ``reports/simulation_cost.txt`` names every cell whose model takes more than a third of its brute force, with the part that dominates.
+     - ``reports/simulation_cost.txt``
+   * - 37
+     - A gate net held midway between its logic levels sits where the whole cell does not put it. On FAx1 A_SN_Bl_CIl at A 0.55 V, x 0.2 V and SN 0.675 V, CON is 25 uV lower in the whole cell, where the shunts and the SN stage's gate current load it, and a transistor gated by CON carries 5.76 nA into x against 13.74 nA stage-only. Over the full 25 mV grid the SN-stage tables differ by up to 80% of a 10 nA floor, and the XOR2xp5 Y stage by up to 16% at 1.1 nA.
+     - low
+     - None. Every entry of the written library stayed within 0.017 ps of the committed sample (FAx1 CI SN ``(!A * !B)`` fall_transition at 160 ps and 46.08 fF).
+     - tests ``stage-only-3`` and ``stage-only-5`` (kept failing case); the comparison of the library with the sample, made while the change was built
+   * - 38
+     - The CON tables of FAx1's six two-stage SN arcs on the CON stage alone agree with the whole cell's within 0.1% point by point, yet moved those arcs' delays by -0.10 to -0.12 ps (A_SN_Bh_CIl at 10 ps and 46.08 fF, 669.76 against 669.66 ps), where CON carries the whole load.
+     - medium
+     - Sweeps of the kinds ``two`` and ``two3`` stay on the whole cell.
+     - test ``stage-cut-2``
+   * - 39
+     - With 50 mV pin and x axes the unseen-point figures of NAND2xp5 and MAJIxp5 move by up to -0.575 and -0.591 ps in delay and +0.935 and +1.037 ps in slew (A_Y_Bh and C_Y_Al_Bh, pin fall at 280 ps), and MAJIxp5 C_Y_Al_Bh misses at 1.041 of the bound.
+     - medium
+     - The pin and x axes stay at 25 mV (``dc_step3_pin_x``).
+     - tests ``extract-step-1`` and ``extract-step-2``; the two studies were made while the change was built and are not repeated in CI
+   * - 40
+     - A nested ``.dc`` where it converges costs as much or more than the serpentine form: 0.098 to 0.134 against 0.092 to 0.116 ms a point on NAND2xp5 B_Y_Ah, 1.61 to 1.67 against 0.77 to 0.81 ms on FAx1 A_SN_Bh_CIl's n sweep, and on FAx1 CI_CON_Ah_Bl it restarted in gmin stepping 115 times and logged four singular-matrix warnings.
+     - low
+     - Every sweep stays serpentine, with ``itl1=100`` and ``itl2=200``.
+     - the timings, made with each deck run alone twice while the change was built
+   * - 41
+     - A stage-only sweep loses the gate current of the stage that the swept output feeds, because the kit's model cards set ``igcmod=1``: 0.090% on FAx1 CI_CON_Al_Bh at CI -0.1 V and CON 0.85 V.
+     - low
+     - None.
+     - test ``stage-only-2``
+   * - 42
+     - A swept net that another stage drives carries that stage's current in the whole cell: the SN table of A_SN_Bl_CIh on the SN stage alone with CON swept is off by 0.5 uA at A -0.15 V, CON 0.35 V and SN 0.15 V, 170% of the local current.
+     - medium
+     - A sweep that has such a net on an axis runs on the whole cell.
+     - tests ``stage-only-4``, which shows the miss, and ``stage-cut-1`` to ``stage-cut-5``
+   * - 43
+     - The table integrations took 1,523 CPU s in the characterization of row 28, 126 to 141 ms a point on stack-node arcs. A forcing evaluation took about 55 us, of which a trilinear lookup took about 20 us a table, three binary searches among it, and each step evaluated it about 3.3 times, 2.3 Newton iterations and once more at the accepted point. Every crossing measured checked the whole waveform again, and the cubic was a procedure call at each of 60 bisection steps, 4.8 ms a point in all.
+     - high
+     - The integration loop generated per circuit, as the manual describes under Integration, and the measurement's waveforms checked once an arc.
+     - ``reports/bench.txt``; tests ``integrate-lookup-1`` to ``integrate-lookup-9``, ``integrate-reuse-1``, ``integrate-ladder-1``, ``integrate-solve-1`` to ``integrate-solve-3``, ``integrate-cache-1`` to ``integrate-cache-3`` and ``bench-*``
+   * - 44
+     - The parent ``tclsh`` of the pool parsed every output file word by word to judge it: 1.6 s for one 11 MB FAx1 sweep file, 22% of the wall time of a NAND2xp5 characterization pool and 5.3% of FAx1's at 3 jobs.
+     - medium
+     - A file in the exact form of ngspice's ``wrdata`` lines is checked by one regular expression, and any other is parsed as before. 2.1% and 0.6% after. On a pool of only the shortest transients, about 0.06 s each, the parent still takes 9.4%, about 2.2 ms a run over launch, judging and finish.
+     - tests ``spice-read-10`` to ``spice-read-15``, ``spice-run-18`` to ``spice-run-20``, ``spice-own-1`` and ``spice-own-2``
+   * - 45
+     - Brute force was estimated from NAND2xp5's mean transient on the kit grid, where the model fills the refined grid: FAx1 CI_CON_Al_Bh takes 1.7 to 2.1 s a transient against NAND2xp5's 0.08 s.
+     - medium
+     - Each cell's written arc with the most written points is run in full on its written grid, and its mean counts for the cell's written points.
+     - tests ``cost-*``; ``reports/simulation_cost.txt``

@@ -66,7 +66,7 @@ template          analysis           recorded
                                      every stack net
 ``dcsweep.sp``    serpentine         current into a stage output, or into node x and the output,
                   ``.dc``            from its forcing source over two axes in 10 mV steps or over
-                                     three axes in 25 mV steps
+                                     three axes in 25 mV steps; for node x on the stage alone
 ``capramp.sp``    ``.tran``          currents of the ramped and the held sources; for the charge
                                      rule, one ramped stack net or output a deck
 ``transient.sp``  ``.tran``          pin, output and chosen sub-nodes of a direct transistor run,
@@ -84,7 +84,11 @@ Current tables
 
 Each DC sweep forces the nodes of one table with voltage sources while the side pins sit on the rails. The sweep is one ``.dc`` of an index source ``vsweep`` from 0 to the point count less one. Each axis voltage is a B source of that index alone, which counts through the grid in reflected order: the inner axis runs up and then down, and each outer step comes at the end of a row, so that every point differs from the one before it by one step on one axis and starts from its solution. An axis runs backward while the count of the axes outside it is odd, whatever its own point count (test ``extract-serpentine-3`` visits every point of a 3 by 4 by 5 sweep once, each a step on one axis from the one before). A nested ``.dc`` starts every row from a fresh operating point. On FAx1 the sweeps of A and CI to CON and A to SN failed those restarts in gmin and source stepping and fell back to the transient operating point, so that they ran for 120 to 600 s where the other cells finish in seconds (design review, row 14). In the serpentine form every FAx1 sweep converges, and the test ``stage-fax1-5`` runs all 24 of them on a coarse grid. A point that needs more than the Newton count from its neighbour falls back to gmin stepping from zero. The sweeps allow 200 iterations a point (``itl2``), because with 50 the CI_SN_Ah_Bh sweep failed at CI 0.15 V and SN -0.15 V in a ``bin/igwave-cellmodel characterize`` run of FAx1, and ``stage-fax1-6`` shows that a sweep with a node of no DC solution stops on those counts and is rejected.
 
- The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
+The nested ``.dc`` is no cheaper where it converges. Each deck run alone twice on this machine, a sweep of 10,201 points took 0.092 to 0.116 ms a point in the serpentine form against 0.098 to 0.134 ms nested on NAND2xp5 B_Y_Ah, and 0.83 to 0.99 against 1.54 to 1.74 ms on the whole FAx1 cell for CI_CON_Ah_Bl, where the nested form also restarted in gmin stepping 115 times and logged four singular-matrix warnings. Every sweep therefore stays in the serpentine form (design review, row 40).
+
+The three-axis sweep of a stack-node arc runs on the stage that drives the output alone, because in DC the other stages draw only gate current at the forced nodes. The stage netlist keeps the stage's transistors and the whole parasitic network of every net they touch, with the couplings among those nets. The cut is taken where both recorded nodes lie on the stage's channel and every gate net of the stage is a pin or the output of another stage that keeps its logic level between the arc's two states. Such a net is held midway between its two logic-run voltages, at its port or its forcing sub-node as before, and a forced sub-node that the stage netlist does not hold stops the run. Every other sweep runs on the whole cell. The stage-only form cleared the singular-matrix warnings of the three FAx1 CON arcs of row 34, where the whole cell's SN stage is gone from the deck, and cut FAx1's ten stack-node sweeps from 971 to 334 CPU s in the runs of row 36. Test ``stage-only-1`` finds the stage-only tables of FAx1 A_SN_Bh_CIh within 0.084% of the whole cell's on a coarse grid, with differences under 10 nA counted against that floor. The CON tables of FAx1's two-stage SN arcs agree as well on the CON stage alone, yet moved those arcs' delays by up to 0.12 ps at 46 fF, where CON carries the whole load, so two-stage sweeps stay on the whole cell (row 38). The pin and x axes stay at 25 mV: at 50 mV the unseen-point figures of NAND2xp5 and MAJIxp5 moved by up to 0.59 ps in delay and 1.04 ps in slew, past the 0.05 ps allowed, and MAJIxp5 C_Y_Al_Bh then missed (row 39).
+
+The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
 The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, in the nested sweep form used before the serpentine one, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt pulls down a free net that only leakage holds: in the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level (FAx1 B_SN_Ah_CIh net 17 reads 2 mV against 657 mV without the shunt). A characterization of MAJIxp5 and XOR2xp5 without the shunt, in the serpentine form, converged on every sweep and moved no unseen-point figure by more than 0.04 of the bound (design review, row 33). The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the two-core ``.ci/run`` of ``reports/simulation_cost.txt``).
 
@@ -114,6 +118,10 @@ The integrator solves the node equations of the arc model with its input source 
     C dV/dt = I(V, v_in(t)) + G V + C_in dv_in/dt
 
 V holds the internal node or node x, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
+
+The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form, and above that by Gaussian elimination with partial pivoting. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
+
+``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, each in one process, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. It reports the CPU milliseconds a point of each, read from ``/proc`` around the integrations alone, the speed-up, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. It is a benchmark and gates nothing. Its figures are in ``reports/bench.txt``.
 
 ===========  ========================================================================
 load         definition
@@ -177,7 +185,11 @@ The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge. The cost report gives per cell the ngspice runs of both rounds, their analyses (an operating point, a DC sweep or a transient) and CPU seconds, and the table integrations and their CPU seconds, against the brute-force count of arcs times 2 output edges times grid points. The brute-force table of the first arc of the first cell is run in full in the same command, and its mean CPU seconds a transient gives each cell's brute-force estimate. That mean comes from NAND2xp5 and understates the larger cells, BUFx8 and FAx1 most. The report also gives the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the run that made it.
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge.
+
+The cost report gives per cell the model's CPU seconds in three parts: the DC runs (the logic run and the sweeps), the ramps (the capacitance ramps and the sizing transients) and the table integrations, with their run and point counts. A brute-force table takes one direct transient at every written point of every written arc and pin edge. Of each cell the written arc with the most written points, the first of equal ones, is run in full on its written grid in one pool with the settings of the unseen-point runs, and its mean CPU seconds a transient times the cell's written points is the cell's brute force. An arc that failed characterization has no written table and adds no brute-force point, while the CPU of its runs stays in the model's. The report gives the ratio of model to brute force per cell and names every cell above a third with the part of the model that dominates it. A failed or untimed brute-force run, a cell without a written arc or a garbled cost record stops the report. The report also gives the parent ``tclsh``'s own CPU seconds over the brute-force pool, read from ``/proc``, and the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the run that made it.
+
+The runner judges each output file in the parent process. It first matches the whole file against the exact form of ngspice's ``wrdata`` lines with one regular expression, in which every value is finite by its form, and only a file that does not match is parsed word by word, with the same verdicts and messages. Before that check the parent used 22% of a NAND2xp5 characterization pool's wall time and 5.3% of FAx1's, and after it 2.1% and 0.6%, in runs of one cell at 3 jobs on a copy of f47a463 with only the runner changed (tests ``spice-read-10`` to ``spice-read-15``, ``spice-run-18`` and ``spice-run-19``).
 
 Kit histogram
 ~~~~~~~~~~~~~

@@ -346,6 +346,93 @@ test extract-table-9 {a table of one or four axes fails} -body {
     igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}
 } -returnCodes error -result {a current table has 2 or 3 axes, not 1}
 
+# steps of the sweep axes
+
+test extract-step-1 {a stack-node table steps its pin and x at dc_step3_pin_x and its output at dc_step3, another three-axis table every axis at dc_step3} -body {
+    set saved $igwave::extract::settings
+    dict set igwave::extract::settings dc_step3_pin_x 0.05
+    set found [list [lmap axis {pin x out} {igwave::extract::sweep_step {pin x out} $axis}] \
+        [lmap axis {pin n out} {igwave::extract::sweep_step {pin n out} $axis}] \
+        [lmap axis {pin out} {igwave::extract::sweep_step {pin out} $axis}] \
+        [lmap grid [igwave::extract::sweep_grids {pin x out} {x {-0.15 0.873}}] {llength $grid}]]
+    set igwave::extract::settings $saved
+    set found
+} -result {{0.05 0.05 0.025} {0.025 0.025 0.025} {0.01 0.01} {21 22 41}}
+
+test extract-step-2 {the step of an axis the sweep does not have fails} -body {
+    igwave::extract::sweep_step {pin out} x
+} -returnCodes error -result {axis x is not one of the sweep's axes pin, out}
+
+# a sweep on one stage alone
+
+namespace eval extract_test {
+    variable cut [dict create name NAND2xp5_ASAP7_75t_R_stage_Y file [file join $scratch stage.sp] \
+        nodes {xdut.N_M1_s xdut.N_M0_d} held {xdut.N_M0_d 0.25 B 0.7}]
+    variable stack_arc [dict merge $arc {stage {kind stack nodes {A 6 Y}}}]
+    variable stack_nodes {pin A x xdut.N_M1_s out Y}
+}
+
+test extract-cut-1 {a sweep with a cut names the stage's netlist and subcircuit, holds its nets at a sub-node and at a port} -body {
+    set run [igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+        {x out} {pin x out} [file join $extract_test::scratch cut] {} $extract_test::cut]
+    set deck [dict get $run deck]
+    list [dict get $run stage] [regexp -line {^\.include .*/stage\.sp$} $deck] \
+        [regexp -line {^vheld0 xdut_dc\.N_M0_d 0 0\.25$} $deck] [regexp -line {^vheld1 held1_dc 0 0\.7$} $deck] \
+        [regexp -line {^xdut_dc vss vdd pin_dc held1_dc out_dc NAND2xp5_ASAP7_75t_R_stage_Y$} $deck]
+} -result {NAND2xp5_ASAP7_75t_R_stage_Y 1 1 1 1}
+
+test extract-cut-2 {without a cut the sweep runs on the whole cell} -body {
+    set run [igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+        {x out} {pin x out} [file join $extract_test::scratch cut]]
+    list [dict get $run stage] [regexp -line {^xdut_dc vss vdd pin_dc high out_dc NAND2xp5_ASAP7_75t_R$} [dict get $run deck]]
+} -result {{} 1}
+
+test extract-cut-3 {a forced sub-node missing from the stage's netlist fails, since ngspice would float it} -body {
+    set cut [dict set extract_test::cut nodes {xdut.N_M0_d}]
+    igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+        {x out} {pin x out} [file join $extract_test::scratch cut] {} $cut
+} -returnCodes error -result {sub-node xdut.N_M1_s is not in the netlist of NAND2xp5_ASAP7_75t_R_stage_Y}
+
+test extract-cut-4 {a held net with a garbled voltage fails} -body {
+    set cut [dict set extract_test::cut held {xdut.N_M0_d 0.25x}]
+    igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+        {x out} {pin x out} [file join $extract_test::scratch cut] {} $cut
+} -returnCodes error -result {held net xdut.N_M0_d has no voltage: 0.25x}
+
+# differences between two tables
+
+namespace eval extract_test {
+    proc small_table {values {grids {{0.0 0.5} {0.0 0.5}}}} {
+        dict create axes {pin out} grids $grids values $values
+    }
+}
+
+test extract-difference-5 {the largest share is found in either order of two unequal differences, at its point} -body {
+    set reference [extract_test::small_table {{1e-6 2e-6} {3e-6 4e-6}}]
+    set first [extract_test::small_table {{1.002e-6 2e-6} {3e-6 4.001e-6}}]
+    set second [extract_test::small_table {{1.001e-6 2e-6} {3e-6 4.008e-6}}]
+    lmap table [list $first $second] {
+        set worst [igwave::extract::table_difference $reference $table 1e-8]
+        list [format %.4f [expr {100 * [dict get $worst share]}]] [dict get $worst point]
+    }
+} -result {{0.2000 {0.0 0.0}} {0.2000 {0.5 0.5}}}
+
+test extract-difference-6 {a current under the floor is measured against the floor, one just over it against itself} -body {
+    set reference [extract_test::small_table {{0.99e-8 1.01e-8} {1e-6 1e-6}}]
+    set table [extract_test::small_table {{0.99e-8 1.02e-8} {1e-6 1e-6}}]
+    set under [extract_test::small_table {{1.00e-8 1.01e-8} {1e-6 1e-6}}]
+    list [format %.4f [expr {100 * [dict get [igwave::extract::table_difference $reference $table 1e-8] share]}]] \
+        [format %.4f [expr {100 * [dict get [igwave::extract::table_difference $reference $under 1e-8] share]}]]
+} -result {0.9901 1.0000}
+
+test extract-difference-7 {tables on different grids, a garbled value and a floor that is no current fail} -body {
+    set reference [extract_test::small_table {{1e-6 2e-6} {3e-6 4e-6}}]
+    list [catch {igwave::extract::table_difference $reference \
+            [extract_test::small_table {{1e-6 2e-6} {3e-6 4e-6}} {{0.0 0.5} {0.0 0.6}}] 1e-8} message] $message \
+        [catch {igwave::extract::table_difference $reference [extract_test::small_table {{1e-6 2e-6} {3e-6 x}}] 1e-8} message] $message \
+        [catch {igwave::extract::table_difference $reference $reference 0} message] $message
+} -result {1 {axis out is at 0.5 V in the reference and 0.6 V in the table} 1 {table value x at 1, 1 is not a current} 1 {floor 0 is not a positive current}}
+
 # NAND2xp5 A to Y against separate ngspice runs
 
 test extract-nand2-1 {the kit's port order is the one the separate decks are written for} -body {

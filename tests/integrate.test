@@ -286,5 +286,264 @@ test integrate-circuit-6 {a free node with no starting guess fails} -body {
     igwave::integrate::run $circuit [integrate_test::step_source]
 } -returnCodes error -match glob -result {*out*}
 
+# generated lookups against the interpolation module
+
+namespace eval integrate_test {
+    # uneven axes, so that the walks after the even-spacing guess run, and
+    # tables whose cell corners all differ
+    variable pins {-0.1 0.05 0.3 0.7}
+    variable xs {-0.1 0.1 0.35 0.9}
+    variable outs {-0.15 0.0 0.2 0.45 0.8}
+
+    proc plane {} {
+        variable pins
+        variable outs
+        dict create axes {pin out} grids [list $pins $outs] \
+            values [lmap p $pins {lmap o $outs {expr {1e-5 * (1 + 2 * $p + 3 * $o + 5 * $p * $o + 7 * $o ** 3)}}}]
+    }
+
+    proc cube {scale} {
+        variable pins
+        variable xs
+        variable outs
+        dict create axes {pin x out} grids [list $pins $xs $outs] \
+            values [lmap p $pins {lmap x $xs {lmap o $outs {
+                expr {$scale * (1 + 2 * $p + 3 * $x + 4 * $o + 5 * $p * $x + 6 * $p * $o + 7 * $x * $o
+                    + 8 * $p * $x * $o + 9 * $x ** 2)}}}}]
+    }
+
+    # forcing and Jacobian of a circuit at node voltages and a source value
+    proc forcing {circuit voltages source} {
+        set kernel [igwave::integrate::kernel [igwave::integrate::stamp $circuit]]
+        igwave::integrate::forcing $kernel $voltages $source
+    }
+
+    proc near {a b} {
+        expr {abs($a - $b) <= 1e-12 * max(abs($a), abs($b), 1e-9)}
+    }
+
+    proc plane_case {pin out} {
+        variable pins
+        variable outs
+        set table [plane]
+        set circuit [dict create nodes {out} source pin caps {{out 0 1e-15}} res {} currents [list out $table]]
+        lassign [forcing $circuit [list $out] $pin] current jacobian
+        lassign [igwave::interp::bilinear_slope $pins $outs [dict get $table values] $pin $out] value slope_pin slope_out
+        list [near [lindex $current 0] $value] [near [lindex $jacobian 0 0] $slope_out]
+    }
+
+    proc cube_case {pin x out} {
+        variable pins
+        variable xs
+        variable outs
+        set x_table [cube 1e-5]
+        set out_table [cube -3e-6]
+        set circuit [dict create nodes {x out} source pin caps {{x 0 1e-16} {out 0 1e-15}} res {} \
+            currents [list x $x_table out $out_table]]
+        lassign [forcing $circuit [list $x $out] $pin] current jacobian
+        set checks {}
+        foreach row {0 1} table [list $x_table $out_table] {
+            lassign [igwave::interp::trilinear_slope $pins $xs $outs [dict get $table values] $pin $x $out] \
+                value slope_pin slope_x slope_out
+            lappend checks [near [lindex $current $row] $value] [near [lindex $jacobian $row 0] $slope_x] \
+                [near [lindex $jacobian $row 1] $slope_out]
+        }
+        return $checks
+    }
+}
+
+test integrate-lookup-1 {the generated two-axis lookup gives interp's bilinear value and output slope off the grid on both axes} -body {
+    integrate_test::plane_case 0.17 0.31
+} -result {1 1}
+
+test integrate-lookup-2 {the generated two-axis lookup matches in the last interval of both axes} -body {
+    integrate_test::plane_case 0.62 0.71
+} -result {1 1}
+
+test integrate-lookup-3 {past either end of both axes the end interval extrapolates, as in interp} -body {
+    concat [integrate_test::plane_case 0.75 0.9] [integrate_test::plane_case -0.2 -0.3]
+} -result {1 1 1 1}
+
+test integrate-lookup-4 {the generated three-axis lookups of two tables give interp's trilinear value and node slopes off the grid on every axis} -body {
+    integrate_test::cube_case 0.21 0.02 0.33
+} -result {1 1 1 1 1 1}
+
+test integrate-lookup-5 {the generated three-axis lookups match in the last interval of every axis} -body {
+    integrate_test::cube_case 0.66 0.8 0.79
+} -result {1 1 1 1 1 1}
+
+test integrate-lookup-6 {a grid point itself is looked up in the interval it starts} -body {
+    concat [integrate_test::plane_case 0.05 0.2] [integrate_test::cube_case 0.3 0.1 0.45]
+} -result {1 1 1 1 1 1 1 1}
+
+test integrate-lookup-7 {an axis that is not ascending fails when the kernel is made} -body {
+    set table [dict create axes {pin out} grids {{0.0 0.35 0.7} {0.0 0.3 0.3 0.8}} \
+        values {{0 1 2 3} {0 1 2 3} {0 1 2 3}}]
+    integrate_test::forcing [dict create nodes {out} source pin caps {{out 0 1e-15}} res {} \
+        currents [list out $table]] {0.1} 0.0
+} -returnCodes error -result {axis is not ascending at point 1 (0.3, then 0.3)}
+
+test integrate-lookup-8 {an axis of one point fails} -body {
+    set table [dict create axes {pin out} grids {{0.0 0.35 0.7} {0.0}} values {{0} {0} {0}}]
+    integrate_test::forcing [dict create nodes {out} source pin caps {{out 0 1e-15}} res {} \
+        currents [list out $table]] {0.1} 0.0
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
+test integrate-lookup-9 {a resistor from the source adds its conductance to the forcing and the Jacobian} -body {
+    # out at 0.2 V, the source at 0.5 V through 10 kohm: 30 uA in, -0.1 mS
+    lassign [integrate_test::forcing [dict create nodes {out} source pin caps {{out 0 1e-15}} \
+        res {{pin out 10000}} currents {}] {0.2} 0.5] current jacobian
+    list [format %.6g [lindex $current 0]] [format %.6g [lindex $jacobian 0 0]]
+} -result {3e-05 -0.0001}
+
+# A decay through a drain of 10 kohm with a cubic term, tabulated on an
+# uneven output axis, crosses many intervals. After the source has stepped
+# the output up through 10 fF, the integrated output follows a reference
+# made here by fourth-order Runge-Kutta on the same bilinear table at a
+# 0.05 ps step, so a lookup that kept a cell's coefficients after leaving its
+# interval would stand out.
+
+test integrate-reuse-1 {a run across many table intervals follows a Runge-Kutta reference on the same table within 0.5 mV} -body {
+    set pins {0.0 0.35 0.7}
+    set outs {-0.1 0.0 0.03 0.1 0.12 0.2 0.27 0.33 0.41 0.5 0.52 0.6 0.7 0.8}
+    set values [lmap pin $pins {lmap out $outs {expr {-($out / 1e4 + 4e-4 * $out ** 3)}}}]
+    set table [dict create axes {pin out} grids [list $pins $outs] values $values]
+    set circuit [dict create nodes {out} source pin caps {{pin out 1e-14}} res {} \
+        currents [list out $table] guess {out 0.0}]
+    set result [igwave::integrate::run $circuit [integrate_test::step_source]]
+    set rate [list apply {{pins outs values volts} {
+        expr {[igwave::interp::bilinear $pins $outs $values 0.7 $volts] / 1e-14}
+    }} $pins $outs $values]
+    set start [lsearch -exact -real [dict get $result times] 2e-12]
+    set time 2e-12
+    set volts [lindex [dict get $result out] $start]
+    set dt 5e-14
+    set worst 0.0
+    foreach sample_time [lrange [dict get $result times] $start end] sample [lrange [dict get $result out] $start end] {
+        while {$time + 0.5 * $dt < $sample_time} {
+            set step [expr {min($dt, $sample_time - $time)}]
+            set k1 [{*}$rate $volts]
+            set k2 [{*}$rate [expr {$volts + 0.5 * $step * $k1}]]
+            set k3 [{*}$rate [expr {$volts + 0.5 * $step * $k2}]]
+            set k4 [{*}$rate [expr {$volts + $step * $k3}]]
+            set volts [expr {$volts + $step / 6.0 * ($k1 + 2 * $k2 + 2 * $k3 + $k4)}]
+            set time [expr {$time + $step}]
+        }
+        set worst [expr {max($worst, abs($sample - $volts))}]
+    }
+    list [expr {$start > 0}] [expr {$volts > 0.6 || [lindex [dict get $result out] $start] > 0.6}] \
+        [expr {abs([lindex [dict get $result out] end]) < 1e-3}] [expr {$worst < 5e-4}]
+} -result {1 1 1 1}
+
+# A ladder of four 10 kohm and 10 fF segments from the source has four free
+# nodes, so its steps take the general solve. After the source has stepped
+# to 0.7 V its nodes follow dV/dt = (G V + Gs 0.7) / C, integrated here by
+# fourth-order Runge-Kutta at a 0.05 ps step.
+
+test integrate-ladder-1 {a four-node ladder follows a Runge-Kutta reference of its linear equations within 0.5 mV at the far end} -body {
+    set circuit [dict create nodes {n1 n2 n3 n4} source pin \
+        caps {{n1 0 1e-14} {n2 0 1e-14} {n3 0 1e-14} {n4 0 1e-14}} \
+        res {{pin n1 1e4} {n1 n2 1e4} {n2 n3 1e4} {n3 n4 1e4}} currents {} \
+        guess {n1 0.0 n2 0.0 n3 0.0 n4 0.0}]
+    set result [igwave::integrate::run $circuit [integrate_test::step_source]]
+    set rate {{volts} {
+        lassign $volts v1 v2 v3 v4
+        set g 1e-4
+        set c 1e-14
+        list [expr {$g * (0.7 - 2 * $v1 + $v2) / $c}] [expr {$g * ($v1 - 2 * $v2 + $v3) / $c}] \
+            [expr {$g * ($v2 - 2 * $v3 + $v4) / $c}] [expr {$g * ($v3 - $v4) / $c}]
+    }}
+    set start [lsearch -exact -real [dict get $result times] 2e-12]
+    set time 2e-12
+    set volts [lmap node {n1 n2 n3 n4} {lindex [dict get $result $node] $start}]
+    set dt 5e-14
+    set worst 0.0
+    foreach sample_time [lrange [dict get $result times] $start end] sample [lrange [dict get $result n4] $start end] {
+        while {$time + 0.5 * $dt < $sample_time} {
+            set step [expr {min($dt, $sample_time - $time)}]
+            set k1 [apply $rate $volts]
+            set k2 [apply $rate [lmap v $volts k $k1 {expr {$v + 0.5 * $step * $k}}]]
+            set k3 [apply $rate [lmap v $volts k $k2 {expr {$v + 0.5 * $step * $k}}]]
+            set k4 [apply $rate [lmap v $volts k $k3 {expr {$v + $step * $k}}]]
+            set volts [lmap v $volts a $k1 b $k2 c $k3 d $k4 {expr {$v + $step / 6.0 * ($a + 2 * $b + 2 * $c + $d)}}]
+            set time [expr {$time + $step}]
+        }
+        set worst [expr {max($worst, abs($sample - [lindex $volts 3]))}]
+    }
+    list [expr {abs([lindex [dict get $result n4] end] - 0.7) < 1e-3}] [expr {$worst < 5e-4}]
+} -result {1 1}
+
+# closed-form and general solves
+
+namespace eval integrate_test {
+    # a system whose entries all differ and whose solution is 1, -2, 3, -4
+    proc solve_case {size} {
+        set solution [lrange {1.0 -2.0 3.0 -4.0} 0 [expr {$size - 1}]]
+        set assignments {}
+        for {set i 0} {$i < $size} {incr i} {
+            set sum 0.0
+            for {set j 0} {$j < $size} {incr j} {
+                set entry [expr {($i == $j ? 10.0 : 0.0) + 1.0 / (1 + $i + 2 * $j) + 0.1 * $i * $j}]
+                lappend assignments a${i}_$j $entry
+                set sum [expr {$sum + $entry * [lindex $solution $j]}]
+            }
+            lappend assignments r$i $sum
+        }
+        set code [igwave::integrate::Solve_code $size]
+        set results [apply [list {assignments size} "dict with assignments {}\n$code\n\
+            set out {}\nfor {set i 0} {\$i < \$size} {incr i} {lappend out \[set d\$i\]}\nreturn \$out"] $assignments $size]
+        lmap value $results expected $solution {expr {abs($value - $expected) < 1e-12}}
+    }
+}
+
+test integrate-solve-1 {the closed-form solves of one, two and three nodes and the general solve of four give the known solution} -body {
+    list [integrate_test::solve_case 1] [integrate_test::solve_case 2] [integrate_test::solve_case 3] \
+        [integrate_test::solve_case 4]
+} -result {1 {1 1} {1 1 1} {1 1 1 1}}
+
+test integrate-solve-2 {a singular two-node matrix fails in the closed form} -body {
+    set code [igwave::integrate::Solve_code 2]
+    apply [list {} "set a0_0 1.0; set a0_1 2.0; set a1_0 2.0; set a1_1 4.0; set r0 1.0; set r1 1.0\n$code"]
+} -returnCodes error -result {singular node matrix}
+
+test integrate-solve-3 {a singular three-node matrix fails in the closed form} -body {
+    set code [igwave::integrate::Solve_code 3]
+    apply [list {} "foreach {name value} {a0_0 1 a0_1 2 a0_2 3 a1_0 2 a1_1 4 a1_2 6 a2_0 1 a2_1 0 a2_2 1 r0 1 r1 1 r2 1} {set \$name \$value}\n$code"]
+} -returnCodes error -result {singular node matrix}
+
+# compiled kernels
+
+test integrate-cache-1 {two runs of one circuit share a kernel, and a changed Newton limit makes another} -body {
+    set igwave::integrate::compiled {}
+    set circuit [integrate_test::decay_circuit 10000 1e-14]
+    igwave::integrate::run $circuit [integrate_test::step_source]
+    igwave::integrate::run $circuit [igwave::waveform::ramp 1e-12 2e-11 0.0 0.7]
+    set shared [dict size $igwave::integrate::compiled]
+    dict set igwave::integrate::limits newton 19
+    igwave::integrate::run $circuit [integrate_test::step_source]
+    list $shared [dict size $igwave::integrate::compiled]
+} -cleanup {
+    integrate_test::restore
+} -result {1 2}
+
+test integrate-cache-2 {the cache is emptied when it is full, and its procs go with it} -body {
+    set igwave::integrate::compiled {}
+    dict set igwave::integrate::limits kernel_cache 2
+    set first {}
+    foreach farads {1e-14 2e-14 3e-14} {
+        igwave::integrate::run [integrate_test::decay_circuit 10000 $farads] [integrate_test::step_source]
+        if {$first eq ""} {
+            set first [dict get [lindex [dict values $igwave::integrate::compiled] 0] run]
+        }
+    }
+    list [dict size $igwave::integrate::compiled] [llength [info commands $first]]
+} -cleanup {
+    integrate_test::restore
+} -result {1 0}
+
+test integrate-cache-3 {the default cache holds 64 kernels} -body {
+    dict get $igwave::integrate::limits kernel_cache
+} -result 64
+
 namespace delete integrate_test
 cleanupTests

@@ -198,5 +198,89 @@ test netlist-stages-6 {a chain of three inverters has three stage outputs} -body
     netlist_test::brief [igwave::netlist::stages [netlist_test::case netlist_chain3.sp CHAIN3]]
 } -result {{A n1 {}} {n1 n2 {}} {n2 Y {}}}
 
+# stage-only netlists
+
+namespace eval netlist_test {
+    proc stage_of {circuit output} {
+        foreach stage [igwave::netlist::stages $circuit] {
+            if {$output in [dict get $stage outputs]} {
+                return $stage
+            }
+        }
+        error "no stage drives $output"
+    }
+
+    # cards of the subcircuit of a written netlist
+    proc body {file name} {
+        dict get [igwave::netlist::subcircuits $file] [string tolower $name] elements
+    }
+}
+
+test netlist-cut-1 {the FAx1 SN stage alone keeps its 14 transistors, the networks of its own and its gate nets, and the dangling end of CON where it is forced} -body {
+    set circuit [netlist_test::cell FAx1_ASAP7_75t_L]
+    set stage [netlist_test::stage_of $circuit SN]
+    set cut [igwave::netlist::stage_netlist $circuit $stage [file join $netlist_test::scratch sn_stage.sp]]
+    set elements [netlist_test::body [dict get $cut file] [dict get $cut name]]
+    set transistors 0
+    set networks {}
+    foreach element $elements {
+        set words [lindex $element 1]
+        switch -glob -- [lindex $words 0] {
+            NM* {incr transistors}
+            x_PM_* {lappend networks [lindex [split [lindex $words end] %] end]}
+        }
+    }
+    list [dict get $cut name] $transistors [lsort -dictionary $networks] \
+        [expr {"xdut.N_M2_d" in [dict get $cut nodes]}] [expr {"xdut.N_M0_s" in [dict get $cut nodes]}] \
+        [expr {[igwave::netlist::force_node $circuit CON] eq "xdut.N_M2_d"}]
+} -result {FAx1_ASAP7_75t_L_stage_SN 14 {10 11 13 14 16 17 A B CI CON SN} 1 0 1}
+
+test netlist-cut-2 {the FAx1 CON stage alone keeps its own transistors and the couplings between its own nets only} -body {
+    set circuit [netlist_test::cell FAx1_ASAP7_75t_L]
+    set stage [netlist_test::stage_of $circuit CON]
+    set cut [igwave::netlist::stage_netlist $circuit $stage [file join $netlist_test::scratch con_stage.sp]]
+    set own [concat [dict get $stage outputs] [dict get $stage internal] [dict get $stage inputs] VDD VSS]
+    set net_of {}
+    dict for {net members} [dict get $circuit nets] {
+        foreach member $members {
+            dict set net_of [string range $member 5 end] $net
+        }
+    }
+    dict for {port net} [dict get $circuit portnets] {
+        dict set net_of $port $net
+    }
+    set kept 0
+    set foreign 0
+    foreach element [netlist_test::body [dict get $cut file] [dict get $cut name]] {
+        set words [lindex $element 1]
+        if {![string match cc_* [lindex $words 0]]} continue
+        incr kept
+        foreach node [lrange $words 1 2] {
+            if {[dict get $net_of $node] ni $own} {
+                incr foreign
+            }
+        }
+    }
+    set transistors [lsearch -all -inline -glob [lmap element [netlist_test::body [dict get $cut file] \
+        [dict get $cut name]] {lindex $element 1 0}] NM*]
+    list [expr {$kept > 0}] $foreign [expr {[lsort $transistors] eq [lsort [dict get $stage devices]]}] \
+        [dict get $stage internal]
+} -result {1 0 1 {7 8 12 15}}
+
+test netlist-cut-3 {a parasitic subcircuit that spans a net of the stage and one outside it fails; the other stage, which owns both nets, is written} -body {
+    set circuit [netlist_test::case netlist_stage_join.sp JOIN]
+    set first [netlist_test::stage_of $circuit n1]
+    set second [netlist_test::stage_of $circuit Y]
+    set written [igwave::netlist::stage_netlist $circuit $second [file join $netlist_test::scratch join_y.sp]]
+    list [catch {igwave::netlist::stage_netlist $circuit $first [file join $netlist_test::scratch join_n1.sp]} message] \
+        $message [lmap element [netlist_test::body [dict get $written file] [dict get $written name]] {lindex $element 1 0}]
+} -match glob -result {1 {*netlist_stage_join.sp line 17 (x_PM_JOIN%z): joins nets inside and outside the stage} {x_PM_JOIN%n1 NM2 NM3 x_PM_JOIN%z}}
+
+test netlist-cut-4 {a stage naming a transistor the cell does not have fails} -body {
+    set circuit [netlist_test::cell NAND2xp5_ASAP7_75t_R]
+    igwave::netlist::stage_netlist $circuit {devices {NM0 NM9} inputs {A B} outputs Y internal 6} \
+        [file join $netlist_test::scratch bad_stage.sp]
+} -returnCodes error -result {stage transistor NM9 is not in cell NAND2xp5_ASAP7_75t_R}
+
 namespace delete netlist_test
 cleanupTests

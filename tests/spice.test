@@ -111,6 +111,75 @@ test spice-read-8 {a missing file fails} -body {
     igwave::spice::read_vectors [file join $scratch nosuch.dat]
 } -returnCodes error -match glob -result "*nosuch.dat*"
 
+# wrdata shape: each value a sign column, a digit, eight decimals and a
+# two-digit exponent, then a space
+
+proc wrdata_line {args} {
+    set line ""
+    foreach value $args {
+        append line [format "%15.8e " $value]
+    }
+    return $line\n
+}
+
+test spice-read-9 {a file in wrdata shape is read as the word-by-word parse reads it} -body {
+    set text ""
+    foreach time {0 1e-12 2e-12} value {0.0 -0.15 0.35} {
+        append text [wrdata_line $time $value -2.5e-3]
+    }
+    set path [write_scratch read9.dat $text]
+    list [igwave::spice::Wrdata_rows $text 3] \
+        [expr {[igwave::spice::read_vectors $path 3] eq [igwave::spice::Parse $path $text 3]}] \
+        [igwave::spice::read_vectors $path] [igwave::spice::count_rows $path 3]
+} -result {3 1 {{0.0 0.0 -0.0025} {1e-12 -0.15 -0.0025} {2e-12 0.35 -0.0025}} 3}
+
+test spice-read-10 {one garbled field in wrdata shape fails on its line, read or counted} -body {
+    set path [write_scratch read10.dat "[wrdata_line 0 1][wrdata_line 1e-12 2] 2.00000000e-12  3.0000000xe+00 \n"]
+    list [catch {igwave::spice::read_vectors $path 2} message] $message \
+        [catch {igwave::spice::count_rows $path 2} message] $message
+} -match glob -result {1 {*read10.dat line 3: not a finite number: 3.0000000xe+00} 1 {*read10.dat line 3: not a finite number: 3.0000000xe+00}}
+
+test spice-read-11 {nan in a wrdata column fails, read or counted} -body {
+    set path [write_scratch read11.dat "[wrdata_line 0 1] 1.00000000e-12             nan \n"]
+    list [catch {igwave::spice::read_vectors $path 2} message] $message \
+        [catch {igwave::spice::count_rows $path 2} message] $message
+} -match glob -result {1 {*read11.dat line 2: not a finite number: nan} 1 {*read11.dat line 2: not a finite number: nan}}
+
+test spice-read-12 {the largest double is read, one just past it fails, read or counted} -body {
+    set inside [write_scratch read12a.dat "[wrdata_line 0 1] 1.00000000e-12  1.79769313e+308 \n"]
+    set past [write_scratch read12b.dat "[wrdata_line 0 1] 1.00000000e-12 -1.79769314e+308 \n"]
+    list [lindex [igwave::spice::read_vectors $inside 2] 1 1] [igwave::spice::count_rows $inside 2] \
+        [catch {igwave::spice::read_vectors $past 2} message] $message \
+        [catch {igwave::spice::count_rows $past 2} message] $message
+} -match glob -result {1.79769313e+308 2 1 {*read12b.dat line 2: not a finite number: -1.79769314e+308} 1 {*read12b.dat line 2: not a finite number: -1.79769314e+308}}
+
+test spice-read-13 {a short last row or a column past the count fails in wrdata shape} -body {
+    set short [write_scratch read13a.dat "[wrdata_line 0 1][wrdata_line 1e-12]"]
+    set long [write_scratch read13b.dat "[wrdata_line 0 1][wrdata_line 1e-12 2 3]"]
+    list [catch {igwave::spice::count_rows $short 2} message] $message \
+        [catch {igwave::spice::read_vectors $short 2} message] $message \
+        [catch {igwave::spice::count_rows $long 2} message] $message
+} -match glob -result {1 {*read13a.dat line 2: 1 columns, expected 2} 1 {*read13a.dat line 2: 1 columns, expected 2} 1 {*read13b.dat line 2: 3 columns, expected 2}}
+
+test spice-read-14 {blank lines, a missing last newline and more than 255 columns are read word by word} -body {
+    set blank [write_scratch read14a.dat "[wrdata_line 0 1]\n[wrdata_line 1e-12 2]"]
+    set open_end [write_scratch read14b.dat [string trimright [wrdata_line 0 1] \n]]
+    set values [lrepeat 300 0.5]
+    set wide [write_scratch read14c.dat "[wrdata_line {*}$values][wrdata_line {*}$values]"]
+    list [igwave::spice::count_rows $blank 2] [igwave::spice::read_vectors $blank 2] \
+        [igwave::spice::count_rows $open_end 2] [igwave::spice::count_rows $wide 300] \
+        [lsort -unique [concat {*}[igwave::spice::read_vectors $wide 300]]]
+} -result {2 {{0.0 1.0} {1e-12 2.0}} 1 2 0.5}
+
+test spice-read-15 {an ngspice wrdata file is read in wrdata shape, the same as word by word} -body {
+    set result [spice_run rc_shape [case_text spice_rc_tran.sp] {rc_tran.dat 2} rows 50]
+    set path [file join $scratch dest rc_shape rc_tran.dat]
+    set text [igwave::spice::Text $path]
+    set rows [igwave::spice::read_vectors $path 2]
+    list [dict get $result ok] [expr {[igwave::spice::Wrdata_rows $text 2] == [llength $rows]}] \
+        [expr {$rows eq [igwave::spice::Parse $path $text 2]}] [expr {[llength $rows] >= 50}]
+} -result {1 1 1 1}
+
 # run
 
 test spice-run-1 {a good operating point is accepted and moved to dest} -body {
@@ -205,6 +274,66 @@ test spice-run-17 {a point that only ngspice's transient operating point reaches
     set result [spice_run transient_op [case_text spice_transient_op.sp] {transient_op.dat 2}]
     list [dict get $result ok] [dict get $result reason]
 } -result {0 {log holds: Note: Transient op started}}
+
+# a tclsh job that writes its output as given
+proc writer_run {name text args} {
+    set run [dict create name $name program tclsh outputs {out.dat 2} dest [file join $::scratch dest $name] \
+        deck [list apply {{text} {
+            set channel [open out.dat w]
+            puts -nonewline $channel $text
+            close $channel
+        }} $text]]
+    return [dict merge $run $args]
+}
+
+test spice-run-18 {an output in wrdata shape with one garbled field is rejected on its line} -body {
+    set text "[wrdata_line 0 1][wrdata_line 1e-12 2] 2.00000000e-12  3.0000000xe+00 \n"
+    set result [dict get [igwave::spice::run [list [writer_run garbled $text]] -jobs 1 \
+        -root [file join $scratch run] -spiceinit $spiceinit -label test] garbled]
+    list [dict get $result ok] [dict get $result reason]
+} -match glob -result {0 {*out.dat line 3: not a finite number: 3.0000000xe+00}}
+
+test spice-run-19 {an output in wrdata shape one row short of its count is rejected, at its count accepted} -body {
+    set text "[wrdata_line 0 1][wrdata_line 1e-12 2][wrdata_line 2e-12 3]"
+    set results [igwave::spice::run [list [writer_run three $text rows 3] [writer_run four $text rows 4]] -jobs 2 \
+        -root [file join $scratch run] -spiceinit $spiceinit -label test]
+    list [dict get $results three ok] [dict get $results three reason] \
+        [dict get $results four ok] [dict get $results four reason]
+} -result {1 {} 0 {output out.dat has 3 rows, expected at least 4}}
+
+test spice-run-20 {the last pool records its runs, workers, wall time and the parent's own CPU} -body {
+    set runs [list [writer_run first [wrdata_line 0 1]] [writer_run second [wrdata_line 0 2]]]
+    igwave::spice::run $runs -jobs 3 -root [file join $scratch run] -spiceinit $spiceinit -label last
+    set last $igwave::spice::last
+    list [dict get $last label] [dict get $last runs] [dict get $last jobs] \
+        [expr {[dict get $last wall] > 0}] [expr {[dict get $last parent] >= 0}] \
+        [expr {[dict get $last parent] <= [dict get $last wall] + 0.02}]
+} -result {last 2 2 1 1 1}
+
+# own CPU time
+
+test spice-own-1 {own CPU time rises by a spin's CPU and by no more than its wall time} -body {
+    set before [igwave::spice::own_cpu]
+    set started [clock milliseconds]
+    set x 0.0
+    for {set i 0} {$i < 300000} {incr i} {
+        set x [expr {$x + sin($x)}]
+    }
+    set spent [expr {[igwave::spice::own_cpu] - $before}]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    list [expr {$spent > 0}] [expr {$spent <= $wall + 0.02}]
+} -result {1 1}
+
+test spice-own-2 {a stat file without its times, a garbled one and a missing one fail} -body {
+    set short [write_scratch stat_short.txt "1234 (tcl sh) S 1 2 3 4 5 6 7 8 9 10\n"]
+    set garbled [write_scratch stat_garbled.txt "1234 (tcl sh) S 1 2 3 4 5 6 7 8 9 10 11 x 13 14\n"]
+    set found {}
+    foreach file [list $short $garbled [file join $scratch nosuch_stat]] {
+        lappend found [catch {igwave::spice::own_cpu $file} message] $message
+    }
+    set good [write_scratch stat_good.txt "1234 (tcl sh) S 1 2 3 4 5 6 7 8 9 10 250 50 13 14\n"]
+    lappend found [expr {[igwave::spice::own_cpu $good] == 300.0 / [exec getconf CLK_TCK]}]
+} -match glob -result {1 {*stat_short.txt holds no user and system times} 1 {*stat_garbled.txt holds no user and system times} 1 {no CPU time of this process: *nosuch_stat*} 1}
 
 test spice-run-10 {spiceinit lines without num_threads=1 fail} -body {
     igwave::spice::run [list [dict create name x deck [divider_deck] outputs {divider.dat 4} dest $scratch]] \

@@ -132,8 +132,9 @@ test stacks-grid-3 {a span narrower than the default fails} -body {
 namespace eval stacks_test {
     variable kit [igwave::kit::open]
     variable vdd [dict get $kit vdd]
-    variable step3 [dict get $igwave::extract::settings dc_step3]
+    variable saved $igwave::extract::settings
     dict set igwave::extract::settings dc_step3 0.05
+    dict set igwave::extract::settings dc_step3_pin_x 0.05
 
     variable prepared [dict create]
     variable sized [dict create]
@@ -207,7 +208,7 @@ namespace eval stacks_test {
         set model [igwave::characterize::build_model $cell $arc [dict get $kit vdd] $dest]
         set op [lindex [igwave::spice::read_vectors [file join $scratch op op.dat] 4] 0]
     } stacks_test}
-    dict set igwave::extract::settings dc_step3 $step3
+    set igwave::extract::settings $saved
 }
 
 test stacks-nand2-1 {NAND2xp5 A_Y_Bh takes its stack net as node x, at about a fifth of the output charge} -body {
@@ -285,6 +286,51 @@ test stacks-window-1 {NAND2xp5 A_Y_Bh completes both pin edges at 5 ps and 0.36 
     }
     set found
 } -result {rise 1 fall 1}
+
+# change of the CSM figures between two studies of the same points
+
+namespace eval stacks_test {
+    proc point {arc edge slew delay slew_out {cell NAND2xp5_ASAP7_75t_R}} {
+        dict create cell $cell arc $arc edge $edge slew $slew load 0.45 spice_delay 10.0 spice_slew 12.0 \
+            csm_delay $delay csm_slew $slew_out table_delay 10.0 table_slew 12.0
+    }
+}
+
+test stacks-change-1 {the largest change of delay and of slew is found per cell with its point, whichever order the points come in} -body {
+    set first [list [stacks_test::point A_Y_Bh rise 7.5 10.0 12.0] [stacks_test::point A_Y_Bh fall 7.5 10.0 12.0] \
+        [stacks_test::point A_Y_Bh rise 70 20.0 30.0 MAJIxp5_ASAP7_75t_R]]
+    set second [list [stacks_test::point A_Y_Bh rise 7.5 10.02 12.0] [stacks_test::point A_Y_Bh fall 7.5 9.97 12.01] \
+        [stacks_test::point A_Y_Bh rise 70 20.0 29.96 MAJIxp5_ASAP7_75t_R]]
+    set found {}
+    foreach order {forward backward} {
+        if {$order eq "backward"} {
+            set first [lreverse $first]
+            set second [lreverse $second]
+        }
+        set change [igwave::stacks::study_change $first $second]
+        lappend found [dict map {cell figures} $change {
+            dict map {figure worst} $figures {
+                list [format %+.3f [dict get $worst change]] [dict get $worst point]
+            }
+        }]
+    }
+    set found
+} -result {{NAND2xp5_ASAP7_75t_R {delay {-0.030 {A_Y_Bh fall 7.5 0.45}} slew {+0.010 {A_Y_Bh fall 7.5 0.45}}} MAJIxp5_ASAP7_75t_R {delay {+0.000 {A_Y_Bh rise 70 0.45}} slew {-0.040 {A_Y_Bh rise 70 0.45}}}} {MAJIxp5_ASAP7_75t_R {delay {+0.000 {A_Y_Bh rise 70 0.45}} slew {-0.040 {A_Y_Bh rise 70 0.45}}} NAND2xp5_ASAP7_75t_R {delay {-0.030 {A_Y_Bh fall 7.5 0.45}} slew {+0.010 {A_Y_Bh fall 7.5 0.45}}}}}
+
+test stacks-change-2 {a point missing from either study fails} -body {
+    set one [list [stacks_test::point A_Y_Bh rise 7.5 10.0 12.0]]
+    set two [list [stacks_test::point A_Y_Bh rise 7.5 10.0 12.0] [stacks_test::point A_Y_Bh rise 70 10.0 12.0]]
+    list [catch {igwave::stacks::study_change $two $one} message] $message \
+        [catch {igwave::stacks::study_change $one $two} message] $message
+} -result {1 {point NAND2xp5_ASAP7_75t_R A_Y_Bh rise 70 0.45 of the first study is not in the second} 1 {the second study has 1 points that the first does not}}
+
+test stacks-change-3 {a garbled CSM figure and a record without its load fail} -body {
+    set good [list [stacks_test::point A_Y_Bh rise 7.5 10.0 12.0]]
+    set garbled [list [stacks_test::point A_Y_Bh rise 7.5 10.0x 12.0]]
+    set short [list [dict remove [stacks_test::point A_Y_Bh rise 7.5 10.0 12.0] load]]
+    list [catch {igwave::stacks::study_change $good $garbled} message] $message \
+        [catch {igwave::stacks::study_change $short $good} message] [string match {*has no load} $message]
+} -result {1 {point NAND2xp5_ASAP7_75t_R A_Y_Bh rise 7.5 0.45 has no csm delay} 1 1}
 
 namespace delete stacks_test
 cleanupTests

@@ -161,8 +161,9 @@ test stage-fax1-4 {a function evaluated at a vector that differs from the truth 
     expr {$column eq [dict get $stage_test::truth CON]}
 } -result 0
 
-# FAx1 sweeps: every table of the 18 arcs converges, on a coarse grid of
-# 50 mV (two axes) and 100 mV (three axes) to keep the test short
+# FAx1 sweeps: every table of the 18 arcs converges, each on its stage alone
+# where the rule allows, on a coarse grid of 50 mV (two axes) and 100 mV
+# (three axes) to keep the test short
 
 namespace eval stage_test {
     proc fax1_sweeps {name extra} {
@@ -172,6 +173,7 @@ namespace eval stage_test {
         set saved $igwave::extract::settings
         dict set igwave::extract::settings dc_step 0.05
         dict set igwave::extract::settings dc_step3 0.1
+        dict set igwave::extract::settings dc_step3_pin_x 0.1
         set cell_data [dict get $prepared FAx1_ASAP7_75t_L]
         set runs {}
         set tables {}
@@ -179,7 +181,8 @@ namespace eval stage_test {
             set nodes [igwave::characterize::model_nodes $arc]
             foreach {role axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
                 set dest [file join $scratch $name [dict get $arc id]]
-                set run [igwave::extract::dc_run [dict get $cell_data context] $arc $nodes $role $axes $dest]
+                set run [igwave::extract::dc_run [dict get $cell_data context] $arc $nodes $role $axes $dest {} \
+                    [igwave::characterize::sweep_cut [dict get $cell_data context] $arc $role $axes]]
                 dict set run deck [string map [list "\n.dc " "\n$extra\n.dc "] [dict get $run deck]]
                 lappend runs $run
                 lappend tables [dict get $run name] [file join $dest dc_$role.txt] $axes
@@ -329,6 +332,224 @@ test stage-sweep-1 {the XOR2 output current at A 0.3 V, n 0.4 V, Y 0.2 V is with
     list [expr {abs($point) > 1e-6}] [expr {abs($entry - $point) < 0.01 * abs($point)}] \
         [expr {abs($swapped - $point) > 0.01 * abs($point)}] [llength [dict get $table values]]
 } -result {1 1 1 21}
+
+# sweeps on one stage alone
+
+namespace eval stage_test {
+    # an FAx1 arc made a stack-node arc on net x, as the charge rule makes
+    # it from the sizing runs (net 11 for A_SN_Bh_CIh, 8 for A_CON_Bh_CIl)
+    proc stack_arc {id x} {
+        variable prepared
+        set cell FAx1_ASAP7_75t_L
+        set circuit [igwave::netlist::read [dict get [context $cell] netlist] $cell]
+        set arc [arc $cell $id]
+        dict set arc stage kind stack
+        dict set arc stage x $x
+        dict set arc stage force [igwave::netlist::stack_node $circuit $x]
+        dict set arc stage nodes [list [dict get $arc related] $x [dict get $arc output]]
+        return $arc
+    }
+
+    # the stage and held nets of each sweep of an arc, or whole for the whole cell
+    proc cuts {arc} {
+        set found {}
+        foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+            set cut [igwave::characterize::sweep_cut [context FAx1_ASAP7_75t_L] $arc $roles $axes]
+            if {![llength $cut]} {
+                lappend found $roles whole
+                continue
+            }
+            set held [lmap {point volts} [dict get $cut held] {list $point [expr {abs($volts) < 1e-4 ? 0 : 1}]}]
+            lappend found $roles [list [dict get $cut name] $held]
+        }
+        return $found
+    }
+}
+
+test stage-cut-1 {FAx1 has a netlist of each stage alone; the SN stage holds CON, another stage's output, at its port} -body {
+    lmap cut [dict get [stage_test::context FAx1_ASAP7_75t_L] stages] {
+        list [dict get $cut name] [dict get $cut points] [file exists [dict get $cut file]]
+    }
+} -result {{FAx1_ASAP7_75t_L_stage_CON {} 1} {FAx1_ASAP7_75t_L_stage_SN {CON CON} 1}}
+
+test stage-cut-2 {stack-node sweeps run on their stage alone, CON held low on A_SN_Bh_CIh; single-stage and two-stage sweeps stay on the whole cell} -body {
+    list [stage_test::cuts [stage_test::stack_arc A_CON_Bh_CIl 8]] [stage_test::cuts [stage_test::stack_arc A_SN_Bh_CIh 11]] \
+        [stage_test::cuts [stage_test::arc FAx1_ASAP7_75t_L CI_CON_Al_Bh]] [stage_test::cuts [stage_test::arc FAx1_ASAP7_75t_L A_SN_Bl_CIh]]
+} -result {{{x out} {FAx1_ASAP7_75t_L_stage_CON {}}} {{x out} {FAx1_ASAP7_75t_L_stage_SN {{CON 0}}}} {out whole} {n whole out whole}}
+
+test stage-cut-3 {a held net whose logic level differs between the arc's two rows sends the sweep to the whole cell, one whose level stays is held} -body {
+    set arc [stage_test::stack_arc A_SN_Bh_CIh 11]
+    set levels [dict get $arc stage net_levels CON]
+    set moving $arc
+    dict set moving stage net_levels CON [lreplace $levels 1 1 1]
+    list [stage_test::cuts $moving] [lrange $levels 0 1]
+} -result {{{x out} whole} {0 0}}
+
+test stage-cut-4 {a single-stage cell and a context without stage netlists sweep the whole cell} -body {
+    set xor2 [stage_test::context XOR2xp5_ASAP7_75t_SL]
+    set context [dict remove [stage_test::context FAx1_ASAP7_75t_L] stages]
+    set arc [stage_test::stack_arc A_SN_Bh_CIh 11]
+    set kit $stage_test::kit
+    set nand2 [igwave::characterize::prepare $kit NAND2xp5_ASAP7_75t_R $stage_test::scratch]
+    list [llength [dict get $xor2 stages]] [dict get $nand2 context stages] \
+        [igwave::characterize::sweep_cut $context $arc {x out} {pin x out}]
+} -result {2 {} {}}
+
+test stage-cut-5 {an arc without the logic levels of a held net fails} -body {
+    set arc [stage_test::stack_arc A_SN_Bh_CIh 11]
+    dict unset arc stage net_levels CON
+    igwave::characterize::sweep_cut [stage_test::context FAx1_ASAP7_75t_L] $arc {x out} {pin x out}
+} -returnCodes error -result {arc A_SN_Bh_CIh has no logic levels of net CON}
+
+# stage-only tables against whole-cell tables at the same points, 100 mV
+# on the three-axis and 50 mV on the two-axis sweeps. The floor of 10 nA is
+# where 0.1% is the sweep decks' abstol of 10 pA, which the DC solution
+# itself does not resolve.
+
+namespace eval stage_test {
+    variable compared
+    apply {{} {
+        variable scratch
+        variable kit
+        variable compared
+        set saved $igwave::extract::settings
+        dict set igwave::extract::settings dc_step 0.05
+        dict set igwave::extract::settings dc_step3 0.1
+        dict set igwave::extract::settings dc_step3_pin_x 0.1
+        set context [context FAx1_ASAP7_75t_L]
+        set stack [stack_arc A_SN_Bh_CIh 11]
+        set single [arc FAx1_ASAP7_75t_L CI_CON_Al_Bh]
+        set two3 [arc FAx1_ASAP7_75t_L A_SN_Bl_CIh]
+        set sweeps [list $stack {x out} {pin x out} $single out {pin out} $two3 out {pin n out}]
+        set compared [list A_SN_Bh_CIh {x out} {pin x out} [igwave::characterize::sweep_cut $context $stack {x out} {pin x out}]]
+
+        # cuts past the rule: CON on the CON stage without the SN stage it
+        # gates, and the SN table of a two-stage arc on the SN stage with
+        # CON swept, which shows why the rule keeps it on the whole cell
+        foreach {id roles axes index} {CI_CON_Al_Bh out {pin out} 0 A_SN_Bl_CIh out {pin n out} 1} {
+            set stage [lindex [dict get $context stages] $index]
+            lappend compared $id $roles $axes [dict create name [dict get $stage name] \
+                file [dict get $stage file] nodes [dict get $stage nodes] held {}]
+        }
+        set runs {}
+
+        foreach {id roles axes cut} $compared {arc - -} $sweeps {
+            set nodes [igwave::characterize::model_nodes $arc]
+            foreach form {whole stage} form_cut [list {} $cut] {
+                set dest [file join $scratch cut $form $id]
+                set run [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest {} $form_cut]
+                dict set run name ${form}_[dict get $run name]
+                if {$form eq "whole"} {
+                    # the other output as the whole cell leaves it
+                    dict set run deck [string map {"\nquit\n" "\nwrdata dc_con.txt v(open_CON_dc)\nquit\n"} [dict get $run deck]]
+                    if {[dict get $arc output] ne "CON"} {
+                        dict lappend run outputs dc_con.txt 2
+                    } else {
+                        dict set run deck [string map {"wrdata dc_con.txt v(open_CON_dc)\n" ""} [dict get $run deck]]
+                    }
+                }
+                lappend runs $run
+            }
+        }
+        set results [igwave::spice::run $runs -jobs 2 -root [file join $scratch run_cut] \
+            -spiceinit [dict get $kit spiceinit] -label cut]
+        dict for {name result} $results {
+            if {![dict get $result ok]} {
+                error "run $name failed: [dict get $result reason]"
+            }
+        }
+        set tables {}
+        foreach {id roles axes cut} $compared {
+            foreach form {whole stage} {
+                dict set tables $id $roles $form [igwave::extract::dc_tables \
+                    [file join $scratch cut $form $id dc_[join $roles _].txt] $axes $roles [igwave::extract::sweep_grids $axes]]
+            }
+        }
+        set compared $tables
+        set igwave::extract::settings $saved
+    } stage_test}
+
+    proc worst {id roles role} {
+        variable compared
+        igwave::extract::table_difference [dict get $compared $id $roles whole $role] \
+            [dict get $compared $id $roles stage $role] 1e-8
+    }
+}
+
+test stage-only-1 {the stack-node tables of FAx1 A_SN_Bh_CIh on the SN stage alone, CON held, are within 0.1% of the whole cell's at every point} -body {
+    lmap role {x out} {
+        set worst [stage_test::worst A_SN_Bh_CIh {x out} $role]
+        list $role [expr {[dict get $worst share] < 1e-3}] [expr {[dict get $worst share] > 1e-5}]
+    }
+} -result {{x 1 1} {out 1 1}}
+
+test stage-only-2 {the CON table of FAx1 CI_CON_Al_Bh on the CON stage alone, without the gate current of the SN stage it feeds, is within 0.1% of the whole cell's at every point} -body {
+    set worst [stage_test::worst CI_CON_Al_Bh out out]
+    list [expr {[dict get $worst share] < 1e-3}] [expr {[dict get $worst share] > 1e-5}]
+} -result {1 1}
+
+test stage-only-3 {in the whole-cell sweep of A_SN_Bh_CIh, CON stays within 1 mV of the level the stage-only sweep holds it at} -body {
+    set held [lindex [dict get [igwave::characterize::sweep_cut [stage_test::context FAx1_ASAP7_75t_L] \
+        [stage_test::stack_arc A_SN_Bh_CIh 11] {x out} {pin x out}] held] 1]
+    set low Inf
+    set high -Inf
+    foreach row [igwave::spice::read_vectors [file join $stage_test::scratch cut whole A_SN_Bh_CIh dc_con.txt] 2] {
+        set low [expr {min($low, [lindex $row 1])}]
+        set high [expr {max($high, [lindex $row 1])}]
+    }
+    list [expr {abs($held) < 1e-4}] [expr {$high - $held < 1e-3 && $held - $low < 1e-3}]
+} -result {1 1}
+
+test stage-only-4 {the SN table of two-stage A_SN_Bl_CIh forced onto the SN stage alone misses the whole cell by more than 0.1%, so the rule keeps it whole} -body {
+    expr {[dict get [stage_test::worst A_SN_Bl_CIh out out] share] > 1e-3}
+} -result 1
+
+# A held net sits where the logic run puts it, with no shunt, while in the
+# whole cell the shunts and the SN stage's gate current pull CON 25 uV
+# lower. Through a conducting transistor gated by CON that moves the
+# current of x by about 8 nA, which is most of it where x carries a few nA.
+
+namespace eval stage_test {
+    # the sweep deck of a stack-node arc made an operating point at one point
+    proc op_run {name arc cut point} {
+        variable scratch
+        set context [context FAx1_ASAP7_75t_L]
+        set run [igwave::extract::dc_run $context $arc [igwave::characterize::model_nodes $arc] {x out} {pin x out} \
+            [file join $scratch op_cut $name] {} $cut]
+        set lines {}
+        foreach line [split [dict get $run deck] \n] {
+            if {[regexp {^(vsweep|b(pin|x|out) )} $line]} continue
+            foreach role {pin x out} volts $point {
+                regsub "^(v$role \\S+) ${role}_drive_dc 0\$" $line "\\1 0 $volts" line
+            }
+            regsub {^\.dc .*} $line "" line
+            regsub {^run$} $line op line
+            lappend lines $line
+        }
+        dict create name $name deck [join $lines \n] outputs [dict get $run outputs] rows 1 dest [file join $scratch op_cut $name]
+    }
+}
+
+test stage-only-5 {known miss: at A 0.55 V, x 0.2 V, SN 0.675 V on FAx1 A_SN_Bl_CIl the current of x on the SN stage alone, CON held, is more than 50% off the whole cell's, the output current within 0.1%} -body {
+    set arc [stage_test::stack_arc A_SN_Bl_CIl 10]
+    set cut [igwave::characterize::sweep_cut [stage_test::context FAx1_ASAP7_75t_L] $arc {x out} {pin x out}]
+    set point {0.55 0.2 0.675}
+    set runs [list [stage_test::op_run whole $arc {} $point] [stage_test::op_run stage $arc $cut $point]]
+    set results [igwave::spice::run $runs -jobs 2 -root [file join $stage_test::scratch run_op] \
+        -spiceinit [dict get $stage_test::kit spiceinit] -label op]
+    set currents {}
+    foreach name {whole stage} {
+        if {![dict get $results $name ok]} {
+            error "$name: [dict get $results $name reason]"
+        }
+        set row [lindex [igwave::spice::read_vectors [file join $stage_test::scratch op_cut $name dc_x_out.txt] 10] 0]
+        dict set currents $name [list [lindex $row 7] [lindex $row 9]]
+    }
+    lassign [dict get $currents whole] whole_x whole_out
+    lassign [dict get $currents stage] stage_x stage_out
+    list [dict get $cut held] [expr {abs($whole_x) > 1e-9 && abs($whole_x) < 1e-8}] \
+        [expr {abs($stage_x - $whole_x) > 0.5 * abs($whole_x)}] [expr {abs($stage_out - $whole_out) < 1e-3 * abs($whole_out)}]
+} -match glob -result {{CON 0.69999*} 1 1 1}
 
 dict set igwave::extract::settings dc_step3 $stage_test::step3
 namespace delete stage_test

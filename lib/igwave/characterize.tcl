@@ -21,6 +21,23 @@ proc igwave::characterize::prepare {kit cell build} {
     set reference [igwave::kit::reference_liberty $kit $cell]
     set circuit [igwave::netlist::read $netlist $cell]
     set stages [igwave::netlist::stages $circuit]
+    dict set context portnets [dict get $circuit portnets]
+    dict set context stages [stage_cuts $circuit $stages $folder]
+
+    # logic levels of every stage output, by net
+    set keys {}
+    foreach stage $stages {
+        foreach net [dict get $stage outputs] {
+            set key $net
+            dict for {port portnet} [dict get $circuit portnets] {
+                if {$portnet eq $net && $port in [dict get $logic outputs]} {
+                    set key $port
+                }
+            }
+            dict set keys $net $key
+        }
+    }
+
     set arcs {}
     foreach arc [igwave::arcs::find $logic] {
         set stage [igwave::arcs::classify $circuit $arc $logic]
@@ -50,12 +67,121 @@ proc igwave::characterize::prepare {kit cell build} {
         }
         dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
             [dict get $volts_high [dict get $arc output]]]
+        dict set stage net_levels [dict map {net key} $keys {
+            list [dict get $low $key] [dict get $high $key] [dict get $volts_low $key] [dict get $volts_high $key]
+        }]
         dict set arc stage $stage
         lappend arcs $arc
     }
     return [dict create context $context logic $logic functions $functions arcs $arcs folder $folder \
         reference $reference thresholds [igwave::header::read $reference] \
         grid [igwave::header::cell_grid $reference $cell]]
+}
+
+# Stage-only netlists of a cell of more than one stage, one a stage, each
+# with the point where every gate net that another stage drives is held:
+# its port where it is an output, else its forcing sub-node.
+proc igwave::characterize::stage_cuts {circuit stages folder} {
+    if {[llength $stages] < 2} {
+        return {}
+    }
+    set cell [dict get $circuit cell]
+    set channel {}
+    foreach stage $stages {
+        lappend channel {*}[dict get $stage outputs]
+    }
+    set cuts {}
+    foreach stage $stages {
+        set file [file join $folder ${cell}_stage_[join [dict get $stage outputs] _].sp]
+        set cut [dict merge $stage [igwave::netlist::stage_netlist $circuit $stage $file]]
+        set points {}
+        set own [concat [dict get $stage outputs] [dict get $stage internal]]
+        foreach net [dict get $stage inputs] {
+            if {$net ni $channel || $net in $own} continue
+            set point [igwave::netlist::force_node $circuit $net]
+            dict for {port portnet} [dict get $circuit portnets] {
+                if {$portnet eq $net} {
+                    set point $port
+                }
+            }
+            dict set points $net $point
+        }
+        dict set cut points $points
+        lappend cuts $cut
+    }
+    return $cuts
+}
+
+# The stage-only form of one sweep, or nothing for a sweep of the whole
+# cell. The sweeps of a stack-node arc run on the stage that drives the
+# output where both recorded nodes are on that stage's channel and every
+# gate net of it is a pin or another stage's output that keeps its logic
+# level between the arc's two states; such a net is held midway between its
+# voltages in the two logic rows. In DC the other stages then draw only gate
+# current at the forced nodes.
+#
+# Every other sweep stays on the whole cell. The CON tables of FAx1's
+# two-stage SN arcs on the CON stage alone agree with the whole cell's
+# within 0.1%, ngspice's reltol, yet moved those arcs' delays by up to
+# 0.12 ps at 46 fF, where CON carries the whole load.
+proc igwave::characterize::sweep_cut {context arc roles axes} {
+    if {![dict exists $context stages] || ![llength [dict get $context stages]]} {
+        return {}
+    }
+    if {[dict get $arc stage kind] ne "stack"} {
+        return {}
+    }
+    set portnets [dict get $context portnets]
+    set stage [dict get $arc stage]
+    set role_nets [dict create pin [dict get $portnets [dict get $arc related]] \
+        out [dict get $portnets [dict get $arc output]]]
+    set middle [middle_role $arc]
+    if {$middle ne ""} {
+        dict set role_nets $middle [lindex [dict get $stage nodes] 1]
+    }
+    foreach role [concat $roles $axes] {
+        if {![dict exists $role_nets $role]} {
+            error "arc [dict get $arc id] has no model node $role"
+        }
+    }
+
+    set fed [dict get $role_nets [lindex $roles end]]
+    set found {}
+    foreach cut [dict get $context stages] {
+        if {$fed in [dict get $cut outputs] || $fed in [dict get $cut internal]} {
+            set found $cut
+        }
+    }
+    if {![llength $found]} {
+        error "arc [dict get $arc id]: net $fed of [lindex $roles end] is on no stage's channel"
+    }
+    set channel [concat [dict get $found outputs] [dict get $found internal]]
+    foreach role $roles {
+        if {[dict get $role_nets $role] ni $channel} {
+            return {}
+        }
+    }
+    set swept [lmap axis $axes {dict get $role_nets $axis}]
+    set held {}
+    dict for {net point} [dict get $found points] {
+        # in the whole cell the other stage's current would cross the net's
+        # resistors to the forcing sub-node: with CON swept, the SN table of
+        # A_SN_Bl_CIh on the SN stage alone is off by 0.5 uA at A -0.15 V,
+        # CON 0.35 V, SN 0.15 V
+        if {$net in $swept} {
+            return {}
+        }
+        if {![dict exists $stage net_levels $net]} {
+            error "arc [dict get $arc id] has no logic levels of net $net"
+        }
+        lassign [dict get $stage net_levels $net] bit_low bit_high volts_low volts_high
+        if {$bit_low != $bit_high} {
+            return {}
+        }
+        lappend held $point [expr {($volts_low + $volts_high) / 2.0}]
+    }
+    return [dict create name [dict get $found name] file [dict get $found file] \
+        nodes [dict get $found nodes] held $held]
 }
 
 # role of the model node between pin and output, if the arc has one
@@ -126,7 +252,8 @@ proc igwave::characterize::arc_runs {context arc dest} {
     set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set runs {}
     foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
-        lappend runs [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans]
+        lappend runs [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans \
+            [sweep_cut $context $arc $roles $axes]]
     }
     lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
     return $runs

@@ -4,6 +4,7 @@ namespace eval igwave::extract {
         dc_high 0.85
         dc_step 0.01
         dc_step3 0.025
+        dc_step3_pin_x 0.025
         span_margin 0.05
         transient_step 1e-12
         ramp_time 2e-10
@@ -70,7 +71,7 @@ proc igwave::extract::axis_grid {span step} {
 
 # instance line of the cell, with model nodes on their own nets, side pins
 # on the high or low rail and other outputs left open
-proc igwave::extract::instance {context arc nets suffix} {
+proc igwave::extract::instance {context arc nets suffix {subcircuit {}}} {
     set connections {}
     foreach port [dict get $context ports] {
         if {[dict exists $nets $port]} {
@@ -87,7 +88,10 @@ proc igwave::extract::instance {context arc nets suffix} {
             error "port $port of [dict get $context cell] has no connection in arc [dict get $arc id]"
         }
     }
-    return "xdut_$suffix [join $connections] [dict get $context cell]"
+    if {$subcircuit eq ""} {
+        set subcircuit [dict get $context cell]
+    }
+    return "xdut_$suffix [join $connections] $subcircuit"
 }
 
 proc igwave::extract::common_fields {context title} {
@@ -133,21 +137,33 @@ proc igwave::extract::sweeps {kind} {
     error "arc kind [list $kind] has no current tables"
 }
 
-proc igwave::extract::sweep_step {axes} {
+# step of one axis of a sweep: two-axis tables at dc_step; of a three-axis
+# table of a stack node, the pin and x at dc_step3_pin_x and the output at
+# dc_step3; every axis of another three-axis table at dc_step3
+proc igwave::extract::sweep_step {axes axis} {
     variable settings
-    return [dict get $settings [expr {[llength $axes] == 3 ? "dc_step3" : "dc_step"}]]
+    if {$axis ni $axes} {
+        error "axis $axis is not one of the sweep's axes [join $axes {, }]"
+    }
+    if {[llength $axes] != 3} {
+        return [dict get $settings dc_step]
+    }
+    if {"x" in $axes && $axis in {pin x}} {
+        return [dict get $settings dc_step3_pin_x]
+    }
+    return [dict get $settings dc_step3]
 }
 
 # grid of each axis of a sweep: the default span, or the span of its node
 proc igwave::extract::sweep_grids {axes {spans {}}} {
-    set step [sweep_step $axes]
+    variable settings
     set grids {}
     foreach axis $axes {
+        set step [sweep_step $axes $axis]
         if {[dict exists $spans $axis]} {
             lappend grids [axis_grid [dict get $spans $axis] $step]
         } else {
-            lappend grids [axis_grid [list [dict get $igwave::extract::settings dc_low] \
-                [dict get $igwave::extract::settings dc_high]] $step]
+            lappend grids [axis_grid [list [dict get $settings dc_low] [dict get $settings dc_high]] $step]
         }
     }
     return $grids
@@ -193,16 +209,21 @@ proc igwave::extract::serpentine_sources {axes grids suffix} {
 
 # DC sweep of the currents into model nodes over the nodes that gate them,
 # as one serpentine .dc. Model nodes off the axes are held at 0 V when they
-# are inputs and left open otherwise.
-proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}}} {
+# are inputs and left open otherwise. A cut, where given, runs the sweep on
+# one stage alone: its netlist file and subcircuit, the nodes it holds, and
+# the other stages' nets that gate it, each a port or a sub-node with the
+# voltage it is held at.
+proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}} {cut {}}} {
     set grids [sweep_grids $axes $spans]
     set suffix dc
     set sources [serpentine_sources $axes $grids $suffix]
     set vectors {}
+    set forced {}
     foreach axis $axes {
         set point [node_point [dict get $nodes $axis] $axis $suffix]
         lappend sources "v$axis $point ${axis}_drive_$suffix 0"
         lappend vectors v($point)
+        lappend forced [dict get $nodes $axis]
     }
     foreach role $roles {
         if {$role ni $axes} {
@@ -218,21 +239,45 @@ proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}}} {
         }
     }
     set nets [port_nets $nodes $suffix [concat $axes $held]]
+    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] [join $roles { }]"]
+    set subcircuit {}
+    if {[llength $cut]} {
+        set k 0
+        foreach {name volts} [dict get $cut held] {
+            if {![string is double -strict $volts]} {
+                error "held net $name has no voltage: [list $volts]"
+            }
+            set role held$k
+            lappend sources "v$role [node_point $name $role $suffix] 0 [format %.9g $volts]"
+            if {![string match xdut.* $name]} {
+                dict set nets $name ${role}_$suffix
+            }
+            lappend forced $name
+            incr k
+        }
+        set known [lmap node [dict get $cut nodes] {string tolower $node}]
+        foreach name $forced {
+            if {[string match xdut.* $name] && [string tolower $name] ni $known} {
+                error "sub-node $name is not in the netlist of [dict get $cut name]"
+            }
+        }
+        dict set fields netlist [file normalize [dict get $cut file]]
+        set subcircuit [dict get $cut name]
+    }
     set output dc_[join $roles _].txt
     set rows 1
     foreach grid $grids {
         set rows [expr {$rows * [llength $grid]}]
     }
-    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] [join $roles { }]"]
     dict set fields sources [join $sources \n]
-    dict set fields instances [instance $context $arc $nets $suffix]
+    dict set fields instances [instance $context $arc $nets $suffix $subcircuit]
     dict set fields last [expr {$rows - 1}]
     dict set fields output $output
     dict set fields vectors [join $vectors]
     return [dict create name dc_[join $roles _]_[dict get $context cell]_[dict get $arc id] \
         deck [igwave::spice::render [file join $::igwave::root decks dcsweep.sp] $fields] \
         outputs [list $output [expr {2 * [llength $vectors]}]] \
-        rows $rows dest $dest kind dc analyses 1]
+        rows $rows dest $dest kind dc analyses 1 stage $subcircuit]
 }
 
 # table of the current into a model node from the cell, indexed by its axes
@@ -322,6 +367,66 @@ proc igwave::extract::dc_tables {file axes roles {grids {}}} {
         incr r
     }
     return $tables
+}
+
+# Largest difference of a current table from a reference table of the same
+# axes and grids, as a share of the reference's local current or of the
+# floor, whichever is larger; of equal shares the first point is kept.
+# Returns the share, the axis voltages of its point and both currents.
+proc igwave::extract::table_difference {reference table floor} {
+    if {![string is double -strict $floor] || $floor <= 0} {
+        error "floor [list $floor] is not a positive current"
+    }
+    foreach key {axes grids values} {
+        foreach which {reference table} {
+            if {![dict exists [set $which] $key]} {
+                error "$which table has no $key"
+            }
+        }
+    }
+    set axes [dict get $reference axes]
+    if {[dict get $table axes] ne $axes} {
+        error "tables of axes [join $axes {, }] and [join [dict get $table axes] {, }] differ"
+    }
+    set grids [dict get $reference grids]
+    foreach axis $axes grid $grids other [dict get $table grids] {
+        if {[llength $grid] != [llength $other]} {
+            error "axis $axis has [llength $grid] points in the reference and [llength $other] in the table"
+        }
+        foreach a $grid b $other {
+            if {abs($a - $b) > 1e-9} {
+                error "axis $axis is at $a V in the reference and $b V in the table"
+            }
+        }
+    }
+
+    set counts [lmap grid $grids {llength $grid}]
+    set worst [dict create share -1.0]
+    set total 1
+    foreach count $counts {
+        set total [expr {$total * $count}]
+    }
+    for {set k 0} {$k < $total} {incr k} {
+        set index {}
+        set rest $k
+        foreach count [lreverse $counts] {
+            set index [linsert $index 0 [expr {$rest % $count}]]
+            set rest [expr {$rest / $count}]
+        }
+        set expected [lindex [dict get $reference values] {*}$index]
+        set found [lindex [dict get $table values] {*}$index]
+        foreach value [list $expected $found] {
+            if {![string is double -strict $value]} {
+                error "table value [list $value] at [join $index {, }] is not a current"
+            }
+        }
+        set share [expr {abs($found - $expected) / max(abs($expected), $floor)}]
+        if {$share > [dict get $worst share]} {
+            set point [lmap grid $grids position $index {lindex $grid $position}]
+            set worst [dict create share $share point $point reference $expected table $found]
+        }
+    }
+    return $worst
 }
 
 # Triangle ramp of each model node in turn, or of the ramped ones, the

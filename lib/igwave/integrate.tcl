@@ -1,4 +1,6 @@
 namespace eval igwave::integrate {
+    variable serial 0
+    variable compiled {}
     variable limits {
         dv_step 0.005
         steps 20000
@@ -8,6 +10,7 @@ namespace eval igwave::integrate {
         extensions 12
         newton_tolerance 1e-7
         first_step 5e-14
+        kernel_cache 64
     }
 }
 
@@ -163,34 +166,494 @@ proc igwave::integrate::stamp {circuit} {
     return [list $index $cmatrix $gmatrix $csource $gsource $tables]
 }
 
-# table currents into each free node and their Jacobian
-proc igwave::integrate::currents {tables voltages source_value} {
-    set size [llength $voltages]
-    set current [lrepeat $size 0.0]
-    set jacobian [lrepeat $size [lrepeat $size 0.0]]
+# The integration loop runs some thousand Newton iterations a table point,
+# and generic list code spent most of its time in list access and proc calls.
+# The loop is therefore written out per circuit and compiled once for the run,
+# with every node a scalar, the constants of the charge and conductance
+# matrices inline and each table lookup unrolled. A lookup keeps its interval
+# and its cell's multilinear coefficients until a node leaves the interval.
+# A kernel is a dict:
+#   forcing   proc of the node voltages and the source value giving the
+#             forcing F = I(V, s) + G V + Gs s and dF/dV by rows, as one list
+#   run       proc of the whole trapezoidal integration (see Run_code)
+#   data      the axis and value lists both procs take after their own arguments
+#   low high  per free node the span every table that reads it covers
+proc igwave::integrate::kernel {stamps} {
+    variable limits
+    variable serial
+    lassign $stamps index cmatrix gmatrix csource gsource tables
+    set size [llength $cmatrix]
+
+    # distinct axes, each located once for every table that reads it
+    set axes {}
+    set readers {}
+    set data {}
+    set parameters {}
+    set low [lrepeat $size -Inf]
+    set high [lrepeat $size Inf]
+    set layouts {}
+    set t 0
     foreach table $tables {
         lassign $table node arguments grids values
-        set inputs {}
-        foreach argument $arguments {
-            lappend inputs [expr {$argument < 0 ? $source_value : [lindex $voltages $argument]}]
-        }
-        if {[llength $arguments] == 2} {
-            set result [igwave::interp::bilinear_slope {*}$grids $values {*}$inputs]
-        } elseif {[llength $arguments] == 3} {
-            set result [igwave::interp::trilinear_slope {*}$grids $values {*}$inputs]
-        } else {
+        if {[llength $arguments] ni {2 3}} {
             error "current table of [llength $arguments] axes"
         }
-        lset current $node [expr {[lindex $current $node] + [lindex $result 0]}]
-        set k 1
-        foreach argument $arguments {
-            if {$argument >= 0} {
-                lset jacobian $node $argument [expr {[lindex $jacobian $node $argument] + [lindex $result $k]}]
+        set refs {}
+        foreach argument $arguments grid $grids {
+            set key [list $argument $grid]
+            if {![dict exists $axes $key]} {
+                Check_axis $grid
+                set a [dict size $axes]
+                dict set axes $key $a
+                lappend parameters axis$a
+                lappend data $grid
             }
-            incr k
+            set a [dict get $axes $key]
+            lappend refs $a
+            dict lappend readers $a $t
+            if {$argument >= 0} {
+                lset low $argument [expr {max([lindex $low $argument], [lindex $grid 0])}]
+                lset high $argument [expr {min([lindex $high $argument], [lindex $grid end])}]
+            }
+        }
+        lappend layouts [list $node $arguments $refs $t]
+        lappend parameters values$t
+        lappend data $values
+        incr t
+    }
+
+    # lookups, the source's apart because it holds through a step
+    set reset {}
+    set source_lookups {}
+    set node_lookups {}
+    dict for {key a} $axes {
+        lassign $key argument grid
+        set value [expr {$argument < 0 ? {$s} : "\$g$argument"}]
+        append reset "set low$a Inf\nset high$a -Inf\n"
+        set fresh [join [lmap t [dict get $readers $a] {set _ "set fresh$t 1"}] \n]
+        set code "if {!($value >= \$low$a && $value < \$high$a)} {\n[Locate_code $a $value $grid]\n$fresh\n}\n"
+        append code "set u$a \[expr {($value - \$left$a) / \$w$a}\]\n"
+        if {$argument < 0} {
+            append source_lookups $code
+        } else {
+            append node_lookups $code
         }
     }
-    return [list $current $jacobian]
+
+    # Table currents and their Jacobian as expressions of each table's value
+    # and slopes. A slope on the source's axis is not needed.
+    set sums {}
+    set currents {}
+    set jacobian {}
+    for {set i 0} {$i < $size} {incr i} {
+        set terms {}
+        if {[lindex $gsource $i] != 0.0} {
+            lappend terms "[Number [lindex $gsource $i]] * \$s"
+        }
+        for {set j 0} {$j < $size} {incr j} {
+            if {[lindex $gmatrix $i $j] != 0.0} {
+                lappend terms "[Number [lindex $gmatrix $i $j]] * \$g$j"
+            }
+            dict set jacobian $i,$j [list [Number [lindex $gmatrix $i $j]]]
+        }
+        dict set currents $i $terms
+    }
+    foreach layout $layouts {
+        lassign $layout node arguments refs t
+        append sums [Table_code $t $refs [lmap argument $arguments {expr {$argument >= 0}}]]
+        dict lappend currents $node "\$value$t"
+        foreach argument $arguments k {0 1 2} {
+            if {$argument >= 0} {
+                dict lappend jacobian $node,$argument "\$slope${t}_$k"
+            }
+        }
+    }
+    dict for {i terms} $currents {
+        dict set currents $i [expr {[llength $terms] ? "([join $terms { + }])" : 0.0}]
+    }
+    dict for {key terms} $jacobian {
+        dict set jacobian $key [expr {[llength $terms] > 1 ? "([join $terms { + }])" : [lindex $terms 0]}]
+    }
+    set evaluate $node_lookups$sums
+
+    set results [lmap i [Range $size] {set _ "\[expr {[dict get $currents $i]}\]"}]
+    foreach i [Range $size] {
+        foreach j [Range $size] {
+            lappend results "\[expr {[dict get $jacobian $i,$j]}\]"
+        }
+    }
+    set forcing [list [concat [lmap i [Range $size] {set _ g$i}] s $parameters] \
+        "$reset$source_lookups$evaluate\nreturn \[list [join $results]\]"]
+    set run [list [concat start final allowed value_proc breakpoints input_end $parameters] \
+        [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high]]
+    return [dict create {*}[Compiled $forcing $run] data $data low $low high $high]
+}
+
+# The procs of a kernel, compiled once for every circuit of the same code:
+# both edges of an arc at one load share them. The cache is emptied when it
+# holds more than kernel_cache circuits.
+proc igwave::integrate::Compiled {forcing run} {
+    variable compiled
+    variable serial
+    set key [list $forcing $run]
+    if {[dict exists $compiled $key]} {
+        return [dict get $compiled $key]
+    }
+    if {[dict size $compiled] >= [dict get $igwave::integrate::limits kernel_cache]} {
+        dict for {code procs} $compiled {
+            rename [dict get $procs forcing] {}
+            rename [dict get $procs run] {}
+        }
+        set compiled {}
+    }
+    set name ::igwave::integrate::kernel[incr serial]
+    proc ${name}_forcing {*}$forcing
+    proc ${name}_run {*}$run
+    set procs [dict create forcing ${name}_forcing run ${name}_run]
+    dict set compiled $key $procs
+    return $procs
+}
+
+proc igwave::integrate::Range {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# a constant written back exactly
+proc igwave::integrate::Number {value} {
+    return [format %.17g $value]
+}
+
+proc igwave::integrate::Check_axis {grid} {
+    if {[llength $grid] < 2} {
+        error "axis has [llength $grid] points, at least 2 are needed"
+    }
+    for {set k 1} {$k < [llength $grid]} {incr k} {
+        set left [lindex $grid [expr {$k - 1}]]
+        set right [lindex $grid $k]
+        if {!($right > $left)} {
+            error "axis is not ascending at point [expr {$k - 1}] ($left, then $right)"
+        }
+    }
+}
+
+# Interval of the value on axis a as igwave::interp::locate finds it: the
+# left index i, the next index n, the left point and the width w, and the
+# span low to high in which the interval holds, open at the ends of the axis
+# where it extrapolates. The guess from even spacing is exact on the sweep
+# lattices; the walks settle any other axis.
+proc igwave::integrate::Locate_code {a value grid} {
+    set last [expr {[llength $grid] - 1}]
+    set top [expr {$last - 1}]
+    set first [Number [lindex $grid 0]]
+    set scale [Number [expr {$last / double([lindex $grid end] - [lindex $grid 0])}]]
+    return [string map [list @a $a @x $value @first $first @scale $scale @top $top] {
+        set t [expr {(@x - @first) * @scale}]
+        if {$t <= 0} {
+            set i@a 0
+        } elseif {$t >= @top} {
+            set i@a @top
+        } else {
+            set i@a [expr {int($t)}]
+        }
+        while {$i@a > 0 && @x < [lindex $axis@a $i@a]} {
+            incr i@a -1
+        }
+        while {$i@a < @top && @x >= [lindex $axis@a [expr {$i@a + 1}]]} {
+            incr i@a
+        }
+        set n@a [expr {$i@a + 1}]
+        set left@a [lindex $axis@a $i@a]
+        set right [lindex $axis@a $n@a]
+        set w@a [expr {$right - $left@a}]
+        set low@a [expr {$i@a > 0 ? $left@a : -Inf}]
+        set high@a [expr {$i@a < @top ? $right : Inf}]
+    }]
+}
+
+# Value and slopes of table t on located axes, the slopes only on the axes
+# that need them. The coefficients of the cell's multilinear form are taken
+# again only when an axis has moved to another interval.
+proc igwave::integrate::Table_code {t refs needed} {
+    if {[llength $refs] == 2} {
+        lassign $refs a b
+        set code [string map [list @t $t @a $a @b $b] {
+            if {$fresh@t} {
+                lassign [lrange [lindex $values@t $i@a] $i@b $n@b] f00 f01
+                lassign [lrange [lindex $values@t $n@a] $i@b $n@b] f10 f11
+                set c@t_0 $f00
+                set c@t_1 [expr {$f10 - $f00}]
+                set c@t_2 [expr {$f01 - $f00}]
+                set c@t_3 [expr {$f11 - $f10 - $f01 + $f00}]
+                set fresh@t 0
+            }
+            set along [expr {$c@t_1 + $c@t_3 * $u@b}]
+            set value@t [expr {$c@t_0 + $u@a * $along + $c@t_2 * $u@b}]
+        }]
+        set slopes [list \
+            "set slope@t_0 \[expr {\$along / \$w@a}\]" \
+            "set slope@t_1 \[expr {(\$c@t_2 + \$c@t_3 * \$u@a) / \$w@b}\]"]
+    } else {
+        lassign $refs a b c
+        set code [string map [list @t $t @a $a @b $b @c $c] {
+            if {$fresh@t} {
+                set plane0 [lindex $values@t $i@a]
+                set plane1 [lindex $values@t $n@a]
+                lassign [lrange [lindex $plane0 $i@b] $i@c $n@c] f000 f001
+                lassign [lrange [lindex $plane0 $n@b] $i@c $n@c] f010 f011
+                lassign [lrange [lindex $plane1 $i@b] $i@c $n@c] f100 f101
+                lassign [lrange [lindex $plane1 $n@b] $i@c $n@c] f110 f111
+                set c@t_0 $f000
+                set c@t_1 [expr {$f100 - $f000}]
+                set c@t_2 [expr {$f010 - $f000}]
+                set c@t_3 [expr {$f001 - $f000}]
+                set c@t_4 [expr {$f110 - $f100 - $f010 + $f000}]
+                set c@t_5 [expr {$f101 - $f100 - $f001 + $f000}]
+                set c@t_6 [expr {$f011 - $f010 - $f001 + $f000}]
+                set c@t_7 [expr {$f111 - $f110 - $f101 - $f011 + $f100 + $f010 + $f001 - $f000}]
+                set fresh@t 0
+            }
+            set both [expr {$u@b * $u@c}]
+            set along [expr {$c@t_1 + $c@t_4 * $u@b + $c@t_5 * $u@c + $c@t_7 * $both}]
+            set value@t [expr {$c@t_0 + $u@a * $along + $c@t_2 * $u@b + $c@t_3 * $u@c + $c@t_6 * $both}]
+        }]
+        set slopes [list \
+            "set slope@t_0 \[expr {\$along / \$w@a}\]" \
+            "set slope@t_1 \[expr {(\$c@t_2 + \$c@t_4 * \$u@a + (\$c@t_6 + \$c@t_7 * \$u@a) * \$u@c) / \$w@b}\]" \
+            "set slope@t_2 \[expr {(\$c@t_3 + \$c@t_5 * \$u@a + (\$c@t_6 + \$c@t_7 * \$u@a) * \$u@b) / \$w@c}\]"]
+    }
+    foreach slope $slopes need $needed {
+        if {$need} {
+            append code [string map [list @t $t @a $a @b $b @c [expr {[llength $refs] == 3 ? $c : {}}]] $slope] \n
+        }
+    }
+    return $code
+}
+
+# The trapezoidal integration from the DC solution start to the settled
+# solution final, with the step control, window and limits of run. The
+# forcing of an accepted step comes from the last Newton iteration's
+# Jacobian, which differs from a new lookup by the square of a correction
+# under the Newton tolerance. Returns {done steps times sources trace...},
+# or {range g...} at the first accepted solution off a table's grid.
+proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high} {
+    variable limits
+    set nodes [Range $size]
+    set v [join [lmap i $nodes {set _ v$i}]]
+    set g_from_v [join [lmap i $nodes {set _ "set g$i \$v$i"}] \n]
+    set predict [join [lmap i $nodes {set _ "set g$i \[expr {\$v$i + (\$v$i - \$last$i) * \$ratio}\]"}] \n]
+    set force_from_sums [join [lmap i $nodes {set _ "set force$i \[expr {[dict get $currents $i]}\]"}] \n]
+
+    # trapezoidal residual and its matrix
+    set newton {}
+    foreach i $nodes {
+        set sum "[Number [lindex $csource $i]] * \$ds - 0.5 * \$h * ([dict get $currents $i] + \$force$i)"
+        foreach j $nodes {
+            set c [lindex $cmatrix $i $j]
+            if {$c != 0.0} {
+                append sum " + [Number $c] * (\$g$j - \$v$j)"
+            }
+            append newton "set a${i}_$j \[expr {[Number $c] - 0.5 * \$h * [dict get $jacobian $i,$j]}\]\n"
+        }
+        append newton "set r$i \[expr {-($sum)}\]\n"
+    }
+    append newton [Solve_code $size]
+    append newton [join [lmap i $nodes {set _ "set g$i \[expr {\$g$i + \$d$i}\]"}] \n]
+    set corrections [join [lmap i $nodes {set _ "abs(\$d$i)"}] {, }]
+    set changes [join [lmap i $nodes {set _ "abs(\$g$i - \$v$i)"}] {, }]
+
+    set settled [join [lmap i $nodes {set _ "abs(\$v$i - \$final$i) <= \$allowed$i"}] { && }]
+    set off {}
+    foreach i $nodes volts_low $low volts_high $high {
+        if {$volts_low > -Inf} {
+            lappend off "\$g$i < [Number $volts_low]"
+        }
+        if {$volts_high < Inf} {
+            lappend off "\$g$i > [Number $volts_high]"
+        }
+    }
+    if {![llength $off]} {
+        set off 0
+    }
+    set force_update {}
+    foreach i $nodes {
+        set terms [list [dict get $currents $i]]
+        foreach j $nodes {
+            lappend terms "[dict get $jacobian $i,$j] * \$d$j"
+        }
+        append force_update "set force$i \[expr {[join $terms { + }]}\]\n"
+    }
+
+    return [string map [list \
+        @start_nodes $v \
+        @finals [join [lmap i $nodes {set _ final$i}]] \
+        @alloweds [join [lmap i $nodes {set _ allowed$i}]] \
+        @trace_start [join [lmap i $nodes {set _ "set trace$i \[list \$v$i\]"}] \n] \
+        @trace_append [join [lmap i $nodes {set _ "lappend trace$i \$v$i"}] \n] \
+        @traces [join [lmap i $nodes {set _ "\$trace$i"}]] \
+        @g_values [join [lmap i $nodes {set _ "\$g$i"}]] \
+        @g_from_v $g_from_v \
+        @predict $predict \
+        @last_from_v [join [lmap i $nodes {set _ "set last$i \$v$i"}] \n] \
+        @v_from_g [join [lmap i $nodes {set _ "set v$i \$g$i"}] \n] \
+        @force_from_sums $force_from_sums \
+        @force_update $force_update \
+        @reset $reset \
+        @source_lookups $source_lookups \
+        @evaluate $evaluate \
+        @newton_step $newton \
+        @corrections [expr {$size > 1 ? "max($corrections)" : $corrections}] \
+        @changes $changes \
+        @settled $settled \
+        @off [join $off { || }] \
+        @dv_step [Number [dict get $limits dv_step]] \
+        @step_limit [dict get $limits steps] \
+        @newton_limit [dict get $limits newton] \
+        @tolerance [Number [dict get $limits newton_tolerance]] \
+        @extension_limit [dict get $limits extensions] \
+        @first_step [Number [dict get $limits first_step]]] {
+        lassign $start @start_nodes
+        lassign $final @finals
+        lassign $allowed @alloweds
+        set time 0.0
+        set source [{*}$value_proc $time]
+        set times [list $time]
+        set sources [list $source]
+        @trace_start
+
+        # forcing at the start
+        @reset
+        set s $source
+        @source_lookups
+        @g_from_v
+        @evaluate
+        @force_from_sums
+
+        set window [expr {2.0 * $input_end + 2e-11}]
+        set extensions 0
+        set step @first_step
+        set steps 0
+        set last_h 0.0
+        @last_from_v
+        while 1 {
+            if {$time >= $input_end && @settled} {
+                break
+            }
+            if {$time >= $window} {
+                if {[incr extensions] > @extension_limit} {
+                    error "waveform did not settle within @extension_limit window extensions"
+                }
+                set window [expr {2.0 * $window}]
+            }
+            if {[incr steps] > @step_limit} {
+                error "integration took more than @step_limit steps"
+            }
+
+            # next step ends on a breakpoint it would cross
+            set next [expr {$time + $step}]
+            foreach point $breakpoints {
+                if {$point > $time + 1e-18 && $point < $next} {
+                    set next $point
+                    break
+                }
+            }
+            set h [expr {$next - $time}]
+            set s [{*}$value_proc $next]
+            set ds [expr {$s - $source}]
+            @source_lookups
+
+            # Newton iterations on the trapezoidal residual from the
+            # straight line through the last two solutions
+            set ratio [expr {$last_h > 0 ? $h / $last_h : 0.0}]
+            @predict
+            set converged 0
+            for {set iteration 0} {$iteration < @newton_limit} {incr iteration} {
+                @evaluate
+                @newton_step
+                if {@corrections < @tolerance} {
+                    set converged 1
+                    break
+                }
+            }
+            if {!$converged} {
+                error "Newton iterations reached @newton_limit at [format %.4g $time] s"
+            }
+
+            # step control on the change of every node and of the source
+            set change [expr {max(abs($ds), @changes)}]
+            if {$change > @dv_step && $h > 1e-16} {
+                set step [expr {0.5 * $h}]
+                continue
+            }
+
+            set time $next
+            if {@off} {
+                return [list range @g_values]
+            }
+            @force_update
+            @last_from_v
+            set last_h $h
+            @v_from_g
+            set source $s
+            lappend times $time
+            lappend sources $source
+            @trace_append
+            set grow [expr {$change > 0 ? 0.8 * @dv_step / $change : 2.0}]
+            set step [expr {$h * min(2.0, max(0.5, $grow))}]
+        }
+        return [list done $steps $times $sources @traces]
+    }]
+}
+
+# the solution d of a d = r, closed form up to three nodes
+proc igwave::integrate::Solve_code {size} {
+    switch -- $size {
+        1 {
+            return {
+                if {$a0_0 == 0.0} {
+                    error "singular node matrix"
+                }
+                set d0 [expr {$r0 / $a0_0}]
+            }
+        }
+        2 {
+            return {
+                set det [expr {$a0_0 * $a1_1 - $a0_1 * $a1_0}]
+                if {$det == 0.0} {
+                    error "singular node matrix"
+                }
+                set d0 [expr {($r0 * $a1_1 - $a0_1 * $r1) / $det}]
+                set d1 [expr {($a0_0 * $r1 - $r0 * $a1_0) / $det}]
+            }
+        }
+        3 {
+            return {
+                set c0 [expr {$a1_1 * $a2_2 - $a1_2 * $a2_1}]
+                set c1 [expr {$a1_2 * $a2_0 - $a1_0 * $a2_2}]
+                set c2 [expr {$a1_0 * $a2_1 - $a1_1 * $a2_0}]
+                set det [expr {$a0_0 * $c0 + $a0_1 * $c1 + $a0_2 * $c2}]
+                if {$det == 0.0} {
+                    error "singular node matrix"
+                }
+                set d0 [expr {($c0 * $r0 + ($a0_2 * $a2_1 - $a0_1 * $a2_2) * $r1
+                    + ($a0_1 * $a1_2 - $a0_2 * $a1_1) * $r2) / $det}]
+                set d1 [expr {($c1 * $r0 + ($a0_0 * $a2_2 - $a0_2 * $a2_0) * $r1
+                    + ($a0_2 * $a1_0 - $a0_0 * $a1_2) * $r2) / $det}]
+                set d2 [expr {($c2 * $r0 + ($a0_1 * $a2_0 - $a0_0 * $a2_1) * $r1
+                    + ($a0_0 * $a1_1 - $a0_1 * $a1_0) * $r2) / $det}]
+            }
+        }
+    }
+    set rows {}
+    set residual {}
+    foreach i [Range $size] {
+        lappend rows "\[list [join [lmap j [Range $size] {set _ "\$a${i}_$j"}]]\]"
+        lappend residual "\$r$i"
+    }
+    return "lassign \[igwave::integrate::solve \[list [join $rows]\] \[list [join $residual]\]\] [join [lmap i [Range $size] {set _ d$i}]]\n"
 }
 
 # Every free node a current table reads must lie on its grid. Past the grid
@@ -214,32 +677,24 @@ proc igwave::integrate::check_range {stamps voltages names} {
     }
 }
 
-# F = I(V, s) + G V + Gs s and dF/dV
-proc igwave::integrate::forcing {stamps voltages source_value} {
-    lassign $stamps index cmatrix gmatrix csource gsource tables
-    lassign [currents $tables $voltages $source_value] current jacobian
+# F = I(V, s) + G V + Gs s and dF/dV by rows
+proc igwave::integrate::forcing {kernel voltages source_value} {
     set size [llength $voltages]
-    for {set i 0} {$i < $size} {incr i} {
-        set sum [expr {[lindex $current $i] + [lindex $gsource $i] * $source_value}]
-        for {set j 0} {$j < $size} {incr j} {
-            set g [lindex $gmatrix $i $j]
-            if {$g != 0.0} {
-                set sum [expr {$sum + $g * [lindex $voltages $j]}]
-                lset jacobian $i $j [expr {[lindex $jacobian $i $j] + $g}]
-            }
-        }
-        lset current $i $sum
+    set values [[dict get $kernel forcing] {*}$voltages $source_value {*}[dict get $kernel data]]
+    set jacobian {}
+    for {set i $size} {$i < ($size + 1) * $size} {incr i $size} {
+        lappend jacobian [lrange $values $i [expr {$i + $size - 1}]]
     }
-    return [list $current $jacobian]
+    return [list [lrange $values 0 [expr {$size - 1}]] $jacobian]
 }
 
 # DC solution at a fixed source value, damped Newton from a starting point
-proc igwave::integrate::dc {stamps start source_value} {
+proc igwave::integrate::dc {kernel start source_value} {
     variable limits
     set voltages $start
     set size [llength $voltages]
     for {set iteration 0} {$iteration < 200} {incr iteration} {
-        lassign [forcing $stamps $voltages $source_value] residual jacobian
+        lassign [forcing $kernel $voltages $source_value] residual jacobian
         set negative {}
         foreach value $residual {
             lappend negative [expr {-$value}]
@@ -260,49 +715,44 @@ proc igwave::integrate::dc {stamps start source_value} {
     error "DC solution did not converge in 200 iterations"
 }
 
+# the range check of a solution, by the spans of the kernel first
+proc igwave::integrate::in_range {kernel stamps voltages names} {
+    foreach volts $voltages low [dict get $kernel low] high [dict get $kernel high] {
+        if {$volts < $low || $volts > $high} {
+            check_range $stamps $voltages $names
+        }
+    }
+}
+
 # trapezoidal integration; returns dict times, source, and one voltage list
 # per free node
 proc igwave::integrate::run {circuit waveform} {
     variable limits
-    set dv_step [dict get $limits dv_step]
-    set step_limit [dict get $limits steps]
-    set newton_limit [dict get $limits newton]
-    set tolerance [dict get $limits newton_tolerance]
-
     set stamps [stamp $circuit]
     lassign $stamps index cmatrix gmatrix csource gsource tables
+    set kernel [kernel $stamps]
     set nodes [dict get $circuit nodes]
     set size [llength $nodes]
     set value_proc [dict get $waveform value]
-    set breakpoints [lsort -real [dict get $waveform breakpoints]]
     set input_end [dict get $waveform end]
 
     set start {}
     foreach node $nodes {
         lappend start [dict get $circuit guess $node]
     }
-    set time 0.0
-    set source_value [{*}$value_proc $time]
-    set voltages [dc $stamps $start $source_value]
-    check_range $stamps $voltages $nodes
+    set voltages [dc $kernel $start [{*}$value_proc 0.0]]
+    in_range $kernel $stamps $voltages $nodes
     set final_start $voltages
     if {[dict exists $circuit final_guess]} {
         set final_start [lmap node $nodes {dict get $circuit final_guess $node}]
     }
-    set final [dc $stamps $final_start [{*}$value_proc $input_end]]
-    check_range $stamps $final $nodes
-
-    set times [list $time]
-    set sources [list $source_value]
-    set traces [lrepeat $size {}]
-    for {set i 0} {$i < $size} {incr i} {
-        lset traces $i [list [lindex $voltages $i]]
-    }
+    set final [dc $kernel $final_start [{*}$value_proc $input_end]]
+    in_range $kernel $stamps $final $nodes
 
     # A stack node settles through subthreshold current over nanoseconds, so
     # it is settled once the charge it has still to move is a small share of
     # the charge the output moved, while every other node settles by voltage.
-    set slow {}
+    set allowed [lrepeat $size [dict get $limits settle]]
     if {[dict exists $circuit slow]} {
         set output [dict get $index [dict get $circuit output]]
         set moved [expr {abs([lindex $cmatrix $output $output] * ([lindex $final $output] - [lindex $voltages $output]))}]
@@ -311,111 +761,20 @@ proc igwave::integrate::run {circuit waveform} {
                 error "slow node $node is not a free node"
             }
             set i [dict get $index $node]
-            dict set slow $i [expr {[dict get $limits slow_share] * $moved / abs([lindex $cmatrix $i $i])}]
+            lset allowed $i [expr {[dict get $limits slow_share] * $moved / abs([lindex $cmatrix $i $i])}]
         }
     }
 
-    set window [expr {2.0 * $input_end + 2e-11}]
-    set extensions 0
-    set step [dict get $limits first_step]
-    set steps 0
-    lassign [forcing $stamps $voltages $source_value] force0 jacobian0
-
-    while 1 {
-        if {$time >= $input_end} {
-            set settled 1
-            for {set i 0} {$i < $size} {incr i} {
-                set allowed [expr {[dict exists $slow $i] ? [dict get $slow $i] : [dict get $limits settle]}]
-                if {abs([lindex $voltages $i] - [lindex $final $i]) > $allowed} {
-                    set settled 0
-                    break
-                }
-            }
-            if {$settled} break
-        }
-        if {$time >= $window} {
-            if {[incr extensions] > [dict get $limits extensions]} {
-                error "waveform did not settle within [dict get $limits extensions] window extensions"
-            }
-            set window [expr {2.0 * $window}]
-        }
-        if {[incr steps] > $step_limit} {
-            error "integration took more than $step_limit steps"
-        }
-
-        # next step ends on a breakpoint it would cross
-        set next [expr {$time + $step}]
-        foreach point $breakpoints {
-            if {$point > $time + 1e-18 && $point < $next} {
-                set next $point
-                break
-            }
-        }
-        set h [expr {$next - $time}]
-        set source_next [{*}$value_proc $next]
-        set source_delta [expr {$source_next - $source_value}]
-
-        # Newton iterations on the trapezoidal residual
-        set guess $voltages
-        set converged 0
-        for {set iteration 0} {$iteration < $newton_limit} {incr iteration} {
-            lassign [forcing $stamps $guess $source_next] force1 jacobian1
-            set residual {}
-            set matrix {}
-            for {set i 0} {$i < $size} {incr i} {
-                set sum [expr {[lindex $csource $i] * $source_delta - 0.5 * $h * ([lindex $force1 $i] + [lindex $force0 $i])}]
-                set row {}
-                for {set j 0} {$j < $size} {incr j} {
-                    set c [lindex $cmatrix $i $j]
-                    set sum [expr {$sum + $c * ([lindex $guess $j] - [lindex $voltages $j])}]
-                    lappend row [expr {$c - 0.5 * $h * [lindex $jacobian1 $i $j]}]
-                }
-                lappend residual [expr {-$sum}]
-                lappend matrix $row
-            }
-            set delta [solve $matrix $residual]
-            set largest 0.0
-            for {set i 0} {$i < $size} {incr i} {
-                set d [lindex $delta $i]
-                lset guess $i [expr {[lindex $guess $i] + $d}]
-                set largest [expr {max($largest, abs($d))}]
-            }
-            if {$largest < $tolerance} {
-                set converged 1
-                break
-            }
-        }
-        if {!$converged} {
-            error "Newton iterations reached $newton_limit at [format %.4g $time] s"
-        }
-
-        # step control on the change of every node and of the source
-        set change [expr {abs($source_delta)}]
-        for {set i 0} {$i < $size} {incr i} {
-            set change [expr {max($change, abs([lindex $guess $i] - [lindex $voltages $i]))}]
-        }
-        if {$change > $dv_step && $h > 1e-16} {
-            set step [expr {0.5 * $h}]
-            continue
-        }
-
-        set time $next
-        set voltages $guess
-        check_range $stamps $voltages $nodes
-        set source_value $source_next
-        lassign [forcing $stamps $voltages $source_value] force0 jacobian0
-        lappend times $time
-        lappend sources $source_value
-        for {set i 0} {$i < $size} {incr i} {
-            lset traces $i end+1 [lindex $voltages $i]
-        }
-        set grow [expr {$change > 0 ? 0.8 * $dv_step / $change : 2.0}]
-        set step [expr {$h * min(2.0, max(0.5, $grow))}]
+    set outcome [[dict get $kernel run] $voltages $final $allowed $value_proc \
+        [lsort -real [dict get $waveform breakpoints]] $input_end {*}[dict get $kernel data]]
+    if {[lindex $outcome 0] eq "range"} {
+        check_range $stamps [lrange $outcome 1 end] $nodes
+        error "a node left its table grid"
     }
-
+    lassign $outcome status steps times sources
     set result [dict create times $times source $sources steps $steps]
-    for {set i 0} {$i < $size} {incr i} {
-        dict set result [lindex $nodes $i] [lindex $traces $i]
+    foreach node $nodes trace [lrange $outcome 4 end] {
+        dict set result $node $trace
     }
     return $result
 }

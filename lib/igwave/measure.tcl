@@ -20,33 +20,25 @@ proc igwave::measure::check_waveform {times values} {
     if {[llength $times] < 2} {
         error "waveform has [llength $times] samples, needs at least 2"
     }
-    set previous {}
-    foreach time $times value $values {
-        foreach number [list $time $value] {
-            if {![finite $number]} {
-                error "waveform sample [list $number] is not a finite number"
+
+    # the least and greatest of a list are finite only if every sample is
+    foreach samples [list $times $values] {
+        if {[catch {list [tcl::mathfunc::min {*}$samples] [tcl::mathfunc::max {*}$samples]} range]
+                || ![finite [lindex $range 0]] || ![finite [lindex $range 1]]} {
+            foreach number $samples {
+                if {![finite $number]} {
+                    error "waveform sample [list $number] is not a finite number"
+                }
             }
         }
-        if {$previous ne "" && $time < $previous} {
+    }
+    set previous [lindex $times 0]
+    foreach time $times {
+        if {$time < $previous} {
             error "waveform time goes back from $previous to $time"
         }
         set previous $time
     }
-}
-
-# value less the level of the Lagrange cubic through four sample times
-proc igwave::measure::Cubic {times weights level time} {
-    set sum [expr {-$level}]
-    foreach ti $times weight $weights k {0 1 2 3} {
-        set term $weight
-        foreach tj $times j {0 1 2 3} {
-            if {$j != $k} {
-                set term [expr {$term * ($time - $tj)}]
-            }
-        }
-        set sum [expr {$sum + $term}]
-    }
-    return $sum
 }
 
 # time at which a cubic through four samples reaches the level, found by
@@ -65,11 +57,16 @@ proc igwave::measure::cubic_crossing {times values level} {
         }
         lappend weights [expr {[lindex $values $k] / $denominator}]
     }
+    lassign $times t0 t1 t2 t3
+    lassign $weights w0 w1 w2 w3
     lassign [lrange $times 1 2] low high
     set low_value [expr {[lindex $values 1] - $level}]
     for {set iteration 0} {$iteration < 60} {incr iteration} {
         set middle [expr {0.5 * ($low + $high)}]
-        set value [Cubic $times $weights $level $middle]
+        set value [expr {-$level + $w0 * ($middle - $t1) * ($middle - $t2) * ($middle - $t3)
+            + $w1 * ($middle - $t0) * ($middle - $t2) * ($middle - $t3)
+            + $w2 * ($middle - $t0) * ($middle - $t1) * ($middle - $t3)
+            + $w3 * ($middle - $t0) * ($middle - $t1) * ($middle - $t2)}]
         if {($value < 0.0) == ($low_value < 0.0)} {
             set low $middle
             set low_value $value
@@ -86,6 +83,11 @@ proc igwave::measure::cubic_crossing {times values level} {
 # direction, so that a ramp's flat ends and corners stay linear
 proc igwave::measure::crossing {times values level direction {window {}} {shape linear}} {
     check_waveform $times $values
+    return [Crossing $times $values $level $direction $window $shape]
+}
+
+# the crossing of a waveform already checked
+proc igwave::measure::Crossing {times values level direction window shape} {
     if {$shape ni {linear cubic}} {
         error "shape must be linear or cubic, got [list $shape]"
     }
@@ -109,9 +111,9 @@ proc igwave::measure::crossing {times values level direction {window {}} {shape 
 
     # a sample exactly on the level counts once, on the side it arrives at
     set sign [expr {$direction eq "rise" ? 1.0 : -1.0}]
-    for {set index [expr {[llength $times] - 2}]} {$index >= 0} {incr index -1} {
+    set after [expr {$sign * ([lindex $values end] - $level)}]
+    for {set index [expr {[llength $times] - 2}]} {$index >= 0} {incr index -1; set after $before} {
         set before [expr {$sign * ([lindex $values $index] - $level)}]
-        set after [expr {$sign * ([lindex $values $index+1] - $level)}]
         if {!($before < 0.0 && $after >= 0.0)} {
             continue
         }
@@ -181,21 +183,23 @@ proc igwave::measure::arc {times vin vout vdd inedge outedge thresholds {window 
         }
     }
 
+    check_waveform $times $vin
+    check_waveform $times $vout
     set level [expr {[dict get $thresholds input_threshold_pct_$inedge] * $vdd / 100.0}]
-    set input_time [crossing $times $vin $level $inedge $window]
+    set input_time [Crossing $times $vin $level $inedge $window linear]
     # the input is a ramp whose corners are samples, so it is linear between
     # samples; the output is curved and is read through a cubic, which keeps
     # a 1 ps transient step within 0.05 ps of a 0.1 ps step at 5 ps slews
     set level [expr {[dict get $thresholds output_threshold_pct_$outedge] * $vdd / 100.0}]
-    set output_time [crossing $times $vout $level $outedge $window cubic]
+    set output_time [Crossing $times $vout $level $outedge $window cubic]
 
     set lower [expr {[dict get $thresholds slew_lower_threshold_pct_$outedge] * $vdd / 100.0}]
     set upper [expr {[dict get $thresholds slew_upper_threshold_pct_$outedge] * $vdd / 100.0}]
     if {$lower >= $upper} {
         error "slew thresholds for $outedge are not lower below upper"
     }
-    set lower_time [crossing $times $vout $lower $outedge $window cubic]
-    set upper_time [crossing $times $vout $upper $outedge $window cubic]
+    set lower_time [Crossing $times $vout $lower $outedge $window cubic]
+    set upper_time [Crossing $times $vout $upper $outedge $window cubic]
     if {$outedge eq "rise"} {
         set transition [expr {$upper_time - $lower_time}]
     } else {

@@ -518,3 +518,105 @@ proc igwave::netlist::stages {cell} {
     }
     return $result
 }
+
+# Netlist of one stage alone, written as a subcircuit with the cell's ports:
+# the stage's transistors, the parasitic networks of the nets it touches
+# (channel and gate nets) and the couplings between those nets. A network
+# of a gate net that another stage drives is kept whole, so its ends at the
+# dropped transistors stay as nodes joined to the net by its resistors; the
+# forcing sub-node of that net is one of them. Couplings to dropped nets
+# are left out, since a capacitor is open in DC.
+proc igwave::netlist::stage_netlist {cell stage file} {
+    variable supplies
+    set definitions [subcircuits [dict get $cell file]]
+    set key [string tolower [dict get $cell cell]]
+    set instance [dict get $cell instance]
+    set devices [dict get $stage devices]
+    foreach device $devices {
+        if {$device ni [lmap record [dict get $cell devices] {dict get $record name}]} {
+            error "stage transistor $device is not in cell [dict get $cell cell]"
+        }
+    }
+
+    # net of every node of the cell's own level
+    set net_of {}
+    set prefix $instance.
+    dict for {net members} [dict get $cell nets] {
+        foreach member $members {
+            if {[string first $prefix $member] == 0} {
+                dict set net_of [string tolower [string range $member [string length $prefix] end]] $net
+            }
+        }
+    }
+    dict for {port net} [dict get $cell portnets] {
+        dict set net_of [string tolower $port] $net
+    }
+    set own [concat [dict get $stage outputs] [dict get $stage internal] [dict get $stage inputs]]
+
+    set kept {}
+    set called {}
+    set nodes [dict get $cell ports]
+    set seen [lmap port $nodes {string tolower $port}]
+    foreach item [dict get $definitions $key elements] {
+        lassign $item number words
+        set name [lindex $words 0]
+        set letter [string tolower [string index $name 0]]
+        switch -- $letter {
+            m - n {set terminals [lrange $words 1 4]}
+            x {set terminals [lrange $words 1 end-1]}
+            r - c {set terminals [lrange $words 1 2]}
+            default {error "[dict get $cell file] line $number ($name): element type $letter is not supported"}
+        }
+        set inside 0
+        set outside 0
+        foreach terminal $terminals {
+            set lower [string tolower $terminal]
+            if {![dict exists $net_of $lower]} {
+                error "[dict get $cell file] line $number ($name): node $terminal is on no net of the cell"
+            }
+            set net [dict get $net_of $lower]
+            if {$net in $supplies} continue
+            if {$net in $own} {
+                incr inside
+            } else {
+                incr outside
+            }
+        }
+        if {$letter in {m n}} {
+            if {$name ni $devices} continue
+        } elseif {$outside} {
+            if {$inside && $letter ne "c"} {
+                error "[dict get $cell file] line $number ($name): joins nets inside and outside the stage"
+            }
+            continue
+        }
+        lappend kept [join $words]
+        foreach terminal $terminals {
+            set lower [string tolower $terminal]
+            if {$lower ni $seen} {
+                lappend seen $lower
+                lappend nodes $terminal
+            }
+        }
+        if {$letter eq "x"} {
+            set target [string tolower [lindex $words end]]
+            if {$target ni $called} {
+                lappend called $target
+            }
+        }
+    }
+
+    set name [dict get $cell cell]_stage_[join [dict get $stage outputs] _]
+    set lines [list "* [dict get $cell cell]: the stage driving [join [dict get $stage outputs] {, }] alone"]
+    foreach target $called {
+        set definition [dict get $definitions $target]
+        lappend lines "" ".subckt [dict get $definition name] [join [dict get $definition ports]]"
+        foreach element [dict get $definition elements] {
+            lappend lines [join [lindex $element 1]]
+        }
+        lappend lines .ends
+    }
+    lappend lines "" ".subckt $name [join [dict get $cell ports]]" {*}$kept .ends
+    igwave::write_file $file [join $lines \n]
+    return [dict create name $name file $file nodes [lmap node $nodes {string cat $prefix $node}]]
+}

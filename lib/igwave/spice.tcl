@@ -1,6 +1,10 @@
 namespace eval igwave::spice {
     variable pool
     variable serial 0
+    # the last pool: its label, run and job counts, wall seconds, and the
+    # CPU seconds of this process while it ran
+    variable last {}
+    variable clock_ticks {}
 }
 
 proc igwave::spice::render {template fields} {
@@ -30,10 +34,55 @@ proc igwave::spice::render {template fields} {
 }
 
 proc igwave::spice::read_vectors {file {ncolumns {}}} {
+    set text [Text $file]
+    set columns $ncolumns
+    if {$columns eq ""} {
+        set columns [regexp -all {\S+} [string range $text 0 [string first \n $text]]]
+    }
+    if {[Wrdata_rows $text $columns]} {
+        set format [string repeat "%e " $columns]
+        return [lmap line [split [string range $text 0 end-1] \n] {scan $line $format}]
+    }
+    return [Parse $file $text $ncolumns]
+}
+
+# rows of an output file, checked as read_vectors checks them, without
+# reading the values
+proc igwave::spice::count_rows {file ncolumns} {
+    set text [Text $file]
+    set rows [Wrdata_rows $text $ncolumns]
+    if {$rows} {
+        return $rows
+    }
+    return [llength [Parse $file $text $ncolumns]]
+}
+
+proc igwave::spice::Text {file} {
     set channel [open $file r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
+# Row count of a text in the exact shape of ngspice's wrdata, or 0. Each
+# value is a sign column, a digit, eight decimals and a two-digit exponent,
+# then a space, so it is a finite number by its shape alone and one regexp
+# checks a whole sweep file. Any other text goes through Parse, which
+# names the line that fails.
+proc igwave::spice::Wrdata_rows {text ncolumns} {
+    # 255 is the largest count a regexp bound takes
+    if {![string is integer -strict $ncolumns] || $ncolumns < 1 || $ncolumns > 255} {
+        return 0
+    }
+    set field {[-+ ][0-9]\.[0-9]{8}e[-+][0-9]{2} }
+    if {[catch {regexp "^(?:(?:$field){$ncolumns}\n)+\$" $text} matched] || !$matched} {
+        return 0
+    }
+    return [expr {[string length $text] / (16 * $ncolumns + 1)}]
+}
+
+# rows of numbers word by word, failing on the first line that is not
+proc igwave::spice::Parse {file text ncolumns} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set rows {}
     set line_number 0
@@ -144,6 +193,7 @@ proc igwave::spice::check_runs {runs} {
 proc igwave::spice::run {runs args} {
     variable pool
     variable serial
+    variable last
 
     set options [dict create -jobs {} -root build/run -spiceinit {} -label spice]
     if {[llength $args] % 2} {
@@ -177,6 +227,8 @@ proc igwave::spice::run {runs args} {
         lappend workers $folder
     }
 
+    set started [clock milliseconds]
+    set own [own_cpu]
     set id [incr serial]
     set pool($id) [dict create queue $runs free $workers active 0 \
         done 0 total [llength $runs] label [dict get $options -label] \
@@ -189,6 +241,8 @@ proc igwave::spice::run {runs args} {
         vwait igwave::spice::pool($id)
     }
     puts stderr ""
+    set last [dict create label [dict get $options -label] runs [llength $runs] jobs [llength $workers] \
+        wall [expr {([clock milliseconds] - $started) / 1000.0}] parent [expr {[own_cpu] - $own}]]
 
     set results {}
     foreach run $runs {
@@ -197,6 +251,28 @@ proc igwave::spice::run {runs args} {
     }
     unset pool($id)
     return $results
+}
+
+# user and system CPU seconds of this process so far
+proc igwave::spice::own_cpu {{file /proc/self/stat}} {
+    variable clock_ticks
+    if {$clock_ticks eq ""} {
+        set clock_ticks [exec getconf CLK_TCK]
+    }
+    if {[catch {Text $file} text]} {
+        error "no CPU time of this process: $text"
+    }
+    # the fields after the command name, which may itself hold spaces
+    set end [string last ) $text]
+    if {$end < 0} {
+        error "$file holds no user and system times"
+    }
+    set fields [regexp -all -inline {\S+} [string range $text $end+1 end]]
+    lassign [lrange $fields 11 12] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "$file holds no user and system times"
+    }
+    return [expr {($user + $system) / double($clock_ticks)}]
 }
 
 proc igwave::spice::progress {id} {
@@ -337,11 +413,11 @@ proc igwave::spice::judge {job status} {
         if {[file mtime $path] < [dict get $job launched]} {
             return "output $file is older than the run"
         }
-        if {[catch {read_vectors $path $ncolumns} message]} {
-            return $message
+        if {[catch {count_rows $path $ncolumns} count]} {
+            return $count
         }
-        if {[llength $message] < $rows} {
-            return "output $file has [llength $message] rows, expected at least $rows"
+        if {$count < $rows} {
+            return "output $file has $count rows, expected at least $rows"
         }
     }
     return ""

@@ -102,3 +102,63 @@ proc igwave::stacks::selection_lines {models} {
     }
     return $lines
 }
+
+# Largest change of the CSM delay and slew of each cell between two
+# unseen-point studies of the same points, such as the tables at two steps
+# of the pin and x axes. Records are those of the study's dict; each point
+# is matched by cell, arc, edge, slew and load, and one without its
+# counterpart fails. Of equal changes the first point is kept.
+proc igwave::stacks::study_change {records other} {
+    set keys {cell arc edge slew load}
+    set index {}
+    foreach record $other {
+        set key [Record_key $record $keys]
+        if {[dict exists $index $key]} {
+            error "point [join $key { }] appears twice in the second study"
+        }
+        dict set index $key $record
+    }
+    set result {}
+    set matched {}
+    foreach record $records {
+        set key [Record_key $record $keys]
+        if {![dict exists $index $key]} {
+            error "point [join $key { }] of the first study is not in the second"
+        }
+        if {[dict exists $matched $key]} {
+            error "point [join $key { }] appears twice in the first study"
+        }
+        dict set matched $key 1
+        set cell [dict get $record cell]
+        foreach figure {delay slew} {
+            set values {}
+            foreach which [list $record [dict get $index $key]] {
+                if {![dict exists $which csm_$figure] || ![string is double -strict [dict get $which csm_$figure]]} {
+                    error "point [join $key { }] has no csm $figure"
+                }
+                lappend values [dict get $which csm_$figure]
+            }
+            lassign $values first second
+            set change [expr {$second - $first}]
+            if {![dict exists $result $cell $figure] || abs($change) > abs([dict get $result $cell $figure change])} {
+                dict set result $cell $figure [dict create change $change point [lrange $key 1 end] \
+                    first $first second $second]
+            }
+        }
+    }
+    if {[dict size $matched] != [dict size $index]} {
+        error "the second study has [expr {[dict size $index] - [dict size $matched]}] points that the first does not"
+    }
+    return $result
+}
+
+proc igwave::stacks::Record_key {record keys} {
+    set key {}
+    foreach name $keys {
+        if {![dict exists $record $name]} {
+            error "study record [list $record] has no $name"
+        }
+        lappend key [dict get $record $name]
+    }
+    return $key
+}

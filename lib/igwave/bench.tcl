@@ -1,0 +1,215 @@
+namespace eval igwave::bench {
+    # cell and arc of each benchmark integration: a stack-node arc, a
+    # two-stage arc with its three-node model, the largest cell, and a stack
+    # node of the largest netlist
+    variable arcs {
+        NAND2xp5_ASAP7_75t_R A_Y_Bh
+        XOR2xp5_ASAP7_75t_SL A_Y_Bl
+        BUFx8_ASAP7_75t_SL A_Y
+        FAx1_ASAP7_75t_L A_SN_Bl_CIl
+    }
+
+    # the commit of the stack-node landing, whose integrator the speed-up
+    # is measured against
+    variable landing f47a463
+}
+
+# Script of one benchmark job. It uses only procs that the landing's library
+# has as well, and reads its own CPU seconds from /proc, so that model
+# loading and process start stay out of the figure.
+proc igwave::bench::script {library model thresholds slews loads ticks} {
+    return [string map [list @library [list $library] @model [list $model] @thresholds [list $thresholds] \
+        @slews [list $slews] @loads [list $loads] @ticks $ticks] {
+        lappend auto_path @library
+        package require igwave
+
+        proc cpu_seconds {} {
+            set channel [open /proc/self/stat r]
+            set fields [read $channel]
+            close $channel
+            set fields [string range $fields [expr {[string last ")" $fields] + 2}] end]
+            return [expr {([lindex $fields 11] + [lindex $fields 12]) / double(@ticks)}]
+        }
+
+        set model [igwave::csm::load @model]
+        set start [cpu_seconds]
+        set rows {}
+        foreach pin_edge {rise fall} edge {0 1} {
+            foreach slew @slews {
+                foreach load @loads {
+                    set figures [igwave::csm::ramp_point $model @thresholds $pin_edge [expr {$slew * 1e-12}] \
+                        [dict create kind C farads [expr {$load * 1e-15}]]]
+                    lappend rows [format "%d %.9g %.9g %.12g %.12g" $edge $slew $load \
+                        [expr {[dict get $figures delay] * 1e12}] [expr {[dict get $figures slew] * 1e12}]]
+                }
+            }
+        }
+        set seconds [expr {[cpu_seconds] - $start}]
+
+        set channel [open rows.txt w]
+        puts $channel [join $rows \n]
+        close $channel
+        set channel [open cpu.txt w]
+        puts $channel [format "%.3f %d" $seconds [llength $rows]]
+        close $channel
+    }]
+}
+
+# the library of the landing, taken from the project's history
+proc igwave::bench::landing_library {dest} {
+    variable landing
+    file delete -force $dest
+    file mkdir $dest
+    if {[catch {exec git -C $igwave::root archive --format=tar $landing lib | tar -x -C $dest} message]} {
+        error "the integrator of the stack-node landing ($landing) is not in the project's history: $message"
+    }
+    return [file join $dest lib]
+}
+
+# largest absolute difference between two row lists of equal points
+proc igwave::bench::difference {rows reference} {
+    if {[llength $rows] != [llength $reference]} {
+        error "[llength $rows] rows against [llength $reference]"
+    }
+    set delay 0.0
+    set slew 0.0
+    foreach row $rows other $reference {
+        if {[lrange $row 0 2] ne [lrange $other 0 2]} {
+            error "row [list $row] is not at the point of [list $other]"
+        }
+        set delay [expr {max($delay, abs([lindex $row 3] - [lindex $other 3]))}]
+        set slew [expr {max($slew, abs([lindex $row 4] - [lindex $other 4]))}]
+    }
+    return [list $delay $slew]
+}
+
+# the rows of an arc's written tables in the Liberty file, in the order a job
+# writes them
+proc igwave::bench::written_rows {liberty cell arc sense} {
+    foreach group [igwave::header::cell_tables $liberty $cell] {
+        if {[dict get $group related_pin] ne [dict get $arc related]
+                || [dict get $group output] ne [dict get $arc output]
+                || [dict get $group when] ne [dict get $arc when]} {
+            continue
+        }
+        set rows {}
+        foreach edge {0 1} {
+            set out_edge [expr {($edge == 0) == ($sense eq "positive_unate") ? "rise" : "fall"}]
+            set delays [dict get $group cell_$out_edge]
+            set slews [dict get $group ${out_edge}_transition]
+            set a 0
+            foreach slew [dict get $delays index_1] {
+                set b 0
+                foreach load [dict get $delays index_2] {
+                    lappend rows [list $edge [format %.9g $slew] [format %.9g $load] \
+                        [lindex [dict get $delays values] $a $b] [lindex [dict get $slews values] $a $b]]
+                    incr b
+                }
+                incr a
+            }
+        }
+        return [dict create rows $rows slews [dict get $delays index_1] loads [dict get $delays index_2]]
+    }
+    error "$cell arc [dict get $arc id] is not in $liberty"
+}
+
+proc igwave::bench::run {args} {
+    variable arcs
+    variable landing
+    set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
+    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+    set corner [dict get $options -corner]
+    set build [file normalize [dict get $options -build]]
+    set liberty [file join $igwave::root liberty igwave_[dict get $options -kit]_$corner.lib]
+    set jobs [igwave::spice::job_count [dict get $options -jobs]]
+    set ticks [exec getconf CLK_TCK]
+    set dest [file join $build bench $corner]
+    set libraries [dict create present [file join $igwave::root lib] \
+        landing [landing_library [file join $dest landing]]]
+
+    set runs {}
+    set written {}
+    foreach {cell id} $arcs {
+        set folder [igwave::characterize::cell_folder $build $corner $cell]
+        set model_file [file join $folder $id.csm]
+        if {![file exists $model_file]} {
+            error "$model_file is missing; characterize $cell first"
+        }
+        set model [igwave::csm::load $model_file]
+        set thresholds [igwave::header::read [dict get [igwave::study::cell $kit $build $cell] reference]]
+        set table [written_rows $liberty $cell [dict get $model arc] [dict get $model arc sense]]
+        dict set written $cell $id $table
+        dict for {name library} $libraries {
+            lappend runs [dict create name bench_${name}_${cell}_$id program tclsh \
+                deck [script $library $model_file $thresholds [dict get $table slews] [dict get $table loads] $ticks] \
+                outputs {rows.txt 5 cpu.txt 2} \
+                dest [file join $dest $name $cell $id]]
+        }
+    }
+    set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label bench]
+    dict for {name result} $results {
+        if {![dict get $result ok]} {
+            error "benchmark run $name failed: [dict get $result reason]"
+        }
+    }
+
+    set measured {}
+    foreach {cell id} $arcs {
+        dict for {name library} $libraries {
+            set folder [file join $dest $name $cell $id]
+            lassign [lindex [igwave::spice::read_vectors [file join $folder cpu.txt] 2] 0] seconds count
+            set rows [lmap row [igwave::spice::read_vectors [file join $folder rows.txt] 5] {
+                list [expr {int([lindex $row 0])}] [format %.9g [lindex $row 1]] [format %.9g [lindex $row 2]] \
+                    [lindex $row 3] [lindex $row 4]
+            }]
+            set expected [llength [dict get $written $cell $id rows]]
+            if {$count != $expected || [llength $rows] != $expected} {
+                error "benchmark run $name of $cell $id wrote $count points and [llength $rows] rows of $expected"
+            }
+            dict set measured $cell $id $name [dict create seconds $seconds rows $rows]
+        }
+        dict set measured $cell $id written [dict get $written $cell $id rows]
+    }
+    set made "bin/igwave-cellmodel bench on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\
+        from the models in $build, on [exec nproc] processors with $jobs jobs"
+    set text [report $measured $corner $made [file tail $liberty]]
+    igwave::write_file [file join $build reports $corner bench.txt] $text
+    return $text
+}
+
+# The report of measured runs, a dict cell -> arc -> present, landing (each
+# seconds and rows) and written (rows of the committed tables).
+proc igwave::bench::report {measured corner made liberty} {
+    variable landing
+    set lines {}
+    lappend lines "Integrator benchmark at $corner" ""
+    lappend lines "Made by $made."
+    lappend lines "Each arc is integrated over its written grid, both pin edges, in one process by the present\
+        integrator and by that of the stack-node landing ($landing) on the same models."
+    lappend lines "CPU seconds are the user and system time of the integrations, from /proc, without process start\
+        and model loading. Differences are the largest over every point, against the landing's integrator\
+        and against the committed Liberty tables in $liberty."
+    lappend lines ""
+    lappend lines [format "%-22s %-14s %6s %12s %12s %8s %11s %11s %11s %11s" cell arc points \
+        "landing ms" "present ms" speed-up "delay ps" "slew ps" "Liberty d" "Liberty s"]
+    dict for {cell ids} $measured {
+        dict for {id figures} $ids {
+            set rows [dict get $figures present rows]
+            set points [llength $rows]
+            if {$points == 0} {
+                error "benchmark of $cell $id has no points"
+            }
+            set present [expr {1e3 * [dict get $figures present seconds] / $points}]
+            set old [expr {1e3 * [dict get $figures landing seconds] / $points}]
+            if {!($present > 0)} {
+                error "benchmark run of $cell $id took no measurable CPU time"
+            }
+            lassign [difference $rows [dict get $figures landing rows]] delay slew
+            lassign [difference $rows [dict get $figures written]] written_delay written_slew
+            lappend lines [format "%-22s %-14s %6d %12.2f %12.2f %8.2f %11.5f %11.5f %11.5f %11.5f" \
+                $cell $id $points $old $present [expr {$old / $present}] $delay $slew $written_delay $written_slew]
+        }
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,169 @@
+package require tcltest; namespace import ::tcltest::*; lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]; package require igwave
+
+namespace eval bench_test {
+    variable project [file dirname [file dirname [file normalize [info script]]]]
+    variable scratch [file join $project build test bench]
+    file delete -force $scratch
+    file mkdir $scratch
+    variable liberty [file join $project liberty igwave_asap7_tt.lib]
+    variable thresholds {
+        input_threshold_pct_rise 50 input_threshold_pct_fall 50
+        output_threshold_pct_rise 50 output_threshold_pct_fall 50
+        slew_lower_threshold_pct_rise 10 slew_lower_threshold_pct_fall 10
+        slew_upper_threshold_pct_rise 90 slew_upper_threshold_pct_fall 90
+        slew_derate_from_library 1
+    }
+
+    # An inverter made by hand: the output is pulled towards VDD less the pin
+    # through 10 kohm, with 0.3 fF on the output.
+    proc model {} {
+        set pins {-0.15 0.35 0.85}
+        set outs {-0.15 0.35 0.85}
+        set arc [dict create id A_Y related A output Y side {} when {} sense negative_unate]
+        dict create cell INV arc $arc kind single vdd 0.7 nodes {pin A out Y} \
+            tables [dict create out [dict create axes {pin out} grids [list $pins $outs] \
+                values [lmap pin $pins {lmap out $outs {expr {((0.7 - $pin) - $out) / 1e4}}}]]] \
+            caps [dict create total {pin 4e-16 out 3e-16} coupling {}] \
+            levels [igwave::characterize::levels $arc]
+    }
+
+    # rows {edge slew load delay slew} of a measured run
+    proc rows {delays} {
+        set rows {}
+        set k 0
+        foreach edge {0 1} {
+            foreach slew {5 10} {
+                foreach load {1 2} {
+                    lappend rows [list $edge $slew $load [lindex $delays $k] [expr {[lindex $delays $k] / 2.0}]]
+                    incr k
+                }
+            }
+        }
+        return $rows
+    }
+}
+
+# differences
+
+test bench-difference-1 {the largest delay and slew differences come from different rows, found in both orders} -body {
+    set first {{0 5 1 10.0 4.0} {0 5 2 20.0 8.0}}
+    set second {{0 5 1 10.3 4.0} {0 5 2 20.0 8.5}}
+    list [bench_test::difference_text $first $second] [bench_test::difference_text $second $first]
+} -setup {
+    proc bench_test::difference_text {a b} {
+        lmap value [igwave::bench::difference $a $b] {format %.3f $value}
+    }
+} -result {{0.300 0.500} {0.300 0.500}}
+
+test bench-difference-2 {rows of another count fail} -body {
+    igwave::bench::difference {{0 5 1 10.0 4.0}} {{0 5 1 10.0 4.0} {0 5 2 20.0 8.0}}
+} -returnCodes error -result {1 rows against 2}
+
+test bench-difference-3 {a row at another point fails} -body {
+    igwave::bench::difference {{0 5 1 10.0 4.0}} {{1 5 1 10.0 4.0}}
+} -returnCodes error -result {row {0 5 1 10.0 4.0} is not at the point of {1 5 1 10.0 4.0}}
+
+# report figures by hand: 8 points, 0.4 s present and 2.0 s for the landing,
+# 50 and 250 ms a point, 5 times faster; the written tables are 0.01 ps off
+# in one delay
+
+test bench-report-1 {the report gives ms a point, the speed-up and both differences} -body {
+    set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
+    set landing [bench_test::rows {10 11 12 13.02 14 15 16 17}]
+    set written [bench_test::rows {10 11 12 13 14 15 16.01 17}]
+    set measured [dict create INV [dict create A_Y [dict create \
+        present [dict create seconds 0.4 rows $rows] landing [dict create seconds 2.0 rows $landing] \
+        written $written]]]
+    lindex [split [igwave::bench::report $measured tt "a test" sample.lib] \n] end
+} -result {INV                    A_Y                 8       250.00        50.00     5.00     0.02000     0.01000     0.01000     0.00500}
+
+test bench-report-2 {a present run of no measurable CPU time fails} -body {
+    set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
+    set measured [dict create INV [dict create A_Y [dict create \
+        present [dict create seconds 0.0 rows $rows] landing [dict create seconds 2.0 rows $rows] \
+        written $rows]]]
+    igwave::bench::report $measured tt "a test" sample.lib
+} -returnCodes error -result {benchmark run of INV A_Y took no measurable CPU time}
+
+test bench-report-3 {an arc without points fails} -body {
+    set measured [dict create INV [dict create A_Y [dict create \
+        present [dict create seconds 1.0 rows {}] landing [dict create seconds 2.0 rows {}] written {}]]]
+    igwave::bench::report $measured tt "a test" sample.lib
+} -returnCodes error -result {benchmark of INV A_Y has no points}
+
+# written tables
+
+test bench-written-1 {a negative-unate arc's pin rise reads the fall tables of the committed library} -body {
+    set arc {id A_Y_Bh related A output Y when (B)}
+    set table [igwave::bench::written_rows $bench_test::liberty NAND2xp5_ASAP7_75t_R $arc negative_unate]
+    set group [lsearch -inline -index 1 [lmap group [igwave::header::cell_tables $bench_test::liberty \
+        NAND2xp5_ASAP7_75t_R] {list [dict get $group when] [dict get $group related_pin] $group}] A]
+    set fall [dict get [lindex $group 2] cell_fall values]
+    set rise [dict get [lindex $group 2] cell_rise values]
+    set rows [dict get $table rows]
+    set last [expr {[llength $rows] - 1}]
+    list [expr {[lindex $rows 0 3] == [lindex $fall 0 0]}] [expr {[lindex $rows $last 3] == [lindex $rise end end]}] \
+        [expr {[llength $rows] == 2 * [llength [dict get $table slews]] * [llength [dict get $table loads]]}]
+} -result {1 1 1}
+
+test bench-written-2 {an arc that is not in the library fails} -body {
+    igwave::bench::written_rows $bench_test::liberty NAND2xp5_ASAP7_75t_R {id C_Y related C output Y when {}} \
+        negative_unate
+} -returnCodes error -match glob -result {NAND2xp5_ASAP7_75t_R arc C_Y is not in *}
+
+# the job script
+
+test bench-script-1 {a job writes every point of both edges as the integrator gives it, and its CPU seconds} -body {
+    set folder [file join $bench_test::scratch script]
+    file mkdir $folder
+    set model_file [file join $folder INV_A_Y.csm]
+    igwave::csm::save [bench_test::model] $model_file
+    set channel [open [file join $folder job.tcl] w]
+    puts $channel [igwave::bench::script [file join $bench_test::project lib] $model_file \
+        $bench_test::thresholds {10 40} {1.0 4.0} 100]
+    close $channel
+    exec tclsh job.tcl << {} 2>@ stderr >@ stdout
+} -setup {
+    set here [pwd]
+    cd [file join $bench_test::scratch]
+    file mkdir script
+    cd script
+} -cleanup {
+    cd $here
+} -result {}
+
+test bench-script-2 {the job's rows equal the in-process integration at each point} -body {
+    set folder [file join $bench_test::scratch script]
+    set rows [igwave::spice::read_vectors [file join $folder rows.txt] 5]
+    set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 2]
+    set checks [list [llength $rows] [expr {int([lindex $cpu 0 1])}] [expr {[lindex $cpu 0 0] >= 0}]]
+    set model [bench_test::model]
+    set row [lindex $rows 7]
+    set figures [igwave::csm::ramp_point $model $bench_test::thresholds fall 40e-12 {kind C farads 4e-15}]
+    lappend checks [lrange $row 0 2] \
+        [expr {abs([lindex $row 3] - [dict get $figures delay] * 1e12) < 1e-6}] \
+        [expr {abs([lindex $row 4] - [dict get $figures slew] * 1e12) < 1e-6}]
+} -result {8 8 1 {1.0 40.0 4.0} 1 1}
+
+# the landing's library
+
+test bench-landing-1 {a landing that is not in the project's history fails} -body {
+    set igwave::bench::landing 0000000000000000000000000000000000000000
+    igwave::bench::landing_library [file join $bench_test::scratch landing]
+} -cleanup {
+    set igwave::bench::landing $bench_test::landing
+} -setup {
+    set bench_test::landing $igwave::bench::landing
+} -returnCodes error -match glob -result {the integrator of the stack-node landing (0000000000000000000000000000000000000000) is not in the project's history*}
+
+test bench-arcs-1 {the benchmark integrates a stack-node arc, a two-stage arc, BUFx8 and an FAx1 stack-node arc} -body {
+    set igwave::bench::arcs
+} -result {
+        NAND2xp5_ASAP7_75t_R A_Y_Bh
+        XOR2xp5_ASAP7_75t_SL A_Y_Bl
+        BUFx8_ASAP7_75t_SL A_Y
+        FAx1_ASAP7_75t_L A_SN_Bl_CIl
+    }
+
+namespace delete bench_test
+cleanupTests

@@ -9,7 +9,7 @@ The machine must have tclsh 8.6, ngspice with the kit's `bsimcmg.osdi`, OpenSTA 
     make models          # characterize the default cells at tt and write the Liberty
     tclsh tests/all.tcl  # run the tests; the last line is 'N passed, N failed'
 
-`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5, XOR2xp5, FAx1, BUFx8 and INVx1, less what `signoff/pending` lists. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point check on that library, `make report` writes the cost, grid and stack-node reports, `make faults` measures the planted faults against the last check, and `make reports` runs all three and copies the reports into `reports/`. `make histogram` writes the kit histogram from the reference check of the last sign-off run (`make signoff`, see below).
+`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5, XOR2xp5, FAx1, BUFx8 and INVx1, less what `signoff/pending` lists. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point check on that library, `make report` writes the cost, grid and stack-node reports, `make faults` measures the planted faults against the last check, and `make reports` runs all three and copies the reports into `reports/`. `make histogram` writes the kit histogram from the reference check of the last sign-off run (`make signoff`, see below). `make bench` times the integrator against that of the stack-node landing, whose library it takes from the project's history.
 
 The command line is `bin/igwave-cellmodel`:
 
@@ -18,8 +18,9 @@ The command line is `bin/igwave-cellmodel`:
 | `characterize ?CELL ...?` | logic runs, DC sweeps and capacitance ramps in ngspice, a model per arc in `build/models/CORNER/CELL/ARC.csm`, and the cell's NLDM tables |
 | `liberty ?CELL ...?` | the library of the corner, less the arcs and cells that `signoff/pending` lists |
 | `study ?CELL ...?` | the unseen-point check: the CSM and the written tables at fixed points between the grid points against direct transistor runs, with `build/reports/tt/unseen_points.txt`; fails on a miss by an arc that `signoff/pending` does not list and on a listed arc that passes |
-| `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (ngspice runs and CPU seconds per cell against a brute-force table, one arc of which is run in full, and the wall time of the last `characterize`, split into ngspice runs and table integrations), `build/reports/tt/grid_refinement.txt` and `build/reports/tt/stack_nodes.txt` (the charge rule of node x on every single-stage arc, and the stack nets against their DC levels in transistor runs at the points where the single-stage model missed) |
+| `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (the model's CPU seconds per cell in DC runs, ramps and table integrations against brute force on the written grid, measured on one arc of each cell run in full, and the wall time of the last `characterize`, split into ngspice runs and table integrations), `build/reports/tt/grid_refinement.txt` and `build/reports/tt/stack_nodes.txt` (the charge rule of node x on every single-stage arc, and the stack nets against their DC levels in transistor runs at the points where the single-stage model missed) |
 | `faults` | applies each patch of `tests/faults` to a copy of the project in `build/faults/NAME`, characterizes its cell there and writes `build/reports/tt/faults.txt`, the shift of every prediction at the points of the last `study` |
+| `bench` | `build/reports/tt/bench.txt`: CPU milliseconds a point of the integrator on four fixed arcs over their written grids, against the integrator of the stack-node landing on the same models, with the speed-up and the largest differences of delay and slew; a benchmark, run by `make bench`, not by CI |
 | `histogram` | `build/reports/tt/kit_histogram.txt` from `models/reference.tt.csv` of a sign-off run: per arc class the entry count, the median signed and absolute percent error against the kit's tables, a text histogram and the worst entry |
 | `pending` | prints `signoff/pending`, and fails where a row stands in for a built accuracy gate |
 
