@@ -236,7 +236,7 @@ The third round reviewed the change that makes one series stack net of each sing
 Stage-only sweeps and a cheaper model
 -------------------------------------
 
-The fourth round reviewed the change that runs the stack-node sweeps on one stage, generates the integration loop per circuit, measures brute force per cell on the written grid and cuts the runner's own overhead. Its reviewer had the requirements, the plan and the built change, and worked cases on this machine. Rows 36 to 45 are the project's own, found while the change was built, and the rows after them are the reviewer's.
+The fourth round reviewed the change that runs the stack-node sweeps on one stage, generates the integration loop per circuit, measures brute force per cell on the written grid and cuts the runner's own overhead. Its reviewer had the requirements, the plan and the built change, and worked cases on this machine. The generated integrator gave the same step count at all 8,558 written points of the 41 arcs as the integrator before it, with delays within 1e-10 ps, and the same traces within 3.3e-16 V on hand-made tables with uneven axes, starts on grid points, breakpoints inside the first step, a rejected first step and RC ladders of up to five segments. The brute-force measurement was not reviewed. Rows 36 to 45 are the project's own, found while the change was built, and rows 46 and 47 are the reviewer's.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,13 @@ The fourth round reviewed the change that runs the stack-node sweeps on one stag
      - medium
      - Each cell's written arc with the most written points is run in full on its written grid, and its mean counts for the cell's written points.
      - tests ``cost-*``; ``reports/simulation_cost.txt``
+   * - 46
+     - The benchmark's speed-up could not be reproduced to its own threshold. It timed each integrator in a process of its own at another moment, and over six runs on the same models with other work on the machine XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78, under the 4 asked for in one run, and each integrator's own CPU a point moved by a factor of 1.6.
+     - medium
+     - One process an arc loads both libraries into child interpreters and integrates a slew row at a time with the two taking turns to go first, in three passes, and the report gives the least and the greatest speed-up of the passes.
+     - tests ``bench-script-1``, ``bench-script-2``, ``bench-report-1`` to ``bench-report-5`` and ``bench-passes-1``; ``reports/bench.txt``
+   * - 47
+     - Test ``stage-only-1`` shows the stage-only tables of FAx1 A_SN_Bh_CIh within 0.1% of the whole cell's on a 100 mV lattice, and its name said at every point. On the 25 mV lattice of the models they differ by up to 3.8% (SN table at pin 0.7 V, x 0.425 V and SN 0.15 V, 12.15 against 11.68 nA) and 2.4% on the x table, where the currents are a few nA. The arc's delays move by 0.0017 ps at most.
+     - low
+     - The tests name the lattice they sample, and row 37 gives the differences on the full grid and their effect on the written tables.
+     - tests ``stage-only-1`` and ``stage-only-2``

@@ -121,7 +121,7 @@ V holds the internal node or node x, the output and the nodes of an RC load. C i
 
 The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form, and above that by Gaussian elimination with partial pivoting. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
 
-``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, each in one process, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. It reports the CPU milliseconds a point of each, read from ``/proc`` around the integrations alone, the speed-up, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. It is a benchmark and gates nothing. Its figures are in ``reports/bench.txt``.
+``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. Each arc is one process that loads both libraries into child interpreters and integrates a slew row at a time, the two integrators taking turns to go first, so that both see the same load on the machine. It makes three passes, each with fresh interpreters, and reads its CPU seconds from ``/proc`` around each row, so that process start and model loading stay out of the figure. It reports the CPU milliseconds a point of each integrator over the passes, the least and the greatest speed-up of the passes, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. Run as one process an integrator at a time, on a machine loaded by other work, the speed-up of XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78 over six runs (design review, row 46). The benchmark gates nothing, and its figures are in ``reports/bench.txt``.
 
 ===========  ========================================================================
 load         definition

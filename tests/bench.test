@@ -63,33 +63,46 @@ test bench-difference-3 {a row at another point fails} -body {
     igwave::bench::difference {{0 5 1 10.0 4.0}} {{1 5 1 10.0 4.0}}
 } -returnCodes error -result {row {0 5 1 10.0 4.0} is not at the point of {1 5 1 10.0 4.0}}
 
-# report figures by hand: 8 points, 0.4 s present and 2.0 s for the landing,
-# 50 and 250 ms a point, 5 times faster; the written tables are 0.01 ps off
-# in one delay
+# report figures by hand: 8 points in two passes, present 0.4 and 0.5 s
+# against 2.0 and 3.0 s for the landing, 56.25 and 312.5 ms a point, speed-ups
+# 5 and 6; the written tables are 0.01 ps off in one delay
 
-test bench-report-1 {the report gives ms a point, the speed-up and both differences} -body {
+namespace eval bench_test {
+    proc measured {timings present landing written} {
+        dict create INV [dict create A_Y [dict create present $present landing $landing \
+            timings $timings written $written]]
+    }
+}
+
+test bench-report-1 {the report gives ms a point over the passes, the least and greatest speed-up and both differences} -body {
     set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
     set landing [bench_test::rows {10 11 12 13.02 14 15 16 17}]
     set written [bench_test::rows {10 11 12 13 14 15 16.01 17}]
-    set measured [dict create INV [dict create A_Y [dict create \
-        present [dict create seconds 0.4 rows $rows] landing [dict create seconds 2.0 rows $landing] \
-        written $written]]]
-    lindex [split [igwave::bench::report $measured tt "a test" sample.lib] \n] end
-} -result {INV                    A_Y                 8       250.00        50.00     5.00     0.02000     0.01000     0.01000     0.00500}
+    set text [igwave::bench::report [bench_test::measured {{0.4 2.0} {0.5 3.0}} $rows $landing $written] \
+        tt "a test" sample.lib]
+    lindex [split $text \n] end
+} -result {INV                    A_Y                 8      312.50       56.25      5.00      6.00    0.02000    0.01000    0.01000    0.00500}
 
-test bench-report-2 {a present run of no measurable CPU time fails} -body {
+test bench-report-2 {the least speed-up is found whichever pass has it} -body {
     set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
-    set measured [dict create INV [dict create A_Y [dict create \
-        present [dict create seconds 0.0 rows $rows] landing [dict create seconds 2.0 rows $rows] \
-        written $rows]]]
-    igwave::bench::report $measured tt "a test" sample.lib
+    set first [igwave::bench::report [bench_test::measured {{0.5 3.0} {0.4 2.0}} $rows $rows $rows] tt "a test" x.lib]
+    set second [igwave::bench::report [bench_test::measured {{0.4 2.0} {0.5 3.0}} $rows $rows $rows] tt "a test" x.lib]
+    list [lrange [lindex [split $first \n] end] 5 6] [lrange [lindex [split $second \n] end] 5 6]
+} -result {{5.00 6.00} {5.00 6.00}}
+
+test bench-report-3 {a pass of no measurable present CPU time fails} -body {
+    set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
+    igwave::bench::report [bench_test::measured {{0.4 2.0} {0.0 2.0}} $rows $rows $rows] tt "a test" sample.lib
 } -returnCodes error -result {benchmark run of INV A_Y took no measurable CPU time}
 
-test bench-report-3 {an arc without points fails} -body {
-    set measured [dict create INV [dict create A_Y [dict create \
-        present [dict create seconds 1.0 rows {}] landing [dict create seconds 2.0 rows {}] written {}]]]
-    igwave::bench::report $measured tt "a test" sample.lib
+test bench-report-4 {an arc without points fails} -body {
+    igwave::bench::report [bench_test::measured {{1.0 2.0}} {} {} {}] tt "a test" sample.lib
 } -returnCodes error -result {benchmark of INV A_Y has no points}
+
+test bench-report-5 {an arc without a timed pass fails} -body {
+    set rows [bench_test::rows {10 11 12 13 14 15 16 17}]
+    igwave::bench::report [bench_test::measured {} $rows $rows $rows] tt "a test" sample.lib
+} -returnCodes error -result {benchmark of INV A_Y has no timed pass}
 
 # written tables
 
@@ -111,39 +124,45 @@ test bench-written-2 {an arc that is not in the library fails} -body {
         negative_unate
 } -returnCodes error -match glob -result {NAND2xp5_ASAP7_75t_R arc C_Y is not in *}
 
-# the job script
+# the job script, with the present library standing in for both integrators
 
-test bench-script-1 {a job writes every point of both edges as the integrator gives it, and its CPU seconds} -body {
+test bench-script-1 {a job of two passes writes every point of both edges for each integrator, and each pass's CPU seconds} -body {
     set folder [file join $bench_test::scratch script]
+    file delete -force $folder
     file mkdir $folder
     set model_file [file join $folder INV_A_Y.csm]
     igwave::csm::save [bench_test::model] $model_file
+    set library [file join $bench_test::project lib]
     set channel [open [file join $folder job.tcl] w]
-    puts $channel [igwave::bench::script [file join $bench_test::project lib] $model_file \
-        $bench_test::thresholds {10 40} {1.0 4.0} 100]
+    puts $channel [igwave::bench::script [dict create present $library landing $library] $model_file \
+        $bench_test::thresholds {10 40} {1.0 4.0} 100 2]
     close $channel
-    exec tclsh job.tcl << {} 2>@ stderr >@ stdout
-} -setup {
     set here [pwd]
-    cd [file join $bench_test::scratch]
-    file mkdir script
-    cd script
-} -cleanup {
-    cd $here
-} -result {}
+    cd $folder
+    try {
+        exec tclsh job.tcl << {}
+    } finally {
+        cd $here
+    }
+    set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 4]
+    list [llength $cpu] [lmap line $cpu {expr {int([lindex $line 0])}}] [lmap line $cpu {expr {int([lindex $line 3])}}] \
+        [llength [igwave::spice::read_vectors [file join $folder rows_present.txt] 5]] \
+        [llength [igwave::spice::read_vectors [file join $folder rows_landing.txt] 5]]
+} -result {2 {1 2} {8 8} 8 8}
 
 test bench-script-2 {the job's rows equal the in-process integration at each point} -body {
     set folder [file join $bench_test::scratch script]
-    set rows [igwave::spice::read_vectors [file join $folder rows.txt] 5]
-    set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 2]
-    set checks [list [llength $rows] [expr {int([lindex $cpu 0 1])}] [expr {[lindex $cpu 0 0] >= 0}]]
-    set model [bench_test::model]
+    set rows [igwave::spice::read_vectors [file join $folder rows_present.txt] 5]
     set row [lindex $rows 7]
-    set figures [igwave::csm::ramp_point $model $bench_test::thresholds fall 40e-12 {kind C farads 4e-15}]
-    lappend checks [lrange $row 0 2] \
+    set figures [igwave::csm::ramp_point [bench_test::model] $bench_test::thresholds fall 40e-12 {kind C farads 4e-15}]
+    list [lrange $row 0 2] \
         [expr {abs([lindex $row 3] - [dict get $figures delay] * 1e12) < 1e-6}] \
         [expr {abs([lindex $row 4] - [dict get $figures slew] * 1e12) < 1e-6}]
-} -result {8 8 1 {1.0 40.0 4.0} 1 1}
+} -result {{1.0 40.0 4.0} 1 1}
+
+test bench-passes-1 {the benchmark makes three passes} -body {
+    set igwave::bench::passes
+} -result 3
 
 # the landing's library
 

@@ -476,14 +476,14 @@ namespace eval stage_test {
     }
 }
 
-test stage-only-1 {the stack-node tables of FAx1 A_SN_Bh_CIh on the SN stage alone, CON held, are within 0.1% of the whole cell's at every point} -body {
+test stage-only-1 {the stack-node tables of FAx1 A_SN_Bh_CIh on the SN stage alone, CON held, are within 0.1% of the whole cell's at every point of a 100 mV lattice} -body {
     lmap role {x out} {
         set worst [stage_test::worst A_SN_Bh_CIh {x out} $role]
         list $role [expr {[dict get $worst share] < 1e-3}] [expr {[dict get $worst share] > 1e-5}]
     }
 } -result {{x 1 1} {out 1 1}}
 
-test stage-only-2 {the CON table of FAx1 CI_CON_Al_Bh on the CON stage alone, without the gate current of the SN stage it feeds, is within 0.1% of the whole cell's at every point} -body {
+test stage-only-2 {the CON table of FAx1 CI_CON_Al_Bh on the CON stage alone, without the gate current of the SN stage it feeds, is within 0.1% of the whole cell's at every point of a 50 mV lattice} -body {
     set worst [stage_test::worst CI_CON_Al_Bh out out]
     list [expr {[dict get $worst share] < 1e-3}] [expr {[dict get $worst share] > 1e-5}]
 } -result {1 1}

@@ -12,17 +12,21 @@ namespace eval igwave::bench {
     # the commit of the stack-node landing, whose integrator the speed-up
     # is measured against
     variable landing f47a463
+
+    # passes over each grid; the least speed-up of the passes is the figure
+    variable passes 3
 }
 
-# Script of one benchmark job. It uses only procs that the landing's library
-# has as well, and reads its own CPU seconds from /proc, so that model
-# loading and process start stay out of the figure.
-proc igwave::bench::script {library model thresholds slews loads ticks} {
-    return [string map [list @library [list $library] @model [list $model] @thresholds [list $thresholds] \
-        @slews [list $slews] @loads [list $loads] @ticks $ticks] {
-        lappend auto_path @library
-        package require igwave
-
+# Script of one benchmark job. Each pass loads the model into a fresh child
+# interpreter of each library, which uses only procs that the landing's
+# library has as well, and integrates the grid a slew row at a time, the
+# two integrators taking turns to go first. The job reads its own CPU
+# seconds from /proc around each row, so that both integrators see the same
+# load on the machine and model loading stays out of the figure. Every pass
+# must give the same rows.
+proc igwave::bench::script {libraries model thresholds slews loads ticks passes} {
+    return [string map [list @libraries [list $libraries] @model [list $model] @thresholds [list $thresholds] \
+        @slews [list $slews] @loads [list $loads] @ticks $ticks @passes $passes] {
         proc cpu_seconds {} {
             set channel [open /proc/self/stat r]
             set fields [read $channel]
@@ -31,26 +35,62 @@ proc igwave::bench::script {library model thresholds slews loads ticks} {
             return [expr {([lindex $fields 11] + [lindex $fields 12]) / double(@ticks)}]
         }
 
-        set model [igwave::csm::load @model]
-        set start [cpu_seconds]
-        set rows {}
-        foreach pin_edge {rise fall} edge {0 1} {
-            foreach slew @slews {
-                foreach load @loads {
-                    set figures [igwave::csm::ramp_point $model @thresholds $pin_edge [expr {$slew * 1e-12}] \
-                        [dict create kind C farads [expr {$load * 1e-15}]]]
-                    lappend rows [format "%d %.9g %.9g %.12g %.12g" $edge $slew $load \
-                        [expr {[dict get $figures delay] * 1e12}] [expr {[dict get $figures slew] * 1e12}]]
+        set names [dict keys @libraries]
+        set lines {}
+        for {set pass 1} {$pass <= @passes} {incr pass} {
+            foreach {name library} @libraries {
+                interp create $name
+                $name eval [list lappend auto_path $library]
+                $name eval [list set thresholds @thresholds]
+                $name eval [list set model_file @model]
+                $name eval {
+                    package require igwave
+                    set model [igwave::csm::load $model_file]
+                    proc row {pin_edge edge slew loads} {
+                        global model thresholds
+                        set rows {}
+                        foreach load $loads {
+                            set figures [igwave::csm::ramp_point $model $thresholds $pin_edge [expr {$slew * 1e-12}] \
+                                [dict create kind C farads [expr {$load * 1e-15}]]]
+                            lappend rows [format "%d %.9g %.9g %.12g %.12g" $edge $slew $load \
+                                [expr {[dict get $figures delay] * 1e12}] [expr {[dict get $figures slew] * 1e12}]]
+                        }
+                        return $rows
+                    }
+                }
+                dict set seconds $name 0.0
+                dict set rows $name {}
+            }
+            set turn 0
+            foreach pin_edge {rise fall} edge {0 1} {
+                foreach slew @slews {
+                    foreach name [expr {[incr turn] % 2 ? $names : [lreverse $names]}] {
+                        set start [cpu_seconds]
+                        set row [$name eval [list row $pin_edge $edge $slew @loads]]
+                        dict set seconds $name [expr {[dict get $seconds $name] + [cpu_seconds] - $start}]
+                        dict lappend rows $name {*}$row
+                    }
                 }
             }
+            foreach name $names {
+                interp delete $name
+                if {$pass == 1} {
+                    dict set first $name [dict get $rows $name]
+                } elseif {[dict get $rows $name] ne [dict get $first $name]} {
+                    error "pass $pass of $name gave other rows than pass 1"
+                }
+            }
+            lappend lines [format "%d %.3f %.3f %d" $pass [dict get $seconds [lindex $names 0]] \
+                [dict get $seconds [lindex $names 1]] [llength [dict get $rows [lindex $names 0]]]]
         }
-        set seconds [expr {[cpu_seconds] - $start}]
 
-        set channel [open rows.txt w]
-        puts $channel [join $rows \n]
-        close $channel
+        foreach name $names {
+            set channel [open rows_$name.txt w]
+            puts $channel [join [dict get $first $name] \n]
+            close $channel
+        }
         set channel [open cpu.txt w]
-        puts $channel [format "%.3f %d" $seconds [llength $rows]]
+        puts $channel [join $lines \n]
         close $channel
     }]
 }
@@ -115,7 +155,7 @@ proc igwave::bench::written_rows {liberty cell arc sense} {
 
 proc igwave::bench::run {args} {
     variable arcs
-    variable landing
+    variable passes
     set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set corner [dict get $options -corner]
@@ -139,12 +179,11 @@ proc igwave::bench::run {args} {
         set thresholds [igwave::header::read [dict get [igwave::study::cell $kit $build $cell] reference]]
         set table [written_rows $liberty $cell [dict get $model arc] [dict get $model arc sense]]
         dict set written $cell $id $table
-        dict for {name library} $libraries {
-            lappend runs [dict create name bench_${name}_${cell}_$id program tclsh \
-                deck [script $library $model_file $thresholds [dict get $table slews] [dict get $table loads] $ticks] \
-                outputs {rows.txt 5 cpu.txt 2} \
-                dest [file join $dest $name $cell $id]]
-        }
+        lappend runs [dict create name bench_${cell}_$id program tclsh \
+            deck [script $libraries $model_file $thresholds [dict get $table slews] [dict get $table loads] \
+                $ticks $passes] \
+            outputs {rows_present.txt 5 rows_landing.txt 5 cpu.txt 4} \
+            dest [file join $dest $cell $id]]
     }
     set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
         -spiceinit [dict get $kit spiceinit] -label bench]
@@ -156,60 +195,99 @@ proc igwave::bench::run {args} {
 
     set measured {}
     foreach {cell id} $arcs {
-        dict for {name library} $libraries {
-            set folder [file join $dest $name $cell $id]
-            lassign [lindex [igwave::spice::read_vectors [file join $folder cpu.txt] 2] 0] seconds count
-            set rows [lmap row [igwave::spice::read_vectors [file join $folder rows.txt] 5] {
+        set folder [file join $dest $cell $id]
+        set expected [llength [dict get $written $cell $id rows]]
+        set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 4]
+        if {[llength $cpu] != $passes} {
+            error "benchmark run of $cell $id timed [llength $cpu] passes of $passes"
+        }
+        set timings {}
+        foreach line $cpu {
+            lassign $line pass present landing count
+            if {$count != $expected} {
+                error "benchmark run of $cell $id integrated $count points of $expected in pass [expr {int($pass)}]"
+            }
+            lappend timings [list $present $landing]
+        }
+        foreach name {present landing} {
+            set rows [lmap row [igwave::spice::read_vectors [file join $folder rows_$name.txt] 5] {
                 list [expr {int([lindex $row 0])}] [format %.9g [lindex $row 1]] [format %.9g [lindex $row 2]] \
                     [lindex $row 3] [lindex $row 4]
             }]
-            set expected [llength [dict get $written $cell $id rows]]
-            if {$count != $expected || [llength $rows] != $expected} {
-                error "benchmark run $name of $cell $id wrote $count points and [llength $rows] rows of $expected"
+            if {[llength $rows] != $expected} {
+                error "benchmark run of $cell $id wrote [llength $rows] rows of $name of $expected"
             }
-            dict set measured $cell $id $name [dict create seconds $seconds rows $rows]
+            dict set measured $cell $id $name $rows
         }
+        dict set measured $cell $id timings $timings
         dict set measured $cell $id written [dict get $written $cell $id rows]
     }
+    set channel [open /proc/loadavg r]
+    set load [lindex [read $channel] 0]
+    close $channel
     set made "bin/igwave-cellmodel bench on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\
-        from the models in $build, on [exec nproc] processors with $jobs jobs"
+        from the models in $build, on [exec nproc] processors with $jobs jobs and a load average of $load\
+        at its end"
     set text [report $measured $corner $made [file tail $liberty]]
     igwave::write_file [file join $build reports $corner bench.txt] $text
     return $text
 }
 
-# The report of measured runs, a dict cell -> arc -> present, landing (each
-# seconds and rows) and written (rows of the committed tables).
+# The report of measured runs, a dict cell -> arc -> present and landing
+# (rows), timings (a list of {present landing} CPU seconds, one a pass)
+# and written (rows of the committed tables). The speed-up of an arc is the
+# least of its passes.
 proc igwave::bench::report {measured corner made liberty} {
     variable landing
-    set lines {}
-    lappend lines "Integrator benchmark at $corner" ""
-    lappend lines "Made by $made."
-    lappend lines "Each arc is integrated over its written grid, both pin edges, in one process by the present\
-        integrator and by that of the stack-node landing ($landing) on the same models."
-    lappend lines "CPU seconds are the user and system time of the integrations, from /proc, without process start\
-        and model loading. Differences are the largest over every point, against the landing's integrator\
-        and against the committed Liberty tables in $liberty."
-    lappend lines ""
-    lappend lines [format "%-22s %-14s %6s %12s %12s %8s %11s %11s %11s %11s" cell arc points \
-        "landing ms" "present ms" speed-up "delay ps" "slew ps" "Liberty d" "Liberty s"]
+    set table {}
+    set passes {}
     dict for {cell ids} $measured {
         dict for {id figures} $ids {
-            set rows [dict get $figures present rows]
+            set rows [dict get $figures present]
             set points [llength $rows]
             if {$points == 0} {
                 error "benchmark of $cell $id has no points"
             }
-            set present [expr {1e3 * [dict get $figures present seconds] / $points}]
-            set old [expr {1e3 * [dict get $figures landing seconds] / $points}]
-            if {!($present > 0)} {
-                error "benchmark run of $cell $id took no measurable CPU time"
+            set timings [dict get $figures timings]
+            if {![llength $timings]} {
+                error "benchmark of $cell $id has no timed pass"
             }
-            lassign [difference $rows [dict get $figures landing rows]] delay slew
+            lappend passes [llength $timings]
+            set speeds {}
+            set present 0.0
+            set old 0.0
+            foreach timing $timings {
+                lassign $timing seconds landing_seconds
+                if {!($seconds > 0)} {
+                    error "benchmark run of $cell $id took no measurable CPU time"
+                }
+                lappend speeds [expr {$landing_seconds / $seconds}]
+                set present [expr {$present + $seconds}]
+                set old [expr {$old + $landing_seconds}]
+            }
+            set scale [expr {1e3 / ($points * [llength $timings])}]
+            lassign [difference $rows [dict get $figures landing]] delay slew
             lassign [difference $rows [dict get $figures written]] written_delay written_slew
-            lappend lines [format "%-22s %-14s %6d %12.2f %12.2f %8.2f %11.5f %11.5f %11.5f %11.5f" \
-                $cell $id $points $old $present [expr {$old / $present}] $delay $slew $written_delay $written_slew]
+            lappend table [format "%-22s %-14s %6d %11.2f %11.2f %9.2f %9.2f %10.5f %10.5f %10.5f %10.5f" \
+                $cell $id $points [expr {$old * $scale}] [expr {$present * $scale}] \
+                [tcl::mathfunc::min {*}$speeds] [tcl::mathfunc::max {*}$speeds] \
+                $delay $slew $written_delay $written_slew]
         }
     }
+
+    set lines {}
+    lappend lines "Integrator benchmark at $corner" ""
+    lappend lines "Made by $made."
+    lappend lines "Each arc is integrated over its written grid, both pin edges, by the present integrator and\
+        by that of the stack-node landing ($landing) on the same models, in one process, a slew row at a\
+        time with the two taking turns to go first, in [join [lsort -unique -integer $passes] { or }] passes."
+    lappend lines "CPU seconds are the user and system time of the integrations, from /proc, without process start\
+        and model loading; the milliseconds a point are the mean over the passes, and the speed-up is the\
+        least and the greatest of the passes. Differences are the largest over every point, against the\
+        landing's integrator and against the committed Liberty tables in $liberty."
+    lappend lines ""
+    lappend lines [format "%-22s %-14s %6s %11s %11s %9s %9s %10s %10s %10s %10s" cell arc points \
+        "landing ms" "present ms" speed-up greatest "delay ps" "slew ps" "Liberty d" "Liberty s"]
+    lappend lines {*}$table
     return [join $lines \n]
 }

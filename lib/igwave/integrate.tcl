@@ -254,7 +254,7 @@ proc igwave::integrate::kernel {stamps} {
             if {[lindex $gmatrix $i $j] != 0.0} {
                 lappend terms "[Number [lindex $gmatrix $i $j]] * \$g$j"
             }
-            dict set jacobian $i,$j [list [Number [lindex $gmatrix $i $j]]]
+            dict set jacobian $i,$j [expr {[lindex $gmatrix $i $j] != 0.0 ? [list [Number [lindex $gmatrix $i $j]]] : {}}]
         }
         dict set currents $i $terms
     }
@@ -272,7 +272,11 @@ proc igwave::integrate::kernel {stamps} {
         dict set currents $i [expr {[llength $terms] ? "([join $terms { + }])" : 0.0}]
     }
     dict for {key terms} $jacobian {
-        dict set jacobian $key [expr {[llength $terms] > 1 ? "([join $terms { + }])" : [lindex $terms 0]}]
+        switch -- [llength $terms] {
+            0 {dict set jacobian $key 0.0}
+            1 {dict set jacobian $key [lindex $terms 0]}
+            default {dict set jacobian $key "([join $terms { + }])"}
+        }
     }
     set evaluate $node_lookups$sums
 
@@ -450,13 +454,20 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
     # trapezoidal residual and its matrix
     set newton {}
     foreach i $nodes {
-        set sum "[Number [lindex $csource $i]] * \$ds - 0.5 * \$h * ([dict get $currents $i] + \$force$i)"
+        set sum "-0.5 * \$h * ([dict get $currents $i] + \$force$i)"
+        if {[lindex $csource $i] != 0.0} {
+            set sum "[Number [lindex $csource $i]] * \$ds $sum"
+        }
         foreach j $nodes {
             set c [lindex $cmatrix $i $j]
             if {$c != 0.0} {
                 append sum " + [Number $c] * (\$g$j - \$v$j)"
             }
-            append newton "set a${i}_$j \[expr {[Number $c] - 0.5 * \$h * [dict get $jacobian $i,$j]}\]\n"
+            if {[dict get $jacobian $i,$j] eq "0.0"} {
+                append newton "set a${i}_$j [Number $c]\n"
+            } else {
+                append newton "set a${i}_$j \[expr {[Number $c] - 0.5 * \$h * [dict get $jacobian $i,$j]}\]\n"
+            }
         }
         append newton "set r$i \[expr {-($sum)}\]\n"
     }
