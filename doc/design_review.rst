@@ -248,7 +248,7 @@ The fourth round reviewed the change that runs the stack-node sweeps on one stag
      - fix
      - covered by
    * - 36
-     - The plan's 400 CPU s for the characterization's ngspice runs assumed stage-only sweeps with 50 mV pin and x axes. With 50 mV rejected (row 39), the stage-only sweeps at 25 mV bring FAx1's ten stack-node sweeps from 971 to 334 CPU s and FAx1's ngspice runs from 1,729 to 917 CPU s (4 jobs against 8), about 1,425 CPU s for the seven cells.
+     - The plan's 400 CPU s for the characterization's ngspice runs assumed stage-only sweeps with 50 mV pin and x axes. With 50 mV rejected (row 39), the stage-only sweeps at 25 mV bring FAx1's ten stack-node sweeps from 971 to 334 CPU s in runs made while the change was built. In the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt`` the characterization's ngspice runs took 1,667 CPU s, FAx1's 1,172, against 2,007 and 1,493 before.
      - medium
      - Stage-only sweeps for stack-node arcs. The target is not met, and ``reports/simulation_cost.txt`` names every cell whose model takes more than a third of its brute force, with the part that dominates.
      - ``reports/simulation_cost.txt``
@@ -285,7 +285,7 @@ The fourth round reviewed the change that runs the stack-node sweeps on one stag
    * - 43
      - The table integrations took 1,523 CPU s in the characterization of row 28, 126 to 141 ms a point on stack-node arcs. A forcing evaluation took about 55 us, of which a trilinear lookup took about 20 us a table, three binary searches among it, and each step evaluated it about 3.3 times, 2.3 Newton iterations and once more at the accepted point. Every crossing measured checked the whole waveform again, and the cubic was a procedure call at each of 60 bisection steps, 4.8 ms a point in all.
      - high
-     - The integration loop generated per circuit, as the manual describes under Integration, and the measurement's waveforms checked once an arc.
+     - The integration loop generated per circuit, as the manual describes under Integration, and the measurement's waveforms checked once an arc. In the ``.ci/run`` of ``reports/simulation_cost.txt`` the table integrations took 199 CPU s.
      - ``reports/bench.txt``; tests ``integrate-lookup-1`` to ``integrate-lookup-9``, ``integrate-reuse-1``, ``integrate-ladder-1``, ``integrate-solve-1`` to ``integrate-solve-3``, ``integrate-cache-1`` to ``integrate-cache-3`` and ``bench-*``
    * - 44
      - The parent ``tclsh`` of the pool parsed every output file word by word to judge it: 1.6 s for one 11 MB FAx1 sweep file, 22% of the wall time of a NAND2xp5 characterization pool and 5.3% of FAx1's at 3 jobs.

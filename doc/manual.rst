@@ -90,7 +90,7 @@ The three-axis sweep of a stack-node arc runs on the stage that drives the outpu
 
 The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
-The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, in the nested sweep form used before the serpentine one, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt pulls down a free net that only leakage holds: in the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level (FAx1 B_SN_Ah_CIh net 17 reads 2 mV against 657 mV without the shunt). A characterization of MAJIxp5 and XOR2xp5 without the shunt, in the serpentine form, converged on every sweep and moved no unseen-point figure by more than 0.04 of the bound (design review, row 33). The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the two-core ``.ci/run`` of ``reports/simulation_cost.txt``).
+The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, in the nested sweep form used before the serpentine one, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt pulls down a free net that only leakage holds: in the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level (FAx1 B_SN_Ah_CIh net 17 reads 2 mV against 657 mV without the shunt). A characterization of MAJIxp5 and XOR2xp5 without the shunt, in the serpentine form, converged on every sweep and moved no unseen-point figure by more than 0.04 of the bound (design review, row 33). The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt``).
 
 Capacitances
 ~~~~~~~~~~~~
