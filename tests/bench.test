@@ -134,8 +134,8 @@ test bench-script-1 {a job of two passes writes every point of both edges for ea
     igwave::csm::save [bench_test::model] $model_file
     set library [file join $bench_test::project lib]
     set channel [open [file join $folder job.tcl] w]
-    puts $channel [igwave::bench::script [dict create present $library landing $library] $model_file \
-        $bench_test::thresholds {10 40} {1.0 4.0} 100 2]
+    puts $channel [igwave::bench::script $library [dict create present $library landing $library] $model_file \
+        $bench_test::thresholds {10 40} {1.0 4.0} 2]
     close $channel
     set here [pwd]
     cd $folder
@@ -159,6 +159,51 @@ test bench-script-2 {the job's rows equal the in-process integration at each poi
         [expr {abs([lindex $row 3] - [dict get $figures delay] * 1e12) < 1e-6}] \
         [expr {abs([lindex $row 4] - [dict get $figures slew] * 1e12) < 1e-6}]
 } -result {{1.0 40.0 4.0} 1 1}
+
+# the figures of a job's folder
+
+namespace eval bench_test {
+    # a folder of two passes over 8 points, with one file replaced
+    proc job_folder {name {file {}} {text {}}} {
+        variable scratch
+        set folder [file join $scratch jobs $name]
+        file delete -force $folder
+        file mkdir $folder
+        set rows [join [lmap row [rows {10 11 12 13 14 15 16 17}] {join $row}] \n]
+        foreach {path content} [list cpu.txt "1 0.40 2.00 8\n2 0.50 3.00 8" rows_present.txt $rows \
+            rows_landing.txt $rows] {
+            if {$path eq $file} {
+                set content $text
+            }
+            set channel [open [file join $folder $path] w]
+            puts $channel $content
+            close $channel
+        }
+        return $folder
+    }
+}
+
+test bench-job-1 {a job's folder gives each pass's CPU seconds and both integrators' rows} -body {
+    set figures [igwave::bench::job_figures [bench_test::job_folder good] 8 2]
+    list [dict get $figures timings] [llength [dict get $figures present]] [lindex [dict get $figures landing] 7]
+} -result {{{0.4 2.0} {0.5 3.0}} 8 {1 10 2 17.0 8.5}}
+
+test bench-job-2 {a pass fewer than asked fails} -body {
+    igwave::bench::job_figures [bench_test::job_folder short cpu.txt "1 0.40 2.00 8"] 8 2
+} -returnCodes error -match glob -result {*: 1 passes timed of 2}
+
+test bench-job-3 {a pass of one point fewer fails} -body {
+    igwave::bench::job_figures [bench_test::job_folder points cpu.txt "1 0.40 2.00 8\n2 0.50 3.00 7"] 8 2
+} -returnCodes error -match glob -result {*: 7 points of 8 in pass 2}
+
+test bench-job-4 {a rows file one row short fails} -body {
+    set rows [join [lmap row [lrange [bench_test::rows {10 11 12 13 14 15 16 17}] 0 6] {join $row}] \n]
+    igwave::bench::job_figures [bench_test::job_folder rows rows_landing.txt $rows] 8 2
+} -returnCodes error -match glob -result {*: 7 rows of landing of 8}
+
+test bench-job-5 {a garbled timing fails} -body {
+    igwave::bench::job_figures [bench_test::job_folder garbled cpu.txt "1 0.40 2.00 8\n2 0.5O 3.00 8"] 8 2
+} -returnCodes error -match glob -result {*cpu.txt*}
 
 test bench-passes-1 {the benchmark makes three passes} -body {
     set igwave::bench::passes

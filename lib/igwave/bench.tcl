@@ -20,20 +20,16 @@ namespace eval igwave::bench {
 # Script of one benchmark job. Each pass loads the model into a fresh child
 # interpreter of each library, which uses only procs that the landing's
 # library has as well, and integrates the grid a slew row at a time, the
-# two integrators taking turns to go first. The job reads its own CPU
-# seconds from /proc around each row, so that both integrators see the same
-# load on the machine and model loading stays out of the figure. Every pass
-# must give the same rows.
-proc igwave::bench::script {libraries model thresholds slews loads ticks passes} {
-    return [string map [list @libraries [list $libraries] @model [list $model] @thresholds [list $thresholds] \
-        @slews [list $slews] @loads [list $loads] @ticks $ticks @passes $passes] {
-        proc cpu_seconds {} {
-            set channel [open /proc/self/stat r]
-            set fields [read $channel]
-            close $channel
-            set fields [string range $fields [expr {[string last ")" $fields] + 2}] end]
-            return [expr {([lindex $fields 11] + [lindex $fields 12]) / double(@ticks)}]
-        }
+# two integrators taking turns to go first. The job times each row by the
+# runner's own CPU reading of the present library, so that both integrators
+# see the same load on the machine and model loading stays out of the
+# figure. Every pass must give the same rows. cpu.txt holds a line a pass:
+# the pass, the seconds of each library in the order given, and the points.
+proc igwave::bench::script {runner libraries model thresholds slews loads passes} {
+    return [string map [list @runner [list $runner] @libraries [list $libraries] @model [list $model] \
+        @thresholds [list $thresholds] @slews [list $slews] @loads [list $loads] @passes $passes] {
+        lappend auto_path @runner
+        package require igwave
 
         set names [dict keys @libraries]
         set lines {}
@@ -65,9 +61,9 @@ proc igwave::bench::script {libraries model thresholds slews loads ticks passes}
             foreach pin_edge {rise fall} edge {0 1} {
                 foreach slew @slews {
                     foreach name [expr {[incr turn] % 2 ? $names : [lreverse $names]}] {
-                        set start [cpu_seconds]
+                        set start [igwave::spice::own_cpu]
                         set row [$name eval [list row $pin_edge $edge $slew @loads]]
-                        dict set seconds $name [expr {[dict get $seconds $name] + [cpu_seconds] - $start}]
+                        dict set seconds $name [expr {[dict get $seconds $name] + [igwave::spice::own_cpu] - $start}]
                         dict lappend rows $name {*}$row
                     }
                 }
@@ -159,10 +155,10 @@ proc igwave::bench::run {args} {
     set options [dict merge {-kit asap7 -corner tt -build build -jobs 0} $args]
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
     set corner [dict get $options -corner]
-    set build [file normalize [dict get $options -build]]
+    set build_name [dict get $options -build]
+    set build [file normalize $build_name]
     set liberty [file join $igwave::root liberty igwave_[dict get $options -kit]_$corner.lib]
     set jobs [igwave::spice::job_count [dict get $options -jobs]]
-    set ticks [exec getconf CLK_TCK]
     set dest [file join $build bench $corner]
     set libraries [dict create present [file join $igwave::root lib] \
         landing [landing_library [file join $dest landing]]]
@@ -180,8 +176,8 @@ proc igwave::bench::run {args} {
         set table [written_rows $liberty $cell [dict get $model arc] [dict get $model arc sense]]
         dict set written $cell $id $table
         lappend runs [dict create name bench_${cell}_$id program tclsh \
-            deck [script $libraries $model_file $thresholds [dict get $table slews] [dict get $table loads] \
-                $ticks $passes] \
+            deck [script [file join $igwave::root lib] $libraries $model_file $thresholds \
+                [dict get $table slews] [dict get $table loads] $passes] \
             outputs {rows_present.txt 5 rows_landing.txt 5 cpu.txt 4} \
             dest [file join $dest $cell $id]]
     }
@@ -195,42 +191,49 @@ proc igwave::bench::run {args} {
 
     set measured {}
     foreach {cell id} $arcs {
-        set folder [file join $dest $cell $id]
-        set expected [llength [dict get $written $cell $id rows]]
-        set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 4]
-        if {[llength $cpu] != $passes} {
-            error "benchmark run of $cell $id timed [llength $cpu] passes of $passes"
-        }
-        set timings {}
-        foreach line $cpu {
-            lassign $line pass present landing count
-            if {$count != $expected} {
-                error "benchmark run of $cell $id integrated $count points of $expected in pass [expr {int($pass)}]"
-            }
-            lappend timings [list $present $landing]
-        }
-        foreach name {present landing} {
-            set rows [lmap row [igwave::spice::read_vectors [file join $folder rows_$name.txt] 5] {
-                list [expr {int([lindex $row 0])}] [format %.9g [lindex $row 1]] [format %.9g [lindex $row 2]] \
-                    [lindex $row 3] [lindex $row 4]
-            }]
-            if {[llength $rows] != $expected} {
-                error "benchmark run of $cell $id wrote [llength $rows] rows of $name of $expected"
-            }
-            dict set measured $cell $id $name $rows
-        }
-        dict set measured $cell $id timings $timings
-        dict set measured $cell $id written [dict get $written $cell $id rows]
+        set figures [job_figures [file join $dest $cell $id] [llength [dict get $written $cell $id rows]] $passes]
+        dict set figures written [dict get $written $cell $id rows]
+        dict set measured $cell $id $figures
     }
     set channel [open /proc/loadavg r]
     set load [lindex [read $channel] 0]
     close $channel
     set made "bin/igwave-cellmodel bench on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]\
-        from the models in $build, on [exec nproc] processors with $jobs jobs and a load average of $load\
+        from the models in $build_name, on [exec nproc] processors with $jobs jobs and a load average of $load\
         at its end"
     set text [report $measured $corner $made [file tail $liberty]]
     igwave::write_file [file join $build reports $corner bench.txt] $text
     return $text
+}
+
+# The figures of one job's folder: timings, a {present landing} pair of CPU
+# seconds a pass, and the rows of each integrator. A pass missing, a count of
+# points or rows other than expected, or a garbled line fails.
+proc igwave::bench::job_figures {folder expected passes} {
+    set cpu [igwave::spice::read_vectors [file join $folder cpu.txt] 4]
+    if {[llength $cpu] != $passes} {
+        error "$folder: [llength $cpu] passes timed of $passes"
+    }
+    set timings {}
+    foreach line $cpu {
+        lassign $line pass present landing count
+        if {$count != $expected} {
+            error "$folder: [expr {int($count)}] points of $expected in pass [expr {int($pass)}]"
+        }
+        lappend timings [list $present $landing]
+    }
+    set figures [dict create timings $timings]
+    foreach name {present landing} {
+        set rows [lmap row [igwave::spice::read_vectors [file join $folder rows_$name.txt] 5] {
+            list [expr {int([lindex $row 0])}] [format %.9g [lindex $row 1]] [format %.9g [lindex $row 2]] \
+                [lindex $row 3] [lindex $row 4]
+        }]
+        if {[llength $rows] != $expected} {
+            error "$folder: [llength $rows] rows of $name of $expected"
+        }
+        dict set figures $name $rows
+    }
+    return $figures
 }
 
 # The report of measured runs, a dict cell -> arc -> present and landing

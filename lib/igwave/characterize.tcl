@@ -28,13 +28,8 @@ proc igwave::characterize::prepare {kit cell build} {
     set keys {}
     foreach stage $stages {
         foreach net [dict get $stage outputs] {
-            set key $net
-            dict for {port portnet} [dict get $circuit portnets] {
-                if {$portnet eq $net && $port in [dict get $logic outputs]} {
-                    set key $port
-                }
-            }
-            dict set keys $net $key
+            set port [output_port $circuit $logic $net]
+            dict set keys $net [expr {$port ne "" ? $port : $net}]
         }
     }
 
@@ -48,10 +43,8 @@ proc igwave::characterize::prepare {kit cell build} {
             set net [lindex [dict get $stage nodes] 1]
             dict set stage force [igwave::netlist::force_node $circuit $net]
             dict set stage levels [list [dict get $low $net] [dict get $high $net]]
-            dict for {port portnet} [dict get $circuit portnets] {
-                if {$portnet eq $net && $port in [dict get $logic outputs]} {
-                    dict set stage other n
-                }
+            if {[output_port $circuit $logic $net] ne ""} {
+                dict set stage other n
             }
         } else {
             set outnet [dict get $circuit portnets [dict get $arc output]]
@@ -78,6 +71,22 @@ proc igwave::characterize::prepare {kit cell build} {
         grid [igwave::header::cell_grid $reference $cell]]
 }
 
+# the port on a net of the cell, or nothing
+proc igwave::characterize::port_of {circuit net} {
+    dict for {port portnet} [dict get $circuit portnets] {
+        if {$portnet eq $net} {
+            return $port
+        }
+    }
+    return {}
+}
+
+# the output port on a net of the cell, or nothing
+proc igwave::characterize::output_port {circuit logic net} {
+    set port [port_of $circuit $net]
+    return [expr {$port in [dict get $logic outputs] ? $port : {}}]
+}
+
 # Stage-only netlists of a cell of more than one stage, one a stage, each
 # with the point where every gate net that another stage drives is held:
 # its port where it is an output, else its forcing sub-node.
@@ -98,11 +107,9 @@ proc igwave::characterize::stage_cuts {circuit stages folder} {
         set own [concat [dict get $stage outputs] [dict get $stage internal]]
         foreach net [dict get $stage inputs] {
             if {$net ni $channel || $net in $own} continue
-            set point [igwave::netlist::force_node $circuit $net]
-            dict for {port portnet} [dict get $circuit portnets] {
-                if {$portnet eq $net} {
-                    set point $port
-                }
+            set point [port_of $circuit $net]
+            if {$point eq ""} {
+                set point [igwave::netlist::force_node $circuit $net]
             }
             dict set points $net $point
         }

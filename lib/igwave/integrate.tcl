@@ -179,8 +179,6 @@ proc igwave::integrate::stamp {circuit} {
 #   data      the axis and value lists both procs take after their own arguments
 #   low high  per free node the span every table that reads it covers
 proc igwave::integrate::kernel {stamps} {
-    variable limits
-    variable serial
     lassign $stamps index cmatrix gmatrix csource gsource tables
     set size [llength $cmatrix]
 
