@@ -27,7 +27,7 @@ faults:
 	bin/igwave-cellmodel faults -corner $(CORNER) -jobs $(JOBS)
 
 reports: check report faults
-	cp $(REPORTS)/unseen_points.txt $(REPORTS)/simulation_cost.txt $(REPORTS)/grid_refinement.txt \
+	cp $(REPORTS)/unseen_points.txt $(REPORTS)/non_ramp.txt $(REPORTS)/simulation_cost.txt $(REPORTS)/grid_refinement.txt \
 		$(REPORTS)/stack_nodes.txt $(REPORTS)/faults.txt reports/
 
 histogram:

@@ -46,7 +46,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - A shoulder held at 50% of VDD makes the pin's crossing a tie that moves the delay by the whole hold time.
      - medium
      - Shoulder at 60% of the swing, at least 5% of VDD from every threshold, and one measurement procedure for model and transistor waveforms.
-     - the measurement procedure: tests ``measure-*``; the waveforms stand in ``check:non_ramp_inputs``
+     - tests ``waveform-crossing-1`` to ``waveform-crossing-7`` (each generator crosses 50% exactly once on both edges) and ``waveform-shoulder-1`` to ``waveform-shoulder-9`` (0.549 of the swing against a 50% threshold fails, 0.551 passes); the measurement procedure: tests ``measure-*``; the shoulder cases of the non-ramp check in CI
    * - 8
      - Bilinear lookup between the kit's grid points was outside the error budget (NAND2 at 240 ps and 0.54 fF).
      - high
@@ -76,7 +76,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - No gate tests the CSM driving a resistive load. A load builder that halves every resistance, or puts a pi network's far capacitor at the driver, passes every gate of the plan, because the Liberty and the unseen and non-ramp points use capacitor loads and the stage-delay row only reports.
      - high
      - The CSM part of the stage-delay check gates CI at 5% or 2 ps, on a SPEF net and on a pi load whose resistance clearly moves the delay.
-     - tests ``csm-pi-1`` to ``csm-pi-5`` (NAND2xp5 with a pi load against ngspice at 5% or 2 ps, and the far capacitor at the driver missing by more than the bound); the SPEF net and the chain stand in ``check:stage_delays``
+     - tests ``csm-pi-1`` to ``csm-pi-5`` (NAND2xp5 with a pi load against ngspice at 5% or 2 ps, and the far capacitor at the driver missing by more than the bound); the pi and SPEF cases of the non-ramp check on every written arc in CI, and test ``gate-nonramp-net-1`` (patch ``net_caps_at_driver``); the chain stands in ``check:stage_delays``
    * - 14
      - FAx1's nested ``.dc`` sweeps do not converge: A to CON, CI to CON and A to SN fail gmin and source stepping, fall back to a transient operating point and were still running after 120 to 600 s. A 1e12 ohm shunt rescued only one. The pool would wait until CI's time runs out.
      - high
@@ -91,17 +91,17 @@ The architecture was reviewed before any design work by reviewers who had only t
      - The CSM timed an RC-filtered edge from the ideal source and the transistor deck from the pin, 32.17 against 21.32 ps on NAND2 A, and timing both from the pin hides the pin capacitance.
      - high
      - Both sides timed from the source and from the pin, with R and C chosen so that a 30% pin-capacitance change moves the source-referenced delay past the bound.
-     - not built: ``check:non_ramp_inputs``
+     - tests ``nonramp-rc-1`` to ``nonramp-rc-5``; the rc cases of the non-ramp check in CI, with the 30% shift in ngspice and the model in ``reports/non_ramp.txt``; test ``gate-nonramp-pin-1`` (patch ``rc_input_pin_open``)
    * - 17
      - A non-ramp miss could only be listed as ``arc:``, which the Liberty writer leaves out, so an arc whose tables pass would vanish, and INVx1 with it.
      - medium
      - Own-check misses under their check's key (``non_ramp:``, ``rc_load:``), read only by that check and the B-source writer.
-     - not built: ``check:non_ramp_inputs``
+     - tests ``pending-own-1`` to ``pending-own-4`` (the reader with both key kinds) and ``gate-nonramp-listed-1`` (patch ``non_ramp_listed_pass``: the writer keeps the arc, the check fails naming it); the B-source writer stands in ``command:playback``
    * - 18
      - One pi load (1 fF, 2 kohm, 4 fF) for every cell cannot tell BUFx8's far capacitor from a lumped one (18.02 against 19.48 ps, inside 2 ps).
      - medium
      - Pi loads and SPEF nets sized per cell from its load grid, and each arc confirms that resistive and lumped delays differ by more than the bound.
-     - not built: ``check:stage_delays``
+     - the pi and SPEF cases of the non-ramp check in CI, each against its capacitance lumped at the output in ngspice, with every case that stays within the bound printed in ``reports/non_ramp.txt``
 
 Two-stage arcs
 --------------

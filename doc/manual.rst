@@ -119,7 +119,7 @@ The integrator solves the node equations of the arc model with its input source 
 
 V holds the internal node or node x, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
 
-The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form, and above that by Gaussian elimination with partial pivoting. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
+The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form. Above that only the entries that can be non-zero are kept (a charge constant, a conductance or a table slope, and every diagonal), and the system is solved by straight-line LU elimination without pivoting in a minimum-degree order computed once for the kernel, so that the nodes of a ladder or a tree-shaped net are eliminated before the cell's nodes with no fill. A zero pivot stops the run. The DC solutions use the same generated solve. A NAND2xp5 A_Y_Bh point with a 40-segment ladder load takes about 160 ms of CPU, against 14 to 22 ms with a capacitor, a pi load or a SPEF net (``reports/non_ramp.txt``); with the dense list solve the same ladder took about a second. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
 
 ``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. Each arc is one process that loads both libraries into child interpreters and integrates a slew row at a time, the two integrators taking turns to go first, so that both see the same load on the machine. It makes three passes, each with fresh interpreters, and reads its CPU seconds from ``/proc`` around each row, so that process start and model loading stay out of the figure. It reports the CPU milliseconds a point of each integrator over the passes, the least and the greatest speed-up of the passes, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. Run as one process an integrator at a time, on a machine loaded by other work, the speed-up of XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78 over six runs (design review, row 46). The benchmark gates nothing, and its figures are in ``reports/bench.txt``.
 
@@ -127,11 +127,34 @@ The integration loop is written out as Tcl code for each circuit and compiled on
 load         definition
 ===========  ========================================================================
 C            a capacitor at the output
-RC           a ladder of resistor and capacitor segments, with an optional capacitor
-             at the output (one segment with it makes a pi network)
+pi           a capacitor at the output and a resistor to a far capacitor
+ladder       N equal segments of a total resistance and capacitance, each segment's
+             capacitor at its far end
+SPEF net     one net of a SPEF file: its resistors and grounded capacitors, the
+             driver's node at the output and each receiver's pin capacitance from
+             the written Liberty added at its node
 ===========  ========================================================================
 
-The input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike. The input is read as linear between samples, which is exact for a ramp whose corners are samples. The output is read through the cubic of the two samples on either side of the crossing, where all four move in the edge's direction, and as linear otherwise. The direct transistor runs use a 1 ps maximum step. With a linear reading, the output slew of the fastest kit point at 1 ps missed a 0.1 ps run by up to 0.108 ps (XOR2xp5 A_Y_Bl, pin fall at 5 ps and 0.36 fF, in a run of test ``step-2`` before the cubic was added), and with the cubic the test ``step-2`` finds every cell's slowest and fastest point, both pin edges, within 0.05 ps in delay and slew.
+A load is one data structure for the model and the transistor decks alike, so both see the same elements (``lib/igwave/load.tcl``). The SPEF reader takes the units of the header (``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``, ``*L_UNIT``), the name map, and the ``*CONN``, ``*CAP`` and ``*RES`` sections of one ``*D_NET``. The one driver is the ``*I`` connection of direction O or a ``*P`` port of direction I, and each receiver must carry its cell in a ``*D`` attribute. A coupling capacitor is grounded at its node on the net. An unknown unit, a missing or second driver, a node that no resistor path joins to the driver, a receiver whose cell or pin the library lacks and a line that does not parse each stop the reader with the file and line. Another output of the cell that is a model node carries the load's total capacitance, as the kit's tables were made, unless ``predict -others`` gives it its own.
+
+============  ===============================================================================
+input         definition
+============  ===============================================================================
+ramp          straight ramp, its time between the slew thresholds divided by the derate
+              equal to the slew
+exponential   ``v = VDD (1 - exp(-t/tau))`` from 1 ps, tau giving the same slew; ngspice's
+              ``exp()`` source in the transistor decks, and the input taken as settled at
+              ln(10^4) tau
+shoulder      the ramp of the slew, held at 60% of the swing for a stated time, then
+              completed at the same rate
+rc            the ramp of the slew at a source node, through R1, C1 to ground and R2 into
+              the pin
+PWL           time and voltage points from a file, linear between them
+============  ===============================================================================
+
+The shoulder is held at 60% of the swing (0.42 V on a rising edge), and the generator fails where the level lies less than 5% of VDD from any threshold of the edge. A shoulder on the 50% threshold makes the pin's crossing a tie that moves the delay by the whole hold time (design review, row 7). With the rc input the pin is a free node of the model behind the network, loaded by its own total capacitance and the couplings read into it, and its voltage comes out of the integration like any other node's. Both sides of such a case are timed from the pin and from the ideal source. Timing from the pin alone cannot see the pin capacitance (row 16). A PWL file holds two numbers a line, time in seconds and volts, with ``#`` comments, and a line that is not two finite numbers or a time that does not rise stops the reader with its line number.
+
+The ramp input is a straight ramp whose time between the slew thresholds, divided by the derate, is the slew. Delay is measured from the pin's 50% crossing to the output's, and slew between the output's 10% and 90% crossings divided by the derate, with the thresholds of the library header. Where a waveform crosses a threshold more than once, the last crossing in the edge's direction is used. One procedure measures the integrator's waveforms and ngspice's ``wrdata`` vectors alike. The input is read as linear between samples, which is exact for a ramp whose corners are samples. The output is read through the cubic of the two samples on either side of the crossing, where all four move in the edge's direction, and as linear otherwise. The direct transistor runs use a 1 ps maximum step. With a linear reading, the output slew of the fastest kit point at 1 ps missed a 0.1 ps run by up to 0.108 ps (XOR2xp5 A_Y_Bl, pin fall at 5 ps and 0.36 fF, in a run of test ``step-2`` before the cubic was added), and with the cubic the test ``step-2`` finds every cell's slowest and fastest point, both pin edges, within 0.05 ps in delay and slew.
 
 Index grids
 ~~~~~~~~~~~
@@ -149,6 +172,7 @@ cell tables                            ``build/models/tt/CELL/cell.dict``       
 Liberty                                ``build/liberty/tt/igwave_asap7_tt.lib``        ``liberty``
 committed sample                       ``liberty/igwave_asap7_tt.lib``                 ``make sample``
 unseen-point figures                   ``build/study/tt/unseen_points.dict``           ``study``
+non-ramp figures                       ``build/study/tt/non_ramp.dict``                ``study``
 reports                                ``build/reports/tt/*.txt``, committed in        ``study`` and ``report``
                                        ``reports/`` by ``make reports``
 kit histogram                          ``build/reports/tt/kit_histogram.txt``          ``histogram``, after a
@@ -164,7 +188,7 @@ The arcs to leave out are an input of the writer, never a result of the build. I
 Checks
 ------
 
-``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point check is built. The others (non-ramp inputs, playback, the timed path and the stage delays with RC nets) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
+``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point check and the non-ramp check are built, and ``make check`` runs both. The others (playback, the timed path and the stage delays of the chain) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
 
 Unseen-point check
 ~~~~~~~~~~~~~~~~~~
@@ -181,6 +205,45 @@ table       bilinear lookup in the tables of the written library, read
 ==========  ===============================================================
 
 The bound is 5% of the transistor figure or 2 ps, whichever is larger, for delay and slew alike. An arc misses when any of its comparisons passes the bound. The check fails on a miss by an arc that ``signoff/pending`` does not list as ``arc:CELL/ARC/CORNER``, on a listed arc that passes at every point, and on an unlisted arc that has no figures. A transistor run that fails stops the check. ``reports/unseen_points.txt`` gives the verdict of each arc with its worst comparison, and for each arc class (``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``) and prediction the signed mean error in ps and in percent, with the worst point. The signed mean has a design target of 1% or 0.3 ps, whichever is larger, because six stages of a timed path with errors of one sign add up. The target is printed and does not gate.
+
+Non-ramp check
+~~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel study`` runs the non-ramp check after the unseen-point check (``-check non_ramp`` runs it alone). Every written arc is integrated under each input and load of the table below, for both pin edges, and compared with a direct ngspice transient of the transistor netlist under the same source, the same network ahead of the pin and the same load. The figures are delay and slew by the library's thresholds, and with the rc input also the source-referenced delay. The bound is that of the unseen points, 5% or 2 ps, whichever is larger.
+
+=============  ==========================  =====================================================
+case           points                      fixed figures
+=============  ==========================  =====================================================
+exponential    0 and 1                     capacitor load of the point
+shoulder       0 and 1                     hold 20 ps at 60% of the swing
+rc             0 and 1                     R1 15 kohm, C1 0.5 fF, R2 15 kohm
+pi             0, ramp input               20% of the point's load at the output, 80% behind a
+                                           resistor of 20 ps over the far capacitance
+SPEF net       0, ramp input               ``tests/cases/nonramp_net.spef``, its wire scaled to
+                                           the point's load with the time constants kept, then
+                                           its resistances doubled
+=============  ==========================  =====================================================
+
+Point 0 is the midpoint of the middle interval of both axes of the arc's written grid, and point 1 the midpoint of the last slew interval at the first load interval, where the shape of a slow input matters most against a fast output. All of these figures are set in one place, the settings of ``lib/igwave/nonramp.tcl``, and nothing is drawn at random. The pi load and the SPEF net are thus sized per arc from its own load grid. One pi load of 1 fF, 2 kohm and 4 fF for every cell cannot tell BUFx8's far capacitor from a lumped one (row 18). At the file's own resistances, nine FAx1 edges stayed within the bound of the same capacitance lumped at the driver, in a run of the check before the doubling.
+
+The check also runs the transistor netlist under references that show whether each case can tell a model that ignores it. The exponential and the shoulder are run against a ramp of the same slew, the rc input against a ramp of the slew that its pin showed in the transistor run, and the pi and SPEF loads against their total capacitance at the output. The rc case at point 0 is run again with 30% more capacitance at the pin, added in the model and as a capacitor in the deck. R1 and R2 are chosen so that this change moves the source-referenced delay past the bound. ``reports/non_ramp.txt`` gives how many cases each reference moved past the bound with the largest move, every RC load that stays within the bound of its lumped load, and the pin-capacitance shifts in ngspice and in the model.
+
+A miss of the model is listed as ``non_ramp:CELL/ARC/CORNER`` (exponential, shoulder and rc inputs) or ``rc_load:CELL/ARC/CORNER`` (pi and SPEF loads). These rows are read by this check alone and later by the B-source writer. The Liberty writer does not read them, so an arc whose tables pass stays in the library (row 17). The check fails on a miss by an arc that is not listed under its key, on a listed arc that passes, on a listed arc that is not a written arc, and on a transistor run that fails or cannot be measured. The network's nodes in the rc transistor decks are set to the source's starting level with ``.nodeset``, because gmin stepping alone failed the first operating point of FAx1 CI_SN_Al_Bh with 0.37 fF added at the pin.
+
+The report also gives the worst comparison per case and per arc class, the CPU milliseconds of a model point by load, and one integration of the first arc's pi load as a 40-segment ladder.
+
+The tests ``gate-nonramp-*`` apply three patches of ``tests/faults`` to a copy of the project with NAND2xp5 and INVx1 characterized, and run the check on NAND2xp5 there.
+
+=============================  ==============================================  ===========================================
+patch                          fault                                           the check fails with
+=============================  ==============================================  ===========================================
+``non_ramp_listed_pass``       B_Y_Ah listed as a non-ramp miss                the arc listed but passing, while the
+                                                                               Liberty writer keeps both arcs
+``rc_input_pin_open``          the pin's capacitances left out behind the      both arcs missing by their source-referenced
+                               rc network                                      delay
+``net_caps_at_driver``         every capacitor of a net load stamped at the    both arcs missing under a resistive load
+                               driver in the model
+=============================  ==============================================  ===========================================
 
 Simulation cost
 ~~~~~~~~~~~~~~~

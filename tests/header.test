@@ -143,5 +143,40 @@ test header-tables-3 {a group with two of the four tables} -body {
     list [dict get $arc timing_type] [dict exists $arc cell_rise] [dict exists $arc cell_fall]
 } -result {combinational_rise 1 0}
 
+set pins [file join $cases header_pins.lib]
+
+proc femtofarads {capacitances} {
+    dict map {pin farads} $capacitances {format %.6g [expr {$farads * 1e15}]}
+}
+
+test header-pins-1 {input pins in units of 10 fF, a group of two pins, no power or output pin} -body {
+    femtofarads [igwave::header::pin_capacitances $pins caseP]
+} -result {A 0.5 B 0.6 C 0.7 D 0.7}
+
+test header-pins-2 {a library in pF} -body {
+    femtofarads [igwave::header::pin_capacitances [file join $cases header_pins_pf.lib] caseP]
+} -result {A 0.5}
+
+test header-pins-3 {a missing cell fails} -body {
+    igwave::header::pin_capacitances $pins caseZ
+} -returnCodes error -result "cell caseZ not found in Liberty file $pins"
+
+test header-pins-4 {an input pin without a capacitance fails} -body {
+    igwave::header::pin_capacitances $pins caseNoCap
+} -returnCodes error -result "Liberty file $pins cell caseNoCap pin B has no capacitance"
+
+test header-pins-5 {a library without a capacitive_load_unit fails} -body {
+    set file [file join $cases header_pins_no_unit.lib]
+    igwave::header::pin_capacitances $file caseP
+} -returnCodes error -result "Liberty file [file join $cases header_pins_no_unit.lib] needs one capacitive_load_unit, has 0"
+
+test header-pins-6 {a pin without a direction fails} -body {
+    igwave::header::pin_capacitances $pins caseNoDirection
+} -returnCodes error -result "Liberty file $pins cell caseNoDirection pin A has no direction"
+
+test header-pins-7 {NAND2xp5 of the kit} -body {
+    femtofarads [igwave::header::pin_capacitances $simple NAND2xp5_ASAP7_75t_R]
+} -result {A 0.495514 B 0.523909}
+
 file delete -force $scratch
 cleanupTests

@@ -511,6 +511,240 @@ test integrate-solve-3 {a singular three-node matrix fails in the closed form} -
     apply [list {} "foreach {name value} {a0_0 1 a0_1 2 a0_2 3 a1_0 2 a1_1 4 a1_2 6 a2_0 1 a2_1 0 a2_2 1 r0 1 r1 1 r2 1} {set \$name \$value}\n$code"]
 } -returnCodes error -result {singular node matrix}
 
+# sparse solves
+
+namespace eval integrate_test {
+    # A pattern of size nodes from node pairs coupled both ways, one-way
+    # entries and every diagonal. Each entry has a value of its own, negative
+    # off the diagonal and dominant on it, and so has each residual.
+    proc pattern {size pairs {one_way {}}} {
+        set entries {}
+        for {set i 0} {$i < $size} {incr i} {
+            lappend entries [list $i $i]
+        }
+        foreach pair $pairs {
+            lassign $pair i j
+            lappend entries [list $i $j] [list $j $i]
+        }
+        concat $entries $one_way
+    }
+
+    # the generated sparse solve and the dense solve of one pattern
+    proc sparse_case {size entries} {
+        set matrix [lrepeat $size [lrepeat $size 0.0]]
+        set assignments {}
+        foreach entry $entries {
+            lassign $entry i j
+            if {$i != $j} {
+                set value [expr {-(0.3 + 0.071 * $i + 0.113 * $j)}]
+                lset matrix $i $j $value
+                dict set assignments a${i}_$j $value
+            }
+        }
+        set vector {}
+        for {set i 0} {$i < $size} {incr i} {
+            set diagonal [expr {1.0 + 0.017 * $i}]
+            foreach value [lindex $matrix $i] {
+                set diagonal [expr {$diagonal + abs($value)}]
+            }
+            lset matrix $i $i $diagonal
+            dict set assignments a${i}_$i $diagonal
+            lappend vector [expr {0.5 - 0.37 * $i + 0.05 * $i * $i}]
+            dict set assignments r$i [lindex $vector end]
+        }
+        set code [igwave::integrate::Solve_code $size $entries]
+        set sparse [apply [list {assignments size} "dict with assignments {}\n$code\n\
+            set out {}\nfor {set i 0} {\$i < \$size} {incr i} {lappend out \[set d\$i\]}\nreturn \$out"] $assignments $size]
+        set dense [igwave::integrate::solve $matrix $vector]
+        list [llength $sparse] [lsort -unique [lmap a $sparse b $dense {expr {abs($a - $b) <= 1e-12 * max(abs($a), abs($b))}}]]
+    }
+
+    # the generated solve of a matrix given by its entries as a dict
+    proc solve_values {size values} {
+        set entries [lmap key [dict keys $values] {
+            if {![regexp {^a(\d+)_(\d+)$} $key -> i j]} continue
+            list $i $j
+        }]
+        set code [igwave::integrate::Solve_code $size $entries]
+        apply [list {values size} "dict with values {}\n$code\n\
+            set out {}\nfor {set i 0} {\$i < \$size} {incr i} {lappend out \[set d\$i\]}\nreturn \$out"] $values $size
+    }
+
+    # A ladder of count segments of ohms and farads hung on node out, which
+    # is driven from the source through a current table of a resistor of
+    # table_ohms and holds farads itself. A last resistor to ground is
+    # optional.
+    proc table_ladder {count table_ohms ohms farads {ground {}}} {
+        set grid {-0.1 0.35 0.8}
+        set table [dict create axes {pin out} grids [list $grid $grid] \
+            values [lmap pin $grid {lmap out $grid {expr {($pin - $out) / double($table_ohms)}}}]]
+        set nodes out
+        set caps [list [list out 0 $farads]]
+        set res {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend res [list [lindex $nodes end] n$k $ohms]
+            lappend nodes n$k
+            lappend caps [list n$k 0 $farads]
+        }
+        if {$ground ne ""} {
+            lappend res [list n$count 0 $ground]
+        }
+        dict create nodes $nodes source pin caps $caps res $res currents [list out $table] \
+            guess [dict create {*}[concat {*}[lmap node $nodes {list $node 0.0}]]]
+    }
+}
+
+test integrate-sparse-1 {the generated sparse solve of a ladder chain hung on a dense three-node block gives the dense solve within 1e-12} -body {
+    integrate_test::sparse_case 9 [integrate_test::pattern 9 {{0 1} {0 2} {1 2} {2 3} {3 4} {4 5} {5 6} {6 7} {7 8}}]
+} -result {9 1}
+
+test integrate-sparse-2 {the generated sparse solve of a tree with two branches gives the dense solve within 1e-12} -body {
+    integrate_test::sparse_case 7 [integrate_test::pattern 7 {{0 1} {1 2} {2 3} {3 4} {1 5} {5 6}}]
+} -result {7 1}
+
+test integrate-sparse-3 {the generated sparse solve of a block read by a two-node input network ahead of it gives the dense solve within 1e-12} -body {
+    # the block node 4 reads input node 1 as a table slope, one way only
+    integrate_test::sparse_case 5 [integrate_test::pattern 5 {{0 1} {1 2} {2 3} {2 4} {3 4}} {{4 1}}]
+} -result {5 1}
+
+test integrate-sparse-4 {the generated sparse solve of a ring, whose elimination fills, gives the dense solve within 1e-12} -body {
+    integrate_test::sparse_case 6 [integrate_test::pattern 6 {{0 1} {1 2} {2 3} {3 4} {4 5} {5 0}}]
+} -result {6 1}
+
+test integrate-sparse-5 {a zero first pivot fails in the sparse solve, where the pivoting dense solve finds the solution} -body {
+    # a0_0 = 0 with the rest of a dense four-node matrix
+    set values {r0 1.0 r1 2.0 r2 3.0 r3 4.0}
+    set matrix {}
+    for {set i 0} {$i < 4} {incr i} {
+        set row {}
+        for {set j 0} {$j < 4} {incr j} {
+            set value [expr {$i == 0 && $j == 0 ? 0.0 : ($i == $j ? 5.0 : 1.0 + 0.1 * $i + 0.3 * $j)}]
+            dict set values a${i}_$j $value
+            lappend row $value
+        }
+        lappend matrix $row
+    }
+    list [llength [igwave::integrate::solve $matrix {1.0 2.0 3.0 4.0}]] \
+        [catch {integrate_test::solve_values 4 $values} message] $message
+} -result {4 1 {singular node matrix}}
+
+test integrate-sparse-6 {a pivot that the elimination brings to zero fails, 6 - 3 x 2 / 1 at node 1 of a four-node chain} -body {
+    integrate_test::solve_values 4 {a0_0 1.0 a0_1 2.0 a1_0 3.0 a1_1 6.0 a1_2 1.0 a2_1 1.0 a2_2 4.0 a2_3 1.0
+        a3_2 1.0 a3_3 5.0 r0 1.0 r1 1.0 r2 1.0 r3 1.0}
+} -returnCodes error -result {singular node matrix}
+
+test integrate-sparse-7 {the minimum-degree order eliminates a ladder and a two-branch tree hung on a dense block before the block, without fill} -body {
+    # block 0 1 2, ladder 3 to 7 on node 0, tree from 8 on node 1 with branches 9 10 and 11 12
+    set entries [integrate_test::pattern 13 {{0 1} {0 2} {1 2} {0 3} {3 4} {4 5} {5 6} {6 7}
+        {1 8} {8 9} {9 10} {8 11} {11 12}}]
+    set order [igwave::integrate::Order 13 $entries]
+    list $order [lindex [igwave::integrate::Elimination 13 $entries $order] 1]
+} -result {{7 6 5 4 3 10 9 12 11 8 0 1 2} {}}
+
+test integrate-sparse-8 {ties in degree go to the lowest index, and a ring fills towards its last node} -body {
+    set ring [integrate_test::pattern 5 {{0 1} {1 2} {2 3} {3 4} {4 0}}]
+    set order [igwave::integrate::Order 5 $ring]
+    list [igwave::integrate::Order 4 [integrate_test::pattern 4 {{0 1} {1 2} {2 3}}]] \
+        $order [lindex [igwave::integrate::Elimination 5 $ring $order] 1]
+} -result {{0 1 2 3} {0 1 2 3 4} {{1 4} {4 1} {2 4} {4 2}}}
+
+test integrate-sparse-9 {the least degree is found with the star's centre first and last} -body {
+    list [igwave::integrate::Order 5 [integrate_test::pattern 5 {{0 1} {0 2} {0 3} {0 4}}]] \
+        [igwave::integrate::Order 5 [integrate_test::pattern 5 {{4 0} {4 1} {4 2} {4 3}}]]
+} -result {{1 2 3 0 4} {0 1 2 3 4}}
+
+test integrate-sparse-10 {an elimination order that is not a permutation of the nodes fails} -body {
+    igwave::integrate::Elimination 4 [integrate_test::pattern 4 {{0 1}}] {0 1 1 3}
+} -returnCodes error -result {elimination order {0 1 1 3} is not a permutation of 4 nodes}
+
+test integrate-sparse-11 {a pattern without a diagonal entry fails} -body {
+    igwave::integrate::Elimination 4 [lrange [integrate_test::pattern 4 {{0 1}}] 1 end] {0 1 2 3}
+} -returnCodes error -result {node matrix has no diagonal entry 0}
+
+test integrate-sparse-12 {a four-node chain with a capacitor across two nodes: the run holds only the entries of the pattern, and the forcing update only the non-zero Jacobian terms} -body {
+    # a0_2 and a2_0 come from the capacitor alone, a0_3 and a3_0 from nothing
+    set circuit [dict create nodes {a b c d} source pin caps {{a 0 1e-15} {b 0 1e-15} {c 0 1e-15} {d 0 1e-15} {a c 2e-16}} \
+        res {{pin a 1e3} {a b 1e3} {b c 1e3} {c d 1e3}} currents {} guess {a 0.0 b 0.0 c 0.0 d 0.0}]
+    set kernel [igwave::integrate::kernel [igwave::integrate::stamp $circuit]]
+    set body [info body [dict get $kernel run]]
+    set names [lsort -unique [regexp -all -inline {a\d+_\d+} $body]]
+    set update [lindex [regexp -all -inline {set force0 \[expr \{[^\n]*\}\]} $body] end]
+    list $names [regexp -all -inline {\$d\d} $update]
+} -result {{a0_0 a0_1 a0_2 a1_0 a1_1 a1_2 a2_0 a2_1 a2_2 a2_3 a3_2 a3_3} {{$d0} {$d1}}}
+
+test integrate-sparse-13 {the DC solution of a 40-segment ladder from a table resistor to a resistor to ground divides the source evenly, without the dense solve or the forcing} -body {
+    # 1 kohm in the table, 40 of 1 kohm and 1 kohm to ground: node k at 0.7 (41 - k) / 42
+    set circuit [integrate_test::table_ladder 40 1e3 1e3 1e-15 1e3]
+    set stamps [igwave::integrate::stamp $circuit]
+    set kernel [igwave::integrate::kernel $stamps]
+    rename igwave::integrate::solve integrate_test::dense_solve
+    rename igwave::integrate::forcing integrate_test::dense_forcing
+    proc igwave::integrate::solve {args} {error "dense solve called"}
+    proc igwave::integrate::forcing {args} {error "forcing called"}
+    set voltages [igwave::integrate::dc $kernel [lrepeat 41 0.0] 0.7]
+    set worst 0.0
+    set k 0
+    foreach volts $voltages {
+        set worst [expr {max($worst, abs($volts - 0.7 * (41 - $k) / 42.0))}]
+        incr k
+    }
+    list [llength $voltages] [expr {$worst < 1e-9}]
+} -cleanup {
+    if {[llength [info commands integrate_test::dense_solve]]} {
+        rename igwave::integrate::solve {}
+        rename integrate_test::dense_solve igwave::integrate::solve
+    }
+    if {[llength [info commands integrate_test::dense_forcing]]} {
+        rename igwave::integrate::forcing {}
+        rename integrate_test::dense_forcing igwave::integrate::forcing
+    }
+} -result {41 1}
+
+# A ladder of 40 segments of 1 kohm and 1 fF hangs on the output, which a
+# table of a 1 kohm resistor from the source drives and which holds 1 fF
+# itself. After the source has stepped to 0.7 V the 41 nodes follow
+# dV/dt = (V_left - 2 V + V_right) / RC, with 0.7 V left of the output and
+# the far end's own voltage right of it. The reference is fourth-order
+# Runge-Kutta at most 0.5 ps a step, under 2.78 / 4 RC where it turns
+# unstable, and it ends on every sample of the run.
+
+test integrate-sparse-14 {a 40-segment ladder driven through a table node follows a Runge-Kutta reference of its linear equations within 0.5 mV at the far end and at the driver} -body {
+    set circuit [integrate_test::table_ladder 40 1e3 1e3 1e-15]
+    set result [igwave::integrate::run $circuit [integrate_test::step_source]]
+    set rate {{volts} {
+        set left [linsert [lrange $volts 0 end-1] 0 0.7]
+        set right [lreplace $volts 0 0]
+        lappend right [lindex $volts end]
+        lmap l $left m $volts r $right {expr {1e12 * ($l - 2.0 * $m + $r)}}
+    }}
+    set reference {{result nodes rate} {
+        set start [lsearch -exact -real [dict get $result times] 2e-12]
+        set time 2e-12
+        set volts [lmap node $nodes {lindex [dict get $result $node] $start}]
+        set dt 5e-13
+        set worst_far 0.0
+        set worst_driver 0.0
+        foreach sample_time [lrange [dict get $result times] $start end] \
+            far [lrange [dict get $result n40] $start end] driver [lrange [dict get $result out] $start end] {
+            while {$sample_time - $time > 1e-18} {
+                set step [expr {min($dt, $sample_time - $time)}]
+                set k1 [apply $rate $volts]
+                set k2 [apply $rate [lmap v $volts k $k1 {expr {$v + 0.5 * $step * $k}}]]
+                set k3 [apply $rate [lmap v $volts k $k2 {expr {$v + 0.5 * $step * $k}}]]
+                set k4 [apply $rate [lmap v $volts k $k3 {expr {$v + $step * $k}}]]
+                set volts [lmap v $volts a $k1 b $k2 c $k3 d $k4 {expr {$v + $step / 6.0 * ($a + 2 * $b + 2 * $c + $d)}}]
+                set time [expr {$time + $step}]
+            }
+            set worst_far [expr {max($worst_far, abs($far - [lindex $volts end]))}]
+            set worst_driver [expr {max($worst_driver, abs($driver - [lindex $volts 0]))}]
+        }
+        list [llength $nodes] [expr {$start > 0}] $worst_far $worst_driver
+    }}
+    lassign [apply $reference $result [dict get $circuit nodes] $rate] count started worst_far worst_driver
+    list $count $started [expr {abs([lindex [dict get $result n40] end] - 0.7) < 1e-3}] \
+        [expr {$worst_far < 5e-4}] [expr {$worst_driver < 5e-4}]
+} -result {41 1 1 1 1}
+
 # compiled kernels
 
 test integrate-cache-1 {two runs of one circuit share a kernel, and a changed Newton limit makes another} -body {

@@ -64,6 +64,24 @@ test pending-left-2 {an arc row of another shape fails} -body {
     igwave::pending::left_out [write_file shape "arc:C/A_Y misses by 3 ps\n"] tt
 } -returnCodes error -match glob -result {*arc row arc:C/A_Y is not arc:CELL/ARC/CORNER}
 
+test pending-own-1 {non_ramp and rc_load rows are read each by its own check, and neither leaves an arc out of the library} -body {
+    set file [write_file own "arc:C/A_Y/tt table misses\nnon_ramp:C/B_Y/tt exponential misses\nrc_load:C/A_Y/tt pi misses\nnon_ramp:D/A_Y/ss other corner\nrc_load:D/B_Y/tt spef misses\n"]
+    list [igwave::pending::own_misses $file non_ramp tt] [igwave::pending::own_misses $file rc_load tt] \
+        [igwave::pending::left_out $file tt]
+} -result {{C {B_Y 1}} {C {A_Y 1} D {B_Y 1}} {arcs {C {A_Y 1}} cells {}}}
+
+test pending-own-2 {an own-check row of another shape fails} -body {
+    igwave::pending::own_misses [write_file own_shape "rc_load:C/A_Y misses\n"] non_ramp tt
+} -returnCodes error -match glob -result {*row rc_load:C/A_Y is not rc_load:CELL/ARC/CORNER}
+
+test pending-own-3 {an unknown own check fails} -body {
+    igwave::pending::own_misses [write_file own_empty "arc:C/A_Y/tt e 3 ps\n"] playback tt
+} -returnCodes error -result {own check playback is not one of non_ramp, rc_load}
+
+test pending-own-4 {a list with no own-check row lists no arc} -body {
+    igwave::pending::own_misses [write_file own_none "arc:C/A_Y/tt e 3 ps\n"] rc_load tt
+} -result {}
+
 test pending-gates-1 {an unbuilt gate may stand, a built one may not, and a reason just short of the unbuilt prefix counts as built} -body {
     igwave::pending::gate_rows [igwave::pending::read [write_file gates "check:unseen_points not built yet: later\ncheck:playback misses on one arc\ncellmodel:arcs:C/tt waived\ncheck:mapping not run\ncheck:timed_path not built yet later\n"]]
 } -result {{check:playback {misses on one arc}} {cellmodel:arcs:C/tt waived} {check:timed_path {not built yet later}}}

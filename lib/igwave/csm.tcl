@@ -18,11 +18,22 @@ proc igwave::csm::load {file} {
     return $model
 }
 
-# the model with an ideal source at the pin and a load network at the output;
-# load is a dict: kind C with farads, or kind RC with a list of segments
-# {ohms farads} from the output outward (a ladder; a pi net is one segment
-# with its near capacitance added to farads of C at the output)
-proc igwave::csm::circuit {model load} {
+# The model with its input network and the load network at the output.
+# A load is a dict made by igwave::load: kind C with farads, kind net with
+# res {a b ohms} and caps {node farads} from the driver node out, or kind
+# RC with segments {ohms farads} from the output outward and an optional
+# near capacitance (a ladder; one segment makes a pi network). The input is
+# kind ideal, the source at the pin, or kind rc: the source drives the pin
+# through r1, c1 to ground and r2, and the pin is a free node loaded by its
+# model capacitances and any extra farads. Another output of the cell that
+# is a model node carries the capacitance of others (port -> farads) where
+# given, else the load's total lumped, as the kit's tables were made.
+proc igwave::csm::circuit {model load {input {kind ideal}} {others {}}} {
+    switch -- [dict get $input kind] {
+        ideal {set free_pin 0}
+        rc {set free_pin 1}
+        default {error "input kind [dict get $input kind]"}
+    }
     set nodes {}
     dict for {role port} [dict get $model nodes] {
         if {$role ne "pin"} {
@@ -33,14 +44,33 @@ proc igwave::csm::circuit {model load} {
     foreach role $nodes {
         lappend charges [list $role $role [dict get $model caps total $role]]
     }
+    if {$free_pin} {
+        lappend charges [list pin pin [dict get $model caps total pin]]
+    }
     dict for {pair value} [dict get $model caps coupling] {
         lassign $pair ramped held
-        if {$held ne "pin" && $value != 0} {
+        if {($held ne "pin" || $free_pin) && $value != 0} {
             lappend charges [list $held $ramped [expr {-$value}]]
         }
     }
     set caps {}
     set res {}
+    set source pin
+    if {$free_pin} {
+        set source source
+        foreach key {r1 c1 r2} {
+            if {![dict exists $input $key] || ![string is double -strict [dict get $input $key]]
+                    || [dict get $input $key] <= 0} {
+                error "rc input needs a positive $key"
+            }
+        }
+        lappend nodes input pin
+        lappend res [list source input [dict get $input r1]] [list input pin [dict get $input r2]]
+        lappend caps [list input 0 [dict get $input c1]]
+        if {[dict exists $input extra] && [dict get $input extra] != 0} {
+            lappend caps [list pin 0 [dict get $input extra]]
+        }
+    }
     switch -- [dict get $load kind] {
         C {
             lappend caps [list out 0 [dict get $load farads]]
@@ -67,23 +97,48 @@ proc igwave::csm::circuit {model load} {
                 incr k
             }
         }
+        net {
+            set lumped 0.0
+            set named [dict create out out 0 0]
+            foreach element [dict get $load res] {
+                lassign $element a b ohms
+                foreach name [list $a $b] {
+                    if {![dict exists $named $name]} {
+                        dict set named $name load:$name
+                        lappend nodes load:$name
+                    }
+                }
+                lappend res [list [dict get $named $a] [dict get $named $b] $ohms]
+            }
+            foreach element [dict get $load caps] {
+                lassign $element name farads
+                if {![dict exists $named $name]} {
+                    error "load capacitor at $name, which no resistor reaches"
+                }
+                lappend caps [list [dict get $named $name] 0 $farads]
+                set lumped [expr {$lumped + $farads}]
+            }
+        }
         default {
             error "load kind [dict get $load kind]"
         }
     }
 
-    # another output of the cell that is a model node carries the same
-    # load, lumped, as the kit's tables were made
     if {[dict exists $model loaded]} {
         foreach role [dict get $model loaded] {
-            lappend caps [list $role 0 $lumped]
+            set port [dict get $model nodes $role]
+            if {[dict exists $others $port]} {
+                lappend caps [list $role 0 [dict get $others $port]]
+            } else {
+                lappend caps [list $role 0 $lumped]
+            }
         }
     }
     set currents {}
     dict for {role table} [dict get $model tables] {
         lappend currents $role $table
     }
-    set circuit [dict create nodes $nodes source pin charges $charges caps $caps res $res currents $currents]
+    set circuit [dict create nodes $nodes source $source charges $charges caps $caps res $res currents $currents]
     if {[dict exists $model slow]} {
         dict set circuit slow [dict get $model slow]
         dict set circuit output out
@@ -99,6 +154,8 @@ proc igwave::csm::guess {model circuit pin_edge} {
     foreach node [dict get $circuit nodes] {
         if {[dict exists $levels $node]} {
             dict set guess $node [expr {[dict get $levels $node] * $vdd}]
+        } elseif {$node eq "input"} {
+            dict set guess $node [expr {[dict get $levels pin] * $vdd}]
         } else {
             dict set guess $node [expr {[dict get $levels out] * $vdd}]
         }
@@ -120,6 +177,36 @@ proc igwave::csm::ramp_point {model thresholds pin_edge slew load} {
     }
     set result [igwave::integrate::run $circuit $waveform]
     return [measure_edge $model $thresholds $pin_edge $result]
+}
+
+# Delay and slew of one edge of the arc under any waveform, input network
+# and load. The delay runs from the pin's crossing; with an rc input the
+# figures add source_delay, from the ideal source's crossing, and pin_slew.
+proc igwave::csm::point {model thresholds pin_edge waveform load {input {kind ideal}} {others {}}} {
+    set circuit [circuit $model $load $input $others]
+    dict set circuit guess [guess $model $circuit $pin_edge]
+    dict set circuit final_guess [guess $model $circuit [expr {$pin_edge eq "rise" ? "fall" : "rise"}]]
+    set result [igwave::integrate::run $circuit $waveform]
+    if {[dict get $input kind] eq "ideal"} {
+        set figures [measure_edge $model $thresholds $pin_edge $result]
+        dict set figures result $result
+        return $figures
+    }
+    set vdd [dict get $model vdd]
+    set out_edge [out_edge $model $pin_edge]
+    set times [dict get $result times]
+    set figures [igwave::measure::arc $times [dict get $result pin] [dict get $result out] \
+        $vdd $pin_edge $out_edge $thresholds]
+    set from_source [igwave::measure::arc $times [dict get $result source] [dict get $result out] \
+        $vdd $pin_edge $out_edge $thresholds]
+    set at_pin [igwave::measure::arc $times [dict get $result source] [dict get $result pin] \
+        $vdd $pin_edge $pin_edge $thresholds]
+    dict set figures source_delay [dict get $from_source delay]
+    dict set figures pin_slew [dict get $at_pin slew]
+    dict set figures edge $out_edge
+    dict set figures steps [dict get $result steps]
+    dict set figures result $result
+    return $figures
 }
 
 proc igwave::csm::out_edge {model pin_edge} {

@@ -686,3 +686,69 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
         deck [igwave::spice::render [file join $::igwave::root decks transient.sp] $fields] \
         outputs [list tran.txt [expr {2 * [llength $vectors]}]] rows 10 dest $dest]
 }
+
+# Direct transient of the cell under any input and load. The input is a dict
+# of a waveform and its network: kind ideal drives the pin, kind rc drives
+# net source through r1, c1 to ground and r2 into the pin, with extra farads
+# at the pin where given. The load is a dict of igwave::load. The wrdata
+# columns are v(pin), v(out) and, with an rc network, v(source).
+proc igwave::extract::stimulus_run {context arc pin_edge input load name dest} {
+    variable settings
+    set pin [dict get $arc related]
+    set out [dict get $arc output]
+    set waveform [dict get $input waveform]
+    set network [dict get $input network]
+    igwave::load::check $load
+    set farads [igwave::load::total $load]
+
+    set step [dict get $settings transient_step]
+    set settle [igwave::load::elmore $load]
+    set sources {}
+    set vectors [list v(pin) v(out)]
+    switch -- [dict get $network kind] {
+        ideal {
+            lappend sources "vpin pin 0 [dict get $waveform spice]"
+        }
+        rc {
+            lappend sources "vsource source 0 [dict get $waveform spice]" \
+                [format "rinput1 source input %.6g" [dict get $network r1]] \
+                [format "cinput input 0 %.6g" [dict get $network c1]] \
+                [format "rinput2 input pin %.6g" [dict get $network r2]]
+            if {[dict exists $network extra] && [dict get $network extra] != 0} {
+                lappend sources [format "cextra pin 0 %.6g" [dict get $network extra]]
+            }
+            # Gmin stepping alone failed the first operating point of FAx1
+            # CI_SN_Al_Bh with 0.37 fF added at the pin behind 30 kohm, and
+            # found it with the network's nodes set at the source's level.
+            set level [format %.6g [dict get $waveform from]]
+            lappend sources ".nodeset v(input)=$level v(pin)=$level"
+            lappend vectors v(source)
+            set settle [expr {$settle + [dict get $network r1] * ([dict get $network c1] + 1e-15)
+                + [dict get $network r2] * 1e-15}]
+        }
+        default {
+            error "input network kind [dict get $network kind]"
+        }
+    }
+    # the stop lies half a step off the step grid, as in transient_run
+    set span [expr {2 * [dict get $waveform end] + 1e-10 + 4e-11 * $farads * 1e15 + 5 * $settle}]
+    set stop [expr {(ceil($span / $step - 1e-6) + 0.5) * $step}]
+
+    set loads [split [igwave::load::spice_lines $load] \n]
+    foreach other [dict get $context outputs] {
+        if {$other ne $out} {
+            lappend loads [format "cload_%s open_%s_tran 0 %g" $other $other $farads]
+        }
+    }
+    set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge $name"]
+    dict set fields sources [join $sources \n]
+    dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
+    dict set fields load [join $loads \n]
+    dict set fields step $step
+    dict set fields stop [format %.12g $stop]
+    dict set fields output tran.txt
+    dict set fields vectors [join $vectors]
+    return [dict create name $name \
+        deck [igwave::spice::render [file join $::igwave::root decks transient.sp] $fields] \
+        outputs [list tran.txt [expr {2 * [llength $vectors]}]] rows 10 dest $dest]
+}

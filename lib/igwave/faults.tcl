@@ -162,7 +162,7 @@ proc igwave::faults::report {rows corner made} {
     lappend lines "Planted faults at $corner"
     lappend lines ""
     lappend lines "Made by $made."
-    lappend lines "Each patch of tests/faults is applied to a copy of the project, where its cell is"
+    lappend lines "The patch of each \[\[fault\]\] entry is applied to a copy of the project, where its cell is"
     lappend lines "characterized and written. The shift is the faulty copy's prediction less the clean"
     lappend lines "one at each unseen point of the clean study, in ps and, in parentheses, as a share of"
     lappend lines "the bound (5% or 2 ps) of the transistor figure there; the largest shift of each arc"

@@ -234,6 +234,24 @@ proc igwave::header::Library {file} {
     return [lindex $libraries 0]
 }
 
+proc igwave::header::Load_unit {body where} {
+    set loads {}
+    foreach statement $body {
+        if {[lrange $statement 0 1] eq {complex capacitive_load_unit}} {
+            lappend loads [lindex $statement 2]
+        }
+    }
+    if {[llength $loads] != 1} {
+        error "$where needs one capacitive_load_unit, has [llength $loads]"
+    }
+    set load [lindex $loads 0]
+    if {[llength $load] != 2 || ![is_number [lindex $load 0]]
+            || [string tolower [lindex $load 1]] ni {ff pf}} {
+        error "$where has capacitive_load_unit ($load), not a number and ff or pf"
+    }
+    return $load
+}
+
 proc igwave::header::read {file} {
     variable units
     variable numbers
@@ -260,21 +278,7 @@ proc igwave::header::read {file} {
             dict set header $name $value
         }
 
-        set loads {}
-        foreach statement $body {
-            if {[lrange $statement 0 1] eq {complex capacitive_load_unit}} {
-                lappend loads [lindex $statement 2]
-            }
-        }
-        if {[llength $loads] != 1} {
-            error "$where needs one capacitive_load_unit, has [llength $loads]"
-        }
-        set load [lindex $loads 0]
-        if {[llength $load] != 2 || ![is_number [lindex $load 0]]
-                || [string tolower [lindex $load 1]] ni {ff pf}} {
-            error "$where has capacitive_load_unit ($load), not a number and ff or pf"
-        }
-        dict set header capacitive_load_unit $load
+        dict set header capacitive_load_unit [Load_unit $body $where]
 
         foreach name $numbers {
             dict set header $name [Number $body $name $where]
@@ -494,4 +498,25 @@ proc igwave::header::cell_grid {file cell} {
         }
     }
     return $grid
+}
+
+# input pin capacitances of a cell in farads
+proc igwave::header::pin_capacitances {file cell} {
+    set where "Liberty file $file"
+    set load [Load_unit [lindex [Library $file] 3] $where]
+    set unit [expr {[lindex $load 0] * ([string tolower [lindex $load 1]] eq "pf" ? 1e-12 : 1e-15)}]
+    lassign [Cell $file $cell] templates body
+    set capacitances {}
+    foreach group [Groups $body pin] {
+        lassign $group - - names pin_body
+        if {[One $pin_body direction "$where cell $cell pin [join $names {, }]"] ne "input"} continue
+        foreach pin $names {
+            set value [Number $pin_body capacitance "$where cell $cell pin $pin"]
+            if {$value < 0} {
+                error "$where cell $cell pin $pin has capacitance $value, below zero"
+            }
+            dict set capacitances $pin [expr {$value * $unit}]
+        }
+    }
+    return $capacitances
 }

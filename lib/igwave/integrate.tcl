@@ -172,11 +172,16 @@ proc igwave::integrate::stamp {circuit} {
 # with every node a scalar, the constants of the charge and conductance
 # matrices inline and each table lookup unrolled. A lookup keeps its interval
 # and its cell's multilinear coefficients until a node leaves the interval.
+# Above three nodes the Newton matrix holds only its structural non-zeros
+# and is solved by straight-line sparse LU, so an RC ladder of a load costs
+# a few lines a segment instead of a dense solve.
 # A kernel is a dict:
 #   forcing   proc of the node voltages and the source value giving the
 #             forcing F = I(V, s) + G V + Gs s and dF/dV by rows, as one list
+#   newton    proc of the node voltages and the source value giving the
+#             Newton correction d of dF/dV d = -F, by the kernel's own solve
 #   run       proc of the whole trapezoidal integration (see Run_code)
-#   data      the axis and value lists both procs take after their own arguments
+#   data      the axis and value lists the procs take after their own arguments
 #   low high  per free node the span every table that reads it covers
 proc igwave::integrate::kernel {stamps} {
     lassign $stamps index cmatrix gmatrix csource gsource tables
@@ -277,6 +282,9 @@ proc igwave::integrate::kernel {stamps} {
         }
     }
     set evaluate $node_lookups$sums
+    set entries [Pattern $size $cmatrix $jacobian]
+    set solve [Solve_code $size $entries]
+    set arguments [concat [lmap i [Range $size] {set _ g$i}] s $parameters]
 
     set results [lmap i [Range $size] {set _ "\[expr {[dict get $currents $i]}\]"}]
     foreach i [Range $size] {
@@ -284,34 +292,170 @@ proc igwave::integrate::kernel {stamps} {
             lappend results "\[expr {[dict get $jacobian $i,$j]}\]"
         }
     }
-    set forcing [list [concat [lmap i [Range $size] {set _ g$i}] s $parameters] \
-        "$reset$source_lookups$evaluate\nreturn \[list [join $results]\]"]
+    set forcing [list $arguments "$reset$source_lookups$evaluate\nreturn \[list [join $results]\]"]
+
+    # DC Newton correction
+    set assembly {}
+    foreach entry $entries {
+        lassign $entry i j
+        append assembly "set a${i}_$j \[expr {[dict get $jacobian $i,$j]}\]\n"
+    }
+    foreach i [Range $size] {
+        append assembly "set r$i \[expr {-[dict get $currents $i]}\]\n"
+    }
+    set newton [list $arguments "$reset$source_lookups$evaluate\n$assembly$solve\nreturn \[list [join [lmap i [Range $size] {set _ \$d$i}]]\]"]
+
     set run [list [concat start final allowed value_proc breakpoints input_end $parameters] \
-        [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high]]
-    return [dict create {*}[Compiled $forcing $run] data $data low $low high $high]
+        [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high $entries $solve]]
+    return [dict create {*}[Compiled $forcing $newton $run] data $data low $low high $high]
+}
+
+# Entries i j of the Newton matrix C - h/2 dF/dV that can be non-zero: a
+# constant charge, a conductance or a table slope, and every diagonal. Up to
+# three nodes the closed forms read the whole matrix.
+proc igwave::integrate::Pattern {size cmatrix jacobian} {
+    set entries {}
+    foreach i [Range $size] {
+        foreach j [Range $size] {
+            if {$size <= 3 || $i == $j || [lindex $cmatrix $i $j] != 0.0 || [dict get $jacobian $i,$j] ne "0.0"} {
+                lappend entries [list $i $j]
+            }
+        }
+    }
+    return $entries
+}
+
+# minimum-degree elimination order on the symmetric pattern, ties to the
+# lowest index
+proc igwave::integrate::Order {size entries} {
+    set adjacent [dict create]
+    foreach i [Range $size] {
+        dict set adjacent $i {}
+    }
+    foreach entry $entries {
+        lassign $entry i j
+        if {$i != $j} {
+            dict set adjacent $i $j 1
+            dict set adjacent $j $i 1
+        }
+    }
+    set order {}
+    set left [Range $size]
+    while {[llength $left]} {
+        set best [lindex $left 0]
+        set least [dict size [dict get $adjacent $best]]
+        foreach node [lrange $left 1 end] {
+            set degree [dict size [dict get $adjacent $node]]
+            if {$degree < $least} {
+                set best $node
+                set least $degree
+            }
+        }
+        set around [dict keys [dict get $adjacent $best]]
+        foreach a $around {
+            dict unset adjacent $a $best
+            foreach b $around {
+                if {$a != $b} {
+                    dict set adjacent $a $b 1
+                }
+            }
+        }
+        dict unset adjacent $best
+        lappend order $best
+        set left [lsearch -all -inline -exact -not -integer $left $best]
+    }
+    return $order
+}
+
+# LU elimination without pivoting in the given order and back substitution
+# as straight-line code on a<i>_<j> and r<i>, giving d<i>. Returns the code
+# and the fill entries the elimination creates. Without pivoting a zero
+# pivot fails even where the matrix is regular. No pivot can vanish in a
+# diagonally dominant matrix, as those of RC loads are, and a table row is
+# dominant where its own node's slope outweighs its slopes on the others.
+proc igwave::integrate::Elimination {size entries order} {
+    set present [dict create]
+    foreach entry $entries {
+        lassign $entry i j
+        dict set present $i,$j 1
+    }
+    if {[lsort -integer $order] ne [Range $size]} {
+        error "elimination order [list $order] is not a permutation of $size nodes"
+    }
+    foreach k $order {
+        if {![dict exists $present $k,$k]} {
+            error "node matrix has no diagonal entry $k"
+        }
+    }
+
+    # elimination
+    set code {}
+    set fill {}
+    set uppers {}
+    set left $order
+    foreach k $order {
+        set left [lrange $left 1 end]
+        set rows {}
+        set columns {}
+        foreach i $left {
+            if {[dict exists $present $i,$k]} {
+                lappend rows $i
+            }
+            if {[dict exists $present $k,$i]} {
+                lappend columns $i
+            }
+        }
+        append code "if {\$a${k}_$k == 0.0} {\nerror \"singular node matrix\"\n}\n"
+        foreach i $rows {
+            append code "set factor \[expr {\$a${i}_$k / \$a${k}_$k}\]\n"
+            foreach j $columns {
+                if {[dict exists $present $i,$j]} {
+                    append code "set a${i}_$j \[expr {\$a${i}_$j - \$factor * \$a${k}_$j}\]\n"
+                } else {
+                    dict set present $i,$j 1
+                    lappend fill [list $i $j]
+                    append code "set a${i}_$j \[expr {-\$factor * \$a${k}_$j}\]\n"
+                }
+            }
+            append code "set r$i \[expr {\$r$i - \$factor * \$r$k}\]\n"
+        }
+        dict set uppers $k $columns
+    }
+
+    # back substitution
+    foreach k [lreverse $order] {
+        set sum "\$r$k"
+        foreach j [dict get $uppers $k] {
+            append sum " - \$a${k}_$j * \$d$j"
+        }
+        append code "set d$k \[expr {($sum) / \$a${k}_$k}\]\n"
+    }
+    return [list $code $fill]
 }
 
 # The procs of a kernel, compiled once for every circuit of the same code:
 # both edges of an arc at one load share them. The cache is emptied when it
 # holds more than kernel_cache circuits.
-proc igwave::integrate::Compiled {forcing run} {
+proc igwave::integrate::Compiled {forcing newton run} {
     variable compiled
     variable serial
-    set key [list $forcing $run]
+    set key [list $forcing $newton $run]
     if {[dict exists $compiled $key]} {
         return [dict get $compiled $key]
     }
     if {[dict size $compiled] >= [dict get $igwave::integrate::limits kernel_cache]} {
         dict for {code procs} $compiled {
             rename [dict get $procs forcing] {}
+            rename [dict get $procs newton] {}
             rename [dict get $procs run] {}
         }
         set compiled {}
     }
     set name ::igwave::integrate::kernel[incr serial]
     proc ${name}_forcing {*}$forcing
+    proc ${name}_newton {*}$newton
     proc ${name}_run {*}$run
-    set procs [dict create forcing ${name}_forcing run ${name}_run]
+    set procs [dict create forcing ${name}_forcing newton ${name}_newton run ${name}_run]
     dict set compiled $key $procs
     return $procs
 }
@@ -441,7 +585,7 @@ proc igwave::integrate::Table_code {t refs needed} {
 # Jacobian, which differs from a new lookup by the square of a correction
 # under the Newton tolerance. Returns {done steps times sources trace...},
 # or {range g...} at the first accepted solution off a table's grid.
-proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high} {
+proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high entries solve} {
     variable limits
     set nodes [Range $size]
     set v [join [lmap i $nodes {set _ v$i}]]
@@ -450,6 +594,10 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
     set force_from_sums [join [lmap i $nodes {set _ "set force$i \[expr {[dict get $currents $i]}\]"}] \n]
 
     # trapezoidal residual and its matrix
+    set present [dict create]
+    foreach entry $entries {
+        dict set present [join $entry ,] 1
+    }
     set newton {}
     foreach i $nodes {
         set sum "-0.5 * \$h * ([dict get $currents $i] + \$force$i)"
@@ -461,6 +609,7 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
             if {$c != 0.0} {
                 append sum " + [Number $c] * (\$g$j - \$v$j)"
             }
+            if {![dict exists $present $i,$j]} continue
             if {[dict get $jacobian $i,$j] eq "0.0"} {
                 append newton "set a${i}_$j [Number $c]\n"
             } else {
@@ -469,7 +618,7 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         }
         append newton "set r$i \[expr {-($sum)}\]\n"
     }
-    append newton [Solve_code $size]
+    append newton $solve
     append newton [join [lmap i $nodes {set _ "set g$i \[expr {\$g$i + \$d$i}\]"}] \n]
     set corrections [join [lmap i $nodes {set _ "abs(\$d$i)"}] {, }]
     set changes [join [lmap i $nodes {set _ "abs(\$g$i - \$v$i)"}] {, }]
@@ -491,7 +640,9 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
     foreach i $nodes {
         set terms [list [dict get $currents $i]]
         foreach j $nodes {
-            lappend terms "[dict get $jacobian $i,$j] * \$d$j"
+            if {[dict get $jacobian $i,$j] ne "0.0"} {
+                lappend terms "[dict get $jacobian $i,$j] * \$d$j"
+            }
         }
         append force_update "set force$i \[expr {[join $terms { + }]}\]\n"
     }
@@ -617,8 +768,9 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
     }]
 }
 
-# the solution d of a d = r, closed form up to three nodes
-proc igwave::integrate::Solve_code {size} {
+# The solution d of a d = r, closed form up to three nodes and sparse LU
+# above, on the entries given (all of them by default).
+proc igwave::integrate::Solve_code {size {entries {}}} {
     switch -- $size {
         1 {
             return {
@@ -656,13 +808,14 @@ proc igwave::integrate::Solve_code {size} {
             }
         }
     }
-    set rows {}
-    set residual {}
-    foreach i [Range $size] {
-        lappend rows "\[list [join [lmap j [Range $size] {set _ "\$a${i}_$j"}]]\]"
-        lappend residual "\$r$i"
+    if {![llength $entries]} {
+        foreach i [Range $size] {
+            foreach j [Range $size] {
+                lappend entries [list $i $j]
+            }
+        }
     }
-    return "lassign \[igwave::integrate::solve \[list [join $rows]\] \[list [join $residual]\]\] [join [lmap i [Range $size] {set _ d$i}]]\n"
+    return [lindex [Elimination $size $entries [Order $size $entries]] 0]
 }
 
 # Every free node a current table reads must lie on its grid. Past the grid
@@ -702,13 +855,10 @@ proc igwave::integrate::dc {kernel start source_value} {
     variable limits
     set voltages $start
     set size [llength $voltages]
+    set newton [dict get $kernel newton]
+    set data [dict get $kernel data]
     for {set iteration 0} {$iteration < 200} {incr iteration} {
-        lassign [forcing $kernel $voltages $source_value] residual jacobian
-        set negative {}
-        foreach value $residual {
-            lappend negative [expr {-$value}]
-        }
-        set delta [solve $jacobian $negative]
+        set delta [$newton {*}$voltages $source_value {*}$data]
         set largest 0.0
         foreach d $delta {
             set largest [expr {max($largest, abs($d))}]

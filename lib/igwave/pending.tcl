@@ -5,6 +5,8 @@ namespace eval igwave::pending {
         check:stage_delays cellmodel:reference* cellmodel:arcs*
     }
     variable unbuilt "not built yet:"
+    # own checks whose misses are listed per arc
+    variable own_checks {non_ramp rc_load}
 }
 
 # rows of the list as {key reason}; a row without a reason is an error
@@ -38,6 +40,28 @@ proc igwave::pending::left_out {file corner} {
         }
     }
     return [dict create arcs $arcs cells $cells]
+}
+
+# Arcs whose model misses an own check of the corner, by the check's key
+# (non_ramp or rc_load): cell -> arc -> 1. The Liberty writer does not read
+# these rows, so an arc whose tables pass stays in the library.
+proc igwave::pending::own_misses {file check corner} {
+    variable own_checks
+    if {$check ni $own_checks} {
+        error "own check [list $check] is not one of [join $own_checks {, }]"
+    }
+    set arcs {}
+    foreach row [read $file] {
+        set key [lindex $row 0]
+        if {![regexp {^([a-z_]+):} $key -> prefix] || $prefix ni $own_checks} continue
+        if {![regexp {^[a-z_]+:([^/]+)/([^/]+)/([^/]+)$} $key -> cell id row_corner]} {
+            error "$file: row $key is not $prefix:CELL/ARC/CORNER"
+        }
+        if {$prefix eq $check && $row_corner eq $corner} {
+            dict set arcs $cell $id 1
+        }
+    }
+    return $arcs
 }
 
 # rows, as read, that would waive a built accuracy gate
