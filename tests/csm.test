@@ -182,6 +182,15 @@ test csm-circuit-3 {each coupling is stamped in the row of the node it was read 
     }
 } -result {{n n 3.9} {out out 1.5} {n pin -0.3} {out n -2.3} {n out -1.2}}
 
+test csm-circuit-7 {another output given its own capacitance by port takes it, the rest the load's total} -body {
+    set model [dict create nodes {pin B n xdut.N_M2_d out SN} tables {} loaded n \
+        arc {stage {kind two3 nodes {B CON SN}}} \
+        caps [dict create total {pin 6e-16 n 1.2e-15 out 1.5e-15} coupling {}]]
+    list [lindex [dict get [igwave::csm::circuit $model {kind C farads 2e-15} {kind ideal} {CON 9e-15}] caps] end] \
+        [lindex [dict get [igwave::csm::circuit $model {kind C farads 2e-15} {kind ideal} {SN 9e-15}] caps] end] \
+        [igwave::csm::role_port $model n] [igwave::csm::role_port $model out]
+} -result {{n 0 9e-15} {n 0 2e-15} CON SN}
+
 test csm-circuit-4 {another output that is a model node carries the same capacitor load as the timed output} -body {
     set model [dict create nodes {pin B n xdut.N_M2_d out SN} tables {} loaded n \
         caps [dict create total {pin 6e-16 n 1.2e-15 out 1.5e-15} coupling {}]]

@@ -126,7 +126,7 @@ proc igwave::csm::circuit {model load {input {kind ideal}} {others {}}} {
 
     if {[dict exists $model loaded]} {
         foreach role [dict get $model loaded] {
-            set port [dict get $model nodes $role]
+            set port [role_port $model $role]
             if {[dict exists $others $port]} {
                 lappend caps [list $role 0 [dict get $others $port]]
             } else {
@@ -144,6 +144,24 @@ proc igwave::csm::circuit {model load {input {kind ideal}} {others {}}} {
         dict set circuit output out
     }
     return $circuit
+}
+
+# The cell port of a model node. A stage output that is an output of the
+# cell (CON in the SN arcs of FAx1) is held as the internal net that the
+# sweeps force, and the arc's stage nodes name its port.
+proc igwave::csm::role_port {model role} {
+    set name [dict get $model nodes $role]
+    if {![string match xdut.* $name]} {
+        return $name
+    }
+    if {[dict exists $model arc stage nodes]} {
+        set index [lsearch -exact [dict keys [dict get $model nodes]] $role]
+        set stage_nodes [dict get $model arc stage nodes]
+        if {[llength $stage_nodes] == [dict size [dict get $model nodes]]} {
+            return [lindex $stage_nodes $index]
+        }
+    }
+    return $name
 }
 
 # starting levels of the free nodes before the pin edge

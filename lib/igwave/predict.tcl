@@ -162,9 +162,16 @@ proc igwave::predict::run {cell id args} {
     }
     set load [igwave::load::check [load [dict get $options -load] $pins]]
     set others [others [dict get $options -others]]
+    set carried {}
+    if {[dict exists $model loaded]} {
+        set carried [lmap role [dict get $model loaded] {igwave::csm::role_port $model $role}]
+    }
     foreach port [dict keys $others] {
         if {$port ni [dict get $stored cell outputs] || $port eq [dict get $model arc output]} {
             error "-others names $port, which is not another output of $cell"
+        }
+        if {$port ni $carried} {
+            error "-others names $port, which the model of $id does not hold as a node"
         }
     }
 
