@@ -70,8 +70,8 @@ The architecture was reviewed before any design work by reviewers who had only t
    * - 12
      - A three-point B-source hat goes negative outside its support, and a 25 mV three-axis deck is 1 MB and slow.
      - medium
-     - Five-point hats with flat ends, and three-axis tables played on a 50 mV pin axis that must still meet the bound.
-     - not built: ``check:playback`` and ``command:playback``
+     - Five-point hats with flat ends, and three-axis tables played on a 50 mV pin axis that must still meet the bound. As built, the first two axes of a three-axis table are at 50 mV (0.9 MB, 2.3 s for NAND2xp5 A_Y_Bh against 1.7 MB and about 10 s with one), and the hats of the two end lines of each grid follow the end interval past it.
+     - tests ``playback-hat-*`` (the hats sum to one inside the grid, a three-point hat goes negative and a five-point hat does not), ``playback-op-1`` and ``playback-op-2``, ``playback_check-second-1`` to ``-3``; the playback check in CI with ``reports/playback.txt``
    * - 13
      - No gate tests the CSM driving a resistive load. A load builder that halves every resistance, or puts a pi network's far capacitor at the driver, passes every gate of the plan, because the Liberty and the unseen and non-ramp points use capacitor loads and the stage-delay row only reports.
      - high
@@ -307,3 +307,60 @@ The fourth round reviewed the change that runs the stack-node sweeps on one stag
      - low
      - The tests name the lattice they sample, and row 37 gives the differences on the full grid and their effect on the written tables.
      - tests ``stage-only-1`` and ``stage-only-2``
+
+The fifth round reviewed the change that adds the exponential, shoulder, RC-filtered and PWL inputs, the pi, ladder and SPEF loads, the sparse node solve, ``predict`` and the non-ramp check. Its reviewer had the requirements, the plan and the built change at commit 674e3f3, and worked cases on this machine. The sparse solve without pivoting matched a dense pivoted solve within 1.2e-10 ps on 126 arc edges, among them XOR2xp5, FAx1 and BUFx8 two-stage arcs, rc inputs with R2 up to 1 Mohm and C1 of 1e-3 fF, pi loads and one-segment ladders, and within 2.1e-13 ps on a SPEF net with two loops. On ten cases away from the check's points, a looped SPEF net and a one-segment ladder among them, the model stayed within 0.60 of the bound of ngspice. The model and the transistor decks were found to hold the same elements, units, node names and pin capacitance. Rows 48 to 56 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 48
+     - ``predict -others CON=20`` on FAx1 A_SN_Bh_CIl (pin rise, 100 ps, 1 fF on SN) printed 42.486 ps, as with no option, where the model given 20 fF on CON gives 161.567 ps and ngspice 160.192 ps. The model holds CON as the internal net that its sweeps force, and the load was looked up by that net's name.
+     - high
+     - The load of another output is looked up by the port of its model node, which the arc's stage nodes name, and ``predict`` fails on an output that the model does not hold as a node. An open output (0 fF) is accepted.
+     - test ``csm-circuit-7``
+   * - 49
+     - Transistor runs of the non-ramp check have no bound of their own. FAx1 B_SN_Al_CIh with the pin rising on the exponential edge at 280 ps into 0.9 fF took 155.8 s of CPU, with 14,763 of its 17,905 steps under 10 fs near 1.69 ns, long after the output settled, and its rc case with the pin falling took 37.7 s with the ``.nodeset`` against 0.70 s without it. Stopped at 1.6 ns the first took 3.49 s.
+     - medium
+     - Not changed. The stop time and the ``.nodeset`` stay, and ngspice bounds a run only by its own step control. The report gives the count of transistor runs, their CPU seconds in all and the three longest.
+     - ``reports/non_ramp.txt``
+   * - 50
+     - An arc listed as a miss of the non-ramp check passed the check whatever its error and under every waveform: an exponential delay of 60 ps against 40 ps passed on an arc whose row recorded an rc slew at 1.585 of the bound, and 13 of the 34 written arcs are listed.
+     - medium
+     - A row gives the case of its miss and its share of the bound, and a listed arc fails the check on a miss of another case or on a share more than 0.1 above the row's.
+     - tests ``nonramp-judge-7`` and ``nonramp-judge-8``
+   * - 51
+     - ``predict`` with an rc input of 1 ohm resistors (``rc:100:1:0.5:1``) stopped with a singular node matrix, and with 1.0000001 ohm gave 35.858 ps. The generated code wrote the conductance 1.0 as ``1``, and ``expr`` divided integers (1 / -2 = -1) in the DC elimination.
+     - low
+     - Constants of the generated code are written as doubles.
+     - tests ``integrate-number-1`` and ``nonramp-predict-8``
+   * - 52
+     - The kernel's code grows with the square of the node count: a 1,000-segment ladder took 13.2 s and 533 MB to build, 3,000 segments 120 s and 4.4 GB, and a net of a million segments ended the process.
+     - low
+     - The integrator refuses a circuit of more than 400 free nodes with a message. A 40-segment ladder costs about 0.1 s a point.
+     - test ``integrate-limits-6``
+   * - 53
+     - ``predict -input pwl:FILE`` without ``-edge`` failed, because both pin edges ran and the file holds one, and ``shoulder:SLEW:0`` was refused although the generator takes a zero hold.
+     - low
+     - A PWL input runs the edge of its file, and a zero hold is accepted.
+     - tests ``nonramp-predict-9`` and ``nonramp-predict-10``
+   * - 54
+     - ``predict`` printed figures of listed misses without a word, for example a 52.028 ps slew of MAJIxp5 C_Y_Al_Bh under ``rc:280...`` where ngspice gives 48.208 ps, as its row says.
+     - low
+     - ``predict`` prints every row of ``signoff/pending`` that names the arc.
+     - test ``nonramp-predict-11``
+   * - 55
+     - The report's 40-segment ladder cost was one integration read on a CPU clock of 10 ms ticks, 160 ms in one run and 90 ms in the next.
+     - low
+     - The median of five runs after one that compiles the kernel.
+     - ``reports/non_ramp.txt``
+   * - 56
+     - The non-ramp check makes 1,156 transistor runs (17 an arc edge on 68 arc edges), where the budget counted 704, and no report gave its cost.
+     - low
+     - The report gives the count and CPU seconds of the check's transistor runs, and ``reports/simulation_cost.txt`` the wall time of the whole ``.ci/run``.
+     - ``reports/non_ramp.txt``

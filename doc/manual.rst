@@ -173,6 +173,8 @@ Liberty                                ``build/liberty/tt/igwave_asap7_tt.lib`` 
 committed sample                       ``liberty/igwave_asap7_tt.lib``                 ``make sample``
 unseen-point figures                   ``build/study/tt/unseen_points.dict``           ``study``
 non-ramp figures                       ``build/study/tt/non_ramp.dict``                ``study``
+B-source decks                         ``build/playback/tt/CELL/ARC.sp``               ``playback`` and ``study``
+playback figures                       ``build/study/tt/playback.dict``                ``study``
 reports                                ``build/reports/tt/*.txt``, committed in        ``study`` and ``report``
                                        ``reports/`` by ``make reports``
 kit histogram                          ``build/reports/tt/kit_histogram.txt``          ``histogram``, after a
@@ -185,10 +187,21 @@ Each output pin holds its own ``function``, its ``max_capacitance`` and the timi
 
 The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen. A cell whose every arc is listed must itself be listed as absent, and the writer stops otherwise.
 
+B-source decks
+~~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel playback`` writes a deck for every written arc that ``signoff/pending`` does not list as a miss under a non-ramp input or an RC load. It holds one subcircuit, named ``CELL__ARC``, whose ports are the cell's pins in the kit's order. Its first line names the generator and the model file. The side inputs are ports with nothing inside, and a comment names the ``when`` state that the subcircuit holds. Every voltage is taken against the VSS port, and every ground capacitance goes to it.
+
+Each current table is a B-source that drives its current into its node. A two-axis table is a sum over the grid lines of its first axis of a hat of that axis times a ``pwl()`` of the second, which is bilinear interpolation, and a three-axis table adds the hat of its second axis to each term. Each inner hat is a five-point ``pwl()`` with flat zero ends, because ngspice extrapolates ``pwl()`` along its end segments and a three-point hat goes negative outside its support (design review, row 12). The hats of the two lines at each end of a grid follow the end interval past the grid, as the Tcl lookup does. Hats falling to zero at the grid's ends left a free node with neither current nor slope once the operating point's Newton steps carried it past the grid, and ngspice then met a singular matrix in every stack-node and two-stage deck (test ``playback-op-1``). The lines of a table whose currents are all zero are left out.
+
+Each pair of nodes with a coupling is one capacitor, valued by the coupling read into the earlier node of the order pin, internal node, output. Where the reading into the later node differs by more than 1 aF, a B-source adds the difference times the time derivative of the earlier node's voltage into the later node, so that every node holds the charge of the model. Valued by the later node's reading instead, BUFx8 A_Y would be left with -0.78 fF from its output to ground. A node's ground capacitance is its total less its capacitors to other nodes.
+
+Three-axis tables are written with their first two axes thinned to 50 mV, keeping each axis' last point, and the deck holds exactly that thinned model. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs on a machine with a load average near 5, where repeated CPU figures moved by about 30%. The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
+
 Checks
 ------
 
-``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point check and the non-ramp check are built, and ``make check`` runs both. The others (playback, the timed path and the stage delays of the chain) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
+``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point, non-ramp and playback checks are built, and ``make check`` runs all three. The others (the timed path and the stage delays of the chain) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
 
 Unseen-point check
 ~~~~~~~~~~~~~~~~~~
@@ -244,6 +257,13 @@ patch                          fault                                           t
 ``net_caps_at_driver``         every capacitor of a net load stamped at the    both arcs missing under a resistive load
                                driver in the model
 =============================  ==============================================  ===========================================
+
+Playback check
+~~~~~~~~~~~~~~
+
+``bin/igwave-cellmodel study -check playback`` (``make playback``, and part of ``make check``) writes the decks and plays each in ngspice against the transistor netlist under the same source and load, through the same runner. The cases of each arc and pin edge are ramps into capacitors at the first, the middle and the last of the unseen points (the first slew and load interval, the middle of both, the last of both), and the exponential edge and the pi load of the non-ramp check at its point 0. Both runs are measured by the one crossing procedure, and the bound is 5% or 2 ps, whichever is larger. A miss is listed as ``playback:CELL/ARC/CORNER`` with its case and share of the bound, read by this check alone. The check fails like the non-ramp check: on a miss by an arc that is not listed, on a listed arc that passes, on a listed arc that misses in another case or by more than 0.1 of the bound over its row, and on a run that fails. ``reports/playback.txt`` gives the deck sizes and the CPU seconds of a deck run and of a transistor run per arc kind, the worst error per arc class and the verdict of every arc.
+
+The tests ``playback_check-second-1`` to ``playback_check-second-3`` play a single-stage, a stack-node and a two-stage deck against the Tcl integration of the model it holds, at a 40 ps ramp, and require 0.5 ps. A deck with its table's axes swapped fails that comparison (``playback_check-swapped-1``).
 
 Simulation cost
 ~~~~~~~~~~~~~~~

@@ -172,6 +172,25 @@ test integrate-limits-1 {the default limits are 20,000 steps, 20 Newton iteratio
         [dict get $igwave::integrate::limits extensions]
 } -result {20000 20 12}
 
+test integrate-limits-6 {the integrator takes circuits of up to 400 free nodes and stamps one of 400, not one of 401} -body {
+    set results {}
+    foreach count {400 401} {
+        set nodes {}
+        set caps {}
+        set res {}
+        set previous in
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend nodes n$k
+            lappend caps [list n$k 0 1e-15]
+            lappend res [list $previous n$k 1000.0]
+            set previous n$k
+        }
+        set circuit [dict create nodes $nodes source in caps $caps res $res currents {}]
+        lappend results [catch {llength [lindex [igwave::integrate::stamp $circuit] 1]} message] $message
+    }
+    set results
+} -result {0 400 1 {circuit of 401 free nodes is past the 400 the integrator takes}}
+
 test integrate-limits-2 {a run fails at one step under the count it takes and passes at that count} -body {
     set circuit [integrate_test::decay_circuit 10000 1e-14]
     set steps [dict get [igwave::integrate::run $circuit [integrate_test::step_source]] steps]
@@ -439,6 +458,11 @@ test integrate-reuse-1 {a run across many table intervals follows a Runge-Kutta 
 # nodes, so its steps take the general solve. After the source has stepped
 # to 0.7 V its nodes follow dV/dt = (G V + Gs 0.7) / C, integrated here by
 # fourth-order Runge-Kutta at a 0.05 ps step.
+
+test integrate-number-1 {constants are written as doubles, so a whole number never makes expr divide integers} -body {
+    list [igwave::integrate::Number 1.0] [igwave::integrate::Number -2000.0] [igwave::integrate::Number -0.0] \
+        [igwave::integrate::Number 0.025] [expr [igwave::integrate::Number 1.0] / [igwave::integrate::Number -2.0]]
+} -result {1.0 -2000.0 -0.0 0.025000000000000001 -0.5}
 
 test integrate-ladder-1 {a four-node ladder follows a Runge-Kutta reference of its linear equations within 0.5 mV at the far end} -body {
     set circuit [dict create nodes {n1 n2 n3 n4} source pin \

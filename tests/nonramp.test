@@ -104,7 +104,8 @@ test nonramp-judge-1 {an unlisted miss fails and a pass does not} -body {
 
 test nonramp-judge-2 {a listed miss passes the check under its own key only} -body {
     set records [list [nonramp_test::record C A_Y exponential 30.0 33.0] [nonramp_test::record C A_Y pi 30.0 33.0]]
-    set judgement [igwave::nonramp::judge C {{C A_Y}} $records {non_ramp {C {A_Y 1}}}]
+    set row "misses: csm exponential delay of output fall at 40 ps and 2 fF, 33.0 ps against ngspice 30.0 ps (+3.000 ps, 1.500 of the bound)"
+    set judgement [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp [dict create C [dict create A_Y $row]]]]
     list [nonramp_test::verdicts $judgement] [lmap failure [dict get $judgement failures] {lrange $failure 0 6}]
 } -result {{C/A_Y/non_ramp {miss, listed} C/A_Y/rc_load miss} {{C A_Y misses the rc_load check and}}}
 
@@ -125,6 +126,25 @@ test nonramp-judge-6 {a listed arc of a cell not checked is left alone} -body {
     set records [list [nonramp_test::record C A_Y exponential 30.0 30.5] [nonramp_test::record C A_Y pi 30.0 30.5]]
     dict get [igwave::nonramp::judge C {{C A_Y}} $records {non_ramp {D {A_Y 1}}}] failures
 } -result {}
+
+test nonramp-judge-7 {a listed miss of its row's case within 0.1 of its share passes the check, just past it fails} -body {
+    set row "misses the non-ramp check: csm rc slew of output rise at 280 ps and 0.54 fF, 63.0 ps against ngspice 59.8 ps (+3.2 ps, 1.200 of the bound), in make check"
+    lmap csm {32.598 32.602} {
+        set records [list [nonramp_test::record C A_Y rc 30.0 $csm] [nonramp_test::record C A_Y pi 30.0 30.5]]
+        llength [dict get [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp [dict create C [dict create A_Y $row]]]] failures]
+    }
+} -result {0 1}
+
+test nonramp-judge-8 {a listed arc that misses by a case its row does not name fails, and so does a row without its case and share} -body {
+    set row "misses the non-ramp check: csm rc slew of output rise at 280 ps and 0.54 fF, 63.0 ps against ngspice 59.8 ps (+3.2 ps, 1.200 of the bound), in make check"
+    set records [list [nonramp_test::record C A_Y rc 30.0 32.2] [nonramp_test::record C A_Y shoulder 30.0 32.1] \
+        [nonramp_test::record C A_Y pi 30.0 30.5]]
+    set other [dict get [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp [dict create C [dict create A_Y $row]]]] failures]
+    set bare [dict get [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp {C {A_Y {misses somewhere}}}]] failures]
+    list [string match "C A_Y misses past its row non_ramp:C/A_Y: shoulder delay *, where the row lists a miss of the rc case" \
+            [lindex $other 0]] \
+        [string match "*the row does not give the case and the share of the bound of its miss" [lindex $bare 0]]
+} -result {1 1}
 
 test nonramp-judge-5 {figures of an arc outside the check fail} -body {
     igwave::nonramp::judge C {{C A_Y}} [list [nonramp_test::record D A_Y exponential 30.0 30.5]] {}
@@ -274,6 +294,9 @@ namespace eval nonramp_test {
         variable kit
         set folder [igwave::characterize::cell_folder $build tt $cell]
         if {![file exists [file join $folder cell.dict]]} {
+            variable netlist
+            file mkdir $folder
+            file copy -force $netlist [file join $folder $cell.sp]
             igwave::csm::save [model] [file join $folder A_Y_Bh.csm]
             igwave::write_file [file join $folder cell.dict] [dict create \
                 reference [igwave::kit::reference_liberty $kit $cell] \
@@ -358,6 +381,32 @@ test nonramp-predict-6 {predict without -load, with an unknown input kind or for
         list $status [llength [split $output \n]] [lindex [split $output :] 1]
     }
 } -result {{1 1 { predict needs -load}} {1 1 { input square}} {1 1 { NAND2xp5_ASAP7_75t_R has no arc B_Y_Ah at tt (arcs}} {1 1 { ramp}} {1 1 { ladder}} {1 1 { -others names Y, which is not another output of NAND2xp5_ASAP7_75t_R}}}
+
+test nonramp-predict-8 {an rc input of 1 ohm resistors solves as one of 1.0000001 ohm} -body {
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -edge rise -input rc:100:1:0.5:1 -load c:2] status whole
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -edge rise -input rc:100:1.0000001:0.5:1 -load c:2] \
+        status near
+    list $status [expr {abs([nonramp_test::printed $whole delay] - [nonramp_test::printed $near delay]) < 0.01}]
+} -result {0 1}
+
+test nonramp-predict-9 {a PWL input without -edge runs the edge of its file} -body {
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -input pwl:[file join $nonramp_test::scratch ramp_fall.pwl] \
+        -load c:2] status output
+    list $status [llength [split $output \n]] [string match "NAND2xp5_ASAP7_75t_R A_Y_Bh pin fall output rise:*" $output]
+} -result {0 1 1}
+
+test nonramp-predict-10 {a shoulder held for no time is the ramp} -body {
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -edge rise -input shoulder:40:0 -load c:2] status shoulder
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -edge rise -input ramp:40 -load c:2] status ramp
+    list $status [expr {$shoulder eq $ramp}]
+} -result {0 1}
+
+test nonramp-predict-11 {an arc the list names is printed with its row} -body {
+    set pending [nonramp_test::write pending "non_ramp:NAND2xp5_ASAP7_75t_R/A_Y_Bh/tt misses by 1.2 of the bound\narc:NAND2xp5_ASAP7_75t_R/B_Y_Ah/tt other arc\n"]
+    lassign [nonramp_test::predict NAND2xp5_ASAP7_75t_R A_Y_Bh -edge rise -input ramp:40 -load c:2 -pending $pending] \
+        status output
+    list $status [lrange [split $output \n] 1 end]
+} -match glob -result {0 {{listed in *pending: non_ramp:NAND2xp5_ASAP7_75t_R/A_Y_Bh/tt misses by 1.2 of the bound}}}
 
 test nonramp-predict-7 {an option of predict given to another command fails} -body {
     set status [catch {exec tclsh $nonramp_test::command study -input ramp:40 2>@1} output]

@@ -68,15 +68,15 @@ test pending-own-1 {non_ramp and rc_load rows are read each by its own check, an
     set file [write_file own "arc:C/A_Y/tt table misses\nnon_ramp:C/B_Y/tt exponential misses\nrc_load:C/A_Y/tt pi misses\nnon_ramp:D/A_Y/ss other corner\nrc_load:D/B_Y/tt spef misses\n"]
     list [igwave::pending::own_misses $file non_ramp tt] [igwave::pending::own_misses $file rc_load tt] \
         [igwave::pending::left_out $file tt]
-} -result {{C {B_Y 1}} {C {A_Y 1} D {B_Y 1}} {arcs {C {A_Y 1}} cells {}}}
+} -result {{C {B_Y {exponential misses}}} {C {A_Y {pi misses}} D {B_Y {spef misses}}} {arcs {C {A_Y 1}} cells {}}}
 
 test pending-own-2 {an own-check row of another shape fails} -body {
     igwave::pending::own_misses [write_file own_shape "rc_load:C/A_Y misses\n"] non_ramp tt
 } -returnCodes error -match glob -result {*row rc_load:C/A_Y is not rc_load:CELL/ARC/CORNER}
 
 test pending-own-3 {an unknown own check fails} -body {
-    igwave::pending::own_misses [write_file own_empty "arc:C/A_Y/tt e 3 ps\n"] playback tt
-} -returnCodes error -result {own check playback is not one of non_ramp, rc_load}
+    igwave::pending::own_misses [write_file own_empty "arc:C/A_Y/tt e 3 ps\n"] timing tt
+} -returnCodes error -result {own check timing is not one of non_ramp, rc_load, playback}
 
 test pending-own-4 {a list with no own-check row lists no arc} -body {
     igwave::pending::own_misses [write_file own_none "arc:C/A_Y/tt e 3 ps\n"] rc_load tt

@@ -691,8 +691,9 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
 # of a waveform and its network: kind ideal drives the pin, kind rc drives
 # net source through r1, c1 to ground and r2 into the pin, with extra farads
 # at the pin where given. The load is a dict of igwave::load. The wrdata
-# columns are v(pin), v(out) and, with an rc network, v(source).
-proc igwave::extract::stimulus_run {context arc pin_edge input load name dest} {
+# columns are v(pin), v(out) and, with an rc network, v(source). A context
+# whose netlist is a playback deck names its subcircuit.
+proc igwave::extract::stimulus_run {context arc pin_edge input load name dest {subcircuit {}}} {
     variable settings
     set pin [dict get $arc related]
     set out [dict get $arc output]
@@ -742,7 +743,7 @@ proc igwave::extract::stimulus_run {context arc pin_edge input load name dest} {
     }
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge $name"]
     dict set fields sources [join $sources \n]
-    dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
+    dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran $subcircuit]
     dict set fields load [join $loads \n]
     dict set fields step $step
     dict set fields stop [format %.12g $stop]

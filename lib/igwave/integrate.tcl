@@ -11,6 +11,7 @@ namespace eval igwave::integrate {
         newton_tolerance 1e-7
         first_step 5e-14
         kernel_cache 64
+        nodes 400
     }
 }
 
@@ -76,9 +77,16 @@ proc igwave::integrate::solve {matrix vector} {
 # stamp the constant capacitance and conductance matrices of the free nodes,
 # and their columns for the source node
 proc igwave::integrate::stamp {circuit} {
+    variable limits
     set nodes [dict get $circuit nodes]
     set source [dict get $circuit source]
     set size [llength $nodes]
+
+    # the kernel's code grows with the square of the node count: 1,000
+    # ladder segments took 13 s and 533 MB to build, 3,000 took 4.4 GB
+    if {$size > [dict get $limits nodes]} {
+        error "circuit of $size free nodes is past the [dict get $limits nodes] the integrator takes"
+    }
     set index [dict create]
     set position 0
     foreach node $nodes {
@@ -468,9 +476,15 @@ proc igwave::integrate::Range {count} {
     return $values
 }
 
-# a constant written back exactly
+# A constant written back exactly, as a double. A whole number written as
+# an integer made expr divide integers: an rc input of 1 ohm resistors put
+# 1 / -2 = -1 into the DC elimination and a zero pivot after it.
 proc igwave::integrate::Number {value} {
-    return [format %.17g $value]
+    set text [format %.17g $value]
+    if {[string is integer -strict $text]} {
+        append text .0
+    }
+    return $text
 }
 
 proc igwave::integrate::Check_axis {grid} {

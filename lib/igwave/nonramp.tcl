@@ -17,6 +17,9 @@ namespace eval igwave::nonramp {
         spef_resistance 2.0
         ladder_segments 40
     }
+    # growth of a listed miss past the share its row gives that still counts
+    # as the same miss
+    variable listed_growth 0.1
     # cases the check judges, by the key of their listed misses
     variable judged {
         exponential non_ramp shoulder non_ramp rc non_ramp pi rc_load spef rc_load
@@ -211,20 +214,23 @@ proc igwave::nonramp::worst {records {kind {}} {class {}}} {
 # Verdict of each arc under each own check against its listed misses.
 # Failures are the misses of unlisted arcs, the listed arcs that miss
 # nowhere, and listed arcs of the cells checked that the check did not run.
-proc igwave::nonramp::judge {cells arcs records listed} {
+proc igwave::nonramp::judge {cells arcs records listed {checks {non_ramp rc_load}} {kinds {}}} {
     variable judged
+    if {$kinds eq ""} {
+        set kinds $judged
+    }
     set by_arc {}
     foreach record $records {
         set key [list [dict get $record cell] [dict get $record arc]]
         if {$key ni $arcs} {
             error "figures of [join $key { }], which is not an arc of the check"
         }
-        set check [dict get $judged [dict get $record kind]]
+        set check [dict get $kinds [dict get $record kind]]
         dict lappend by_arc [list {*}$key $check] $record
     }
     set verdicts {}
     set failures {}
-    foreach check {non_ramp rc_load} {
+    foreach check $checks {
         set check_listed [expr {[dict exists $listed $check] ? [dict get $listed $check] : {}}]
         dict for {cell ids} $check_listed {
             if {$cell ni $cells} continue
@@ -242,13 +248,19 @@ proc igwave::nonramp::judge {cells arcs records listed} {
                 dict set verdicts [list $cell $id $check] [dict create verdict "no figures"]
                 continue
             }
-            set worst [worst [dict get $by_arc [list $cell $id $check]]]
+            set arc_records [dict get $by_arc [list $cell $id $check]]
+            set worst [worst $arc_records]
             set miss [expr {[dict get $worst share] > 1.0}]
             if {$miss && !$is_listed} {
                 set verdict miss
                 lappend failures "$cell $id misses the $check check and is not listed: [describe $worst]"
             } elseif {$miss} {
                 set verdict "miss, listed"
+                set beyond [beyond_listed $arc_records [dict get $check_listed $cell $id]]
+                if {$beyond ne ""} {
+                    set verdict "miss beyond its row"
+                    lappend failures "$cell $id misses past its row $check:$cell/$id: $beyond"
+                }
             } elseif {$is_listed} {
                 set verdict "passes, listed"
                 lappend failures "$cell $id is listed as $check:$cell/$id but passes: [describe $worst]"
@@ -259,6 +271,28 @@ proc igwave::nonramp::judge {cells arcs records listed} {
         }
     }
     return [dict create verdicts $verdicts failures $failures]
+}
+
+# The miss of a listed arc that its row does not cover, or empty. A row
+# names the case kind of its miss and its share of the bound; a miss of
+# another kind, or a share more than listed_growth over the row's, is not
+# covered.
+proc igwave::nonramp::beyond_listed {records reason} {
+    variable listed_growth
+    if {![regexp {(?:csm|deck) ([a-z_]+) .*\(([-+][0-9.]+) ps, ([0-9.]+) of the bound\)} $reason -> kind change share]} {
+        return "the row does not give the case and the share of the bound of its miss"
+    }
+    foreach record $records {
+        set record_worst [worst [list $record]]
+        if {[dict get $record_worst share] <= 1.0} continue
+        if {[dict get $record kind] ne $kind} {
+            return "[describe $record_worst], where the row lists a miss of the $kind case"
+        }
+        if {[dict get $record_worst share] > $share + $listed_growth} {
+            return "[describe $record_worst], where the row lists $share of the bound"
+        }
+    }
+    return ""
 }
 
 proc igwave::nonramp::describe {worst} {
@@ -402,6 +436,10 @@ proc igwave::nonramp::check {cells args} {
     set results [igwave::spice::run [runs $jobs $dest] -jobs $jobs_count -root $root \
         -spiceinit [dict get $kit spiceinit] -label non_ramp]
     set measured [measured $jobs $results $dest]
+    set run_cpu {}
+    dict for {name result} $results {
+        dict set run_cpu $name [dict get $result cpu]
+    }
 
     # ramps at the pin slews of the rc runs
     set references {}
@@ -416,6 +454,9 @@ proc igwave::nonramp::check {cells args} {
     }
     set results [igwave::spice::run [runs $references $dest] -jobs $jobs_count -root $root \
         -spiceinit [dict get $kit spiceinit] -label non_ramp_reference]
+    dict for {name result} $results {
+        dict set run_cpu $name [dict get $result cpu]
+    }
     set measured [dict merge $measured {}]
     dict for {key figures} [measured $references $results $dest] {
         dict for {name values} $figures {
@@ -452,7 +493,7 @@ proc igwave::nonramp::check {cells args} {
     set made "bin/igwave-cellmodel study on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
         [llength $records] cases of [llength $arcs] written arcs of [llength $cells] cells, from $liberty\
         and the models beside it"
-    set text [report $records $measured $shifts $judgement $listed $ladder $corner $made]
+    set text [report $records $measured $shifts $judgement $listed $ladder $corner $made $run_cpu]
     set file [igwave::write_file [file join $build reports $corner non_ramp.txt] $text]
     igwave::write_file [file join $build study $corner non_ramp.dict] \
         [dict create records $records shifts $shifts verdicts [dict get $judgement verdicts]]
@@ -471,9 +512,19 @@ proc igwave::nonramp::ladder_cost {jobs} {
         set farads [igwave::load::total $pi]
         set count [dict get $settings ladder_segments]
         set case [dict replace [dict get $job case] load [igwave::load::ladder $count $ohms $farads]]
-        set figures [model_figures [dict get $job model] $case [dict get $job pin_edge] [dict get $job thresholds]]
+
+        # the first run compiles the kernel; the median of the next five is
+        # the cost, since the CPU clock ticks every 10 ms
+        set times {}
+        for {set run 0} {$run < 6} {incr run} {
+            set figures [model_figures [dict get $job model] $case [dict get $job pin_edge] [dict get $job thresholds]]
+            if {$run > 0} {
+                lappend times [dict get $figures cpu]
+            }
+        }
+        set cpu [lindex [lsort -real $times] 2]
         return [dict create cell [dict get $job cell] arc [dict get $job id] pin_edge [dict get $job pin_edge] \
-            segments $count ohms $ohms farads $farads cpu [dict get $figures cpu] nodes [dict get $figures nodes] \
+            segments $count ohms $ohms farads $farads cpu $cpu nodes [dict get $figures nodes] \
             delay [dict get $figures delay]]
     }
     error "no pi case to time a ladder on"
@@ -491,7 +542,7 @@ proc igwave::nonramp::spread {values} {
     return [list [tcl::mathfunc::min {*}$values] [expr {$sum / [llength $values]}] [tcl::mathfunc::max {*}$values]]
 }
 
-proc igwave::nonramp::report {records measured shifts judgement listed ladder corner made} {
+proc igwave::nonramp::report {records measured shifts judgement listed ladder corner made {run_cpu {}}} {
     variable settings
     set lines {}
     lappend lines "Non-ramp and RC-load check at $corner"
@@ -650,25 +701,53 @@ proc igwave::nonramp::report {records measured shifts judgement listed ladder co
     }
     lappend lines [format "%-34s %6d %8d %10.1f" "ladder of [dict get $ladder segments] segments" 1 \
         [dict get $ladder nodes] [expr {1e3 * [dict get $ladder cpu]}]]
-    lappend lines [format "(the ladder on %s %s pin %s, %g ohm and %g fF in total)" [dict get $ladder cell] \
-        [dict get $ladder arc] [dict get $ladder pin_edge] [dict get $ladder ohms] [expr {[dict get $ladder farads] * 1e15}]]
+    lappend lines [format "(the ladder on %s %s pin %s, %g ohm and %g fF in total, the median of five runs)" \
+        [dict get $ladder cell] [dict get $ladder arc] [dict get $ladder pin_edge] [dict get $ladder ohms] \
+        [expr {[dict get $ladder farads] * 1e15}]]
     lappend lines ""
 
-    lappend lines "Arcs"
-    lappend lines ""
-    lappend lines [format "%-24s %-20s %-9s %-14s %s" cell arc check verdict "worst comparison"]
+    # transistor runs
+    if {[dict size $run_cpu]} {
+        set total 0.0
+        set untimed 0
+        set timed {}
+        dict for {name cpu} $run_cpu {
+            if {$cpu eq ""} {
+                incr untimed
+                continue
+            }
+            set total [expr {$total + $cpu}]
+            lappend timed [list $name $cpu]
+        }
+        lappend lines [format "Transistor runs: %d, %.1f CPU s in all, %d untimed; the longest:" \
+            [dict size $run_cpu] $total $untimed]
+        foreach pair [lrange [lsort -real -decreasing -index 1 $timed] 0 2] {
+            lappend lines [format "  %-72s %8.2f s" {*}$pair]
+        }
+        lappend lines ""
+    }
+
+    lappend lines {*}[verdict_lines $judgement check {apply {key {lindex $key 2}}} igwave::nonramp::describe]
+    return [join $lines \n]
+}
+
+# The table of verdicts, keyed {cell arc check}, with a third column of
+# the heading given and the values column returns for a key, then the
+# failures or the line that there are none
+proc igwave::nonramp::verdict_lines {judgement heading column describe} {
+    set lines [list Arcs ""]
+    lappend lines [format "%-24s %-20s %-10s %-14s %s" cell arc $heading verdict "worst comparison"]
     dict for {key verdict} [dict get $judgement verdicts] {
-        lassign $key cell id check
-        set text [expr {[dict exists $verdict worst] ? [describe [dict get $verdict worst]] : ""}]
-        lappend lines [format "%-24s %-20s %-9s %-14s %s" $cell $id $check [dict get $verdict verdict] $text]
+        lassign $key cell id
+        set text [expr {[dict exists $verdict worst] ? [{*}$describe [dict get $verdict worst]] : ""}]
+        lappend lines [format "%-24s %-20s %-10s %-14s %s" $cell $id [{*}$column $key] [dict get $verdict verdict] $text]
     }
     lappend lines ""
     if {[llength [dict get $judgement failures]]} {
-        lappend lines "Failures"
-        lappend lines ""
+        lappend lines Failures ""
         lappend lines {*}[dict get $judgement failures]
     } else {
         lappend lines "No arc misses unless listed, and no listed arc passes."
     }
-    return [join $lines \n]
+    return $lines
 }

@@ -6,7 +6,7 @@ namespace eval igwave::pending {
     }
     variable unbuilt "not built yet:"
     # own checks whose misses are listed per arc
-    variable own_checks {non_ramp rc_load}
+    variable own_checks {non_ramp rc_load playback}
 }
 
 # rows of the list as {key reason}; a row without a reason is an error
@@ -43,8 +43,9 @@ proc igwave::pending::left_out {file corner} {
 }
 
 # Arcs whose model misses an own check of the corner, by the check's key
-# (non_ramp or rc_load): cell -> arc -> 1. The Liberty writer does not read
-# these rows, so an arc whose tables pass stays in the library.
+# (non_ramp, rc_load or playback): cell -> arc -> reason. The Liberty writer
+# does not read these rows, so an arc whose tables pass stays in the
+# library.
 proc igwave::pending::own_misses {file check corner} {
     variable own_checks
     if {$check ni $own_checks} {
@@ -58,7 +59,7 @@ proc igwave::pending::own_misses {file check corner} {
             error "$file: row $key is not $prefix:CELL/ARC/CORNER"
         }
         if {$prefix eq $check && $row_corner eq $corner} {
-            dict set arcs $cell $id 1
+            dict set arcs $cell $id [lindex $row 1]
         }
     }
     return $arcs

@@ -1,14 +1,15 @@
 namespace eval igwave::predict {}
 
-# positive numbers of a spec's fields, scaled to SI units
-proc igwave::predict::Numbers {spec fields units} {
+# numbers of a spec's fields, scaled to SI units: positive, or zero as
+# well where zero is given
+proc igwave::predict::Numbers {spec fields units {zero 0}} {
     if {[llength $fields] != [llength $units]} {
         error "[list $spec] needs [llength $units] values after its kind, got [llength $fields]"
     }
     set values {}
     foreach field $fields unit $units {
-        if {![string is double -strict $field] || $field <= 0} {
-            error "[list $spec]: [list $field] is not a positive number"
+        if {![string is double -strict $field] || $field < 0 || ($field == 0 && !$zero)} {
+            error "[list $spec]: [list $field] is not a [expr {$zero ? "positive number or zero" : "positive number"}]"
         }
         lappend values [expr {$field * $unit}]
     }
@@ -30,7 +31,8 @@ proc igwave::predict::input {spec pin_edge thresholds vdd} {
             return [dict create waveform $waveform network {kind ideal}]
         }
         shoulder {
-            lassign [Numbers $spec $values {1e-12 1e-12}] slew hold
+            lassign [Numbers $spec [lrange $values 0 0] {1e-12}] slew
+            lassign [Numbers $spec [lrange $values 1 end] {1e-12} 1] hold
             set waveform [igwave::waveform::edge shoulder $pin_edge $slew $thresholds $vdd $hold]
             return [dict create waveform $waveform network {kind ideal}]
         }
@@ -104,7 +106,7 @@ proc igwave::predict::others {spec} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $item -> port value]} {
             error "[list $item] is not PORT=FF"
         }
-        lassign [Numbers $item [list $value] {1e-15}] farads
+        lassign [Numbers $item [list $value] {1e-15} 1] farads
         dict set others $port $farads
     }
     return $others
@@ -112,18 +114,22 @@ proc igwave::predict::others {spec} {
 
 # Prediction of one arc of a characterized cell: one line per pin edge with
 # delay and slew in ps, and with an rc input the source-referenced delay
-# and the pin's slew. With -wave FILE the output of the one edge -edge names
-# is written as time and volts.
+# and the pin's slew, then any row of the list that names the arc. A PWL
+# input runs the edge of its file. With -wave FILE the output of the one
+# edge -edge names is written as time and volts.
 proc igwave::predict::run {cell id args} {
     set options [dict merge {-kit asap7 -corner tt -build build -liberty {} -input {} -load {} -edge {}
-        -wave {} -others {}} $args]
+        -wave {} -others {} -pending signoff/pending} $args]
     foreach key {-input -load} {
         if {[dict get $options $key] eq ""} {
             error "predict needs $key"
         }
     }
     set edges [dict get $options -edge]
-    if {$edges eq ""} {
+    if {$edges eq "" && [string match pwl:* [dict get $options -input]]} {
+        set waveform [igwave::waveform::read_pwl [string range [dict get $options -input] 4 end]]
+        set edges [expr {[dict get $waveform to] > [dict get $waveform from] ? "rise" : "fall"}]
+    } elseif {$edges eq ""} {
         set edges {rise fall}
     } elseif {$edges ni {rise fall}} {
         error "-edge is rise or fall, got [list $edges]"
@@ -132,20 +138,13 @@ proc igwave::predict::run {cell id args} {
         error "-wave needs -edge"
     }
     set corner [dict get $options -corner]
-    set folder [igwave::characterize::cell_folder [dict get $options -build] $corner $cell]
-    set file [file join $folder cell.dict]
-    if {![file exists $file]} {
-        error "$cell has no characterization at $corner ($file is missing)"
-    }
-    set channel [open $file r]
-    set stored [read $channel]
-    close $channel
+    set kit [igwave::kit::open [dict get $options -kit] $corner]
+    set stored [igwave::study::cell $kit [dict get $options -build] $cell]
     set thresholds [igwave::header::read [dict get $stored reference]]
-    set model_file [file join $folder $id.csm]
-    if {![file exists $model_file]} {
-        error "$cell has no arc $id at $corner (arcs: [join [lmap arc [dict get $stored cell arcs] {dict get $arc id}] {, }])"
+    if {![dict exists $stored models $id]} {
+        error "$cell has no arc $id at $corner (arcs: [join [dict keys [dict get $stored models]] {, }])"
     }
-    set model [igwave::csm::load $model_file]
+    set model [dict get $stored models $id]
     set vdd [dict get $model vdd]
 
     set pins {}
@@ -195,6 +194,13 @@ proc igwave::predict::run {cell id args} {
                 lappend rows [format "%.9e %.9e" $time $volts]
             }
             igwave::write_file [dict get $options -wave] [join $rows \n]
+        }
+    }
+    foreach row [igwave::pending::read [dict get $options -pending]] {
+        lassign $row key reason
+        if {[regexp {^[a-z_]+:([^/]+)/([^/]+)/([^/]+)$} $key -> row_cell row_id row_corner]
+                && $row_cell eq $cell && $row_id eq $id && $row_corner eq $corner} {
+            lappend lines "listed in [dict get $options -pending]: $key $reason"
         }
     }
     return [join $lines \n]

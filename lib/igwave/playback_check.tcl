@@ -1,0 +1,263 @@
+namespace eval igwave::playback_check {
+    # Three-axis tables are played on their first two axes thinned to this
+    # step. At 25 mV the NAND2xp5 A_Y_Bh deck is 3.4 MB and plays a 300 ps
+    # transient in about 35 s, with the first axis alone at 50 mV 1.7 MB and
+    # about 10 s, and with two axes at 50 mV 0.9 MB and 2.3 s, against
+    # 0.05 s for its transistor netlist.
+    variable thin_step 0.05
+    # the points of the unseen-point set played: first, middle and last
+    variable unseen_indices {0 4 8}
+    # Coupling capacitors valued by the reading into the earlier node, since
+    # by the later one the output of BUFx8 A_Y is left a ground capacitance
+    # of -0.78 fF. The hats of the end lines follow the end interval past the
+    # grid as the Tcl lookup does, since hats with flat zero ends left a free
+    # node with no current and no slope once the operating point's Newton
+    # steps carried it past the grid, and ngspice then found a singular
+    # matrix in every stack-node and two-stage deck.
+    variable deck_options {-plain earlier -ends linear}
+    variable kinds {ramp playback exponential playback pi playback}
+}
+
+proc igwave::playback_check::deck_file {build corner cell id} {
+    return [file join $build playback $corner $cell $id.sp]
+}
+
+# the model a deck holds: three-axis tables on thinned first two axes
+proc igwave::playback_check::played_model {model} {
+    variable thin_step
+    dict for {role table} [dict get $model tables] {
+        if {[llength [dict get $table axes]] == 3} {
+            return [igwave::playback::thin $model $thin_step 2]
+        }
+    }
+    return $model
+}
+
+# the kind of an arc's model: single-stage, stack node or two-stage
+proc igwave::playback_check::arc_kind {model} {
+    set roles [dict keys [dict get $model nodes]]
+    if {"x" in $roles} {
+        return stack
+    }
+    if {"n" in $roles} {
+        return two-stage
+    }
+    return single
+}
+
+# Decks of every written arc of the cells, less those listed as misses of
+# the model under non-ramp inputs or RC loads. Returns cell -> arc -> file.
+proc igwave::playback_check::write_decks {cells args} {
+    variable deck_options
+    set options [dict merge [list -kit asap7 -corner tt -build build -pending signoff/pending] $args]
+    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+    set corner [dict get $options -corner]
+    set build [dict get $options -build]
+    set leave [igwave::pending::left_out [dict get $options -pending] $corner]
+    set skipped {}
+    foreach check {non_ramp rc_load} {
+        set skipped [dict merge $skipped [igwave::pending::own_misses [dict get $options -pending] $check $corner]]
+    }
+    set written {}
+    foreach cell $cells {
+        set cell_data [igwave::study::cell $kit $build $cell]
+        set ports [dict get $cell_data context ports]
+        foreach arc [igwave::nonramp::written_arcs $cell_data $leave] {
+            set id [dict get $arc id]
+            if {[dict exists $skipped $cell $id]} continue
+            set source [file join [dict get $cell_data folder] $id.csm]
+            set model [played_model [dict get $cell_data models $id]]
+            set file [deck_file $build $corner $cell $id]
+            igwave::write_file $file [igwave::playback::deck $model $ports -source $source {*}$deck_options]
+            dict set written $cell $id $file
+        }
+    }
+    return $written
+}
+
+# the cases of an arc and pin edge: ramps into capacitors at the first,
+# middle and last unseen points, the exponential edge and the pi load of
+# the non-ramp check at its point 0
+proc igwave::playback_check::cases {model arc pin_edge thresholds} {
+    variable unseen_indices
+    set vdd [dict get $model vdd]
+    set unseen [igwave::study::points [dict get $arc slews] [dict get $arc loads]]
+    set cases {}
+    foreach index $unseen_indices {
+        lassign [lindex $unseen $index] slew load_ff
+        lappend cases [dict create name ramp_$index kind ramp point $index slew $slew load_ff $load_ff \
+            input [igwave::nonramp::ramp_input $pin_edge [expr {$slew * 1e-12}] $thresholds $vdd] \
+            load [igwave::load::capacitor [expr {$load_ff * 1e-15}]]]
+    }
+    lassign [lindex [igwave::nonramp::arc_points $arc] 0] slew load_ff
+    set seconds [expr {$slew * 1e-12}]
+    lappend cases \
+        [dict create name exponential_0 kind exponential point 0 slew $slew load_ff $load_ff \
+            input [dict create waveform [igwave::waveform::edge exponential $pin_edge $seconds $thresholds $vdd] \
+                network {kind ideal}] \
+            load [igwave::load::capacitor [expr {$load_ff * 1e-15}]]] \
+        [dict create name pi_0 kind pi point 0 slew $slew load_ff $load_ff \
+            input [igwave::nonramp::ramp_input $pin_edge $seconds $thresholds $vdd] \
+            load [igwave::nonramp::pi_load $load_ff]]
+    return $cases
+}
+
+# the playback check of a list of cells at one corner
+proc igwave::playback_check::check {cells args} {
+    variable kinds
+    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending \
+        -liberty {}] $args]
+    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+    set corner [dict get $options -corner]
+    set build [dict get $options -build]
+    set jobs_count [igwave::spice::job_count [dict get $options -jobs]]
+    set pending [dict get $options -pending]
+    set leave [igwave::pending::left_out $pending $corner]
+    set listed [dict create playback [igwave::pending::own_misses $pending playback $corner]]
+    set skipped {}
+    foreach check {non_ramp rc_load} {
+        set skipped [dict merge $skipped [igwave::pending::own_misses $pending $check $corner]]
+    }
+    set decks [write_decks $cells -kit [dict get $options -kit] -corner $corner -build $build -pending $pending]
+    set dest [file join $build study $corner playback]
+    file delete -force $dest
+
+    # a transistor run and a deck run of every case
+    set jobs {}
+    set runs {}
+    set arcs {}
+    set sizes {}
+    foreach cell $cells {
+        set cell_data [igwave::study::cell $kit $build $cell]
+        set thresholds [igwave::header::read [dict get $cell_data reference]]
+        set context [dict get $cell_data context]
+        foreach arc [igwave::nonramp::written_arcs $cell_data $leave] {
+            set id [dict get $arc id]
+            if {[dict exists $skipped $cell $id]} continue
+            set model [dict get $cell_data models $id]
+            set file [dict get $decks $cell $id]
+            lappend arcs [list $cell $id]
+            dict set sizes [list $cell $id] [dict create kind [arc_kind $model] bytes [file size $file]]
+            set deck_context [dict replace $context netlist $file]
+            set subcircuit [igwave::playback::subcircuit_name $model]
+            foreach pin_edge {rise fall} {
+                foreach case [cases $model $arc $pin_edge $thresholds] {
+                    set name [dict get $case name]
+                    set folder [file join $dest $cell $id $pin_edge $name]
+                    set input [dict get $case input]
+                    set load [dict get $case load]
+                    lappend runs \
+                        [igwave::extract::stimulus_run $context [dict get $model arc] $pin_edge $input $load \
+                            playback_${cell}_${id}_${pin_edge}_${name}_transistor [file join $folder transistor]] \
+                        [igwave::extract::stimulus_run $deck_context [dict get $model arc] $pin_edge $input $load \
+                            playback_${cell}_${id}_${pin_edge}_${name}_deck [file join $folder deck] $subcircuit]
+                    lappend jobs [dict create cell $cell id $id pin_edge $pin_edge case $case model $model \
+                        thresholds $thresholds folder $folder]
+                }
+            }
+        }
+    }
+    if {![llength $arcs]} {
+        error "no written arc to play"
+    }
+    set results [igwave::spice::run $runs -jobs $jobs_count -root [file join $build run] \
+        -spiceinit [dict get $kit spiceinit] -label playback]
+
+    # both runs measured by the one crossing procedure
+    set records {}
+    foreach job $jobs {
+        dict with job {
+            set name [dict get $case name]
+            set where "$cell $id pin $pin_edge $name at [dict get $case slew] ps and [dict get $case load_ff] fF"
+            set figures {}
+            foreach side {transistor deck} {
+                set result [dict get $results playback_${cell}_${id}_${pin_edge}_${name}_$side]
+                if {![dict get $result ok]} {
+                    error "$where: $side run failed: [dict get $result reason]"
+                }
+                if {[catch {igwave::nonramp::transistor_figures [file join $folder $side tran.txt] $case \
+                        [dict get $model vdd] $pin_edge [igwave::csm::out_edge $model $pin_edge] $thresholds} measured]} {
+                    error "$where: $side run not measured: $measured"
+                }
+                dict set figures $side $measured
+                dict set figures ${side}_cpu [dict get $result cpu]
+            }
+            lappend records [dict create cell $cell arc $id pin_edge $pin_edge \
+                edge [igwave::csm::out_edge $model $pin_edge] kind [dict get $case kind] name $name \
+                point [dict get $case point] slew [dict get $case slew] load_ff [dict get $case load_ff] \
+                spice [dict get $figures transistor] csm [dict get $figures deck] \
+                spice_cpu [dict get $figures transistor_cpu] deck_cpu [dict get $figures deck_cpu]]
+        }
+    }
+
+    set judgement [igwave::nonramp::judge $cells $arcs $records $listed playback $kinds]
+    set made "bin/igwave-cellmodel study -check playback on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
+        [llength $records] cases of [llength $arcs] arcs of [llength $cells] cells, from the models of $build"
+    set text [report $records $sizes $judgement $corner $made]
+    set file [igwave::write_file [file join $build reports $corner playback.txt] $text]
+    igwave::write_file [file join $build study $corner playback.dict] \
+        [dict create records $records sizes $sizes verdicts [dict get $judgement verdicts]]
+    return [dict create report $file failures [dict get $judgement failures] records [llength $records]]
+}
+
+proc igwave::playback_check::report {records sizes judgement corner made} {
+    set lines {}
+    lappend lines "Playback check at $corner"
+    lappend lines ""
+    lappend lines "Made by $made."
+    lappend lines "Each arc's B-source deck and the transistor netlist are played in ngspice under the same source"
+    lappend lines "and load, and both are measured by the one crossing procedure. The cases are ramps into"
+    lappend lines "capacitors at the first, middle and last unseen points, and the exponential edge and the pi"
+    lappend lines "load of the non-ramp check at its point 0. The bound is 5% or 2 ps, the larger; share is the"
+    lappend lines "error over the bound. Three-axis tables are played with their first two axes at 50 mV."
+    lappend lines ""
+
+    lappend lines "Deck size and CPU of a run per arc kind"
+    lappend lines ""
+    lappend lines [format "%-10s %5s %10s %10s %12s %12s" kind arcs "KB least" "KB most" "deck s mean" "netlist s"]
+    foreach kind {single stack two-stage} {
+        set bytes {}
+        set ids {}
+        dict for {key size} $sizes {
+            if {[dict get $size kind] eq $kind} {
+                lappend bytes [dict get $size bytes]
+                lappend ids $key
+            }
+        }
+        if {![llength $bytes]} {
+            lappend lines [format "%-10s %5d  none" $kind 0]
+            continue
+        }
+        set deck_cpu {}
+        set spice_cpu {}
+        foreach record $records {
+            if {[list [dict get $record cell] [dict get $record arc]] in $ids} {
+                lappend deck_cpu [dict get $record deck_cpu]
+                lappend spice_cpu [dict get $record spice_cpu]
+            }
+        }
+        lappend lines [format "%-10s %5d %10.1f %10.1f %12.3f %12.3f" $kind [llength $bytes] \
+            [expr {[tcl::mathfunc::min {*}$bytes] / 1024.0}] [expr {[tcl::mathfunc::max {*}$bytes] / 1024.0}] \
+            [lindex [igwave::nonramp::spread $deck_cpu] 1] [lindex [igwave::nonramp::spread $spice_cpu] 1]]
+    }
+    lappend lines ""
+
+    lappend lines "Worst error per arc class"
+    lappend lines ""
+    foreach class {cell_rise cell_fall rise_transition fall_transition} {
+        set worst [igwave::nonramp::worst $records {} $class]
+        lappend lines [format "%-16s %s" $class [expr {$worst eq "" ? "none" : "[dict get $worst cell] [dict get $worst arc] [describe $worst]"}]]
+    }
+    lappend lines ""
+    lappend lines {*}[igwave::nonramp::verdict_lines $judgement kind \
+        [list apply {{sizes key} {dict get $sizes [lrange $key 0 1] kind}} $sizes] igwave::playback_check::describe]
+    return [join $lines \n]
+}
+
+proc igwave::playback_check::describe {worst} {
+    set figure [string map {_ " "} [dict get $worst figure]]
+    return [format "%s %s of output %s at %g ps and %g fF, deck %.3f ps against ngspice %.3f ps (%+.3f ps, %.3f of the bound)" \
+        [dict get $worst kind] $figure [dict get $worst edge] [dict get $worst slew] [dict get $worst load_ff] \
+        [dict get $worst csm [dict get $worst figure]] [dict get $worst reference] [dict get $worst error] \
+        [dict get $worst share]]
+}
