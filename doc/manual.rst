@@ -241,9 +241,9 @@ Point 0 is the midpoint of the middle interval of both axes of the arc's written
 
 The check also runs the transistor netlist under references that show whether each case can tell a model that ignores it. The exponential and the shoulder are run against a ramp of the same slew, the rc input against a ramp of the slew that its pin showed in the transistor run, and the pi and SPEF loads against their total capacitance at the output. The rc case at point 0 is run again with 30% more capacitance at the pin, added in the model and as a capacitor in the deck. R1 and R2 are chosen so that this change moves the source-referenced delay past the bound. ``reports/non_ramp.txt`` gives how many cases each reference moved past the bound with the largest move, every RC load that stays within the bound of its lumped load, and the pin-capacitance shifts in ngspice and in the model.
 
-A miss of the model is listed as ``non_ramp:CELL/ARC/CORNER`` (exponential, shoulder and rc inputs) or ``rc_load:CELL/ARC/CORNER`` (pi and SPEF loads). These rows are read by this check alone and later by the B-source writer. The Liberty writer does not read them, so an arc whose tables pass stays in the library (row 17). The check fails on a miss by an arc that is not listed under its key, on a listed arc that passes, on a listed arc that is not a written arc, and on a transistor run that fails or cannot be measured. The network's nodes in the rc transistor decks are set to the source's starting level with ``.nodeset``, because gmin stepping alone failed the first operating point of FAx1 CI_SN_Al_Bh with 0.37 fF added at the pin.
+A miss of the model is listed as ``non_ramp:CELL/ARC/CORNER`` (exponential, shoulder and rc inputs) or ``rc_load:CELL/ARC/CORNER`` (pi and SPEF loads). These rows are read by this check alone and later by the B-source writer. The Liberty writer does not read them, so an arc whose tables pass stays in the library (row 17). A row gives the case of its miss and its share of the bound, as ``csm rc slew ... (+3.253 ps, 1.087 of the bound)``. The check fails on a miss by an arc that is not listed under its key, on a listed arc that passes, on a listed arc that misses in a case of another kind or by more than 0.1 of the bound over its row's share, on a listed arc that is not a written arc, and on a transistor run that fails or cannot be measured. The network's nodes in the rc transistor decks are set to the source's starting level with ``.nodeset``, because gmin stepping alone failed the first operating point of FAx1 CI_SN_Al_Bh with 0.37 fF added at the pin.
 
-The report also gives the worst comparison per case and per arc class, the CPU milliseconds of a model point by load, and one integration of the first arc's pi load as a 40-segment ladder.
+The report also gives the worst comparison per case and per arc class, the CPU milliseconds of a model point by load, the median of five integrations of the first arc's pi load as a 40-segment ladder, and the count and CPU seconds of the check's transistor runs with the three longest. Those runs have no bound of their own beyond ngspice's step control: with the pin rising on the exponential edge at 280 ps into 0.9 fF, FAx1 B_SN_Al_CIh took 155.8 s, most of its steps under 10 fs long after its output had settled (design review, row 49). The integrator takes circuits of up to 400 free nodes, because the code of its kernel grows with the square of the node count.
 
 The tests ``gate-nonramp-*`` apply three patches of ``tests/faults`` to a copy of the project with NAND2xp5 and INVx1 characterized, and run the check on NAND2xp5 there.
 
@@ -261,7 +261,7 @@ patch                          fault                                           t
 Playback check
 ~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel study -check playback`` (``make playback``, and part of ``make check``) writes the decks and plays each in ngspice against the transistor netlist under the same source and load, through the same runner. The cases of each arc and pin edge are ramps into capacitors at the first, the middle and the last of the unseen points (the first slew and load interval, the middle of both, the last of both), and the exponential edge and the pi load of the non-ramp check at its point 0. Both runs are measured by the one crossing procedure, and the bound is 5% or 2 ps, whichever is larger. A miss is listed as ``playback:CELL/ARC/CORNER`` with its case and share of the bound, read by this check alone. The check fails like the non-ramp check: on a miss by an arc that is not listed, on a listed arc that passes, on a listed arc that misses in another case or by more than 0.1 of the bound over its row, and on a run that fails. ``reports/playback.txt`` gives the deck sizes and the CPU seconds of a deck run and of a transistor run per arc kind, the worst error per arc class and the verdict of every arc.
+``bin/igwave-cellmodel study -check playback`` (``make playback``, and part of ``make check``) writes the decks and plays each in ngspice against the transistor netlist under the same source and load, through the same runner. The cases of each arc and pin edge are ramps into capacitors at the first, the middle and the last of the unseen points (the first slew and load interval, the middle of both, the last of both), and the exponential edge and the pi load of the non-ramp check at its point 0. Both runs are measured by the one crossing procedure, and the bound is 5% or 2 ps, whichever is larger. A miss is listed as ``playback:CELL/ARC/CORNER`` with its case and share of the bound, read by this check alone. The check fails like the non-ramp check: on a miss by an arc that is not listed, on a listed arc that passes, on a listed arc that misses in another case or by more than 0.1 of the bound over its row, and on every arc whose deck ngspice rejects, with the log line (test ``playback_check-rejected-1``). A transistor run that fails stops the check. ``reports/playback.txt`` gives the deck sizes and the CPU seconds of a deck run and of a transistor run per arc kind, the worst error per arc class and the verdict of every arc.
 
 The tests ``playback_check-second-1`` to ``playback_check-second-3`` play a single-stage, a stack-node and a two-stage deck against the Tcl integration of the model it holds, at a 40 ps ramp, and require 0.5 ps. A deck with its table's axes swapped fails that comparison (``playback_check-swapped-1``).
 

@@ -155,4 +155,26 @@ test playback_check-cli-1 {playback of a cell never characterized fails with one
     list $status [llength [split [string trim [regsub {\n?child process exited abnormally$} $output {}]] \n]]
 } -result {1 1}
 
+test playback_check-rejected-1 {a deck that ngspice rejects fails its arc with the log line, and the other arc is judged} -body {
+    rename igwave::playback::deck igwave::playback::written_deck
+    proc igwave::playback::deck {model ports args} {
+        set text [igwave::playback::written_deck $model $ports {*}$args]
+        if {[dict get $model arc id] eq "B_Y_Ah"} {
+            set text [string map [list ".ends" "bbroken Y VSS I=nosuchfunction(v(Y,VSS))\n.ends"] $text]
+        }
+        return $text
+    }
+    try {
+        set pending [igwave::write_file [file join $playback_check_test::scratch pending_empty] "# nothing listed"]
+        set outcome [igwave::playback_check::check NAND2xp5_ASAP7_75t_R -build $playback_check_test::build \
+            -pending $pending -jobs 2]
+    } finally {
+        rename igwave::playback::deck {}
+        rename igwave::playback::written_deck igwave::playback::deck
+    }
+    set failures [dict get $outcome failures]
+    list [llength [lsearch -all -glob $failures "NAND2xp5_ASAP7_75t_R B_Y_Ah * deck run failed: *"]] \
+        [llength [lsearch -all -glob $failures "*A_Y_Bh*"]]
+} -result {10 0}
+
 cleanupTests

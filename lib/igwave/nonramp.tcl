@@ -386,7 +386,6 @@ proc igwave::nonramp::measured {jobs results dest} {
 # the non-ramp and RC-load check of a list of cells at one corner
 proc igwave::nonramp::check {cells args} {
     variable judged
-    variable settings
     set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending \
         -liberty {}] $args]
     set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
@@ -457,7 +456,6 @@ proc igwave::nonramp::check {cells args} {
     dict for {name result} $results {
         dict set run_cpu $name [dict get $result cpu]
     }
-    set measured [dict merge $measured {}]
     dict for {key figures} [measured $references $results $dest] {
         dict for {name values} $figures {
             dict set measured $key $name $values

@@ -163,8 +163,10 @@ proc igwave::playback_check::check {cells args} {
     set results [igwave::spice::run $runs -jobs $jobs_count -root [file join $build run] \
         -spiceinit [dict get $kit spiceinit] -label playback]
 
-    # both runs measured by the one crossing procedure
+    # Both runs measured by the one crossing procedure. A deck that ngspice
+    # rejects fails its arc, and a transistor run that fails stops the check.
     set records {}
+    set rejected {}
     foreach job $jobs {
         dict with job {
             set name [dict get $case name]
@@ -173,7 +175,11 @@ proc igwave::playback_check::check {cells args} {
             foreach side {transistor deck} {
                 set result [dict get $results playback_${cell}_${id}_${pin_edge}_${name}_$side]
                 if {![dict get $result ok]} {
-                    error "$where: $side run failed: [dict get $result reason]"
+                    if {$side eq "transistor"} {
+                        error "$where: transistor run failed: [dict get $result reason]"
+                    }
+                    dict lappend rejected [list $cell $id] "$where: deck run failed: [dict get $result reason]"
+                    break
                 }
                 if {[catch {igwave::nonramp::transistor_figures [file join $folder $side tran.txt] $case \
                         [dict get $model vdd] $pin_edge [igwave::csm::out_edge $model $pin_edge] $thresholds} measured]} {
@@ -182,6 +188,7 @@ proc igwave::playback_check::check {cells args} {
                 dict set figures $side $measured
                 dict set figures ${side}_cpu [dict get $result cpu]
             }
+            if {![dict exists $figures deck]} continue
             lappend records [dict create cell $cell arc $id pin_edge $pin_edge \
                 edge [igwave::csm::out_edge $model $pin_edge] kind [dict get $case kind] name $name \
                 point [dict get $case point] slew [dict get $case slew] load_ff [dict get $case load_ff] \
@@ -191,6 +198,10 @@ proc igwave::playback_check::check {cells args} {
     }
 
     set judgement [igwave::nonramp::judge $cells $arcs $records $listed playback $kinds]
+    dict for {key messages} $rejected {
+        dict set judgement verdicts [list {*}$key playback] [dict create verdict "deck rejected"]
+        dict lappend judgement failures {*}$messages
+    }
     set made "bin/igwave-cellmodel study -check playback on [clock format [clock seconds] -format %Y-%m-%d -gmt 1],\
         [llength $records] cases of [llength $arcs] arcs of [llength $cells] cells, from the models of $build"
     set text [report $records $sizes $judgement $corner $made]
@@ -236,8 +247,13 @@ proc igwave::playback_check::report {records sizes judgement corner made} {
                 lappend spice_cpu [dict get $record spice_cpu]
             }
         }
-        lappend lines [format "%-10s %5d %10.1f %10.1f %12.3f %12.3f" $kind [llength $bytes] \
-            [expr {[tcl::mathfunc::min {*}$bytes] / 1024.0}] [expr {[tcl::mathfunc::max {*}$bytes] / 1024.0}] \
+        set least [expr {[tcl::mathfunc::min {*}$bytes] / 1024.0}]
+        set most [expr {[tcl::mathfunc::max {*}$bytes] / 1024.0}]
+        if {![llength $deck_cpu]} {
+            lappend lines [format "%-10s %5d %10.1f %10.1f  no deck played" $kind [llength $bytes] $least $most]
+            continue
+        }
+        lappend lines [format "%-10s %5d %10.1f %10.1f %12.3f %12.3f" $kind [llength $bytes] $least $most \
             [lindex [igwave::nonramp::spread $deck_cpu] 1] [lindex [igwave::nonramp::spread $spice_cpu] 1]]
     }
     lappend lines ""
