@@ -125,6 +125,12 @@ test playback_check-decks-1 {decks are written for the written arcs less the non
         [file exists [dict get $written NAND2xp5_ASAP7_75t_R B_Y_Ah]]
 } -result {NAND2xp5_ASAP7_75t_R B_Y_Ah 1}
 
+test playback_check-misses-1 {misses of one cell under both keys are all left out of playback} -body {
+    set pending [igwave::write_file [file join $playback_check_test::scratch pending_both] \
+        "non_ramp:C/A_Y/tt rc misses\nrc_load:C/B_Y/tt pi misses\nnon_ramp:D/A_Y/tt rc misses\nplayback:C/Z_Y/tt deck misses\n"]
+    igwave::playback_check::model_misses $pending tt
+} -result {C {A_Y {rc misses} B_Y {pi misses}} D {A_Y {rc misses}}}
+
 test playback_check-decks-2 {the first line of a deck names the generator and its model file} -body {
     set written [igwave::playback_check::write_decks NAND2xp5_ASAP7_75t_R -build $playback_check_test::build \
         -pending [file join $playback_check_test::scratch pending]]

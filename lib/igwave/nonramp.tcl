@@ -386,20 +386,8 @@ proc igwave::nonramp::measured {jobs results dest} {
 # the non-ramp and RC-load check of a list of cells at one corner
 proc igwave::nonramp::check {cells args} {
     variable judged
-    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending \
-        -liberty {}] $args]
-    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
-    set corner [dict get $options -corner]
-    set build [dict get $options -build]
-    set jobs_count [igwave::spice::job_count [dict get $options -jobs]]
-    set liberty [dict get $options -liberty]
-    if {$liberty eq ""} {
-        set liberty [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
-    }
-    if {![file exists $liberty]} {
-        error "library $liberty is missing"
-    }
-    set leave [igwave::pending::left_out [dict get $options -pending] $corner]
+    set setup [igwave::study::setup $args]
+    dict with setup {}
     set listed [dict create]
     foreach check {non_ramp rc_load} {
         dict set listed $check [igwave::pending::own_misses [dict get $options -pending] $check $corner]
@@ -432,7 +420,7 @@ proc igwave::nonramp::check {cells args} {
         error "no written arc to check in $liberty"
     }
     set root [file join $build run]
-    set results [igwave::spice::run [runs $jobs $dest] -jobs $jobs_count -root $root \
+    set results [igwave::spice::run [runs $jobs $dest] -jobs $job_count -root $root \
         -spiceinit [dict get $kit spiceinit] -label non_ramp]
     set measured [measured $jobs $results $dest]
     set run_cpu {}
@@ -451,7 +439,7 @@ proc igwave::nonramp::check {cells args} {
             }
         }
     }
-    set results [igwave::spice::run [runs $references $dest] -jobs $jobs_count -root $root \
+    set results [igwave::spice::run [runs $references $dest] -jobs $job_count -root $root \
         -spiceinit [dict get $kit spiceinit] -label non_ramp_reference]
     dict for {name result} $results {
         dict set run_cpu $name [dict get $result cpu]

@@ -45,19 +45,27 @@ proc igwave::playback_check::arc_kind {model} {
     return single
 }
 
+# arcs listed as misses of the model under a non-ramp input or an RC load,
+# which playback leaves out
+proc igwave::playback_check::model_misses {pending corner} {
+    set misses {}
+    foreach check {non_ramp rc_load} {
+        dict for {cell arcs} [igwave::pending::own_misses $pending $check $corner] {
+            dict for {id reason} $arcs {
+                dict set misses $cell $id $reason
+            }
+        }
+    }
+    return $misses
+}
+
 # Decks of every written arc of the cells, less those listed as misses of
 # the model under non-ramp inputs or RC loads. Returns cell -> arc -> file.
 proc igwave::playback_check::write_decks {cells args} {
     variable deck_options
-    set options [dict merge [list -kit asap7 -corner tt -build build -pending signoff/pending] $args]
-    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
-    set corner [dict get $options -corner]
-    set build [dict get $options -build]
-    set leave [igwave::pending::left_out [dict get $options -pending] $corner]
-    set skipped {}
-    foreach check {non_ramp rc_load} {
-        set skipped [dict merge $skipped [igwave::pending::own_misses [dict get $options -pending] $check $corner]]
-    }
+    set setup [igwave::study::setup $args {} 0]
+    dict with setup {}
+    set skipped [model_misses [dict get $options -pending] $corner]
     set written {}
     foreach cell $cells {
         set cell_data [igwave::study::cell $kit $build $cell]
@@ -105,19 +113,11 @@ proc igwave::playback_check::cases {model arc pin_edge thresholds} {
 # the playback check of a list of cells at one corner
 proc igwave::playback_check::check {cells args} {
     variable kinds
-    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending \
-        -liberty {}] $args]
-    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
-    set corner [dict get $options -corner]
-    set build [dict get $options -build]
-    set jobs_count [igwave::spice::job_count [dict get $options -jobs]]
+    set setup [igwave::study::setup $args {} 0]
+    dict with setup {}
     set pending [dict get $options -pending]
-    set leave [igwave::pending::left_out $pending $corner]
     set listed [dict create playback [igwave::pending::own_misses $pending playback $corner]]
-    set skipped {}
-    foreach check {non_ramp rc_load} {
-        set skipped [dict merge $skipped [igwave::pending::own_misses $pending $check $corner]]
-    }
+    set skipped [model_misses $pending $corner]
     set decks [write_decks $cells -kit [dict get $options -kit] -corner $corner -build $build -pending $pending]
     set dest [file join $build study $corner playback]
     file delete -force $dest
@@ -160,7 +160,7 @@ proc igwave::playback_check::check {cells args} {
     if {![llength $arcs]} {
         error "no written arc to play"
     }
-    set results [igwave::spice::run $runs -jobs $jobs_count -root [file join $build run] \
+    set results [igwave::spice::run $runs -jobs $job_count -root [file join $build run] \
         -spiceinit [dict get $kit spiceinit] -label playback]
 
     # Both runs measured by the one crossing procedure. A deck that ngspice

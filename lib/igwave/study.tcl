@@ -381,22 +381,36 @@ proc igwave::study::report {records judged listed corner made} {
     return [join $lines \n]
 }
 
-# the unseen-point check of a list of cells at one corner
-proc igwave::study::unseen {cells args} {
-    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending -liberty {} \
-        -added [file join $igwave::root tests cases unseen_points_added.txt]] $args]
-    set kit [igwave::kit::open [dict get $options -kit] [dict get $options -corner]]
+# The options of a check with the defaults of every check and any of its
+# own, and what they name: the kit opened, corner, build folder, job count,
+# the arcs and cells the list leaves out and, where the check reads it, the
+# written library, which must exist.
+proc igwave::study::setup {arguments {defaults {}} {library 1}} {
+    set options [dict merge [list -kit asap7 -corner tt -build build -jobs 0 -pending signoff/pending \
+        -liberty {} {*}$defaults] $arguments]
     set corner [dict get $options -corner]
     set build [dict get $options -build]
-    set jobs [igwave::spice::job_count [dict get $options -jobs]]
-    set liberty [dict get $options -liberty]
-    if {$liberty eq ""} {
-        set liberty [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
+    set setup [dict create options $options corner $corner build $build \
+        kit [igwave::kit::open [dict get $options -kit] $corner] \
+        job_count [igwave::spice::job_count [dict get $options -jobs]]]
+    if {$library} {
+        set liberty [dict get $options -liberty]
+        if {$liberty eq ""} {
+            set liberty [file join $build liberty $corner igwave_[dict get $options -kit]_$corner.lib]
+        }
+        if {![file exists $liberty]} {
+            error "library $liberty is missing"
+        }
+        dict set setup liberty $liberty
     }
-    if {![file exists $liberty]} {
-        error "library $liberty is missing"
-    }
-    set leave [igwave::pending::left_out [dict get $options -pending] $corner]
+    dict set setup leave [igwave::pending::left_out [dict get $options -pending] $corner]
+    return $setup
+}
+
+# the unseen-point check of a list of cells at one corner
+proc igwave::study::unseen {cells args} {
+    set setup [setup $args [list -added [file join $igwave::root tests cases unseen_points_added.txt]]]
+    dict with setup {}
     set listed [dict get $leave arcs]
     set dest [file join $build study $corner unseen]
     file delete -force $dest
@@ -430,7 +444,7 @@ proc igwave::study::unseen {cells args} {
         lappend runs {*}[runs $cell_data $thresholds $dest $added]
         dict set studied $cell $cell_data
     }
-    set results [igwave::spice::run $runs -jobs $jobs -root [file join $build run] \
+    set results [igwave::spice::run $runs -jobs $job_count -root [file join $build run] \
         -spiceinit [dict get $kit spiceinit] -label unseen]
 
     set records {}
