@@ -117,23 +117,22 @@ proc igwave::playback_check::check {cells args} {
     dict with setup {}
     set pending [dict get $options -pending]
     set listed [dict create playback [igwave::pending::own_misses $pending playback $corner]]
-    set skipped [model_misses $pending $corner]
     set decks [write_decks $cells -kit [dict get $options -kit] -corner $corner -build $build -pending $pending]
     set dest [file join $build study $corner playback]
     file delete -force $dest
 
-    # a transistor run and a deck run of every case
+    # a transistor run and a deck run of every case of every arc with a deck
     set jobs {}
     set runs {}
     set arcs {}
     set sizes {}
-    foreach cell $cells {
+    dict for {cell files} $decks {
         set cell_data [igwave::study::cell $kit $build $cell]
         set thresholds [igwave::header::read [dict get $cell_data reference]]
         set context [dict get $cell_data context]
-        foreach arc [igwave::nonramp::written_arcs $cell_data $leave] {
+        foreach arc [dict get $cell_data cell arcs] {
             set id [dict get $arc id]
-            if {[dict exists $skipped $cell $id]} continue
+            if {![dict exists $files $id]} continue
             set model [dict get $cell_data models $id]
             set file [dict get $decks $cell $id]
             lappend arcs [list $cell $id]
