@@ -119,7 +119,7 @@ The integrator solves the node equations of the arc model with its input source 
 
 V holds the internal node or node x, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
 
-The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form. Above that only the entries that can be non-zero are kept (a charge constant, a conductance or a table slope, and every diagonal), and the system is solved by straight-line LU elimination without pivoting in a minimum-degree order computed once for the kernel, so that the nodes of a ladder or a tree-shaped net are eliminated before the cell's nodes with no fill. A zero pivot stops the run. The DC solutions use the same generated solve. A NAND2xp5 A_Y_Bh point with a 40-segment ladder load takes about 160 ms of CPU, against 14 to 22 ms with a capacitor, a pi load or a SPEF net (``reports/non_ramp.txt``); with the dense list solve the same ladder took about a second. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
+The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form. Above that only the entries that can be non-zero are kept (a charge constant, a conductance or a table slope, and every diagonal), and the system is solved by straight-line LU elimination without pivoting in a minimum-degree order computed once for the kernel, so that the nodes of a ladder or a tree-shaped net are eliminated before the cell's nodes with no fill. A zero pivot stops the run. The DC solutions use the same generated solve. In the ``.ci/run`` of a46e143 a NAND2xp5 A_Y_Bh point with a 40-segment ladder load took 90 ms of CPU, against 13 to 22 ms with a capacitor, a pi load or a SPEF net (``reports/non_ramp.txt``). With the dense list solve a 40-segment ladder on a NAND2-like table took 0.86 to 1.5 s a point, in a scratch timing run made while the sparse solve was written. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
 
 ``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. Each arc is one process that loads both libraries into child interpreters and integrates a slew row at a time, the two integrators taking turns to go first, so that both see the same load on the machine. It makes three passes, each with fresh interpreters, and reads its CPU seconds from ``/proc`` around each row, so that process start and model loading stay out of the figure. It reports the CPU milliseconds a point of each integrator over the passes, the least and the greatest speed-up of the passes, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. Run as one process an integrator at a time, on a machine loaded by other work, the speed-up of XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78 over six runs (design review, row 46). The benchmark gates nothing, and its figures are in ``reports/bench.txt``.
 
@@ -196,7 +196,7 @@ Each current table is a B-source that drives its current into its node. A two-ax
 
 Each pair of nodes with a coupling is one capacitor, valued by the coupling read into the earlier node of the order pin, internal node, output. Where the reading into the later node differs by more than 1 aF, a B-source adds the difference times the time derivative of the earlier node's voltage into the later node, so that every node holds the charge of the model. Valued by the later node's reading instead, BUFx8 A_Y would be left with -0.78 fF from its output to ground. A node's ground capacitance is its total less its capacitors to other nodes.
 
-Three-axis tables are written with their first two axes thinned to 50 mV, keeping each axis' last point, and the deck holds exactly that thinned model. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs on a machine with a load average near 5, where repeated CPU figures moved by about 30%. The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
+Three-axis tables are written with their first two axes thinned to 50 mV, keeping each axis' last point, and the deck holds exactly that thinned model. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs of a scratch timing script made while the deck writer was built, one ngspice run at a time on a machine with a load average near 5, where repeated CPU figures moved by about 30%. In the ``.ci/run`` of a46e143 a stack-node deck run took 5.4 s on average (``reports/playback.txt``). The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
 
 Checks
 ------
