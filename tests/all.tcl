@@ -22,6 +22,11 @@ set passed $::tcltest::numTests(Passed)
 set failed [expr {$::tcltest::numTests(Failed) + $file_errors}]
 cleanupTests 1
 
+# each run has its own scratch folder under build/test, kept when a test fails
+if {!$failed} {
+    file delete -force [file join [file dirname [::tcltest::testsDirectory]] build test [pid]]
+}
+
 puts "$passed passed, $failed failed"
 flush stdout
 exit [expr {$failed > 0 || $passed == 0}]

@@ -3,7 +3,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 namespace eval arcs_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $project tests cases]
-    variable scratch [file join $project build test arcs]
+    variable scratch [file join $project build test [pid] arcs]
     file delete -force $scratch
     file mkdir $scratch
     variable kit [igwave::kit::open]

@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval bench_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test bench]
+    variable scratch [file join $project build test [pid] bench]
     file delete -force $scratch
     file mkdir $scratch
     variable liberty [file join $project liberty igwave_asap7_tt.lib]

@@ -47,12 +47,12 @@ test cli-6 {an option without its value fails} -body {
 } -result {1 {igwave-cellmodel: option -corner needs a value}}
 
 test cli-7 {liberty of a cell never characterized fails naming it} -body {
-    lassign [run_command liberty -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    lassign [run_command liberty -build [file join [file dirname $::command] .. build test [pid] cli-empty] INVx1_ASAP7_75t_R] code lines output
     list $code $lines [string match "*INVx1_ASAP7_75t_R has no characterization at tt*" $output]
 } -result {1 1 1}
 
 test cli-8 {a garbled list of what is not met stops characterize before any run} -body {
-    set folder [file join [file dirname $::command] .. build test cli]
+    set folder [file join [file dirname $::command] .. build test [pid] cli]
     file mkdir $folder
     set list [file join $folder garbled_pending]
     set channel [open $list w]
@@ -63,13 +63,29 @@ test cli-8 {a garbled list of what is not met stops characterize before any run}
 } -result {1 1 1}
 
 test cli-9 {study without a written library fails with one line} -body {
-    lassign [run_command study -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    lassign [run_command study -build [file join [file dirname $::command] .. build test [pid] cli-empty] INVx1_ASAP7_75t_R] code lines output
     list $code $lines [string match "*library *igwave_asap7_tt.lib is missing" $output]
 } -result {1 1 1}
 
 test cli-10 {report of a cell never characterized fails naming it} -body {
-    lassign [run_command report -build [file join [file dirname $::command] .. build test cli-empty] INVx1_ASAP7_75t_R] code lines output
+    lassign [run_command report -build [file join [file dirname $::command] .. build test [pid] cli-empty] INVx1_ASAP7_75t_R] code lines output
     list $code $lines [string match "*INVx1_ASAP7_75t_R has no characterization at tt*" $output]
 } -result {1 1 1}
+
+test cli-11 {counts in the command's lines take the singular for one and the plural otherwise} -body {
+    list [igwave::counted 1 arc] [igwave::counted 2 arc] [igwave::counted 0 failure] [igwave::counted 1 {failed arc}] \
+        [igwave::counted 3 {failed arc}]
+} -result {{1 arc} {2 arcs} {0 failures} {1 failed arc} {3 failed arcs}}
+
+test cli-12 {a pending list of one row says so in the singular} -body {
+    set folder [file join [file dirname $::command] .. build test [pid] cli]
+    file mkdir $folder
+    set list [file join $folder one_row_pending]
+    set channel [open $list w]
+    puts $channel "check:mapping  not built yet"
+    close $channel
+    lassign [run_command pending -pending $list] code lines output
+    list $code [lindex [split $output \n] end]
+} -result {0 {1 row}}
 
 cleanupTests

@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval cost_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test cost]
+    variable scratch [file join $project build test [pid] cost]
     file delete -force $scratch
     file mkdir $scratch
     variable kit_slews {5 10 20 40 80 160 320}
@@ -36,20 +36,72 @@ namespace eval cost_test {
         return $cost
     }
 
-    # a child tclsh that spins for a fixed count, about half a second of CPU,
-    # and writes the user and system time that the kernel counts for itself
-    variable spinner {
-        set x 0.0
-        for {set i 0} {$i < 400000} {incr i} {
-            set x [expr {$x + sin($x)}]
+    # A child tclsh that spins in chunks of a fixed count until the kernel
+    # has counted half a second of CPU for it, whatever the processor's
+    # speed, and writes that count and the chunks it took. A bound of 1000
+    # chunks ends a child whose count never moves.
+    proc spinner {count ticks} {
+        string map [list @COUNT@ $count @TICKS@ $ticks] {
+            proc ticks {} {
+                set channel [open /proc/self/stat r]
+                set fields [split [lindex [split [read $channel] )] 1]]
+                close $channel
+                expr {[lindex $fields 12] + [lindex $fields 13]}
+            }
+            set x 0.0
+            set chunks 0
+            while {[ticks] < 0.5 * @TICKS@ && $chunks < 1000} {
+                for {set i 0} {$i < @COUNT@} {incr i} {
+                    set x [expr {$x + sin($x)}]
+                }
+                incr chunks
+            }
+            set channel [open own.txt w]
+            puts $channel "[expr {[ticks] / double(@TICKS@)}] $chunks"
+            close $channel
         }
-        set channel [open /proc/self/stat r]
-        set fields [split [lindex [split [read $channel] )] 1]]
+    }
+
+    # one spin run through the runner of the library given, in a child tclsh:
+    # the run's verdict, the runner's CPU seconds and the child's own count
+    proc spin {name library count} {
+        variable scratch
+        set folder [file join $scratch $name]
+        file mkdir $folder
+        set ticks [exec getconf CLK_TCK]
+        set driver [file join $folder driver.tcl]
+        set channel [open $driver w]
+        puts $channel [list lappend auto_path $library]
+        puts $channel {package require igwave}
+        puts $channel [list set run [dict create name spin program tclsh deck [spinner $count $ticks] \
+            outputs {own.txt 2} dest [file join $folder spin]]]
+        puts $channel [list set root [file join $folder run]]
+        puts $channel {set result [dict get [igwave::spice::run [list $run] -jobs 1 -root $root \
+            -spiceinit {{set num_threads=1}} -label cost] spin]}
+        puts $channel {puts [list [dict get $result ok] [dict get $result cpu]]}
         close $channel
-        set ticks [expr {[lindex $fields 12] + [lindex $fields 13]}]
-        set channel [open own.txt w]
-        puts $channel "[expr {$ticks / 100.0}] 1"
-        close $channel
+        lassign [exec tclsh $driver 2> [file join $folder driver.log]] ok cpu
+        lassign [lindex [igwave::spice::read_vectors [file join $folder spin own.txt] 2] 0] own chunks
+        list $ok $cpu $own $chunks
+    }
+
+    # the verdict, whether the child reached its half second, and whether
+    # the runner's reading is within a quarter of the child's own count
+    proc agreement {figures} {
+        lassign $figures ok cpu own chunks
+        list $ok [expr {$own >= 0.5}] [expr {abs($cpu - $own) < 0.25 * $own}]
+    }
+
+    # a copy of the package with a patch of tests/faults applied
+    proc patched_library {name patch} {
+        variable project
+        variable scratch
+        set folder [file join $scratch $name]
+        file delete -force $folder
+        file mkdir $folder
+        file copy [file join $project lib] $folder
+        exec patch -s -p1 -d $folder -i [file join $project tests faults $patch]
+        file join $folder lib
     }
 }
 
@@ -233,14 +285,20 @@ test cost-refinement-1 {the grid report lists added points and none where nothin
 # CPU time of a run against the child's own count
 
 test cost-cpu-1 {the runner's CPU seconds of a run agree with the kernel's count in the child} -body {
-    set run [dict create name spin program tclsh deck $cost_test::spinner outputs {own.txt 2} \
-        dest [file join $cost_test::scratch spin]]
-    set result [dict get [igwave::spice::run [list $run] -jobs 1 -root [file join $cost_test::scratch run] \
-        -spiceinit {{set num_threads=1}} -label cost] spin]
-    set own [lindex [igwave::spice::read_vectors [file join $cost_test::scratch spin own.txt] 2] 0 0]
-    set cpu [dict get $result cpu]
-    list [dict get $result ok] [expr {$own > 0.3}] [expr {abs($cpu - $own) < 0.25 * $own}]
+    cost_test::agreement [cost_test::spin default [file join $cost_test::project lib] 100000]
 } -result {1 1 1}
+
+test cost-cpu-2 {the agreement holds with a quarter and four times the spin's count, as on a processor four times faster or slower} -body {
+    set library [file join $cost_test::project lib]
+    set short [cost_test::spin quarter $library 25000]
+    set long [cost_test::spin fourfold $library 400000]
+    list [cost_test::agreement $short] [cost_test::agreement $long] [expr {[lindex $short 3] > [lindex $long 3]}]
+} -result {{1 1 1} {1 1 1} 1}
+
+test cost-cpu-3 {a runner whose CPU reading is halved fails the agreement} -body {
+    set library [cost_test::patched_library halved runner_halved_cpu.patch]
+    cost_test::agreement [cost_test::spin halved $library 100000]
+} -result {1 1 0}
 
 namespace delete cost_test
 cleanupTests

@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval faults_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test faults]
+    variable scratch [file join $project build test [pid] faults]
     file delete -force $scratch
     file mkdir $scratch
 

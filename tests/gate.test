@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval gate_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test gate]
+    variable scratch [file join $project build test [pid] gate]
     file delete -force $scratch
     file mkdir $scratch
 
@@ -104,7 +104,7 @@ test gate-listed-2 {B_Y_Ah listed though it passes: the check, on the clean copy
     list $status [lsearch -all -inline -glob $lines "$gate_test::cell *"] [lindex $lines end] \
         [gate_test::verdicts $folder]
 } -match glob -result [list 1 [list "NAND2xp5_ASAP7_75t_R B_Y_Ah is listed but passes at every unseen point: *"] \
-    "igwave-cellmodel: 1 arcs fail the unseen-point check" {A_Y_Bh pass B_Y_Ah {passes, listed}}]
+    "igwave-cellmodel: the unseen-point check has 1 failure" {A_Y_Bh pass B_Y_Ah {passes, listed}}]
 
 test gate-unlisted-1 {delay tables 10% slow: characterize and liberty pass, the check fails naming both arcs} -body {
     set folder [gate_test::copy unlisted_miss]
@@ -118,7 +118,7 @@ test gate-unlisted-1 {delay tables 10% slow: characterize and liberty pass, the 
         [gate_test::verdicts $folder]
 } -match glob -result [list {0 0 1} [list "NAND2xp5_ASAP7_75t_R A_Y_Bh misses and is not listed: table delay *" \
     "NAND2xp5_ASAP7_75t_R B_Y_Ah misses and is not listed: table delay *"] \
-    "igwave-cellmodel: 2 arcs fail the unseen-point check" {A_Y_Bh miss B_Y_Ah miss}]
+    "igwave-cellmodel: the unseen-point check has 2 failures" {A_Y_Bh miss B_Y_Ah miss}]
 
 # The non-ramp check needs INVx1 in the library, the receiver of its SPEF net
 # besides NAND2xp5. The patches below touch the list and the model's circuit
@@ -156,7 +156,7 @@ test gate-nonramp-listed-1 {B_Y_Ah listed as a non-ramp miss though it passes: t
         [gate_test::verdicts $folder non_ramp]
 } -match glob -result [list {0 {A B}} 1 \
     [list "NAND2xp5_ASAP7_75t_R B_Y_Ah is listed as non_ramp:NAND2xp5_ASAP7_75t_R/B_Y_Ah but passes: *"] \
-    "igwave-cellmodel: 1 arcs fail the non-ramp check" \
+    "igwave-cellmodel: the non-ramp check has 1 failure" \
     {A_Y_Bh/non_ramp pass B_Y_Ah/non_ramp {passes, listed} A_Y_Bh/rc_load pass B_Y_Ah/rc_load pass}]
 
 test gate-nonramp-pin-1 {pin capacitances left out behind the rc network: the check fails naming both arcs by their source delay} -body {

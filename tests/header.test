@@ -4,7 +4,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require igwave
 
 set cases [file join $igwave::root tests cases]
-set scratch [file join $igwave::root build test header]
+set scratch [file join $igwave::root build test [pid] header]
 file delete -force $scratch
 file mkdir $scratch
 set nldm [file join $env(FLOW_HOME) platforms asap7 lib NLDM]

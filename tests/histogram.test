@@ -3,7 +3,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 namespace eval histogram_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $project tests cases]
-    variable scratch [file join $project build test histogram]
+    variable scratch [file join $project build test [pid] histogram]
     file delete -force $scratch
     file mkdir $scratch
     variable reference [file join $cases histogram_reference.csv]

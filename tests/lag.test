@@ -3,7 +3,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 namespace eval lag_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $project tests cases]
-    variable scratch [file join $project build test lag]
+    variable scratch [file join $project build test [pid] lag]
     file delete -force $scratch
     file mkdir $scratch
     source [file join $project lib igwave lag.tcl]
@@ -167,7 +167,7 @@ test lag-figures-4 {a net whose DC level stays is static, and one that starts 0.
 
 test lag-read-1 {a missing transient file fails with its name and the point} -body {
     igwave::lag::read_transient $lag_test::nand_point [file join $lag_test::scratch missing tran.txt] {6 xdut.N_M0_d}
-} -returnCodes error -match glob -result {NAND2xp5_ASAP7_75t_R A_Y_Bh output rise at 280 ps and 0.45 fF: transient not read: *build/test/lag/missing/tran.txt*}
+} -returnCodes error -match glob -result {NAND2xp5_ASAP7_75t_R A_Y_Bh output rise at 280 ps and 0.45 fF: transient not read: *build/test/[0-9]*/lag/missing/tran.txt*}
 
 test lag-read-2 {a garbled transient file fails with its name, line and word} -body {
     igwave::lag::read_transient $lag_test::nand_point [file join $lag_test::cases lag_garbled_tran.txt] {6 xdut.N_M0_d}

@@ -3,7 +3,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 namespace eval load_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
     variable cases [file join $project tests cases]
-    variable scratch [file join $project build test load]
+    variable scratch [file join $project build test [pid] load]
     file delete -force $scratch
     file mkdir $scratch
     variable net [file join $cases nonramp_net.spef]

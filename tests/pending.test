@@ -5,7 +5,7 @@ package require igwave
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests cases liberty_cells.tcl]
-set scratch [file join $root build test pending]
+set scratch [file join $root build test [pid] pending]
 file delete -force $scratch
 file mkdir $scratch
 

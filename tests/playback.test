@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval playback_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test playback]
+    variable scratch [file join $project build test [pid] playback]
     file delete -force $scratch
     file mkdir $scratch
 

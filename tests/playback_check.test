@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval playback_check_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test playback_check]
+    variable scratch [file join $project build test [pid] playback_check]
     file delete -force $scratch
     file mkdir $scratch
     variable kit [igwave::kit::open]

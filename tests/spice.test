@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $project tests cases]
-set scratch [file join $project build test spice]
+set scratch [file join $project build test [pid] spice]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -313,15 +313,21 @@ test spice-run-20 {the last pool records its runs, workers, wall time and the pa
 # own CPU time
 
 test spice-own-1 {own CPU time rises by a spin's CPU and by no more than its wall time} -body {
+    # the spin runs until a tenth of a second is counted, so the outcome
+    # does not rest on the processor's speed; 1000 chunks bound it
     set before [igwave::spice::own_cpu]
     set started [clock milliseconds]
     set x 0.0
-    for {set i 0} {$i < 300000} {incr i} {
-        set x [expr {$x + sin($x)}]
+    set chunks 0
+    while {[igwave::spice::own_cpu] - $before < 0.1 && $chunks < 1000} {
+        for {set i 0} {$i < 10000} {incr i} {
+            set x [expr {$x + sin($x)}]
+        }
+        incr chunks
     }
     set spent [expr {[igwave::spice::own_cpu] - $before}]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-    list [expr {$spent > 0}] [expr {$spent <= $wall + 0.02}]
+    list [expr {$spent >= 0.1}] [expr {$spent <= $wall + 0.02}]
 } -result {1 1}
 
 test spice-own-2 {a stat file without its times, a garbled one and a missing one fail} -body {

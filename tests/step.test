@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval step_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test step]
+    variable scratch [file join $project build test [pid] step]
     file delete -force $scratch
     file mkdir $scratch
     variable kit [igwave::kit::open]

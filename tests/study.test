@@ -2,7 +2,7 @@ package require tcltest; namespace import ::tcltest::*; lappend auto_path [file 
 
 namespace eval study_test {
     variable project [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch [file join $project build test study]
+    variable scratch [file join $project build test [pid] study]
     file delete -force $scratch
     file mkdir $scratch
     source [file join $project tests cases liberty_cells.tcl]

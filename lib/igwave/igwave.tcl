@@ -36,6 +36,14 @@ proc igwave::text_lines {file} {
     return $lines
 }
 
+# a count with its noun, singular for one
+proc igwave::counted {count singular {plural {}}} {
+    if {$plural eq ""} {
+        set plural ${singular}s
+    }
+    return "$count [expr {$count == 1 ? $singular : $plural}]"
+}
+
 foreach igwave::module {
     kit header netlist arcs spice measure waveform load interp refine extract stacks integrate csm liberty pending characterize study nonramp predict playback playback_check cost faults histogram lag bench
 } {
