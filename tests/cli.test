@@ -88,4 +88,11 @@ test cli-12 {a pending list of one row says so in the singular} -body {
     list $code [lindex [split $output \n] end]
 } -result {0 {1 row}}
 
+test cli-13 {path takes no cells, and without a written library fails with one line} -body {
+    lassign [run_command path INVx1_ASAP7_75t_R] code lines output
+    set found [list $code $output]
+    lassign [run_command path -build [file join [file dirname $::command] .. build test [pid] cli-empty]] code lines output
+    lappend found $code $lines [string match "*library *igwave_asap7_tt.lib is missing" $output]
+} -result {1 {igwave-cellmodel: path takes no cells} 1 1 1}
+
 cleanupTests

@@ -500,8 +500,12 @@ proc igwave::header::cell_grid {file cell} {
     return $grid
 }
 
-# input pin capacitances of a cell in farads
-proc igwave::header::pin_capacitances {file cell} {
+# input pin capacitances of a cell in farads, from capacitance or from
+# rise_capacitance or fall_capacitance
+proc igwave::header::pin_capacitances {file cell {attribute capacitance}} {
+    if {$attribute ni {capacitance rise_capacitance fall_capacitance}} {
+        error "pin attribute [list $attribute] is not a capacitance"
+    }
     set where "Liberty file $file"
     set load [Load_unit [lindex [Library $file] 3] $where]
     set unit [expr {[lindex $load 0] * ([string tolower [lindex $load 1]] eq "pf" ? 1e-12 : 1e-15)}]
@@ -511,7 +515,7 @@ proc igwave::header::pin_capacitances {file cell} {
         lassign $group - - names pin_body
         if {[One $pin_body direction "$where cell $cell pin [join $names {, }]"] ne "input"} continue
         foreach pin $names {
-            set value [Number $pin_body capacitance "$where cell $cell pin $pin"]
+            set value [Number $pin_body $attribute "$where cell $cell pin $pin"]
             if {$value < 0} {
                 error "$where cell $cell pin $pin has capacitance $value, below zero"
             }

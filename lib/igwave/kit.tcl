@@ -77,7 +77,7 @@ proc igwave::kit::open {{kit asap7} {corner tt}} {
 
     return [dict create name $kit corner $corner vdd $vdd temp $temp \
         models $models osdi $osdi netlists $netlists nldm $nldm liberty $libraries \
-        lef $lefs spiceinit [list "set num_threads=1" "osdi $osdi"]]
+        lef $lefs platform $platform spiceinit [list "set num_threads=1" "osdi $osdi"]]
 }
 
 proc igwave::kit::flavour {cell} {

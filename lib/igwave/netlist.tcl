@@ -620,3 +620,98 @@ proc igwave::netlist::stage_netlist {cell stage file} {
     igwave::write_file $file [join $lines \n]
     return [dict create name $name file $file nodes [lmap node $nodes {string cat $prefix $node}]]
 }
+
+# One subcircuit of the cell with every subcircuit call it makes inlined, for
+# readers that follow no call (write_path_spice stops on an x_PM card with
+# Error 1605). Inner nodes and element names take the call's name, so that no
+# two calls share one.
+proc igwave::netlist::flat_subcircuit {file cell} {
+    set definitions [subcircuits $file]
+    set key [string tolower $cell]
+    if {![dict exists $definitions $key]} {
+        error "netlist $file has no subcircuit $cell"
+    }
+    set ports [dict get $definitions $key ports]
+    set mapping {}
+    foreach port $ports {
+        dict set mapping [string tolower $port] $port
+    }
+    set lines [list ".subckt [dict get $definitions $key name] [join $ports]"]
+    Inline lines $file $definitions $key "" $mapping {}
+    lappend lines .ends
+    return [join $lines \n]
+}
+
+proc igwave::netlist::Inline {linesVar file definitions key path mapping within} {
+    upvar 1 $linesVar lines
+    if {$key in $within} {
+        error "subcircuit [dict get $definitions $key name] instantiates itself at $path"
+    }
+    lappend within $key
+
+    set local [list apply {{path mapping node} {
+        set lower [string tolower $node]
+        if {[dict exists $mapping $lower]} {
+            return [dict get $mapping $lower]
+        }
+        if {$lower in {0 gnd}} {
+            error "global node $node inside the cell is not supported"
+        }
+        if {$path eq ""} {
+            return $node
+        }
+        return ${path}_$node
+    }} $path $mapping]
+
+    foreach item [dict get $definitions $key elements] {
+        lassign $item number words
+        set name [lindex $words 0]
+        set where "$file line $number ($name)"
+        set renamed [expr {$path eq "" ? $name : "${name}_$path"}]
+        switch -- [string tolower [string index $name 0]] {
+            r - c {
+                if {[llength $words] < 4} {
+                    error "$where: needs two nodes and a value"
+                }
+                lappend lines [join [list $renamed {*}[lmap node [lrange $words 1 2] {{*}$local $node}] \
+                    {*}[lrange $words 3 end]]]
+            }
+            m - n {
+                if {[llength $words] < 6} {
+                    error "$where: a transistor needs four nodes and a model"
+                }
+                lappend lines [join [list $renamed {*}[lmap node [lrange $words 1 4] {{*}$local $node}] \
+                    {*}[lrange $words 5 end]]]
+            }
+            x {
+                if {[llength $words] < 3} {
+                    error "$where: instance needs nodes and a subcircuit"
+                }
+                foreach word $words {
+                    if {[string first = $word] >= 0} {
+                        error "$where: instance parameters are not supported"
+                    }
+                }
+                set target [string tolower [lindex $words end]]
+                if {![dict exists $definitions $target]} {
+                    error "$where: subcircuit [lindex $words end] is not defined"
+                }
+                set inner_ports [dict get $definitions $target ports]
+                set nodes [lrange $words 1 end-1]
+                if {[llength $inner_ports] != [llength $nodes]} {
+                    error "$where: [llength $nodes] nodes for [llength $inner_ports] ports of [lindex $words end]"
+                }
+                set inner {}
+                foreach port $inner_ports node $nodes {
+                    dict set inner [string tolower $port] [{*}$local $node]
+                }
+                # a call name of letters, digits and underscores
+                regsub -all {[^A-Za-z0-9_]} [expr {$path eq "" ? $name : "${path}_$name"}] _ prefix
+                Inline lines $file $definitions $target $prefix $inner $within
+            }
+            default {
+                error "$where: element type [string index $name 0] is not supported"
+            }
+        }
+    }
+}

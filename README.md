@@ -9,7 +9,7 @@ The machine must have tclsh 8.6, ngspice with the kit's `bsimcmg.osdi`, OpenSTA 
     make models          # characterize the default cells at tt and write the Liberty
     tclsh tests/all.tcl  # run the tests; the last line is 'N passed, N failed'
 
-`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5, XOR2xp5, FAx1, BUFx8 and INVx1, less what `signoff/pending` lists. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point, non-ramp and playback checks on that library (`make playback` the last alone), `make report` writes the cost, grid and stack-node reports, `make faults` measures the planted faults against the last check, and `make reports` runs all three and copies the reports into `reports/`. `make histogram` writes the kit histogram from the reference check of the last sign-off run (`make signoff`, see below). `make bench` times the integrator against that of the stack-node landing, whose library it takes from the project's history.
+`make models` writes `build/liberty/tt/igwave_asap7_tt.lib` for NAND2xp5, AOI22xp5, MAJIxp5, XOR2xp5, FAx1, BUFx8 and INVx1, less what `signoff/pending` lists. `make sample` copies it to the committed sample `liberty/igwave_asap7_tt.lib`. `make check` runs the unseen-point, non-ramp and playback checks on that library (`make playback` the last alone), `make path` the timed path, `make report` writes the cost, grid and stack-node reports, `make faults` measures the planted faults against the last check, and `make reports` runs these and copies the reports into `reports/`. `make histogram` writes the kit histogram from the reference check of the last sign-off run (`make signoff`, see below). `make bench` times the integrator against that of the stack-node landing, whose library it takes from the project's history.
 
 The command line is `bin/igwave-cellmodel`:
 
@@ -21,6 +21,7 @@ The command line is `bin/igwave-cellmodel`:
 | `playback ?CELL ...?` | a B-source deck of every written arc that `signoff/pending` does not list as a non-ramp or RC-load miss, `build/playback/tt/CELL/ARC.sp`: one subcircuit with the cell's pins as ports, a B-source per current table, plain capacitors, and a correction source where the two readings of a coupling differ |
 | `predict CELL ARC` | delay and slew of one characterized arc under the input of `-input` and the load of `-load`, for both pin edges or the one `-edge` names; with an RC-filtered input also the delay from the ideal source and the pin's slew; `-wave FILE` writes the output waveform as time and volts |
 | `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (the model's CPU seconds per cell in DC runs, ramps and table integrations against brute force on the written grid, measured on one arc of each cell run in full, and the wall time of the last `characterize`, split into ngspice runs and table integrations), `build/reports/tt/grid_refinement.txt` and `build/reports/tt/stack_nodes.txt` (the charge rule of node x on every single-stage arc, and the stack nets against their DC levels in transistor runs at the points where the single-stage model missed) |
+| `path` | the timed path: the six-stage chain of `sta/chain.v` (NAND2xp5, AOI22xp5, XOR2xp5, MAJIxp5, FAx1 A to CON, BUFx8) with its two RC nets in a SPEF written from the flow platform's layer RC, timed in OpenSTA by `sta/chain.tcl` on the written library and run in ngspice from its `write_path_spice` decks, at 20 and 80 ps for a rising and a falling input; each deck's side sources, net capacitances and stage slews checked against the session, the decks run again with the RC nets lumped, the other delay calculators and the path with every edge enabled reported, and the SDF read back; `build/reports/tt/timed_path.txt`; fails where the arrival at `out` misses ngspice's delay by more than 10% of it, on any OpenSTA warning or error, and on a deck that ngspice rejects |
 | `faults` | applies the patch of each `[[fault]]` entry of `signoff/cellmodel.toml` to a copy of the project in `build/faults/NAME`, characterizes its cell there and writes `build/reports/tt/faults.txt`, the shift of every prediction at the points of the last `study` |
 | `bench` | `build/reports/tt/bench.txt`: CPU milliseconds a point of the integrator on four fixed arcs over their written grids, against the integrator of the stack-node landing on the same models, with the speed-up and the largest differences of delay and slew; a benchmark, run by `make bench`, not by CI |
 | `histogram` | `build/reports/tt/kit_histogram.txt` from `models/reference.tt.csv` of a sign-off run: per arc class the entry count, the median signed and absolute percent error against the kit's tables, a text histogram and the worst entry |
@@ -52,4 +53,4 @@ The project needs the sign-off command `signoff`, a tool of the machine. `signof
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs the tests, builds the models afresh, runs `signoff run signoff/cellmodel.toml` whole, writes the kit histogram from that sign-off run, runs the unseen-point, non-ramp and playback checks and the reports, prints the seven reports of that run, adds its own wall time from the tests to the last report to `simulation_cost.txt`, and prints `signoff/pending`. It fails when the tests fail, when the verdict is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, when the unseen-point, non-ramp or playback check fails, when a report is not written, or when a row of the list stands in for a built accuracy gate.
+`.ci/run` installs what it uses, runs the tests, builds the models afresh, runs `signoff run signoff/cellmodel.toml` whole, writes the kit histogram from that sign-off run, runs the unseen-point, non-ramp and playback checks, the timed path and the reports, prints the eight reports of that run, adds its own wall time from the tests to the last report to `simulation_cost.txt`, and prints `signoff/pending`. It fails when the tests fail, when the verdict is neither `SIGNOFF PASS` nor `SIGNOFF OPEN`, when the unseen-point, non-ramp, playback or timed-path check fails, when a report is not written, or when a row of the list stands in for a built accuracy gate.
