@@ -21,12 +21,12 @@ The architecture was reviewed before any design work by reviewers who had only t
      - ``write_path_spice`` with the per-cell netlist stops with Error 1605, so the timed path cannot run.
      - high
      - A flattened single-subcircuit copy of each cell, renamed for OSDI, with the ``PM_`` contents inlined.
-     - not built: ``check:timed_path``
+     - tests ``path-flat-1`` to ``path-flat-3``; the timed-path check in CI (``make path``), whose four decks and their lumped runs play the flattened cells in ngspice
    * - 3
      - The ``write_path_spice`` deck holds side inputs at ground where ``report_checks`` timed another state (FAx1 A to SN switches the other way, AOI22 runs 23.5 ps against 28.6 ps).
      - high
      - Side inputs of the chain tied to ports and held by ``set_case_analysis`` at each stage's ``when`` state.
-     - not built: ``check:timed_path``
+     - the side-source check of every deck in ``make path``; test ``path-sides-1`` (a side input set the other way and one without a source are found)
    * - 4
      - Couplings with no layout capacitance between their nodes read slightly negative (BUFx8 A to Y -0.004 to -0.021 fF) and stopped their arcs.
      - high
@@ -56,7 +56,7 @@ The architecture was reviewed before any design work by reviewers who had only t
      - Six stages each allowed the 2 ps floor with the same sign use more than the timed path's 10%.
      - high
      - The signed mean error per arc class is reported with a design target of 1% or 0.3 ps, and the chain uses typical wire lengths.
-     - the bias table of ``reports/unseen_points.txt``, printed by CI; tests ``study-bias-1`` to ``study-bias-4`` and ``study-target-1`` to ``study-target-5``; the chain stands in ``check:timed_path``
+     - the bias table of ``reports/unseen_points.txt``, printed by CI; tests ``study-bias-1`` to ``study-bias-4`` and ``study-target-1`` to ``study-target-5``; the timed-path check in CI (``make path``), whose report ``reports/timed_path.txt`` gives the arrival at every stage pin against ngspice
    * - 10
      - The runner could not tell a failed run: a non-blocking ``close`` returns success, a ``wrdata`` of a missing vector exits 0, and a reused folder hands over old output.
      - medium
@@ -201,7 +201,7 @@ The third round reviewed the change that makes one series stack net of each sing
      - The timed path through FAx1 A to SN compares two loadings: ``write_path_spice`` leaves CON open while the SN table assumes CON loaded like SN.
      - high
      - The chain times FAx1 through A to CON.
-     - not built: ``check:timed_path``
+     - stage 5 of ``sta/chain.v`` (FAx1 A_CON_Bl_CIh, SN left open); the timed-path check in CI (``make path``)
    * - 30
      - 8 window doublings are too few for the charge rule of row 26. MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF reaches the 1% bound on x (15 mV, with 0.33 fF on x) after about 70 ns, and A_Y_Bl_Ch with the pin rising after about 10 ns, where 8 doublings of the 35 ps window end at 8.9 ns. Three MAJIxp5 arcs failed their table integration on it.
      - medium
@@ -364,3 +364,40 @@ The fifth round reviewed the change that adds the exponential, shoulder, RC-filt
      - low
      - The report gives the count and CPU seconds of the check's transistor runs, and ``reports/simulation_cost.txt`` the wall time of the whole ``.ci/run``.
      - ``reports/non_ramp.txt``
+
+The sixth round reviewed the sections on the timed path, the mapping, the pin capacitance tables and the carry arcs before they were built. Its reviewer had the requirements, the plan and the built project, and worked cases on this machine with OpenSTA 3.1.0 on the written library, ``write_path_spice`` decks run in ngspice with flattened cells, Yosys, ``predict`` and a B-source deck written in a copy. Rows 57 to 61 are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 57
+     - ``write_path_spice`` drops a port load set by ``set_load``: every path deck ended at ``out`` with the wire's capacitors alone and read 25 to 31% under ``report_checks``.
+     - high
+     - The 20 fF receiver is a ``*CAP`` entry at ``out`` in the project's SPEF, with no ``set_load``, and each net's capacitance in every deck is checked against the Cap column of ``report_checks``.
+     - the net-capacitance check of every deck in ``make path``; tests ``path-caps-1`` and ``path-caps-2`` (the port's receiver cut to a segment's share, and one segment's capacitor of the XOR2xp5 net removed, are found); ``path-spef-1`` and ``path-spef-2``
+   * - 58
+     - ``set_case_analysis`` picks the delay arc, but the stage slew is the largest over every edge into the output: XOR2xp5 Y read 57.93 ps from an arc not in force where the arc in force gives 34.55 ps.
+     - medium
+     - ``sta/chain.tcl`` disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false (18 edges on the present library), and each stage's slew is checked against the arc in force. The figure with every edge enabled is reported beside.
+     - the stage-slew check of every deck in ``make path``; tests ``path-slews-1`` (the XOR2xp5 slew of the arc not in force is found) and ``path-slews-2``; the all-edges column of ``reports/timed_path.txt``
+   * - 59
+     - The stage check loaded each CSM with the receiver's Liberty pin capacitance, which charges the driving arc with the receiver's error (FAx1 A to CON, 22.46 ps into 0.883 fF against 21.17 ps into the real BUFx8).
+     - high
+     - Each stage's CSM is integrated with the receiving stage's own arc model, after the pin capacitance tables exist, and the receiver shift is reported.
+     - not built: ``check:stage_delays``
+   * - 60
+     - A B-source deck with plain pin capacitors, on MAJIxp5 C_Y_Al_Bh behind the RC-filtered source, gives a 52.87 ps slew against the transistor's 48.20 ps.
+     - medium
+     - The pin's tables are written as charge B-sources, and the playback check adds the non-ramp check's RC-filtered point.
+     - not built: ``design:pin_capacitance_tables``
+   * - 61
+     - The four-axis cost assumed 50 mV stack axes, which the project rejected. At 25 mV for x and 50 mV for the second net a FAx1 stage sweep is about 700 CPU s and 12 minutes as one run, and two arcs qualify by the charge rule.
+     - medium
+     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report.
+     - not built: ``design:carry_arcs``

@@ -175,6 +175,7 @@ unseen-point figures                   ``build/study/tt/unseen_points.dict``    
 non-ramp figures                       ``build/study/tt/non_ramp.dict``                ``study``
 B-source decks                         ``build/playback/tt/CELL/ARC.sp``               ``playback`` and ``study``
 playback figures                       ``build/study/tt/playback.dict``                ``study``
+timed-path SPEF, sessions and decks    ``build/path/tt/``                              ``path``
 reports                                ``build/reports/tt/*.txt``, committed in        ``study`` and ``report``
                                        ``reports/`` by ``make reports``
 kit histogram                          ``build/reports/tt/kit_histogram.txt``          ``histogram``, after a
@@ -201,7 +202,7 @@ Three-axis tables are written with their first two axes thinned to 50 mV, keepin
 Checks
 ------
 
-``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point, non-ramp and playback checks are built, and ``make check`` runs all three. The others (the timed path and the stage delays of the chain) stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
+``signoff run signoff/cellmodel.toml`` is the project's sign-off. It reads the library in OpenSTA and Yosys, compares pins, area and conditions, simulates delay and slew again on and between grid points, compares pin capacitance roughly and compares the median error against the kit's tables. Only a last line of ``SIGNOFF PASS`` is signed off. The project writes none of those checks. Of the own accuracy checks of the design, the unseen-point, non-ramp, playback and timed-path checks are built. ``make check`` runs the first three and ``make path`` the last. The stage delays of the chain stand in ``signoff/pending``. ``bin/igwave-cellmodel pending`` fails when a row of the list would stand in for a built accuracy gate, which is allowed only while the row's reason starts with ``not built yet:``.
 
 Unseen-point check
 ~~~~~~~~~~~~~~~~~~
@@ -264,6 +265,47 @@ Playback check
 ``bin/igwave-cellmodel study -check playback`` (``make playback``, and part of ``make check``) writes the decks and plays each in ngspice against the transistor netlist under the same source and load, through the same runner. The cases of each arc and pin edge are ramps into capacitors at the first, the middle and the last of the unseen points (the first slew and load interval, the middle of both, the last of both), and the exponential edge and the pi load of the non-ramp check at its point 0. Both runs are measured by the one crossing procedure, and the bound is 5% or 2 ps, whichever is larger. A miss is listed as ``playback:CELL/ARC/CORNER`` with its case and share of the bound, read by this check alone. The check fails like the non-ramp check: on a miss by an arc that is not listed, on a listed arc that passes, on a listed arc that misses in another case or by more than 0.1 of the bound over its row, and on every arc whose deck ngspice rejects, with the log line (test ``playback_check-rejected-1``). A transistor run that fails stops the check. ``reports/playback.txt`` gives the deck sizes and the CPU seconds of a deck run and of a transistor run per arc kind, the worst error per arc class and the verdict of every arc.
 
 The tests ``playback_check-second-1`` to ``playback_check-second-3`` play a single-stage, a stack-node and a two-stage deck against the Tcl integration of the model it holds, at a 40 ps ramp, and require 0.5 ps. A deck with its table's axes swapped fails that comparison (``playback_check-swapped-1``).
+
+Timed path
+~~~~~~~~~~
+
+``bin/igwave-cellmodel path`` (``make path``) times a six-stage chain on the written library in OpenSTA and runs the same path on the transistor netlists in ngspice. The chain is ``sta/chain.v``:
+
+=====  ========  ====================  ================  =========================
+stage  instance  cell                  arc               side inputs
+=====  ========  ====================  ================  =========================
+1      u1        NAND2xp5_ASAP7_75t_R  A_Y_Bh            B = 1
+2      u2        AOI22xp5_ASAP7_75t_L  A1_Y_A2h_B1l_B2l  A2 = 1, B1 = 0, B2 = 0
+3      u3        XOR2xp5_ASAP7_75t_SL  A_Y_Bl            B = 0
+4      u4        MAJIxp5_ASAP7_75t_R   A_Y_Bl_Ch         B = 0, C = 1
+5      u5        FAx1_ASAP7_75t_L      A_CON_Bl_CIh      B = 0, CI = 1
+6      u6        BUFx8_ASAP7_75t_SL    A_Y
+=====  ========  ====================  ================  =========================
+
+Every side input is a port named after its instance and pin (``u2_B1``), held by ``set_case_analysis`` at the stage's ``when`` state. FAx1's SN output is left open, and the chain times FAx1 through A to CON, whose delay moves by at most 0.5 ps between SN loaded and open, while an SN arc in which CON switches depends on CON's own load (design review, row 29).
+
+Two nets are RC nets: ``n3`` from XOR2xp5 Y to MAJIxp5 A over 25 um of M2, and ``out`` from BUFx8 Y to the port over 150 um of M4, each in ten pi segments, with half of a segment's capacitance at either end. ``igwave::path::spef`` writes their SPEF from the wire length, layer and segment count, and reads the layer's resistance and capacitance at run time from the ``set_layer_rc`` lines of the flow platform's ``setRC.tcl``. Those values are in the platform Liberty's units, kohm and fF a micron, so M2 gives 46.2 ohm and 0.185 fF a micron and the ``n3`` wire 1155.8 ohm and 4.61 fF. The 20 fF receiver is a ``*CAP`` entry at node ``out``, because ``write_path_spice`` drops a load set by ``set_load`` (row 57). The other nets carry their pins' capacitance only. ``tests/cases/chain.spef`` is a copy of the generator's output, which test ``path-spef-2`` holds equal to it.
+
+``sta/chain.tcl`` is plain OpenSTA Tcl. It reads the library, the netlist and the SPEF, sets the case analysis, and disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false, 18 edges on the present library. Case analysis alone leaves those edges in the slew of a stage output, and OpenSTA takes the largest of them (row 58). For input slews of 20 and 80 ps and for a rising and a falling input it writes ``report_checks`` with slew and capacitance, ``report_dcalc`` of each stage, and the ``write_path_spice`` deck of the path. ``write_path_spice`` cannot follow the kit's ``x_PM`` calls (Error 1605), so its ``-lib_subckt_file`` holds each cell as one subcircuit with its parasitic subcircuits inlined, inner nodes and elements named after the call. The file is made at run time from the prepared netlist and never committed. The model file includes the kit's model card and sets ``.temp 25``.
+
+Each deck is checked before it runs:
+
+===============  ==========================================================================
+check            what must hold
+===============  ==========================================================================
+side sources     each side input of each stage is held by a source within 1 mV of its side
+                 value
+net capacitance  the deck's capacitors on each stage's net and the receiving pin's Liberty
+                 capacitance for its edge add up to the Cap column of ``report_checks``,
+                 within 0.0005 fF and 0.1% (the rounding of the report and of the deck)
+stage slews      each stage's slew in ``report_checks`` is the slew of the ``report_dcalc``
+                 arc whose table value is the bilinear lookup of the arc in force at that
+                 arc's transition and capacitance, within 0.001 ps
+===============  ==========================================================================
+
+Each deck runs on the pool with the runner's acceptance, its ``.print`` line replaced by a ``wrdata`` of every stage pin, and once more with every resistor of the two RC nets set to 0.1 mohm, which puts each net's capacitance at its driver. Delays are measured by the project's crossing procedure from the 50% crossing of ``in``. The check fails where the arrival at ``out`` misses the ngspice delay by more than 10% of it, where a deck check finds a problem, where ngspice rejects a deck, and where an OpenSTA session prints a warning or an error.
+
+The report also gives, for each path, the arrival at every stage pin from both, the shift of the lumped runs, the arrival at ``out`` by ``dmp_ceff_two_pole``, ``arnoldi`` and ``prima`` and with every edge enabled (the figure of a plain STA run), and names each calculator that differs from the default by more than the bound. ``write_sdf`` writes the delays of each slew with four decimals, and a further session reads the SDF, without the SPEF, and must report the main session's arrival at ``out`` within the rounding of both reports (0.001 ps) and of the path's 13 delays (0.00005 ps each).
 
 Simulation cost
 ~~~~~~~~~~~~~~~

@@ -166,6 +166,25 @@ test path-spef-4 {half of each segment's capacitance sits at either end, and the
     lrange [split $net \n] 4 12
 } -result {*CAP {1 d:Y 0.25} {2 w:1 0.5} {3 out 3.25} *RES {1 d:Y w:1 100} {2 w:1 out 100} *END}
 
+test path-estimate-1 {the hand estimate of the wires' delay from the layers' RC and the far-end loads} -body {
+    # n3: 1155.78 ohm, 4.61355 fF of wire and MAJIxp5 A at 0.5 fF gives
+    # 0.38 * 1155.78 * 4.61355 + 0.69 * 1155.78 * 0.5 = 2026.25 + 398.74 ohm fF;
+    # out: 3046.245 ohm, 28.4151 fF and 20 fF gives 32892.82 + 42038.18,
+    # 77.356 ps in all
+    set rc [path_test::write estimate_rc.tcl "set_layer_rc -layer M2 -resistance 4.62311E-02 -capacitance 1.84542E-01
+set_layer_rc -layer M4 -resistance 2.03083E-02 -capacitance 1.89434E-01"]
+    set liberty [path_test::write estimate.lib [string map {@CAP@ 0.5} [path_test::text \
+        [file join $path_test::cases path_pin.lib]]]]
+    format %.3f [igwave::path::wire_estimate $igwave::path::wires $rc $liberty $path_test::table]
+} -result 77.356
+
+test path-pin-1 {the pin capacitance of an edge is its rise or fall capacitance, in fF, and a pin not in the cell fails} -body {
+    set liberty [path_test::write pin.lib [string map {@CAP@ 0.5} [path_test::text [file join $path_test::cases path_pin.lib]]]]
+    list [format %.4f [igwave::path::pin_capacitance $liberty MAJIxp5_ASAP7_75t_R A rise]] \
+        [format %.4f [igwave::path::pin_capacitance $liberty MAJIxp5_ASAP7_75t_R A fall]] \
+        [catch {igwave::path::pin_capacitance $liberty MAJIxp5_ASAP7_75t_R B rise} message] [lrange $message 1 end]
+} -result {0.5000 0.7000 1 {has no input pin B of MAJIxp5_ASAP7_75t_R}}
+
 # the report_checks reader
 
 test path-report-1 {a report's rows and arrival are read} -body {
@@ -260,6 +279,39 @@ test path-caps-1 {each net's capacitors and receiving pin make the Cap column, a
         "C1 out 0 1.421e-15" dropped.sp]]
     list [llength $clean] [igwave::path::check_caps $dropped $rows $path_test::table $path_test::liberty]
 } -result {0 {{dropped.sp: net of u6/Y holds 28.4200 fF in the deck and 0.0000 fF of pins, 28.4200 fF, where report_checks has 48.415 fF}}}
+
+test path-sides-2 {a side source 0.9 mV off its value passes and 1.1 mV off is found} -body {
+    set table [igwave::path::stage_table {u1 NAND2xp5_ASAP7_75t_R A_Y_Bh}]
+    set found {}
+    foreach volts {0.6991 0.6989} {
+        set deck [igwave::path::read_deck [path_test::write side_$volts.sp \
+            ".subckt stage2 u1/A u1/Y\nxu1 u1/VSS u1/VDD u1/A u1/B u1/Y NAND2xp5_ASAP7_75t_R\nv3 u1/B 0 $volts\n.ends"]]
+        lappend found [llength [igwave::path::check_sides $deck $table 0.7]]
+    }
+    set found
+} -result {0 1}
+
+test path-caps-3 {a net 0.044 fF over the Cap column's 48.415 fF passes and 0.054 fF over is found, its bound 0.0489 fF} -body {
+    lassign [path_test::path rise_20] rows dcalc deck
+    set found {}
+    foreach {name value} {inside.sp 2.146e-14 past.sp 2.147e-14} {
+        set changed [igwave::path::read_deck [path_test::changed [dict get $deck file] "C1 out 0 2.142e-14" \
+            "C1 out 0 $value" $name]]
+        lappend found [llength [igwave::path::check_caps $changed $rows $path_test::table $path_test::liberty]]
+    }
+    set found
+} -result {0 1}
+
+test path-slews-3 {a stage slew 0.0005 ps off the arc in force passes and 0.002 ps off is found} -body {
+    lassign [path_test::path rise_20] rows dcalc deck
+    set found {}
+    foreach offset {0.0005 0.002} {
+        set moved $rows
+        dict set moved u1/Y slew [expr {[dict get $rows u1/Y slew] + $offset}]
+        lappend found [llength [igwave::path::check_slews $moved $dcalc $path_test::table $path_test::liberty x]]
+    }
+    set found
+} -result {0 1}
 
 test path-caps-2 {a segment's capacitor dropped from the XOR2 net is found} -body {
     lassign [path_test::path rise_20] rows dcalc deck
@@ -365,6 +417,11 @@ test path-session-2 {a session whose library is missing fails with OpenSTA's lin
     igwave::path::sta_session $folder bad [dict create library [file join $folder nosuch.lib] spef {} sdf {} \
         stages {} calculator {} enabled 1 slews 20 folder $folder decks {} cells {} models {}]
 } -returnCodes error -match glob -result {OpenSTA session bad failed: Error: cannot read file */nosuch.lib.}
+
+test path-listed-1 {a chain arc that signoff/pending leaves out of the library stops the check before any run} -body {
+    set pending [path_test::write listed_pending "arc:XOR2xp5_ASAP7_75t_SL/A_Y_Bl/tt misses by 3 ps"]
+    igwave::path::check -liberty $path_test::liberty -pending $pending -build [file join $path_test::scratch listed]
+} -returnCodes error -match glob -result {the chain's arc XOR2xp5_ASAP7_75t_SL A_Y_Bl is left out of the library by *listed_pending}
 
 # the flattened cell for write_path_spice
 

@@ -23,6 +23,16 @@ namespace eval igwave::path {
     variable bound 0.10
 }
 
+proc igwave::path::Text {file what} {
+    if {![file isfile $file]} {
+        error "$what $file is missing"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # the stages with their pins and side values, read from the arc names
 proc igwave::path::stage_table {{stages {}}} {
     if {$stages eq ""} {
@@ -56,12 +66,7 @@ proc igwave::path::receiver {table index} {
 # Resistance and capacitance of a routing layer from the flow platform's
 # set_layer_rc lines, in the platform's Liberty units: kohm and fF a micron.
 proc igwave::path::layer_rc {file layer} {
-    if {![file isfile $file]} {
-        error "layer RC file $file is missing"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [Text $file "layer RC file"]
     set found {}
     set number 0
     foreach line [split $text \n] {
@@ -168,12 +173,7 @@ proc igwave::path::spef {wires rc_file made} {
 # capacitance fields: per pin its edge, capacitance (empty on input pins),
 # slew, delay and arrival in ps, and the data arrival time.
 proc igwave::path::read_report {file} {
-    if {![file isfile $file]} {
-        error "report $file is missing"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [Text $file report]
 
     set number 0
     set inside 0
@@ -263,12 +263,7 @@ proc igwave::path::path_rows {report table where} {
 # value and the slew that the calculator gives (the driver waveform's where
 # it names one).
 proc igwave::path::read_dcalc {file} {
-    if {![file isfile $file]} {
-        error "delay calculation report $file is missing"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [Text $file "delay calculation report"]
 
     set blocks {}
     set block {}
@@ -334,12 +329,7 @@ proc igwave::path::read_dcalc {file} {
 # instantiates, the sources that hold the gate's other pins, and the
 # resistors and capacitors of the net it drives.
 proc igwave::path::read_deck {file} {
-    if {![file isfile $file]} {
-        error "path deck $file is missing"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [Text $file "path deck"]
 
     set stages {}
     set stage {}
@@ -574,12 +564,7 @@ proc igwave::path::sta_session {folder name variables} {
 
 # the warning and error lines of an OpenSTA log
 proc igwave::path::session_problems {log} {
-    if {![file isfile $log]} {
-        error "OpenSTA log $log is missing"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [Text $log "OpenSTA log"]
     set problems {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(warning|error)\M} $line]} {
@@ -679,6 +664,29 @@ proc igwave::path::readback_within {readback arrival delays} {
         }
     }
     expr {abs($readback - $arrival) <= 0.001 + $delays * 0.00005 + 1e-9}
+}
+
+# A hand estimate of the delay that the RC nets add, in ps: for each net
+# 0.38 R C of the distributed wire and 0.69 R C of the capacitance at its
+# far end (the receiver and the load pin's Liberty capacitance), summed.
+proc igwave::path::wire_estimate {wires rc_file liberty table} {
+    set cells {}
+    foreach entry $table {
+        dict set cells [dict get $entry instance] [dict get $entry cell]
+    }
+    set total 0.0
+    dict for {name wire} $wires {
+        set rc [layer_rc $rc_file [dict get $wire layer]]
+        set ohms [expr {1000.0 * [dict get $rc kohms] * [dict get $wire length]}]
+        set wire_ff [expr {[dict get $rc femtofarads] * [dict get $wire length]}]
+        set far_ff [dict get $wire receiver]
+        lassign [split [dict get $wire load] :] instance pin
+        if {$pin ne ""} {
+            set far_ff [expr {$far_ff + [pin_capacitance $liberty [dict get $cells $instance] $pin rise]}]
+        }
+        set total [expr {$total + (0.38 * $ohms * $wire_ff + 0.69 * $ohms * $far_ff) * 1e-3}]
+    }
+    return $total
 }
 
 # the stages as chain.tcl takes them
@@ -835,14 +843,15 @@ proc igwave::path::check {args} {
         dict set paths $name $path
     }
 
+    set estimate [wire_estimate $wires $rc_file $liberty $table]
     set made "bin/igwave-cellmodel path on $date, from $liberty, [dict size $paths] paths,\
         [llength $runs] ngspice runs of [format %.1f $cpu] CPU s"
-    set text [report $paths $table $problems $failures [llength $logs] $corner $made]
+    set text [report $paths $table $problems $failures [llength $logs] $estimate $corner $made]
     set file [igwave::write_file [file join $build reports $corner timed_path.txt] $text]
     return [dict create report $file failures $failures records [dict size $paths]]
 }
 
-proc igwave::path::report {paths table problems failures sessions corner made} {
+proc igwave::path::report {paths table problems failures sessions estimate corner made} {
     variable bound
     variable calculators
     variable wires
@@ -872,7 +881,8 @@ proc igwave::path::report {paths table problems failures sessions corner made} {
             [expr {[dict get $comparison pass] ? "pass" : "MISS"}]]
     }
 
-    lappend lines "" "RC nets lumped at their drivers in the same decks (the check sees the wires where the shift is past the bound)" \
+    lappend lines "" "RC nets lumped at their drivers in the same decks (the check sees the wires where the shift is past the bound)," \
+        [format "against a hand estimate of the wires' delay of %.1f ps (0.38 RC of each wire and 0.69 RC of its far-end load)" $estimate] \
         "" "path     ngspice ps  lumped ps   shift ps  shift over bound"
     dict for {name path} $paths {
         set wired [expr {[dict get $path wired out] * 1e12}]
