@@ -384,7 +384,7 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 58
      - ``set_case_analysis`` picks the delay arc, but the stage slew is the largest over every edge into the output: XOR2xp5 Y read 57.93 ps from an arc not in force where the arc in force gives 34.55 ps.
      - medium
-     - ``sta/chain.tcl`` disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false (18 edges on the present library), and each stage's slew is checked against the arc in force. The figure with every edge enabled is reported beside.
+     - ``sta/chain.tcl`` disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false (18 edges on the library of the review, 17 once FAx1 A_CON_Bh_CIl was left out), and each stage's slew is checked against the arc in force. The figure with every edge enabled is reported beside.
      - the stage-slew check of every deck in ``make path``; tests ``path-slews-1`` (the XOR2xp5 slew of the arc not in force is found) and ``path-slews-2``; the all-edges column of ``reports/timed_path.txt``
    * - 59
      - The stage check loaded each CSM with the receiver's Liberty pin capacitance, which charges the driving arc with the receiver's error (FAx1 A to CON, 22.46 ps into 0.883 fF against 21.17 ps into the real BUFx8).

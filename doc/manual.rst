@@ -286,7 +286,7 @@ Every side input is a port named after its instance and pin (``u2_B1``), held by
 
 Two nets are RC nets: ``n3`` from XOR2xp5 Y to MAJIxp5 A over 25 um of M2, and ``out`` from BUFx8 Y to the port over 150 um of M4, each in ten pi segments, with half of a segment's capacitance at either end. ``igwave::path::spef`` writes their SPEF from the wire length, layer and segment count, and reads the layer's resistance and capacitance at run time from the ``set_layer_rc`` lines of the flow platform's ``setRC.tcl``. Those values are in the platform Liberty's units, kohm and fF a micron, so M2 gives 46.2 ohm and 0.185 fF a micron and the ``n3`` wire 1155.8 ohm and 4.61 fF. The 20 fF receiver is a ``*CAP`` entry at node ``out``, because ``write_path_spice`` drops a load set by ``set_load`` (row 57). The other nets carry their pins' capacitance only. ``tests/cases/chain.spef`` is a copy of the generator's output, which test ``path-spef-2`` holds equal to it.
 
-``sta/chain.tcl`` is plain OpenSTA Tcl. It reads the library, the netlist and the SPEF, sets the case analysis, and disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false, 18 edges on the present library. Case analysis alone leaves those edges in the slew of a stage output, and OpenSTA takes the largest of them (row 58). For input slews of 20 and 80 ps and for a rising and a falling input it writes ``report_checks`` with slew and capacitance, ``report_dcalc`` of each stage, and the ``write_path_spice`` deck of the path. ``write_path_spice`` cannot follow the kit's ``x_PM`` calls (Error 1605), so its ``-lib_subckt_file`` holds each cell as one subcircuit with its parasitic subcircuits inlined, inner nodes and elements named after the call. The file is made at run time from the prepared netlist and never committed. The model file includes the kit's model card and sets ``.temp 25``.
+``sta/chain.tcl`` is plain OpenSTA Tcl. It reads the library, the netlist and the SPEF, sets the case analysis, and disables every edge into a stage output that comes from a side pin, or from the stage pin under a ``when`` that the side values make false, 17 edges on the present library. Case analysis alone leaves those edges in the slew of a stage output, and OpenSTA takes the largest of them (row 58). For input slews of 20 and 80 ps and for a rising and a falling input it writes ``report_checks`` with slew and capacitance, ``report_dcalc`` of each stage, and the ``write_path_spice`` deck of the path. ``write_path_spice`` cannot follow the kit's ``x_PM`` calls (Error 1605), so its ``-lib_subckt_file`` holds each cell as one subcircuit with its parasitic subcircuits inlined, inner nodes and elements named after the call. The file is made at run time from the prepared netlist and never committed. The model file includes the kit's model card and sets ``.temp 25``.
 
 Each deck is checked before it runs:
 
