@@ -307,7 +307,7 @@ Each deck runs on the pool with the runner's acceptance, its ``.print`` line rep
 
 The report also gives, for each path, the arrival at every stage pin from both, the shift of the lumped runs, the arrival at ``out`` by ``dmp_ceff_two_pole``, ``arnoldi`` and ``prima`` and with every edge enabled (the figure of a plain STA run), and names each calculator that differs from the default by more than the bound. ``write_sdf`` writes the delays of each slew with four decimals, and a further session reads the SDF, without the SPEF, and must report the main session's arrival at ``out`` within the rounding of both reports (0.001 ps) and of the path's 13 delays (0.00005 ps each).
 
-In the eight-processor ``.ci/run`` of 6f23d9e (``reports/timed_path.txt``), ``report_checks`` read 206.5 to 242.1 ps on the four paths against 210.4 to 242.5 ps in ngspice, the worst at 0.185 of the bound (the falling input at 20 ps, 3.9 ps under ngspice). Lumping the two RC nets at their drivers moved the ngspice delay by 72.0 to 72.9 ps, against a hand estimate of 77.4 ps from 0.38 RC of each wire and 0.69 RC of its far-end load, so the check sees the wires at three times its bound. ``dmp_ceff_two_pole`` read 2.5 to 3.3 ps under the default, ``arnoldi`` 6.2 to 6.4 ps over it and ``prima`` the same as the default, none past the bound, and with every edge enabled the path read up to 7.7 ps more than with the chain's edges alone. The eight deck runs took 373.8 CPU s. In single runs of ``ngspice -b`` made while the check was built, a falling-input deck took 77 to 110 s and a rising one 10 to 11 s.
+In the eight-processor ``.ci/run`` of 81dd448 (``reports/timed_path.txt``), ``report_checks`` read 206.5 to 242.1 ps on the four paths against 210.4 to 242.5 ps in ngspice, the worst at 0.185 of the bound (the falling input at 20 ps, 3.9 ps under ngspice). Lumping the two RC nets at their drivers moved the ngspice delay by 72.0 to 72.9 ps, against a hand estimate of 77.4 ps from 0.38 RC of each wire and 0.69 RC of its far-end load, so the check sees the wires at three times its bound. ``dmp_ceff_two_pole`` read 2.5 to 3.3 ps under the default, ``arnoldi`` 6.2 to 6.4 ps over it and ``prima`` the same as the default, none past the bound, and with every edge enabled the path read up to 7.2 ps more than with the chain's edges alone. The eight deck runs took 312.9 CPU s. In single runs of ``ngspice -b`` made while the check was built, a falling-input deck took 77 to 110 s and a rising one 10 to 11 s.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
