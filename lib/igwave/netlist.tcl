@@ -197,24 +197,7 @@ proc igwave::netlist::expand {stateVar definitions key path mapping within} {
                     model [lindex $words 5] nfin $nfin]
             }
             x {
-                set words [lmap word $words {
-                    if {[string first = $word] >= 0} {
-                        error "$where: instance parameters are not supported"
-                    }
-                    set word
-                }]
-                if {[llength $words] < 3} {
-                    error "$where: instance needs nodes and a subcircuit"
-                }
-                set target [string tolower [lindex $words end]]
-                if {![dict exists $definitions $target]} {
-                    error "$where: subcircuit [lindex $words end] is not defined"
-                }
-                set ports [dict get $definitions $target ports]
-                set nodes [lrange $words 1 end-1]
-                if {[llength $ports] != [llength $nodes]} {
-                    error "$where: [llength $nodes] nodes for [llength $ports] ports of [lindex $words end]"
-                }
+                lassign [Call $where $words $definitions] target ports nodes
                 set inner {}
                 set target_suffix ""
                 regexp {^PM_.*%([^%]+)$} [dict get $definitions $target name] -> target_suffix
@@ -233,6 +216,29 @@ proc igwave::netlist::expand {stateVar definitions key path mapping within} {
             }
         }
     }
+}
+
+# a subcircuit call checked against its definition: the called
+# subcircuit's key, its ports and the call's nodes
+proc igwave::netlist::Call {where words definitions} {
+    foreach word $words {
+        if {[string first = $word] >= 0} {
+            error "$where: instance parameters are not supported"
+        }
+    }
+    if {[llength $words] < 3} {
+        error "$where: instance needs nodes and a subcircuit"
+    }
+    set target [string tolower [lindex $words end]]
+    if {![dict exists $definitions $target]} {
+        error "$where: subcircuit [lindex $words end] is not defined"
+    }
+    set ports [dict get $definitions $target ports]
+    set nodes [lrange $words 1 end-1]
+    if {[llength $ports] != [llength $nodes]} {
+        error "$where: [llength $nodes] nodes for [llength $ports] ports of [lindex $words end]"
+    }
+    return [list $target $ports $nodes]
 }
 
 proc igwave::netlist::note_node {stateVar node} {
@@ -684,23 +690,7 @@ proc igwave::netlist::Inline {linesVar file definitions key path mapping within}
                     {*}[lrange $words 5 end]]]
             }
             x {
-                if {[llength $words] < 3} {
-                    error "$where: instance needs nodes and a subcircuit"
-                }
-                foreach word $words {
-                    if {[string first = $word] >= 0} {
-                        error "$where: instance parameters are not supported"
-                    }
-                }
-                set target [string tolower [lindex $words end]]
-                if {![dict exists $definitions $target]} {
-                    error "$where: subcircuit [lindex $words end] is not defined"
-                }
-                set inner_ports [dict get $definitions $target ports]
-                set nodes [lrange $words 1 end-1]
-                if {[llength $inner_ports] != [llength $nodes]} {
-                    error "$where: [llength $nodes] nodes for [llength $inner_ports] ports of [lindex $words end]"
-                }
+                lassign [Call $where $words $definitions] target inner_ports nodes
                 set inner {}
                 foreach port $inner_ports node $nodes {
                     dict set inner [string tolower $port] [{*}$local $node]

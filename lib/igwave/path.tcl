@@ -457,7 +457,9 @@ proc igwave::path::pin_capacitance {liberty cell pin edge} {
 # report's last digit and 0.1%, the rounding of the deck's four digits.
 proc igwave::path::check_caps {deck rows table liberty} {
     set problems {}
-    foreach entry $table index [lsearch -all [lrepeat [llength $table] x] x] {
+    set index -1
+    foreach entry $table {
+        incr index
         set instance [dict get $entry instance]
         set output $instance/[dict get $entry output]
         set stage [deck_stage $deck $instance]
@@ -620,7 +622,9 @@ proc igwave::path::spice_arrivals {file rows table vdd thresholds} {
     set times [lmap row $data {lindex $row 0}]
     set arrivals {}
     set start {}
-    foreach pin $pins column [lsearch -all [lrepeat [llength $pins] x] x] {
+    set column -1
+    foreach pin $pins {
+        incr column
         set values [lmap row $data {lindex $row [expr {2 * $column + 1}]}]
         set edge [dict get $rows $pin edge]
         set key [expr {$pin eq "in" ? "input_threshold_pct_$edge" : "output_threshold_pct_$edge"}]
