@@ -2,7 +2,7 @@
 .include {{models}}
 .include {{netlist}}
 .temp {{temp}}
-.option rshunt=1e10 abstol=1e-11 itl1=100 itl2=200
+.option {{options}}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vhigh high 0 {{vdd}}

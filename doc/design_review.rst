@@ -399,5 +399,15 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 61
      - The four-axis cost assumed 50 mV stack axes, which the project rejected. At 25 mV for x and 50 mV for the second net a FAx1 stage sweep is about 700 CPU s and 12 minutes as one run, and two arcs qualify by the charge rule.
      - medium
-     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report.
-     - not built: ``design:carry_arcs``
+     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report. The diagnosis names a left-out net on six arcs, of which only FAx1 B_SN_Al_CIl passes the charge rule's half of node x's charge, so the nets are listed by arc. Five of them and FAx1 A_CON_Bh_CIl take their net as y; FAx1 B_SN_Ah_CIh does not, because its sweeps find no operating point (row 63).
+     - the forced-waveform diagnosis table of ``reports/stack_nodes.txt`` in ``make report`` of ``.ci/run``, the four-axis slices of ``reports/simulation_cost.txt`` and the unseen-point figures of the six arcs; tests ``diagnose-*``, ``integrate-forced-*``, ``integrate-four-*``, ``extract-four-*`` and ``stacks-slices-*``; the arcs still short of the design: ``design:carry_arcs``
+   * - 62
+     - The four-axis sweep with the sweeps' 10 Gohm shunt put MAJIxp5 B_Y_Al_Ch net 10, which only leakage holds before the edge, 0.575 V under its 0.671 V, and the pin's coupling then drove the model's y off its grid.
+     - high
+     - The sweep of a second stack node has no shunt. A DC run without it puts net 10 at 0.671 V, as the transient does, and one with 1 Tohm at 0.667 V.
+     - test ``extract-four-7``; the unseen-point figures of MAJIxp5 B_Y_Al_Ch in ``reports/unseen_points.txt``
+   * - 63
+     - Without the shunt, the four-axis sweep of FAx1 B_SN_Ah_CIh with net 13 or net 14 as y finds no operating point in the slice of pin 0.75 to 0.85 V. With 1 Tohm the sweep of net 13 fails later in the same slice, at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V.
+     - medium
+     - None built. The arc keeps node x alone and stays listed with its figure, and the sweep's convergence is named in ``design:carry_arcs``.
+     - ``signoff/pending``

@@ -44,11 +44,35 @@ internal node only (BUFx8)
 two stages, the output stage gated by      pin, n, out    I_n(V_pin, V_n), I_out(V_pin, V_n, V_out)
 both (XOR2xp5 with the side input at 0,
 FAx1 SN where CON switches)
+single stage with a second stack node      pin, x, y,     I_x, I_y and I_out, each over
+(MAJIxp5 B_Y_Al_Ch, B_Y_Ah_Cl, C_Y_Ah_Bl,  out            (V_pin, V_x, V_y, V_out)
+FAx1 A_CON_Bh_CIl, B_SN_Al_CIl,
+CI_SN_Ah_Bh)
 =========================================  =============  ==========================================
 
 Without node x the charge of a stack net is taken to follow its DC value at every instant. That fails at small loads, where the stack net holds a large share of the charge the output moves: before x, every single-stage arc through a series stack missed the unseen-point check at the midpoint of the first load interval, with the transistor output starting late and then moving faster than the model. ``reports/stack_nodes.txt`` gives the stack nets of those arcs against their DC levels in transistor runs at the points where they missed.
 
-The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the change of its DC level between the arc's two states in the logic run. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.085 fC against the output's 0.506 fC in ``reports/stack_nodes.txt``, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``). Two-stage arcs keep their model, because node x there would need four-axis tables.
+The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the larger of two swings: the change of its DC level between the arc's two states in the logic run, and the span of its excursion in the sizing round's transient runs. The excursion counts because a net can swing far within an edge and settle where it started: MAJIxp5 B_Y_Al_Ch net 10 dips from 0.7 V to 0.25 V while moving 0.003 fC between the DC states. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states and its excursion moves under a tenth of the output's charge (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``, and the charge rule table of ``reports/stack_nodes.txt``). On the models of the ``.ci/run`` of e531f9c the excursion changes the choice of node x on no arc. Two-stage arcs keep their model, because node x there would need four-axis tables.
+
+FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made from the sources of this release in a separate build folder, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays.
+
+Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs use their own deck without the sweeps' shunt, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 reads 0.620 V with it and 0.666 V without it and in the transient, test ``diagnose-held-2``). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
+
+On models equal to those of the ``.ci/run`` of 81dd448, the diagnosis named a left-out net on six arcs, and on FAx1 A_CON_Bh_CIl, whose table missed over a CSM at 0.979 of the bound, the hold of net 12 brought the CSM to 0.394. Each of these arcs takes that net as a second stack node y:
+
+=========================  ====  =============  ====================  ====================
+arc                        x     y (held net)   missed, free model    with y held at DC
+=========================  ====  =============  ====================  ====================
+MAJIxp5 B_Y_Al_Ch          7     10             1.313 of the bound    0.841
+FAx1 A_CON_Bh_CIl          8     12             0.979                 0.394
+MAJIxp5 B_Y_Ah_Cl          6     9              1.040                 0.871
+MAJIxp5 C_Y_Ah_Bl          6     10             1.109                 0.098
+FAx1 B_SN_Al_CIl           10    17             1.914                 0.756
+FAx1 B_SN_Ah_CIh           11    13             1.236                 0.661
+FAx1 CI_SN_Ah_Bh           11    17             1.273                 0.848
+=========================  ====  =============  ====================  ====================
+
+Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm, and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices.
 
 A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
 
@@ -159,7 +183,7 @@ The ramp input is a straight ramp whose time between the slew thresholds, divide
 Index grids
 ~~~~~~~~~~~
 
-Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells, 0.72 to 46.08 fF for INVx1 and FAx1, and 5.76 to 368.64 fF for BUFx8). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc.
+Each arc's tables start from the cell's own grid in the reference Liberty (slews 5 to 320 ps, loads 0.36 to 23.04 fF for the xp5 cells, 0.72 to 46.08 fF for INVx1 and FAx1, and 5.76 to 368.64 fF for BUFx8). The model is integrated on the doubled grid, which adds the midpoint of every interval. An interval is split, keeping its midpoint, where the bilinear lookup on the kit grid misses the integration at any doubled point on its midline by more than a quarter of the bound of 5% or 2 ps. A centre point counts for both of its intervals. With seven kit points this allows at most 13 points an axis, and every written value is an integration, never an interpolation. The slews and loads are kept per arc, so arcs of one cell can have different templates. ``reports/grid_refinement.txt`` lists the added points of every arc. The refinement has one level. FAx1 B_SN_Ah_CIh and CI_SN_Ah_Bh, whose worst unseen-point figures were table lookups, stopped under the 13 points (9 by 11 and 10 by 11), but at those points the table is within 0.10 and 0.12 ps of the integration, which itself misses by 1.236 and 1.273 of the bound (the diagnosis table of ``reports/stack_nodes.txt``), so the bound needs no grid point there. A second level, which doubled the refined grid and split by the same rule, was tried in a scratch run on those two arcs and on NAND2xp5 A_Y_Bh, AOI22xp5 B1_Y_A1h_A2l_B2h, XOR2xp5 A_Y_Bh and INVx1 A_Y. It added one slew and one load on B_SN_Ah_CIh and nothing elsewhere, at 2.1 to 2.8 times the CPU of each table job, and was not kept.
 
 Written library
 ---------------
@@ -193,11 +217,11 @@ B-source decks
 
 ``bin/igwave-cellmodel playback`` writes a deck for every written arc that ``signoff/pending`` does not list as a miss under a non-ramp input or an RC load. It holds one subcircuit, named ``CELL__ARC``, whose ports are the cell's pins in the kit's order. Its first line names the generator and the model file. The side inputs are ports with nothing inside, and a comment names the ``when`` state that the subcircuit holds. Every voltage is taken against the VSS port, and every ground capacitance goes to it.
 
-Each current table is a B-source that drives its current into its node. A two-axis table is a sum over the grid lines of its first axis of a hat of that axis times a ``pwl()`` of the second, which is bilinear interpolation, and a three-axis table adds the hat of its second axis to each term. Each inner hat is a five-point ``pwl()`` with flat zero ends, because ngspice extrapolates ``pwl()`` along its end segments and a three-point hat goes negative outside its support (design review, row 12). The hats of the two lines at each end of a grid follow the end interval past the grid, as the Tcl lookup does. Hats falling to zero at the grid's ends left a free node with neither current nor slope once the operating point's Newton steps carried it past the grid, and ngspice then met a singular matrix in every stack-node and two-stage deck (test ``playback-op-1``). The lines of a table whose currents are all zero are left out.
+Each current table is a B-source that drives its current into its node. A two-axis table is a sum over the grid lines of its first axis of a hat of that axis times a ``pwl()`` of the second, which is bilinear interpolation, and a table of three or four axes adds the hat of each further axis but the last to each term. Each inner hat is a five-point ``pwl()`` with flat zero ends, because ngspice extrapolates ``pwl()`` along its end segments and a three-point hat goes negative outside its support (design review, row 12). The hats of the two lines at each end of a grid follow the end interval past the grid, as the Tcl lookup does. Hats falling to zero at the grid's ends left a free node with neither current nor slope once the operating point's Newton steps carried it past the grid, and ngspice then met a singular matrix in every stack-node and two-stage deck (test ``playback-op-1``). The lines of a table whose currents are all zero are left out.
 
 Each pair of nodes with a coupling is one capacitor, valued by the coupling read into the earlier node of the order pin, internal node, output. Where the reading into the later node differs by more than 1 aF, a B-source adds the difference times the time derivative of the earlier node's voltage into the later node, so that every node holds the charge of the model. Valued by the later node's reading instead, BUFx8 A_Y would be left with -0.78 fF from its output to ground. A node's ground capacitance is its total less its capacitors to other nodes.
 
-Three-axis tables are written with their first two axes thinned to 50 mV, keeping each axis' last point, and the deck holds exactly that thinned model. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs of a scratch timing script made while the deck writer was built, one ngspice run at a time on a machine with a load average near 5, where repeated CPU figures moved by about 30%. In the ``.ci/run`` of a46e143 a stack-node deck run took 5.4 s on average (``reports/playback.txt``). The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
+Three-axis tables are written with their first two axes thinned to 50 mV, and four-axis tables with their first three, keeping each axis' last point, and the deck holds exactly that thinned model. A second stack node y is named ``node_y`` in the deck, because ngspice does not tell node names apart by case and the output port is often ``Y``. No four-axis deck is played: one of 27.5 MB, on a four-axis model made from NAND2xp5 A_Y_Bh in a scratch script, took 1105 CPU s for a single 40 ps ramp, 846 s of it in reading the deck's B-sources of about 9 MB each, against 2.05 s for the three-axis deck of the same arc. The playback check therefore requires every written four-axis arc to stand in ``signoff/pending`` as ``playback:CELL/ARC/tt`` with a reason that starts with ``not played:``, and fails on one that does not and on such a row for any other arc (tests ``playback_check-unplayed-*``). The test ``playback_check-second-4`` plays a small four-axis deck against the Tcl integration. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs of a scratch timing script made while the deck writer was built, one ngspice run at a time on a machine with a load average near 5, where repeated CPU figures moved by about 30%. In the ``.ci/run`` of a46e143 a stack-node deck run took 5.4 s on average (``reports/playback.txt``). The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
 
 Checks
 ------
@@ -312,7 +336,7 @@ In the eight-processor ``.ci/run`` of 81dd448 (``reports/timed_path.txt``), ``re
 Simulation cost
 ~~~~~~~~~~~~~~~
 
-``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, charge and share of the output's charge, and the net chosen), and, at each point where the single-stage model missed, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge.
+``bin/igwave-cellmodel report`` (``make report``) writes ``reports/simulation_cost.txt``, ``reports/grid_refinement.txt`` and ``reports/stack_nodes.txt``. The last gives the charge rule of every single-stage arc (each stack net's capacitance, DC levels, excursion, charge and share of the output's charge, and the net chosen), at each point where the single-stage model missed before node x, a transistor run with the stage's internal nets recorded against a DC run with the pin and output forced to the transient's voltages at 41 times over the edge, and the forced-waveform diagnosis of each arc that missed the unseen-point check in the ``.ci/run`` of 81dd448, at its worst point there.
 
 The cost report gives per cell the model's CPU seconds in three parts: the DC runs (the logic run and the sweeps), the ramps (the capacitance ramps and the sizing transients) and the table integrations, with their run and point counts. A brute-force table takes one direct transient at every written point of every written arc and pin edge. Of each cell the written arc with the most written points, the first of equal ones, is run in full on its written grid in one pool with the settings of the unseen-point runs, and its mean CPU seconds a transient times the cell's written points is the cell's brute force. An arc that failed characterization has no written table and adds no brute-force point, while the CPU of its runs stays in the model's. The report gives the ratio of model to brute force per cell and names every cell above a third with the part of the model that dominates it. A failed or untimed brute-force run, a cell without a written arc or a garbled cost record stops the report. The report also gives the parent ``tclsh``'s own CPU seconds over the brute-force pool, read from ``/proc``, and the wall time of the last ``characterize`` of the same cells, split into the ngspice runs and the table integrations, from ``build/models/tt/wall.dict``, and fails where that record is missing or belongs to other cells. ``.ci/run`` adds a last line with its own wall time from the tests to the last report, the processor count and the commit, so the committed report names the run that made it.
 

@@ -242,6 +242,30 @@ test cost-report-1 {the report gives each part, the measured arc, its mean, brut
         [string match "*on 1 of 1 cells: NAND2xp5_ASAP7_75t_R at 3.000 of brute force, where its table integrations take 75% of the model's 30 CPU s.*" $text]
 } -result {{2 0 3 2.8 4 4.8 676 22.5 30.0} {20 A_Y_Bh 12 0.500 10.0 30.0 3.000} 1}
 
+test cost-four-1 {the four-axis slices of a cell are summed apart, with the longest, unequal slices in both orders} -body {
+    set found {}
+    foreach order {{40.0 55.5} {55.5 40.0}} {
+        set cell [cost_test::cell_dict FAx1_ASAP7_75t_L [list [cost_test::arc A_CON_Bl_CIh {5 10} {0.72 1.44}]] {}]
+        set entries [lmap cpu $order {dict merge [cost_test::entry 1 1 $cpu] {sweep four}}]
+        dict set cell cost dc [concat [dict get $cell cost dc] $entries]
+        set cost [igwave::cost::cell $cell]
+        lappend found [list [dict get $cost four runs] [dict get $cost four cpu] [dict get $cost four longest] \
+            [dict get $cost dc cpu]]
+    }
+    set found
+} -result {{2 95.5 55.5 98.25} {2 95.5 55.5 98.25}}
+
+test cost-four-2 {the report gives a line of slices for a cell with four-axis sweeps and none for a cell without} -body {
+    set cell [cost_test::cell_dict FAx1_ASAP7_75t_L [list [cost_test::arc A_CON_Bl_CIh {5 10} {0.72 1.44}]] {}]
+    dict set cell cost dc [concat [dict get $cell cost dc] [list [dict merge [cost_test::entry 1 1 60.0] {sweep four}]]]
+    set with [igwave::cost::cell $cell]
+    dict set with brute {runs 8 cpu 800.0 arc A_CON_Bl_CIh}
+    set without [igwave::cost::cell [cost_test::cell_dict INVx1_ASAP7_75t_R [list [cost_test::arc A_Y {5 10} {0.36 0.72}]] {}]]
+    dict set without brute {runs 8 cpu 800.0 arc A_Y}
+    set text [igwave::cost::report [list $with $without] tt "a test"]
+    list [regexp -all -inline -line {^FAx1_ASAP7_75t_L .*%$} $text] [regexp -all -line {^INVx1_ASAP7_75t_R .*%$} $text]
+} -result {{{FAx1_ASAP7_75t_L               1      60.0       60.0     66.7%}} 0}
+
 test cost-report-2 {the wall time line gives the record's figures and the CPU sums of every cell} -body {
     set costs {}
     foreach name {NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R} {

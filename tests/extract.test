@@ -342,9 +342,80 @@ test extract-table-10 {a three-axis row at the wrong internal-node voltage fails
     igwave::extract::dc_table [extract_test::write_rows cube_offgrid.txt $rows] {pin n out}
 } -returnCodes error -match glob -result {*cube_offgrid.txt: row 40 at pin -0.15, n -0.14*, out 0.85, off the grid of pin, n, out in 0.025 V steps}
 
-test extract-table-9 {a table of one or four axes fails} -body {
-    igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}
-} -returnCodes error -result {a current table has 2 or 3 axes, not 1}
+test extract-table-9 {a table of one or five axes fails} -body {
+    list [catch {igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin}} message] $message \
+        [catch {igwave::extract::dc_table [file join $extract_test::scratch tables good.txt] {pin x y z out}} message] \
+        $message
+} -result {1 {a current table has 2 to 4 axes, not 1} 1 {a current table has 2 to 4 axes, not 5}}
+
+# four-axis tables of a second stack node, read in slices of the pin axis
+
+namespace eval extract_test {
+    variable four_grids {{-0.1 0.0 0.1 0.2} {0.0 0.5} {0.1 0.3} {0.0 0.35 0.7}}
+
+    # rows of the pin slice first to last of a four-axis sweep, the output
+    # inner, with currents into x, y and out that differ at every corner
+    proc four_rows {first last} {
+        variable four_grids
+        lassign $four_grids pins xs ys outs
+        set rows {}
+        foreach pin [lrange $pins $first $last] {
+            foreach x $xs {
+                foreach y $ys {
+                    foreach out $outs {
+                        set row {}
+                        foreach value [list $pin $x $y $out] {
+                            lappend row 0 $value
+                        }
+                        lappend row 0 [expr {($pin + 2 * $x + 3 * $y) * 1e-6}] \
+                            0 [expr {($x - $y) * 1e-6}] 0 [expr {($pin * $out - $out + 7 * $y) * 1e-6}]
+                        lappend rows $row
+                    }
+                }
+            }
+        }
+        return $rows
+    }
+
+    proc four_table {name first last} {
+        variable four_grids
+        set grids $four_grids
+        lset grids 0 [lrange [lindex $grids 0] $first $last]
+        igwave::extract::dc_tables [write_rows $name [four_rows $first $last]] {pin x y out} {x y out} $grids
+    }
+}
+
+test extract-four-1 {a four-axis sweep file gives each current nested pin, x, y, out, the output inner} -body {
+    set tables [extract_test::four_table four.txt 0 3]
+    list [dict get $tables out axes] [format %.3g [lindex [dict get $tables out values] 3 1 0 2]] \
+        [format %.3g [lindex [dict get $tables x values] 1 1 1 0]] [llength [lindex [dict get $tables y values] 0 0 0]]
+} -result {{pin x y out} 1.4e-07 1.9e-06 3}
+
+test extract-four-2 {two pin slices joined give the table of the whole sweep} -body {
+    set whole [extract_test::four_table whole.txt 0 3]
+    set joined [igwave::extract::join_slices [list [extract_test::four_table low.txt 0 1] \
+        [extract_test::four_table high.txt 2 3]]]
+    expr {$joined eq $whole}
+} -result 1
+
+test extract-four-3 {slices out of order fail} -body {
+    igwave::extract::join_slices [list [extract_test::four_table high.txt 2 3] [extract_test::four_table low.txt 0 1]]
+} -returnCodes error -result {slice of x starts at -0.1 V, not past 0.2 V}
+
+test extract-four-4 {a slice on another output grid fails} -body {
+    set other [extract_test::four_table high.txt 2 3]
+    dict set other x grids {{0.1 0.2} {0.0 0.5} {0.1 0.3} {0.0 0.7}}
+    igwave::extract::join_slices [list [extract_test::four_table low.txt 0 1] $other]
+} -returnCodes error -result {slice of x is not on the grid of the slices before it}
+
+test extract-four-5 {a second stack node steps at dc_step4_y, the pin and x at dc_step3_pin_x and the output at dc_step3} -body {
+    list [lmap axis {pin x y out} {igwave::extract::sweep_step {pin x y out} $axis}] \
+        [lmap grid [igwave::extract::sweep_grids {pin x y out}] {llength $grid}]
+} -result {{0.025 0.025 0.05 0.025} {41 41 21 41}}
+
+test extract-four-6 {a sweep of five axes has no step} -body {
+    igwave::extract::sweep_step {pin x y z out} z
+} -returnCodes error -result {a sweep has 2 to 4 axes, not 5}
 
 # steps of the sweep axes
 
@@ -398,6 +469,27 @@ test extract-cut-4 {a held net with a garbled voltage fails} -body {
     igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
         {x out} {pin x out} [file join $extract_test::scratch cut] {} $cut
 } -returnCodes error -result {held net xdut.N_M0_d has no voltage: 0.25x}
+
+test extract-slice-1 {a slice sweeps its pin points only, in a file and a run of its own} -body {
+    set run [igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+        {x out} {pin x out} [file join $extract_test::scratch slice] {} {} {4 7}]
+    list [dict get $run name] [dict get $run outputs] [dict get $run rows] \
+        [regexp -line {^bpin pin_drive_dc 0 V = -0\.05 \+ 0\.025\*} [dict get $run deck]]
+} -result {dc_x_out_NAND2xp5_ASAP7_75t_R_A_Y_Bh_4 {dc_x_out_4.txt 10} 6724 1}
+
+test extract-slice-2 {a slice past the axis or running backward fails} -body {
+    list [catch {igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+            {x out} {pin x out} [file join $extract_test::scratch slice] {} {} {38 41}} message] $message \
+        [catch {igwave::extract::dc_run $extract_test::context $extract_test::stack_arc $extract_test::stack_nodes \
+            {x out} {pin x out} [file join $extract_test::scratch slice] {} {} {5 4}} message] $message
+} -result {1 {slice {38 41} is not a range of the 41 points of axis pin} 1 {slice {5 4} is not a range of the 41 points of axis pin}}
+
+test extract-four-7 {the sweep of a second stack node has no shunt, and every other sweep keeps it} -body {
+    list [igwave::extract::dc_options {pin x y out}] [igwave::extract::dc_options {pin x out}] \
+        [regexp -line {^\.option abstol=1e-11 itl1=100 itl2=200$} [dict get [igwave::extract::dc_run $extract_test::context \
+            $extract_test::stack_arc [dict merge $extract_test::stack_nodes {y xdut.N_M0_d}] {x y out} {pin x y out} \
+            [file join $extract_test::scratch four] {} {} {0 1}] deck]]
+} -result {{abstol=1e-11 itl1=100 itl2=200} {rshunt=1e10 abstol=1e-11 itl1=100 itl2=200} 1}
 
 # differences between two tables
 

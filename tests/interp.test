@@ -140,5 +140,70 @@ test interp-trilinear-3 {an axis of one point fails} -body {
     igwave::interp::trilinear_slope {0 1} {0 1} {0.5} {{{1} {2}} {{3} {4}}} 0.5 0.5 0.5
 } -returnCodes error -result {axis has 1 points, at least 2 are needed}
 
+# quadrilinear_slope
+
+namespace eval interp_test {
+    # f = 1 + 2x + 3y + 4z + 5w + 6xy + 7zw + 8xyzw, exact under quadrilinear
+    # lookup, with a slope of its own on each axis
+    variable waxis {0.0 0.15 0.35 0.6}
+    variable block [lmap x $xaxis {
+        lmap y $yaxis {
+            lmap z $zaxis {
+                lmap w $waxis {
+                    expr {1 + 2 * $x + 3 * $y + 4 * $z + 5 * $w + 6 * $x * $y + 7 * $z * $w + 8 * $x * $y * $z * $w}
+                }
+            }
+        }
+    }]
+
+    # the same axes with squares and a cube added, so no cell is multilinear
+    variable curved [lmap x $xaxis {
+        lmap y $yaxis {
+            lmap z $zaxis {
+                lmap w $waxis {
+                    expr {1 + 2 * $x + 3 * $y ** 2 + 4 * $z * $w + 5 * $w ** 3 + 6 * $x ** 2 * $z + 7 * $x * $y * $w}
+                }
+            }
+        }
+    }]
+
+    proc quadrilinear {values point} {
+        variable xaxis
+        variable yaxis
+        variable zaxis
+        variable waxis
+        igwave::interp::quadrilinear_slope $xaxis $yaxis $zaxis $waxis $values {*}$point
+    }
+}
+
+test interp-quadrilinear-1 {off the grid on all axes at (0.2, 0.1, 0.3, 0.25): 4.807, slopes 2.66, 4.32, 5.79, 7.148} -body {
+    interp_test::rounded [interp_test::quadrilinear $interp_test::block {0.2 0.1 0.3 0.25}]
+} -result {4.807 2.66 4.32 5.79 7.148}
+
+test interp-quadrilinear-2 {last interval of all axes at (0.5, 0.4, 0.65, 0.5): 12.295, slopes 5.44, 7.3, 8.3, 10.59} -body {
+    interp_test::rounded [interp_test::quadrilinear $interp_test::block {0.5 0.4 0.65 0.5}]
+} -result {12.295 5.44 7.3 8.3 10.59}
+
+test interp-quadrilinear-3 {on a table with no multilinear cell the value is the mean of its neighbours 0.1 mV away on each axis, and each slope their central difference} -body {
+    # the lookup is linear along each axis inside a cell, so both hold to rounding
+    set point {0.2 0.1 0.3 0.25}
+    set step 1e-4
+    set slopes [lassign [interp_test::quadrilinear $interp_test::curved $point] value]
+    set checks {}
+    foreach k {0 1 2 3} slope $slopes {
+        set above [lindex [interp_test::quadrilinear $interp_test::curved \
+            [lreplace $point $k $k [expr {[lindex $point $k] + $step}]]] 0]
+        set below [lindex [interp_test::quadrilinear $interp_test::curved \
+            [lreplace $point $k $k [expr {[lindex $point $k] - $step}]]] 0]
+        lappend checks [expr {abs(0.5 * ($above + $below) - $value) < 1e-12 * abs($value)}] \
+            [expr {abs(($above - $below) / (2 * $step) - $slope) < 1e-9 * abs($slope)}]
+    }
+    set checks
+} -result {1 1 1 1 1 1 1 1}
+
+test interp-quadrilinear-4 {an axis of one point fails} -body {
+    igwave::interp::quadrilinear_slope {0 1} {0 1} {0 1} {0.5} {{{{1} {2}} {{3} {4}}} {{{5} {6}} {{7} {8}}}} 0.5 0.5 0.5 0.5
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
 namespace delete interp_test
 cleanupTests

@@ -51,16 +51,50 @@ namespace eval playback_test {
         lappend values3 $plane
     }
 
+    # four-axis table on three points an axis, all uneven
+    variable grid_pin {-0.1 0.3 0.6}
+    variable grid_x {0.0 0.2 0.7}
+    variable grid_y {0.1 0.4 0.8}
+    variable grid_out {-0.05 0.4 0.55}
+    variable values4 {}
+    for {set i 0} {$i < 3} {incr i} {
+        set cube {}
+        for {set j 0} {$j < 3} {incr j} {
+            set plane {}
+            for {set m 0} {$m < 3} {incr m} {
+                set row {}
+                for {set k 0} {$k < 3} {incr k} {
+                    lappend row [expr {(31 + 41.3 * $i - 17.9 * $j + 11.7 * $m + 7.3 * $k + 3.1 * $i * $j + 2.3 * $j * $m
+                        + 5.7 * $m * $k + 1.9 * $i * $k + 4.1 * $i * $m + 2.9 * $j * $k + 3.7 * $i * $j * $m * $k
+                        + 0.6 * $m * $m + 1.3 * $k * $k) * 1e-6}]
+                }
+                lappend plane $row
+            }
+            lappend cube $plane
+        }
+        lappend values4 $cube
+    }
+
     proc table_model {id axes} {
         variable grid_a
         variable grid_b
         variable grid_c
         variable values2
         variable values3
+        variable grid_pin
+        variable grid_x
+        variable grid_y
+        variable grid_out
+        variable values4
         if {[llength $axes] == 2} {
             return [model $id {pin A out Y} \
                 [dict create out [dict create axes $axes grids [list $grid_a $grid_b] values $values2]] \
                 [plain_caps {pin out}]]
+        }
+        if {[llength $axes] == 4} {
+            return [model $id {pin A x N y M out Y} \
+                [dict create out [dict create axes $axes grids [list $grid_pin $grid_x $grid_y $grid_out] values $values4]] \
+                [plain_caps {pin x y out}]]
         }
         model $id {pin A n N out Y} \
             [dict create out [dict create axes $axes grids [list $grid_a $grid_b $grid_c] values $values3]] \
@@ -73,6 +107,27 @@ namespace eval playback_test {
     # past both ends of every axis
     variable outside2 {{-0.2 -0.1} {0.7 0.8} {-0.2 0.8} {0.75 -0.05}}
     variable outside3 {{-0.2 -0.1 -0.1} {0.7 0.8 0.9} {-0.2 0.75 0.2} {0.75 -0.05 0.9}}
+    variable points4 {{0.17 0.27 0.3 0.2} {0.5 0.6 0.7 0.5} {0.3 0.2 0.4 0.4}}
+    variable outside4 {{-0.2 -0.1 0.0 -0.1} {0.7 0.8 0.9 0.65} {-0.2 0.75 0.5 0.1} {0.65 -0.05 0.0 0.7}}
+
+    # multilinear lookup over any number of axes, from the corners of the cell
+    proc multilinear {grids values point} {
+        set located [lmap grid $grids x $point {igwave::interp::locate $grid $x}]
+        set count [llength $grids]
+        set value 0.0
+        for {set corner 0} {$corner < (1 << $count)} {incr corner} {
+            set weight 1.0
+            set indices {}
+            for {set axis 0} {$axis < $count} {incr axis} {
+                lassign [lindex $located $axis] index fraction
+                set bit [expr {($corner >> $axis) & 1}]
+                lappend indices [expr {$index + $bit}]
+                set weight [expr {$weight * ($bit ? $fraction : 1 - $fraction)}]
+            }
+            set value [expr {$value + $weight * [lindex $values {*}$indices]}]
+        }
+        return $value
+    }
 
     proc expected {points} {
         variable grid_a
@@ -80,9 +135,16 @@ namespace eval playback_test {
         variable grid_c
         variable values2
         variable values3
+        variable grid_pin
+        variable grid_x
+        variable grid_y
+        variable grid_out
+        variable values4
         lmap point $points {
             if {[llength $point] == 2} {
                 igwave::interp::bilinear $grid_a $grid_b $values2 {*}$point
+            } elseif {[llength $point] == 4} {
+                multilinear [list $grid_pin $grid_x $grid_y $grid_out] $values4 $point
             } else {
                 lindex [igwave::interp::trilinear_slope $grid_a $grid_b $grid_c $values3 {*}$point] 0
             }
@@ -102,6 +164,10 @@ namespace eval playback_test {
             if {[llength $point] == 2} {
                 lassign $point pin out
                 lappend lines "x$k 0 vdd a$k y$k $subcircuit" "va$k a$k 0 $pin" "vy$k y$k 0 $out"
+            } elseif {[llength $point] == 4} {
+                lassign $point pin middle second out
+                lappend lines "x$k 0 vdd a$k n$k m$k y$k $subcircuit" "va$k a$k 0 $pin" "vn$k n$k 0 $middle" \
+                    "vm$k m$k 0 $second" "vy$k y$k 0 $out"
             } else {
                 lassign $point pin middle out
                 lappend lines "x$k 0 vdd a$k n$k y$k $subcircuit" "va$k a$k 0 $pin" "vn$k n$k 0 $middle" \
@@ -216,9 +282,12 @@ namespace eval playback_test {
         [table_run table2_linear [table_model TWO {pin out}] {VSS VDD A Y} [concat $points2 $outside2] linear] \
         [table_run table3_linear [table_model THREE {pin n out}] {VSS VDD A N Y} [concat $points3 $outside3] linear] \
         [table_run table3_outside [table_model THREE {pin n out}] {VSS VDD A N Y} $outside3] \
+        [table_run table4 [table_model FOUR {pin x y out}] {VSS VDD A N M Y} $points4] \
+        [table_run table4_swapped [table_model FOUR {pin y x out}] {VSS VDD A N M Y} $points4] \
+        [table_run table4_linear [table_model FOUR {pin x y out}] {VSS VDD A N M Y} [concat $points4 $outside4] linear] \
         [op_run zero] [op_run linear] \
         [cap_run pin] [cap_run n] [cap_run out]]
-    variable results [igwave::spice::run $runs -jobs 3 -root [file join $scratch run] \
+    variable results [igwave::spice::run $runs -jobs 2 -root [file join $scratch run] \
         -spiceinit {{set num_threads=1}} -label playback]
 
     proc rows {name} {
@@ -352,6 +421,64 @@ test playback-table-7 {with zero ends a three-axis table past the grid of its fi
     expr {[playback_test::table_miss table3_outside $playback_test::outside3] > 0.01}
 } -result 1
 
+test playback-table-8 {a four-axis table in ngspice equals the quadrilinear lookup within 1e-9 off the grid, in the last interval and on a grid point} -body {
+    expr {[playback_test::table_miss table4 $playback_test::points4] < 1e-9}
+} -result 1
+
+test playback-table-9 {with the axes x and y swapped in the deck the four-axis table misses the lookup by more than 1%} -body {
+    expr {[playback_test::table_miss table4_swapped $playback_test::points4] > 0.01}
+} -result 1
+
+test playback-table-10 {with linear ends the four-axis table in ngspice equals the lookup within 1e-9 past both ends of every axis as well} -body {
+    expr {[playback_test::table_miss table4_linear [concat $playback_test::points4 $playback_test::outside4]] < 1e-9}
+} -result 1
+
+test playback-table-11 {the test's multilinear lookup equals the trilinear one on the three-axis table} -body {
+    set grids [list $playback_test::grid_a $playback_test::grid_b $playback_test::grid_c]
+    set worst 0.0
+    foreach point [concat $playback_test::points3 $playback_test::outside3] reference [playback_test::expected \
+            [concat $playback_test::points3 $playback_test::outside3]] {
+        set value [playback_test::multilinear $grids $playback_test::values3 $point]
+        set worst [expr {max($worst, abs($value - $reference) / abs($reference))}]
+    }
+    expr {$worst < 1e-12}
+} -result 1
+
+test playback-table-12 {the 16 corners of every cell of the four-axis table differ, and every pair of axes twists in every cell} -body {
+    set cells 0
+    set good 0
+    foreach i {0 1} {
+        foreach j {0 1} {
+            foreach m {0 1} {
+                foreach k {0 1} {
+                    set corners {}
+                    for {set corner 0} {$corner < 16} {incr corner} {
+                        set offsets [lmap axis {0 1 2 3} {expr {($corner >> $axis) & 1}}]
+                        dict set corners $offsets [lindex $playback_test::values4 {*}[lmap base [list $i $j $m $k] \
+                            offset $offsets {expr {$base + $offset}}]]
+                    }
+                    set twists 1
+                    foreach {a b} {0 1 0 2 0 3 1 2 1 3 2 3} {
+                        set sum 0.0
+                        foreach {da db sign} {0 0 1 1 0 -1 0 1 -1 1 1 1} {
+                            set offsets {0 0 0 0}
+                            lset offsets $a $da
+                            lset offsets $b $db
+                            set sum [expr {$sum + $sign * [dict get $corners $offsets]}]
+                        }
+                        if {abs($sum) < 1e-12} {
+                            set twists 0
+                        }
+                    }
+                    incr cells
+                    incr good [expr {[llength [lsort -unique -real [dict values $corners]]] == 16 && $twists}]
+                }
+            }
+        }
+    }
+    list $cells $good
+} -result {16 16}
+
 test playback-table-4 {the corners of every cell of both tables differ, and no cell is a plane} -body {
     set v $playback_test::values2
     set cells 0
@@ -475,6 +602,42 @@ test playback-thin-2 {thinning two axes cuts the second the same way} -body {
         [lmap plane [dict get $thinned tables x values] {lmap row $plane {lindex $row 0}}]
 } -result {{{-0.15 -0.1 -0.05} {-0.15 -0.1 -0.05}} {{0 2 4} {20 22 24} {40 42 44}}}
 
+test playback-thin-4 {thinning three axes cuts the first three of a four-axis table, keeping each axis' last point, and leaves tables of three and two axes} -body {
+    set pin {0 0.025 0.05 0.075 0.1 0.11}
+    set x {-0.15 -0.125 -0.1 -0.075}
+    set y {0 0.05 0.1}
+    set out {0 0.025 0.05}
+    set values [lmap i {0 1 2 3 4 5} {lmap j {0 1 2 3} {lmap m {0 1 2} {lmap k {0 1 2} {
+        expr {1000 * $i + 100 * $j + 10 * $m + $k}}}}}]
+    set model [playback_test::model THIN {pin A x xdut.x y xdut.y out Y} \
+        [dict create out [dict create axes {pin x y out} grids [list $pin $x $y $out] values $values] \
+            x [dict create axes {pin x out} grids [list $pin $x $out] values [lmap cube $values {lmap plane $cube {lindex $plane 0}}]] \
+            y [dict create axes {pin y} grids [list $pin $y] values [lmap cube $values {lindex $cube 0 0}]]] \
+        [playback_test::plain_caps {pin x y out}]]
+    set thinned [igwave::playback::thin $model 0.05 3]
+    set cut [dict get $thinned tables out values]
+    list [dict get $thinned tables out grids] \
+        [lmap cube $cut {lmap plane $cube {lmap row $plane {lindex $row 0}}}] [lindex $cut end end end] \
+        [expr {[dict get $thinned tables x] eq [dict get $model tables x]}] \
+        [expr {[dict get $thinned tables y] eq [dict get $model tables y]}]
+} -result {{{0 0.05 0.1 0.11} {-0.15 -0.1 -0.075} {0 0.05 0.1} {0 0.025 0.05}} {{{0 10 20} {200 210 220} {300 310 320}} {{2000 2010 2020} {2200 2210 2220} {2300 2310 2320}} {{4000 4010 4020} {4200 4210 4220} {4300 4310 4320}} {{5000 5010 5020} {5200 5210 5220} {5300 5310 5320}}} {5320 5321 5322} 1 1}
+
+test playback-thin-5 {thinning two axes cuts the first two of a four-axis table and leaves its y axis} -body {
+    set grid {0 0.025 0.05}
+    set values [lmap i {0 1 2} {lmap j {0 1 2} {lmap m {0 1 2} {list [expr {100 * $i + 10 * $j + $m}] 0}}}]
+    set model [playback_test::model THIN {pin A x xdut.x y xdut.y out Y} \
+        [dict create out [dict create axes {pin x y out} grids [list $grid $grid $grid {0 0.7}] values $values]] \
+        [playback_test::plain_caps {pin x y out}]]
+    set thinned [igwave::playback::thin $model 0.05 2]
+    list [dict get $thinned tables out grids] \
+        [lmap cube [dict get $thinned tables out values] {lmap plane $cube {lmap row $plane {lindex $row 0}}}]
+} -result {{{0 0.05} {0 0.05} {0 0.025 0.05} {0 0.7}} {{{0 1 2} {20 21 22}} {{200 201 202} {220 221 222}}}}
+
+test playback-thin-6 {an axis count other than 1, 2 or 3 fails} -body {
+    list [catch {igwave::playback::thin [playback_test::sn_model] 0.05 4} one] $one \
+        [catch {igwave::playback::thin [playback_test::sn_model] 0.05 0} two] $two
+} -result {1 {thinning axis count 4 is not 1, 2 or 3} 1 {thinning axis count 0 is not 1, 2 or 3}}
+
 test playback-thin-3 {a step that is not a positive number fails} -body {
     list [catch {igwave::playback::thin [playback_test::sn_model] 0} one] $one \
         [catch {igwave::playback::thin [playback_test::sn_model] abc} two] $two
@@ -512,16 +675,16 @@ test playback-deck-4 {ports without VSS, a pin that is no port and a node that i
         [catch {igwave::playback::deck [dict set model nodes n N_M2_d] {VSS VDD A B CI SN}} three] $three
 } -result {1 {model (TEST A_SN_Bh_CIl): the ports (VDD A B CI CON SN) hold no VSS} 1 {model (TEST A_SN_Bh_CIl): model node pin (A) is not a port of TEST (VSS VDD B CI CON SN)} 1 {model (TEST A_SN_Bh_CIl): model node n (N_M2_d) is not a port of TEST (VSS VDD A B CI SN)}}
 
-test playback-deck-5 {a table of four axes, an axis that is no node and values of the wrong shape fail} -body {
+test playback-deck-5 {a table of five axes, an axis that is no node and values of the wrong shape fail} -body {
     set caps [playback_test::plain_caps {pin out}]
-    set four [playback_test::model FOUR {pin A out Y} {out {axes {pin out pin out} grids {{0 1} {0 1} {0 1} {0 1}} values {}}} $caps]
+    set five [playback_test::model FIVE {pin A out Y} {out {axes {pin out pin out pin} grids {{0 1} {0 1} {0 1} {0 1} {0 1}} values {}}} $caps]
     set axis [playback_test::model AXIS {pin A out Y} {out {axes {pin z} grids {{0 1} {0 1}} values {{0 0} {0 0}}}} $caps]
     set shape [playback_test::model SHAPE {pin A out Y} {out {axes {pin out} grids {{0 1} {0 1}} values {{0 0} {0}}}} $caps]
-    lmap model [list $four $axis $shape] {
+    lmap model [list $five $axis $shape] {
         catch {igwave::playback::deck $model {VSS VDD A Y}} message
         set message
     }
-} -result {{model (TEST FOUR): table out has 4 axes, 2 or 3 are written} {model (TEST AXIS): table out has axis z, which is not a model node} {model (TEST SHAPE): table out values are not 2x2 numbers}}
+} -result {{model (TEST FIVE): table out has 5 axes, 2 to 4 are written} {model (TEST AXIS): table out has axis z, which is not a model node} {model (TEST SHAPE): table out values are not 2x2 numbers}}
 
 test playback-deck-6 {a model without caps, an unknown option and a bad -plain fail} -body {
     set model [playback_test::sn_model]
@@ -536,6 +699,35 @@ test playback-deck-8 {two model nodes on one port and hat ends of another kind f
         [catch {igwave::playback::deck [playback_test::sn_model] {VSS VDD A B CI CON SN} -ends flat} two] $two \
         [catch {igwave::playback::hat_pwl {0 1} 0 flat} three] $three
 } -result {1 {model (TEST MEET): model nodes meet at Y} 1 {-ends is zero or linear, got flat} 1 {hat ends are zero or linear, got flat}}
+
+test playback-deck-9 {each term of a four-axis table is the hats of pin, x and y times a pwl() of the output, and lines of zeros are left out} -body {
+    set model [playback_test::table_model FOUR {pin x y out}]
+    set values [dict get $model tables out values]
+    lset values 0 [lrepeat 3 [lrepeat 3 {0 0 0}]]
+    lset values 1 2 1 {0 0.0 0}
+    dict set model tables out values $values
+    set joined [string map {"\n+ " ""} [igwave::playback::deck $model {VSS VDD A N M Y}]]
+    set line [lsearch -inline [split $joined \n] {bout *}]
+    set hat {pwl\(v\(%s,VSS\),[^()]*\)\*}
+    set term [format "$hat$hat$hat%s" A N M {pwl\(v\(Y,VSS\),-0.05,[^()]*\)}]
+    list [regexp -all {pwl\(v\(Y,VSS\)} $line] [regexp -all $term $line]
+} -result {17 17}
+
+test playback-deck-10 {a second internal node y is named node_y beside the output Y, and gets its couplings and ground capacitance as x does} -body {
+    set table {axes {pin x y out} grids {{0 0.7} {0 0.7} {0 0.7} {0 0.7}}
+        values {{{{1 2} {3 4}} {{5 6} {7 8}}} {{{9 10} {11 12}} {{13 14} {15 16}}}}}
+    set model [playback_test::model STACK2 {pin A x xdut.N_M1_s y xdut.N_M2_s out Y} [dict create y $table] \
+        [dict create total {pin 4e-16 x 3e-16 y 2e-16 out 5e-16} \
+            coupling {{pin x} 1e-16 {x pin} 1e-16 {x y} 5e-17 {y x} 5e-17 {y out} 2e-17 {out y} 3e-17}] {B 1}]
+    set lines [split [igwave::playback::deck $model {VSS VDD A B Y} -plain earlier] \n]
+    list [lsearch -inline -all $lines {\* node*}] [lsearch -inline $lines {\* current*}] \
+        [string range [lsearch -inline $lines {by *}] 0 36] [lsearch -inline -all -regexp $lines {^c|ddt}]
+} -result {{{* node x: the cell's xdut.N_M1_s} {* node y at node_y: the cell's xdut.N_M2_s}} {* current into node_y over A, x, node_y, Y} {by VSS node_y I=pwl(v(A,VSS),-2e-06,0} {{cpin_x A x 1e-16} {cx_y x node_y 5e-17} {cy_out node_y Y 3e-17} {bout_y VSS Y I=-1e-17*ddt(v(node_y,VSS))} {cpin A VSS 3e-16} {cx x VSS 1.5e-16} {cy node_y VSS 1.2e-16} {cout Y VSS 4.7e-16}}}
+
+test playback-deck-11 {an internal node whose role and node_ROLE both name ports fails} -body {
+    set model [playback_test::model CLASH {pin A y xdut.N_M2_s out Z} {} [playback_test::plain_caps {pin y out}]]
+    igwave::playback::deck $model {VSS VDD A Y NODE_Y Z}
+} -returnCodes error -result {model (TEST CLASH): internal node y has the name of a port, as has node_y}
 
 test playback-deck-7 {the subcircuit is named cell, two underscores, arc} -body {
     igwave::playback::subcircuit_name [playback_test::sn_model]

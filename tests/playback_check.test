@@ -57,6 +57,45 @@ namespace eval playback_check_test {
     proc played {cell id} {
         igwave::playback_check::played_model [dict get [cell_data $cell] models $id]
     }
+
+    # A four-axis model made from a stack-node model: a second stack node y
+    # at the capacitance of x, tied to x by a conductance (S), and every
+    # table copied along a y axis on the grid given with the current of the
+    # conductance added into x and y.
+    proc four_axis {model y_grid conductance} {
+        set tables {}
+        foreach role {x y out} {
+            set table [dict get $model tables [expr {$role eq "y" ? "x" : $role}]]
+            lassign [dict get $table grids] pin_grid x_grid out_grid
+            set values [lmap plane [dict get $table values] {
+                lmap x $x_grid row $plane {
+                    lmap y $y_grid {
+                        switch -- $role {
+                            x {lmap value $row {expr {$value + $conductance * ($y - $x)}}}
+                            y {lrepeat [llength $row] [expr {$conductance * ($x - $y)}]}
+                            out {set row}
+                        }
+                    }
+                }
+            }]
+            dict set tables $role [dict create axes {pin x y out} grids [list $pin_grid $x_grid $y_grid $out_grid] \
+                values $values]
+        }
+        dict set model tables $tables
+        dict set model nodes [dict create pin [dict get $model nodes pin] x [dict get $model nodes x] \
+            y xdut.N_y out [dict get $model nodes out]]
+        dict set model arc stage nodes [linsert [dict get $model arc stage nodes] 2 N_y]
+        set coupling 2e-17
+        set total [dict get $model caps total]
+        dict set model caps total [dict create pin [dict get $total pin] x [expr {[dict get $total x] + $coupling}] \
+            y [expr {[dict get $total x] + $coupling}] out [dict get $total out]]
+        dict set model caps coupling [dict merge [dict get $model caps coupling] [dict create {x y} $coupling {y x} $coupling]]
+        foreach edge {rise fall} {
+            dict set model levels $edge y [dict get $model levels $edge x]
+        }
+        dict set model slow {x y}
+        return $model
+    }
 }
 
 test playback_check-kind-1 {the three arcs are single-stage, stack-node and two-stage} -body {
@@ -72,6 +111,15 @@ test playback_check-thin-1 {a played three-axis model has its first two axes at 
         list [llength $grid] [llength $full_grid]
     }
 } -result {{21 41} {22 42} {41 41}}
+
+test playback_check-thin-2 {a played four-axis model has its first three axes at 50 mV with their last points kept, and the fourth as it was} -body {
+    set full [playback_check_test::four_axis [dict get [playback_check_test::cell_data NAND2xp5_ASAP7_75t_R] models A_Y_Bh] \
+        {-0.15 -0.125 -0.1 0.35 0.85} 1e-5]
+    set model [igwave::playback_check::played_model $full]
+    list [lmap grid [dict get $model tables y grids] full_grid [dict get $full tables y grids] {
+        list [llength $grid] [llength $full_grid]
+    }] [lindex [dict get $model tables y grids] 2] [igwave::playback_check::arc_kind $model]
+} -result {{{21 41} {22 42} {4 5} {41 41}} {-0.15 -0.1 0.35 0.85} stack}
 
 # second simulation: the deck in ngspice against the Tcl integration of the
 # very model it holds
@@ -89,6 +137,12 @@ test playback_check-second-2 {stack-node NAND2xp5 A_Y_Bh at 50 mV: the deck and 
 test playback_check-second-3 {two-stage BUFx8 A_Y: the deck and the integration agree within 0.5 ps} -body {
     lmap difference [playback_check_test::compare two_stage [playback_check_test::played BUFx8_ASAP7_75t_SL A_Y] \
             BUFx8_ASAP7_75t_SL 20.0] {expr {abs($difference) < 0.5}}
+} -result {1 1}
+
+test playback_check-second-4 {four-axis NAND2xp5 A_Y_Bh at 100 mV on pin and x, with a node y tied to x by 10 uS: the deck and the integration agree within 0.5 ps} -body {
+    set model [igwave::playback::thin [dict get [playback_check_test::cell_data NAND2xp5_ASAP7_75t_R] models A_Y_Bh] 0.1 2]
+    set model [playback_check_test::four_axis $model {-0.15 0.85} 1e-5]
+    lmap difference [playback_check_test::compare four_axis $model NAND2xp5_ASAP7_75t_R 2.0] {expr {abs($difference) < 0.5}}
 } -result {1 1}
 
 test playback_check-swapped-1 {a deck whose table has its axes swapped fails its run or misses the integration by more than 0.5 ps} -body {
@@ -182,5 +236,21 @@ test playback_check-rejected-1 {a deck that ngspice rejects fails its arc with t
     list [llength [lsearch -all -glob $failures "NAND2xp5_ASAP7_75t_R B_Y_Ah * deck run failed: *"]] \
         [llength [lsearch -all -glob $failures "*A_Y_Bh*"]]
 } -result {10 0}
+
+# four-axis arcs, which no deck plays
+
+test playback_check-unplayed-1 {a four-axis arc listed as not played passes, and one not listed fails} -body {
+    set four {CELL {A_Y 1 B_Y 1}}
+    igwave::playback_check::unplayed_failures CELL {CELL {A_Y {not played: too slow}}} $four
+} -result {{CELL B_Y has a four-axis model, which no deck plays, and is not listed as not played}}
+
+test playback_check-unplayed-2 {an arc listed as not played that is no four-axis arc fails, and one of another cell is passed over} -body {
+    igwave::playback_check::unplayed_failures CELL {CELL {A_Y {not played: x}} OTHER {A_Y {not played: x}}} {}
+} -result {{playback:CELL/A_Y is listed as not played, but it is no written four-axis arc that playback takes}}
+
+test playback_check-unplayed-3 {a model holds four axes when any one of its tables does} -body {
+    list [igwave::playback_check::four_axis {tables {x {axes {pin x out}} out {axes {pin x y out}}}}] \
+        [igwave::playback_check::four_axis {tables {x {axes {pin x out}} out {axes {pin x out}}}}]
+} -result {1 0}
 
 cleanupTests

@@ -7,8 +7,12 @@ namespace eval stacks_test {
     file delete -force $scratch
     file mkdir $scratch
 
-    proc candidate {capacitance low high} {
-        dict create capacitance $capacitance low $low high $high
+    # a candidate whose excursion spans its DC levels unless one is given
+    proc candidate {capacitance low high {excursion {}}} {
+        if {$excursion eq ""} {
+            set excursion [list [expr {min($low, $high)}] [expr {max($low, $high)}]]
+        }
+        dict create capacitance $capacitance low $low high $high excursion $excursion
     }
 
     proc write {name lines} {
@@ -56,6 +60,51 @@ test stacks-select-6 {a second net just under a quarter of node x's charge is no
     set second [stacks_test::candidate 1e-16 0.0 0.149]
     dict get [igwave::stacks::select [dict create a $first b $second] 1e-16] second
 } -result {}
+
+test stacks-select-12 {a net that dips and settles where it started counts its excursion: 10.1% of the output charge makes it node x} -body {
+    dict get [igwave::stacks::select [dict create 10 [stacks_test::candidate 1e-16 0.7 0.699 {0.599 0.7}]] 1e-16] x
+} -result 10
+
+test stacks-select-13 {an excursion spanning 9.9% of the output charge, with no change of DC level, leaves the net out} -body {
+    dict get [igwave::stacks::select [dict create 10 [stacks_test::candidate 1e-16 0.7 0.7 {0.601 0.7}]] 1e-16] x
+} -result {}
+
+test stacks-select-14 {of a DC change and a wider excursion the excursion counts, and of the reverse the DC change} -body {
+    set wide [dict get [igwave::stacks::select [dict create 10 [stacks_test::candidate 1e-16 0.0 0.2 {0.0 0.5}]] 1e-15] charges 10]
+    set narrow [dict get [igwave::stacks::select [dict create 10 [stacks_test::candidate 1e-16 0.0 0.5 {0.1 0.3}]] 1e-15] charges 10]
+    list [format %.3g $wide] [format %.3g $narrow]
+} -result {5e-17 5e-17}
+
+test stacks-select-15 {a net without its excursion fails} -body {
+    igwave::stacks::select [dict create 6 {capacitance 1e-16 low 0.0 high 0.6}] 1e-16
+} -returnCodes error -result {stack net 6 has no excursion of a lowest and a highest voltage}
+
+test stacks-select-16 {an excursion whose highest voltage is under its lowest fails} -body {
+    igwave::stacks::select [dict create 6 [stacks_test::candidate 1e-16 0.0 0.6 {0.6 0.0}]] 1e-16
+} -returnCodes error -result {stack net 6 has an excursion from 0.6 V down to 0.0 V}
+
+test stacks-report-1 {the charge rule table gives each net's DC levels and excursion, with node x and the output's charge} -body {
+    set selection [dict create charges {10 2e-17 9 5e-18} output_charge 1e-16 x 10 second {} \
+        capacitances {10 1e-16 9 1e-16} levels {10 {0.7 0.699} 9 {0.0 0.05}} excursions {10 {0.5 0.7} 9 {0.0 0.05}}]
+    set model [dict create cell MAJIxp5_ASAP7_75t_R arc [dict create id B_Y_Al_Ch stage [dict create selection $selection]]]
+    lrange [igwave::stacks::selection_lines [list $model]] 1 end
+} -result {{MAJIxp5_ASAP7_75t_R    B_Y_Al_Ch          10           0.100    0.700    0.699    0.500    0.700    0.0200     20.0  node x} {MAJIxp5_ASAP7_75t_R    B_Y_Al_Ch          9            0.100    0.000    0.050    0.000    0.050    0.0050      5.0  } {MAJIxp5_ASAP7_75t_R    B_Y_Al_Ch          output                                                    0.1000}}
+
+test stacks-second-1 {the listed second stack nodes are the left-out nets that the diagnosis named, and an unlisted arc has none} -body {
+    list [igwave::stacks::second_net FAx1_ASAP7_75t_L B_SN_Al_CIl] [igwave::stacks::second_net MAJIxp5_ASAP7_75t_R B_Y_Ah_Cl] \
+        [igwave::stacks::second_net NAND2xp5_ASAP7_75t_R A_Y_Bh] [igwave::stacks::second_net nokit_cell A_Y]
+} -result {17 9 {} {}}
+
+test stacks-slices-1 {a four-axis sweep of 41 pin points runs in slices of four, the last taking the odd point} -body {
+    set slices [igwave::characterize::slices {pin x y out} [igwave::extract::sweep_grids {pin x y out}]]
+    list [llength $slices] [lindex $slices 0] [lindex $slices end-1] [lindex $slices end]
+} -result {10 {0 3} {32 35} {36 40}}
+
+test stacks-slices-2 {three-axis sweeps run whole, and a pin axis of five points gives one slice of five} -body {
+    set grids [list {0.0 0.1 0.2 0.3 0.4} {0 1} {0 1} {0 1}]
+    list [igwave::characterize::slices {pin x out} [igwave::extract::sweep_grids {pin x out}]] \
+        [igwave::characterize::slices {pin x y out} $grids]
+} -result {{} {{0 4}}}
 
 test stacks-select-7 {a stage with no stack net gives no node x} -body {
     dict get [igwave::stacks::select {} 1e-16] x
@@ -219,11 +268,14 @@ test stacks-nand2-1 {NAND2xp5 A_Y_Bh takes its stack net as node x, at about a f
         [dict get $selection second]
 } -result {stack 6 xdut.N_M1_s 1 {}}
 
-test stacks-nand2-2 {NAND2xp5 B_Y_Ah stays single-stage, its stack net at VSS in both states} -body {
+test stacks-nand2-2 {NAND2xp5 B_Y_Ah stays single-stage: its stack net sits at VSS in both states and its excursion moves under a tenth of the output charge} -body {
     set stage [dict get [stacks_test::sized NAND2xp5_ASAP7_75t_R B_Y_Ah] stage]
     set selection [dict get $stage selection]
-    list [dict get $stage kind] [expr {[dict get $selection charges 6] < 0.01 * [dict get $selection output_charge]}]
-} -result {single 1}
+    lassign [dict get $selection levels 6] low high
+    lassign [dict get $selection excursions 6] lowest highest
+    list [dict get $stage kind] [expr {abs($low) < 0.01 && abs($high) < 0.01}] [expr {$highest - $lowest > 0.05}] \
+        [expr {[dict get $selection charges 6] < 0.1 * [dict get $selection output_charge]}]
+} -result {single 1 1 1}
 
 test stacks-inv-1 {INVx1 has no stack net, so its arc stays single-stage on the default spans} -body {
     set stage [dict get [stacks_test::sized INVx1_ASAP7_75t_R A_Y] stage]

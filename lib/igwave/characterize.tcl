@@ -135,16 +135,15 @@ proc igwave::characterize::sweep_cut {context arc roles axes} {
     if {![dict exists $context stages] || ![llength [dict get $context stages]]} {
         return {}
     }
-    if {[dict get $arc stage kind] ne "stack"} {
+    if {[dict get $arc stage kind] ni {stack stack2}} {
         return {}
     }
     set portnets [dict get $context portnets]
     set stage [dict get $arc stage]
     set role_nets [dict create pin [dict get $portnets [dict get $arc related]] \
         out [dict get $portnets [dict get $arc output]]]
-    set middle [middle_role $arc]
-    if {$middle ne ""} {
-        dict set role_nets $middle [lindex [dict get $stage nodes] 1]
+    foreach role [middle_roles $arc] net [lrange [dict get $stage nodes] 1 end-1] {
+        dict set role_nets $role $net
     }
     foreach role [concat $roles $axes] {
         if {![dict exists $role_nets $role]} {
@@ -195,19 +194,30 @@ proc igwave::characterize::sweep_cut {context arc roles axes} {
 proc igwave::characterize::middle_role {arc} {
     switch -- [dict get $arc stage kind] {
         single {return {}}
-        stack {return x}
+        stack - stack2 {return x}
     }
     return n
 }
 
-# model nodes of an arc from pin to output: ports by name, the internal node
-# by its forcing sub-node
+# roles of every model node between pin and output, in order
+proc igwave::characterize::middle_roles {arc} {
+    if {[dict get $arc stage kind] eq "stack2"} {
+        return {x y}
+    }
+    return [middle_role $arc]
+}
+
+# model nodes of an arc from pin to output: ports by name, internal nodes
+# by their forcing sub-nodes
 proc igwave::characterize::model_nodes {arc} {
     set stage [dict get $arc stage]
     set nodes [dict create pin [dict get $arc related]]
     set role [middle_role $arc]
     if {$role ne ""} {
         dict set nodes $role [dict get $stage force]
+    }
+    if {[dict get $stage kind] eq "stack2"} {
+        dict set nodes y [dict get $stage force_y]
     }
     dict set nodes out [dict get $arc output]
     return $nodes
@@ -226,6 +236,11 @@ proc igwave::characterize::levels {arc} {
         dict set levels rise $role $low
         dict set levels fall $role $high
     }
+    if {[dict exists $arc stage levels_y]} {
+        lassign [dict get $arc stage levels_y] low high
+        dict set levels rise y $low
+        dict set levels fall y $high
+    }
     return $levels
 }
 
@@ -236,8 +251,22 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set tables {}
     foreach {roles axes} [igwave::extract::sweeps $kind] {
-        set tables [dict merge $tables [igwave::extract::dc_tables [file join $dest dc_[join $roles _].txt] \
-            $axes $roles [igwave::extract::sweep_grids $axes $spans]]]
+        set grids [igwave::extract::sweep_grids $axes $spans]
+        set slices [slices $axes $grids]
+        if {![llength $slices]} {
+            set tables [dict merge $tables [igwave::extract::dc_tables [file join $dest dc_[join $roles _].txt] \
+                $axes $roles $grids]]
+            continue
+        }
+        set parts {}
+        foreach slice $slices {
+            lassign $slice first last
+            set sliced $grids
+            lset sliced 0 [lrange [lindex $grids 0] $first $last]
+            lappend parts [igwave::extract::dc_tables [file join $dest dc_[join $roles _]_$first.txt] \
+                $axes $roles $sliced]
+        }
+        set tables [dict merge $tables [igwave::extract::join_slices $parts]]
     }
     set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes $vdd]
     set caps [igwave::extract::capacitances $readings]
@@ -246,10 +275,33 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     if {[dict exists $arc stage other]} {
         dict set model loaded [list [dict get $arc stage other]]
     }
-    if {$kind eq "stack"} {
-        dict set model slow x
+    switch -- $kind {
+        stack {dict set model slow x}
+        stack2 {dict set model slow {x y}}
     }
     return $model
+}
+
+# Slices of the first axis of a four-axis sweep, {first last} indexes of
+# dc_slice points each, or none for a sweep of fewer axes. A second stack
+# node's sweep on FAx1 is about 1.4 million points at 0.49 ms, so as one
+# run it would set the critical path of the pool.
+proc igwave::characterize::slices {axes grids} {
+    if {[llength $axes] < 4} {
+        return {}
+    }
+    set size [dict get $igwave::extract::settings dc_slice]
+    set count [llength [lindex $grids 0]]
+    set slices {}
+    for {set first 0} {$first < $count} {incr first $size} {
+        lappend slices [list $first [expr {min($first + $size, $count) - 1}]]
+    }
+
+    # a serpentine sweep needs two points on every axis
+    if {[llength $slices] > 1 && [lindex $slices end 0] == [lindex $slices end 1]} {
+        set slices [lreplace $slices end-1 end [list [lindex $slices end-1 0] [lindex $slices end 1]]]
+    }
+    return $slices
 }
 
 # the ngspice runs of an arc model: a DC sweep per current table and the
@@ -259,8 +311,16 @@ proc igwave::characterize::arc_runs {context arc dest} {
     set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set runs {}
     foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
-        lappend runs [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans \
-            [sweep_cut $context $arc $roles $axes]]
+        set cut [sweep_cut $context $arc $roles $axes]
+        set slices [slices $axes [igwave::extract::sweep_grids $axes $spans]]
+        if {![llength $slices]} {
+            lappend runs [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans $cut]
+            continue
+        }
+        foreach slice $slices {
+            lappend runs [dict merge [igwave::extract::dc_run $context $arc $nodes $roles $axes $dest $spans $cut $slice] \
+                {sweep four}]
+        }
     }
     lappend runs [igwave::extract::cap_run $context $arc $nodes $dest]
     return $runs
@@ -332,6 +392,7 @@ proc igwave::characterize::size_arc {cell_data arc roles dest} {
         }
         dict for {net candidate} $candidates {
             dict set candidates $net capacitance [dict get $totals net_$net]
+            dict set candidates $net excursion [dict get $excursions net_$net]
         }
         lassign [dict get $stage out_levels] out_low out_high
         set first_load [expr {[lindex [dict get $cell_data grid loads] 0] * 1e-15}]
@@ -340,6 +401,7 @@ proc igwave::characterize::size_arc {cell_data arc roles dest} {
         dict set selection capacitances [dict map {net candidate} $candidates {dict get $candidate capacitance}]
         dict set selection levels [dict map {net candidate} $candidates {
             list [dict get $candidate low] [dict get $candidate high]}]
+        dict set selection excursions [dict map {net candidate} $candidates {dict get $candidate excursion}]
         dict set stage selection $selection
         set x [dict get $selection x]
         if {$x ne ""} {
@@ -350,12 +412,27 @@ proc igwave::characterize::size_arc {cell_data arc roles dest} {
                 [expr {[dict get $candidates $x high] / $vdd}]]
             dict set stage nodes [list [dict get $arc related] $x [dict get $arc output]]
             dict set excursions x [dict get $excursions net_$x]
+            set y [igwave::stacks::second_net [dict get $cell_data context cell] [dict get $arc id]]
+            if {$y ne ""} {
+                if {![dict exists $candidates $y] || $y eq $x} {
+                    error "second stack node $y is not a stack net of the stage other than node x $x"
+                }
+                dict set stage kind stack2
+                dict set stage y $y
+                dict set stage force_y [dict get $candidates $y node]
+                dict set stage levels_y [list [expr {[dict get $candidates $y low] / $vdd}] \
+                    [expr {[dict get $candidates $y high] / $vdd}]]
+                dict set stage nodes [list [dict get $arc related] $x $y [dict get $arc output]]
+                dict set excursions y [dict get $excursions net_$y]
+            }
+        } elseif {[igwave::stacks::second_net [dict get $cell_data context cell] [dict get $arc id]] ne ""} {
+            error "a second stack node is listed for an arc without node x"
         }
     }
 
     dict set arc stage $stage
     set spans {}
-    foreach role [concat pin [middle_role $arc] out] {
+    foreach role [concat pin [middle_roles $arc] out] {
         dict set spans $role [igwave::extract::span {*}[dict get $excursions $role]]
     }
     dict set arc stage spans $spans
@@ -418,7 +495,8 @@ proc igwave::characterize::models {kit cells build jobs} {
             }
             foreach run $arc_runs {
                 set analyses [expr {[dict exists $run analyses] ? [dict get $run analyses] : 1}]
-                dict set cell_data runs $id [dict get $run name] [list [dict get $run kind] $analyses]
+                set sweep [expr {[dict exists $run sweep] ? [dict get $run sweep] : {}}]
+                dict set cell_data runs $id [dict get $run name] [list [dict get $run kind] $analyses $sweep]
             }
             lappend runs {*}$arc_runs
         }
@@ -433,16 +511,27 @@ proc igwave::characterize::models {kit cells build jobs} {
             set id [dict get $arc id]
             if {![dict exists $cell_data runs $id]} continue
             dict for {name run} [dict get $cell_data runs $id] {
-                lassign $run kind analyses
+                lassign $run kind analyses sweep
                 if {![dict exists $results $name]} continue
-                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end \
-                    [Cost [dict get $results $name] $analyses]]
+                set entry [Cost [dict get $results $name] $analyses]
+                if {$sweep ne ""} {
+                    dict set entry sweep $sweep
+                }
+                dict set cell_data cost $kind [linsert [dict get $cell_data cost $kind] end $entry]
             }
             if {[dict exists $cell_data failed $id]} continue
             set dest [file join [dict get $cell_data folder] runs $id]
             set problems [Problems $results [dict get $cell_data runs $id]]
             if {[llength $problems]} {
                 dict set cell_data failed $id [join $problems "; "]
+                continue
+            }
+
+            # a four-axis model is built in its table job, on the pool,
+            # because reading its slices takes 30 to 60 s
+            if {[dict get $arc stage kind] eq "stack2"} {
+                dict set cell_data deferred $id [list $cell $arc [dict get $kit vdd] $dest]
+                dict lappend cell_data models $id
                 continue
             }
             if {[catch {build_model $cell $arc [dict get $kit vdd] $dest} model]} {
@@ -473,17 +562,22 @@ proc igwave::characterize::Cost {result analyses} {
     return [dict create runs 1 analyses $analyses cpu [dict get $result cpu] seconds [dict get $result seconds]]
 }
 
-# a child tclsh that integrates one arc's model on the doubled grid
+# a child tclsh that integrates one arc's model on the doubled grid, after
+# building the model where its building was deferred to the job
 proc igwave::characterize::table_run {cell_data arc thresholds grid} {
     set id [dict get $arc id]
     set folder [dict get $cell_data folder]
     set slews [igwave::refine::doubled [dict get $grid slews]]
     set loads [igwave::refine::doubled [dict get $grid loads]]
-    set script [join [list \
-        [list lappend auto_path [file join $igwave::root lib]] \
-        [list package require igwave] \
-        [list igwave::characterize::table_job [file normalize [file join $folder $id.csm]] \
-            $thresholds $slews $loads tables.txt]] \n]
+    set model_file [file normalize [file join $folder $id.csm]]
+    set lines [list [list lappend auto_path [file join $igwave::root lib]] [list package require igwave]]
+    if {[dict exists $cell_data deferred $id]} {
+        lassign [dict get $cell_data deferred $id] cell deferred_arc vdd dest
+        lappend lines "igwave::csm::save \[[list igwave::characterize::build_model $cell $deferred_arc $vdd \
+            [file normalize $dest]]\] [list $model_file]"
+    }
+    lappend lines [list igwave::characterize::table_job $model_file $thresholds $slews $loads tables.txt]
+    set script [join $lines \n]
     return [dict create name tables_[dict get $cell_data context cell]_$id program tclsh deck $script \
         outputs {tables.txt 5} rows [expr {2 * [llength $slews] * [llength $loads]}] \
         dest [file normalize [file join $folder runs $id]]]

@@ -101,6 +101,15 @@ proc igwave::cost::cell {cell_dict} {
     }
     dict set result model $model
     dict set result points [written_points $cell_dict]
+
+    # slices of the four-axis sweeps of second stack nodes
+    set slices [lmap entry [dict get $cost dc] {
+        expr {[dict exists $entry sweep] && [dict get $entry sweep] eq "four" ? $entry : [continue]}}]
+    set longest 0.0
+    foreach entry $slices {
+        set longest [expr {max($longest, [dict get $entry cpu])}]
+    }
+    dict set result four [dict merge [total $slices "$name four-axis sweeps"] [dict create longest $longest]]
     return $result
 }
 
@@ -242,6 +251,18 @@ proc igwave::cost::report {costs corner made {wall {}} {pool {}}} {
     }
     lappend lines [format "%-24s %4s %6s %7s %8.1f %9s %8.1f %7s %9.1f %9.1f" all "" "" "" \
         [dict get $sums dc] "" [dict get $sums ramps] "" [dict get $sums tables] [dict get $sums model]]
+    set four [lmap cost $costs {expr {[dict exists $cost four] && [dict get $cost four runs] ? $cost : [continue]}}]
+    if {[llength $four]} {
+        lappend lines "" "The four-axis sweeps of the second stack nodes run in slices of the pin axis, each a job of" \
+            "the pool, and are part of the DC runs above. Their models are read from the slices in the arcs'" \
+            "table jobs, whose CPU the tables column holds." ""
+        lappend lines [format "%-24s %7s %9s %10s %9s" cell slices "sweep s" "longest s" "of model"]
+        foreach cost $four {
+            lappend lines [format "%-24s %7d %9.1f %10.1f %8.1f%%" [dict get $cost cell] [dict get $cost four runs] \
+                [dict get $cost four cpu] [dict get $cost four longest] \
+                [expr {100.0 * [dict get $cost four cpu] / [dict get $cost model]}]]
+        }
+    }
 
     lappend lines "" "Brute force on the written grid" ""
     lappend lines "A brute-force table takes one direct transient at every written point of every written arc and"
@@ -356,13 +377,15 @@ proc igwave::cost::reports {cells args} {
         }
     }
     set lag [igwave::lag::measure $kit $lag_cells $build $jobs]
+    set diagnosis [igwave::diagnose::measure $kit $cells $build $jobs]
 
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set folder [file join $build reports $corner]
     set written {}
     foreach {name text} [list \
         stack_nodes.txt [stack_report $models $lag $corner \
-            "bin/igwave-cellmodel report on $date from the models in $build and its own lag runs"] \
+            "bin/igwave-cellmodel report on $date from the models in $build and its own lag and diagnosis runs" \
+            $diagnosis] \
         simulation_cost.txt [report $costs $corner \
             "bin/igwave-cellmodel report on $date from the characterization in $build, on [exec nproc] cores" \
             $wall $pool] \
@@ -380,14 +403,15 @@ proc igwave::cost::Points {values} {
     return [join [lmap value $values {format %g $value}] {, }]
 }
 
-proc igwave::cost::stack_report {models lag corner made} {
+proc igwave::cost::stack_report {models lag corner made {diagnosis {}}} {
     set lines {}
     lappend lines "Stack nodes at $corner" ""
     lappend lines "Made by $made."
-    lappend lines "A single-stage arc takes as node x the internal net of its stage that moves the most charge\
-        between the arc's two DC states, its total capacitance from the ramp runs times its change of DC level,\
-        when that charge is at least [format %g [expr {100 * $igwave::stacks::least_share}]]% of the charge\
-        the output moves into the first load index and its own capacitance (output)."
+    lappend lines "A single-stage arc takes as node x the internal net of its stage that moves the most charge,\
+        its total capacitance from the ramp runs times the larger of its change of DC level between the arc's\
+        two DC states (low, high) and the span of its excursion in the sizing round's transient runs (lowest,\
+        highest), when that charge is at least [format %g [expr {100 * $igwave::stacks::least_share}]]% of the\
+        charge the output moves into the first load index and its own capacitance (output)."
     lappend lines "" "Charge rule" ""
     lappend lines {*}[igwave::stacks::selection_lines $models]
     lappend lines "" "Stack nets against their DC levels at the points where the single-stage model missed" ""
@@ -395,5 +419,17 @@ proc igwave::cost::stack_report {models lag corner made} {
     lappend lines "and the output forced to the transient's voltages at\
         [dict get $igwave::lag::settings samples] times over the edge." ""
     lappend lines {*}[igwave::lag::report $lag]
+    lappend lines "" "Forced-waveform diagnosis of the arcs that missed" ""
+    lappend lines "Each arc is taken at the point where it missed the unseen-point check in the .ci/run of 81dd448,\
+        and FAx1 CI_SN_Ah_Bh also where it misses with its second stack node.\
+        A transistor run records the pin, the output and every stack net of the stage. The model is run free and\
+        with its middle node forced to that run's waveform as PWL. Each net the model leaves out is held, in a\
+        second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the\
+        first run's voltages at [dict get $igwave::diagnose::settings samples] times over the edge, which is what\
+        the model assumes of it. The error of a held row is the free model's figure less that run's. A net whose\
+        DC level starts more than [format %g [expr {100 * [dict get $igwave::diagnose::settings offset]}]]% of VDD\
+        from its transient is not held, because the held run would start with a step on that net."
+    lappend lines ""
+    lappend lines {*}[igwave::diagnose::report $diagnosis]
     return [join $lines \n]
 }

@@ -200,8 +200,13 @@ proc igwave::csm::ramp_point {model thresholds pin_edge slew load} {
 # Delay and slew of one edge of the arc under any waveform, input network
 # and load. The delay runs from the pin's crossing; with an rc input the
 # figures add source_delay, from the ideal source's crossing, and pin_slew.
-proc igwave::csm::point {model thresholds pin_edge waveform load {input {kind ideal}} {others {}}} {
+# Forced model nodes, role -> waveform, follow their waveform instead of
+# their tables.
+proc igwave::csm::point {model thresholds pin_edge waveform load {input {kind ideal}} {others {}} {forced {}}} {
     set circuit [circuit $model $load $input $others]
+    if {[dict size $forced]} {
+        dict set circuit forced $forced
+    }
     dict set circuit guess [guess $model $circuit $pin_edge]
     dict set circuit final_guess [guess $model $circuit [expr {$pin_edge eq "rise" ? "fall" : "rise"}]]
     set result [igwave::integrate::run $circuit $waveform]

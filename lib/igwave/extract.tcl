@@ -5,6 +5,10 @@ namespace eval igwave::extract {
         dc_step 0.01
         dc_step3 0.025
         dc_step3_pin_x 0.025
+        dc_step4_y 0.05
+        dc_slice 4
+        dc_options {rshunt=1e10 abstol=1e-11 itl1=100 itl2=200}
+        dc_options_float {abstol=1e-11 itl1=100 itl2=200}
         span_margin 0.05
         transient_step 1e-12
         ramp_time 2e-10
@@ -133,20 +137,28 @@ proc igwave::extract::sweeps {kind} {
         two {return {n {pin n} out {n out}}}
         two3 {return {n {pin n} out {pin n out}}}
         stack {return {{x out} {pin x out}}}
+        stack2 {return {{x y out} {pin x y out}}}
     }
     error "arc kind [list $kind] has no current tables"
 }
 
-# step of one axis of a sweep: two-axis tables at dc_step; of a three-axis
-# table of a stack node, the pin and x at dc_step3_pin_x and the output at
-# dc_step3; every axis of another three-axis table at dc_step3
+# step of one axis of a sweep: two-axis tables at dc_step; of a table of
+# stack nodes, the pin and x at dc_step3_pin_x, a second stack node y at
+# dc_step4_y and the output at dc_step3; every axis of another three-axis
+# table at dc_step3
 proc igwave::extract::sweep_step {axes axis} {
     variable settings
     if {$axis ni $axes} {
         error "axis $axis is not one of the sweep's axes [join $axes {, }]"
     }
-    if {[llength $axes] != 3} {
+    if {[llength $axes] ni {2 3 4}} {
+        error "a sweep has 2 to 4 axes, not [llength $axes]"
+    }
+    if {[llength $axes] == 2} {
         return [dict get $settings dc_step]
+    }
+    if {$axis eq "y"} {
+        return [dict get $settings dc_step4_y]
     }
     if {"x" in $axes && $axis in {pin x}} {
         return [dict get $settings dc_step3_pin_x]
@@ -213,8 +225,17 @@ proc igwave::extract::serpentine_sources {axes grids suffix} {
 # one stage alone: its netlist file and subcircuit, the nodes it holds, and
 # the other stages' nets that gate it, each a port or a sub-node with the
 # voltage it is held at.
-proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}} {cut {}}} {
+proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}} {cut {}} {slice {}}} {
     set grids [sweep_grids $axes $spans]
+    if {[llength $slice]} {
+        lassign $slice first last
+        set count [llength [lindex $grids 0]]
+        if {![string is integer -strict $first] || ![string is integer -strict $last]
+                || $first < 0 || $last < $first || $last >= $count} {
+            error "slice [list $slice] is not a range of the $count points of axis [lindex $axes 0]"
+        }
+        lset grids 0 [lrange [lindex $grids 0] $first $last]
+    }
     set suffix dc
     set sources [serpentine_sources $axes $grids $suffix]
     set vectors {}
@@ -264,17 +285,22 @@ proc igwave::extract::dc_run {context arc nodes roles axes dest {spans {}} {cut 
         dict set fields netlist [file normalize [dict get $cut file]]
         set subcircuit [dict get $cut name]
     }
-    set output dc_[join $roles _].txt
+    set output dc_[join $roles _][expr {[llength $slice] ? "_[lindex $slice 0]" : ""}].txt
     set rows 1
     foreach grid $grids {
         set rows [expr {$rows * [llength $grid]}]
     }
     dict set fields sources [join $sources \n]
     dict set fields instances [instance $context $arc $nets $suffix $subcircuit]
+    dict set fields options [dc_options $axes]
     dict set fields last [expr {$rows - 1}]
     dict set fields output $output
     dict set fields vectors [join $vectors]
-    return [dict create name dc_[join $roles _]_[dict get $context cell]_[dict get $arc id] \
+    set name dc_[join $roles _]_[dict get $context cell]_[dict get $arc id]
+    if {[llength $slice]} {
+        append name _[lindex $slice 0]
+    }
+    return [dict create name $name \
         deck [igwave::spice::render [file join $::igwave::root decks dcsweep.sp] $fields] \
         outputs [list $output [expr {2 * [llength $vectors]}]] \
         rows $rows dest $dest kind dc analyses 1 stage $subcircuit]
@@ -291,8 +317,8 @@ proc igwave::extract::dc_table {file axes {grids {}}} {
 # sweep recorded them
 proc igwave::extract::dc_tables {file axes roles {grids {}}} {
     set dimensions [llength $axes]
-    if {$dimensions ni {2 3}} {
-        error "a current table has 2 or 3 axes, not [llength $axes]"
+    if {$dimensions ni {2 3 4}} {
+        error "a current table has 2 to 4 axes, not [llength $axes]"
     }
     if {$grids eq ""} {
         set grids [sweep_grids $axes]
@@ -318,7 +344,7 @@ proc igwave::extract::dc_tables {file axes roles {grids {}}} {
     }
 
     # each row by its voltages, whatever the order of the sweep
-    set columns [lrange {1 3 5} 0 [expr {$dimensions - 1}]]
+    set columns [lrange {1 3 5 7} 0 [expr {$dimensions - 1}]]
     set k 0
     foreach row $rows {
         set index {}
@@ -346,27 +372,74 @@ proc igwave::extract::dc_tables {file axes roles {grids {}}} {
     set r 0
     foreach role $roles {
         set column [expr {2 * ($dimensions + $r) + 1}]
-        lassign $counts first second third
-        set values {}
-        for {set i 0} {$i < $first} {incr i} {
-            set plane {}
-            for {set j 0} {$j < $second} {incr j} {
-                if {$dimensions == 2} {
-                    lappend plane [lindex $rows $seen([list $i $j]) $column]
-                    continue
-                }
-                set line {}
-                for {set l 0} {$l < $third} {incr l} {
-                    lappend line [lindex $rows $seen([list $i $j $l]) $column]
-                }
-                lappend plane $line
-            }
-            lappend values $plane
-        }
-        dict set tables $role [dict create axes $axes grids $grids values $values]
+        dict set tables $role [dict create axes $axes grids $grids \
+            values [Nested $rows seen $column $counts {}]]
         incr r
     }
     return $tables
+}
+
+# values of one column nested by the axes' counts, the first axis outer,
+# from the rows found by their index lists in the array named by seen
+proc igwave::extract::Nested {rows seen column counts prefix} {
+    upvar 1 $seen found
+    set inner [lrange $counts 1 end]
+    set values {}
+    for {set i 0} {$i < [lindex $counts 0]} {incr i} {
+        set index [concat $prefix $i]
+        if {[llength $inner]} {
+            lappend values [Nested $rows found $column $inner $index]
+        } else {
+            lappend values [lindex $rows $found($index) $column]
+        }
+    }
+    return $values
+}
+
+# Options of a sweep deck. The shunt of 100 pS to ground on every node
+# keeps the sweeps of the one-node models free of singular-matrix warnings
+# at drains held off, but it sets the level of a net that only leakage
+# holds. A second stack node is such a net (MAJIxp5 B_Y_Al_Ch net 10 sits
+# at 0.671 V before the edge, and with the shunt its table put it 0.575 V
+# lower and drove the model off its grid), so its sweep has no shunt.
+proc igwave::extract::dc_options {axes} {
+    variable settings
+    if {"y" in $axes} {
+        return [dict get $settings dc_options_float]
+    }
+    return [dict get $settings dc_options]
+}
+
+# the tables of the slices of a sweep joined along their first axis, each
+# slice a dict of role -> table as dc_tables returns it, in axis order
+proc igwave::extract::join_slices {slices} {
+    if {![llength $slices]} {
+        error "no slices to join"
+    }
+    set joined [lindex $slices 0]
+    foreach slice [lrange $slices 1 end] {
+        if {[lsort [dict keys $slice]] ne [lsort [dict keys $joined]]} {
+            error "slices hold the tables of [join [dict keys $joined] {, }] and of [join [dict keys $slice] {, }]"
+        }
+        dict for {role table} $slice {
+            set base [dict get $joined $role]
+            if {[dict get $table axes] ne [dict get $base axes]
+                    || [lrange [dict get $table grids] 1 end] ne [lrange [dict get $base grids] 1 end]} {
+                error "slice of $role is not on the grid of the slices before it"
+            }
+            set first [lindex [dict get $base grids] 0]
+            set next [lindex [dict get $table grids] 0]
+            if {!([lindex $next 0] > [lindex $first end])} {
+                error "slice of $role starts at [lindex $next 0] V, not past [lindex $first end] V"
+            }
+            set grids [dict get $base grids]
+            lset grids 0 [concat $first $next]
+            dict set base grids $grids
+            dict set base values [concat [dict get $base values] [dict get $table values]]
+            dict set joined $role $base
+        }
+    }
+    return $joined
 }
 
 # Largest difference of a current table from a reference table of the same
@@ -641,8 +714,9 @@ proc igwave::extract::capacitances {readings} {
 # direct transistor transient of one arc edge: a ramp at the pin and a
 # capacitor at the output and on every other output of the cell, as the
 # kit's tables were made; probes are sub-nodes of the cell whose voltages
-# are recorded after the pin and the output
-proc igwave::extract::transient_run {context arc thresholds pin_edge slew load name dest {probes {}}} {
+# are recorded after the pin and the output, and held are sources that hold
+# sub-nodes to waveforms, {sub-node pwl-text} pairs
+proc igwave::extract::transient_run {context arc thresholds pin_edge slew load name dest {probes {}} {held {}}} {
     variable settings
     set kit [dict get $context kit]
     set vdd [dict get $kit vdd]
@@ -674,8 +748,17 @@ proc igwave::extract::transient_run {context arc thresholds pin_edge slew load n
         }
         lappend vectors v([node_point $probe probe tran])
     }
+    set sources [list "vpin pin 0 [igwave::waveform::pwl $waveform]"]
+    set k 0
+    foreach {node text} $held {
+        if {![string match xdut.* $node]} {
+            error "held node $node is not a sub-node of the cell"
+        }
+        lappend sources "vheld$k [node_point $node held tran] 0 $text"
+        incr k
+    }
     set fields [common_fields $context "[dict get $context cell] [dict get $arc id] $pin_edge"]
-    dict set fields sources "vpin pin 0 [igwave::waveform::pwl $waveform]"
+    dict set fields sources [join $sources \n]
     dict set fields instances [instance $context $arc [dict create $pin pin $out out] tran]
     dict set fields load [join $loads \n]
     dict set fields step $step

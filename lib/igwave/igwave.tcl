@@ -45,7 +45,7 @@ proc igwave::counted {count singular {plural {}}} {
 }
 
 foreach igwave::module {
-    kit header netlist arcs spice measure waveform load interp refine extract stacks integrate csm liberty pending characterize study nonramp predict playback playback_check cost faults histogram lag bench path
+    kit header netlist arcs spice measure waveform load interp refine extract stacks integrate csm liberty pending characterize study nonramp predict playback playback_check cost faults histogram lag diagnose bench path
 } {
     set igwave::path [file join [file dirname [info script]] $igwave::module.tcl]
     if {[file exists $igwave::path]} {

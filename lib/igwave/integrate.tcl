@@ -22,12 +22,15 @@ namespace eval igwave::integrate {
 #             per volt of node by, a free node or the source (optional)
 #   caps      {a b farads} between any two of nodes, source and 0
 #   res       {a b ohms}
-#   currents  {node table}, table a dict: axes (node names), grids, values;
-#             the current flows into node from the cell
+#   currents  {node table}, table a dict: axes (2 to 4 node names), grids,
+#             values nested in axis order; the current flows into node from
+#             the cell
 #   guess     dict node -> starting voltage of the DC solution
 #   final_guess  the same for the DC solution at the end of the input (optional)
 #   slow      nodes that settle by charge, not by voltage (optional)
 #   output    the node whose moved charge the slow nodes are judged against
+#   forced    {node waveform}: free nodes held to a waveform of their own
+#             instead of their charge balance (optional)
 # The waveform is a dict made by igwave::waveform (value proc and breakpoints).
 
 proc igwave::integrate::solve {matrix vector} {
@@ -184,16 +187,22 @@ proc igwave::integrate::stamp {circuit} {
 # and is solved by straight-line sparse LU, so an RC ladder of a load costs
 # a few lines a segment instead of a dense solve.
 # A kernel is a dict:
-#   forcing   proc of the node voltages and the source value giving the
-#             forcing F = I(V, s) + G V + Gs s and dF/dV by rows, as one list
-#   newton    proc of the node voltages and the source value giving the
-#             Newton correction d of dF/dV d = -F, by the kernel's own solve
+#   forcing   proc of the node voltages, the source value and the forced
+#             values giving the forcing F = I(V, s) + G V + Gs s and dF/dV
+#             by rows, as one list; a forced row reads F = V - held instead
+#   newton    proc of the same arguments giving the Newton correction d of
+#             dF/dV d = -F, by the kernel's own solve
 #   run       proc of the whole trapezoidal integration (see Run_code)
 #   data      the axis and value lists the procs take after their own arguments
 #   low high  per free node the span every table that reads it covers
-proc igwave::integrate::kernel {stamps} {
+proc igwave::integrate::kernel {stamps {forced {}}} {
     lassign $stamps index cmatrix gmatrix csource gsource tables
     set size [llength $cmatrix]
+    foreach i $forced {
+        if {![string is integer -strict $i] || $i < 0 || $i >= $size} {
+            error "forced node index [list $i] is not one of the $size free nodes"
+        }
+    }
 
     # distinct axes, each located once for every table that reads it
     set axes {}
@@ -206,8 +215,8 @@ proc igwave::integrate::kernel {stamps} {
     set t 0
     foreach table $tables {
         lassign $table node arguments grids values
-        if {[llength $arguments] ni {2 3}} {
-            error "current table of [llength $arguments] axes"
+        if {[llength $arguments] ni {2 3 4}} {
+            error "current table of [llength $arguments] axes, the integrator takes 2 to 4"
         }
         set refs {}
         foreach argument $arguments grid $grids {
@@ -273,7 +282,7 @@ proc igwave::integrate::kernel {stamps} {
         lassign $layout node arguments refs t
         append sums [Table_code $t $refs [lmap argument $arguments {expr {$argument >= 0}}]]
         dict lappend currents $node "\$value$t"
-        foreach argument $arguments k {0 1 2} {
+        foreach argument $arguments k [Range [llength $arguments]] {
             if {$argument >= 0} {
                 dict lappend jacobian $node,$argument "\$slope${t}_$k"
             }
@@ -289,15 +298,27 @@ proc igwave::integrate::kernel {stamps} {
             default {dict set jacobian $key "([join $terms { + }])"}
         }
     }
-    set evaluate $node_lookups$sums
-    set entries [Pattern $size $cmatrix $jacobian]
-    set solve [Solve_code $size $entries]
-    set arguments [concat [lmap i [Range $size] {set _ g$i}] s $parameters]
 
-    set results [lmap i [Range $size] {set _ "\[expr {[dict get $currents $i]}\]"}]
+    # forced rows hold their node to its own waveform w
+    set held_currents $currents
+    set held_jacobian $jacobian
+    set pattern_charges $cmatrix
+    foreach i $forced {
+        dict set held_currents $i "(\$g$i - \$held$i)"
+        foreach j [Range $size] {
+            dict set held_jacobian $i,$j [expr {$i == $j ? 1.0 : 0.0}]
+        }
+        lset pattern_charges $i [lrepeat $size 0.0]
+    }
+    set evaluate $node_lookups$sums
+    set entries [Pattern $size $pattern_charges $held_jacobian]
+    set solve [Solve_code $size $entries]
+    set arguments [concat [lmap i [Range $size] {set _ g$i}] s [lmap i $forced {set _ held$i}] $parameters]
+
+    set results [lmap i [Range $size] {set _ "\[expr {[dict get $held_currents $i]}\]"}]
     foreach i [Range $size] {
         foreach j [Range $size] {
-            lappend results "\[expr {[dict get $jacobian $i,$j]}\]"
+            lappend results "\[expr {[dict get $held_jacobian $i,$j]}\]"
         }
     }
     set forcing [list $arguments "$reset$source_lookups$evaluate\nreturn \[list [join $results]\]"]
@@ -306,15 +327,16 @@ proc igwave::integrate::kernel {stamps} {
     set assembly {}
     foreach entry $entries {
         lassign $entry i j
-        append assembly "set a${i}_$j \[expr {[dict get $jacobian $i,$j]}\]\n"
+        append assembly "set a${i}_$j \[expr {[dict get $held_jacobian $i,$j]}\]\n"
     }
     foreach i [Range $size] {
-        append assembly "set r$i \[expr {-[dict get $currents $i]}\]\n"
+        append assembly "set r$i \[expr {-[dict get $held_currents $i]}\]\n"
     }
     set newton [list $arguments "$reset$source_lookups$evaluate\n$assembly$solve\nreturn \[list [join [lmap i [Range $size] {set _ \$d$i}]]\]"]
 
-    set run [list [concat start final allowed value_proc breakpoints input_end $parameters] \
-        [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high $entries $solve]]
+    set run [list [concat start final allowed value_proc forced_procs breakpoints input_end $parameters] \
+        [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high \
+            $entries $solve $forced]]
     return [dict create {*}[Compiled $forcing $newton $run] data $data low $low high $high]
 }
 
@@ -556,7 +578,7 @@ proc igwave::integrate::Table_code {t refs needed} {
         set slopes [list \
             "set slope@t_0 \[expr {\$along / \$w@a}\]" \
             "set slope@t_1 \[expr {(\$c@t_2 + \$c@t_3 * \$u@a) / \$w@b}\]"]
-    } else {
+    } elseif {[llength $refs] == 3} {
         lassign $refs a b c
         set code [string map [list @t $t @a $a @b $b @c $c] {
             if {$fresh@t} {
@@ -584,10 +606,68 @@ proc igwave::integrate::Table_code {t refs needed} {
             "set slope@t_0 \[expr {\$along / \$w@a}\]" \
             "set slope@t_1 \[expr {(\$c@t_2 + \$c@t_4 * \$u@a + (\$c@t_6 + \$c@t_7 * \$u@a) * \$u@c) / \$w@b}\]" \
             "set slope@t_2 \[expr {(\$c@t_3 + \$c@t_5 * \$u@a + (\$c@t_6 + \$c@t_7 * \$u@a) * \$u@b) / \$w@c}\]"]
+    } else {
+        lassign $refs a b c d
+        set code [string map [list @t $t @a $a @b $b @c $c @d $d] {
+            if {$fresh@t} {
+                set cube0 [lindex $values@t $i@a]
+                set cube1 [lindex $values@t $n@a]
+                set plane00 [lindex $cube0 $i@b]
+                set plane01 [lindex $cube0 $n@b]
+                set plane10 [lindex $cube1 $i@b]
+                set plane11 [lindex $cube1 $n@b]
+                lassign [lrange [lindex $plane00 $i@c] $i@d $n@d] f0000 f0001
+                lassign [lrange [lindex $plane00 $n@c] $i@d $n@d] f0010 f0011
+                lassign [lrange [lindex $plane01 $i@c] $i@d $n@d] f0100 f0101
+                lassign [lrange [lindex $plane01 $n@c] $i@d $n@d] f0110 f0111
+                lassign [lrange [lindex $plane10 $i@c] $i@d $n@d] f1000 f1001
+                lassign [lrange [lindex $plane10 $n@c] $i@d $n@d] f1010 f1011
+                lassign [lrange [lindex $plane11 $i@c] $i@d $n@d] f1100 f1101
+                lassign [lrange [lindex $plane11 $n@c] $i@d $n@d] f1110 f1111
+                set c@t_0 $f0000
+                set c@t_1 [expr {$f1000 - $f0000}]
+                set c@t_2 [expr {$f0100 - $f0000}]
+                set c@t_3 [expr {$f0010 - $f0000}]
+                set c@t_4 [expr {$f0001 - $f0000}]
+                set c@t_5 [expr {$f1100 - $f1000 - $f0100 + $f0000}]
+                set c@t_6 [expr {$f1010 - $f1000 - $f0010 + $f0000}]
+                set c@t_7 [expr {$f1001 - $f1000 - $f0001 + $f0000}]
+                set c@t_8 [expr {$f0110 - $f0100 - $f0010 + $f0000}]
+                set c@t_9 [expr {$f0101 - $f0100 - $f0001 + $f0000}]
+                set c@t_10 [expr {$f0011 - $f0010 - $f0001 + $f0000}]
+                set c@t_11 [expr {$f1110 - $f1100 - $f1010 - $f0110 + $f1000 + $f0100 + $f0010 - $f0000}]
+                set c@t_12 [expr {$f1101 - $f1100 - $f1001 - $f0101 + $f1000 + $f0100 + $f0001 - $f0000}]
+                set c@t_13 [expr {$f1011 - $f1010 - $f1001 - $f0011 + $f1000 + $f0010 + $f0001 - $f0000}]
+                set c@t_14 [expr {$f0111 - $f0110 - $f0101 - $f0011 + $f0100 + $f0010 + $f0001 - $f0000}]
+                set c@t_15 [expr {$f1111 - $f1110 - $f1101 - $f1011 - $f0111 + $f1100 + $f1010 + $f1001
+                    + $f0110 + $f0101 + $f0011 - $f1000 - $f0100 - $f0010 - $f0001 + $f0000}]
+                set fresh@t 0
+            }
+            set bc [expr {$u@b * $u@c}]
+            set bd [expr {$u@b * $u@d}]
+            set cd [expr {$u@c * $u@d}]
+            set bcd [expr {$bc * $u@d}]
+            set along [expr {$c@t_1 + $c@t_5 * $u@b + $c@t_6 * $u@c + $c@t_7 * $u@d
+                + $c@t_11 * $bc + $c@t_12 * $bd + $c@t_13 * $cd + $c@t_15 * $bcd}]
+            set value@t [expr {$c@t_0 + $u@a * $along + $c@t_2 * $u@b + $c@t_3 * $u@c + $c@t_4 * $u@d
+                + $c@t_8 * $bc + $c@t_9 * $bd + $c@t_10 * $cd + $c@t_14 * $bcd}]
+        }]
+        set slopes [list \
+            "set slope@t_0 \[expr {\$along / \$w@a}\]" \
+            "set slope@t_1 \[expr {(\$c@t_2 + \$c@t_5 * \$u@a + (\$c@t_8 + \$c@t_11 * \$u@a) * \$u@c
+                + (\$c@t_9 + \$c@t_12 * \$u@a) * \$u@d + (\$c@t_14 + \$c@t_15 * \$u@a) * \$cd) / \$w@b}\]" \
+            "set slope@t_2 \[expr {(\$c@t_3 + \$c@t_6 * \$u@a + (\$c@t_8 + \$c@t_11 * \$u@a) * \$u@b
+                + (\$c@t_10 + \$c@t_13 * \$u@a) * \$u@d + (\$c@t_14 + \$c@t_15 * \$u@a) * \$bd) / \$w@c}\]" \
+            "set slope@t_3 \[expr {(\$c@t_4 + \$c@t_7 * \$u@a + (\$c@t_9 + \$c@t_12 * \$u@a) * \$u@b
+                + (\$c@t_10 + \$c@t_13 * \$u@a) * \$u@c + (\$c@t_14 + \$c@t_15 * \$u@a) * \$bc) / \$w@d}\]"]
+    }
+    set map [list @t $t]
+    foreach key {@a @b @c @d} ref $refs {
+        lappend map $key $ref
     }
     foreach slope $slopes need $needed {
         if {$need} {
-            append code [string map [list @t $t @a $a @b $b @c [expr {[llength $refs] == 3 ? $c : {}}]] $slope] \n
+            append code [string map $map $slope] \n
         }
     }
     return $code
@@ -599,13 +679,22 @@ proc igwave::integrate::Table_code {t refs needed} {
 # Jacobian, which differs from a new lookup by the square of a correction
 # under the Newton tolerance. Returns {done steps times sources trace...},
 # or {range g...} at the first accepted solution off a table's grid.
-proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high entries solve} {
+proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high entries solve {forced {}}} {
     variable limits
     set nodes [Range $size]
+    set balanced [lmap i $nodes {expr {$i in $forced ? [continue] : $i}}]
     set v [join [lmap i $nodes {set _ v$i}]]
     set g_from_v [join [lmap i $nodes {set _ "set g$i \$v$i"}] \n]
     set predict [join [lmap i $nodes {set _ "set g$i \[expr {\$v$i + (\$v$i - \$last$i) * \$ratio}\]"}] \n]
-    set force_from_sums [join [lmap i $nodes {set _ "set force$i \[expr {[dict get $currents $i]}\]"}] \n]
+    set force_from_sums [join [lmap i $balanced {set _ "set force$i \[expr {[dict get $currents $i]}\]"}] \n]
+    set forced_at_time {}
+    set forced_at_next {}
+    set k 0
+    foreach i $forced {
+        append forced_at_time "set held$i \[{*}\[lindex \$forced_procs $k\] \$time\]\n"
+        append forced_at_next "set held$i \[{*}\[lindex \$forced_procs $k\] \$next\]\n"
+        incr k
+    }
 
     # trapezoidal residual and its matrix
     set present [dict create]
@@ -613,7 +702,15 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         dict set present [join $entry ,] 1
     }
     set newton {}
-    foreach i $nodes {
+    foreach i $forced {
+        foreach j $nodes {
+            if {[dict exists $present $i,$j]} {
+                append newton "set a${i}_$j [expr {$i == $j ? 1.0 : 0.0}]\n"
+            }
+        }
+        append newton "set r$i \[expr {\$held$i - \$g$i}\]\n"
+    }
+    foreach i $balanced {
         set sum "-0.5 * \$h * ([dict get $currents $i] + \$force$i)"
         if {[lindex $csource $i] != 0.0} {
             set sum "[Number [lindex $csource $i]] * \$ds $sum"
@@ -651,7 +748,7 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         set off 0
     }
     set force_update {}
-    foreach i $nodes {
+    foreach i $balanced {
         set terms [list [dict get $currents $i]]
         foreach j $nodes {
             if {[dict get $jacobian $i,$j] ne "0.0"} {
@@ -676,6 +773,8 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         @force_from_sums $force_from_sums \
         @force_update $force_update \
         @reset $reset \
+        @forced_at_time $forced_at_time \
+        @forced_at_next $forced_at_next \
         @source_lookups $source_lookups \
         @evaluate $evaluate \
         @newton_step $newton \
@@ -701,6 +800,7 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         # forcing at the start
         @reset
         set s $source
+        @forced_at_time
         @source_lookups
         @g_from_v
         @evaluate
@@ -737,6 +837,7 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
             set h [expr {$next - $time}]
             set s [{*}$value_proc $next]
             set ds [expr {$s - $source}]
+            @forced_at_next
             @source_lookups
 
             # Newton iterations on the trapezoidal residual from the
@@ -854,9 +955,9 @@ proc igwave::integrate::check_range {stamps voltages names} {
 }
 
 # F = I(V, s) + G V + Gs s and dF/dV by rows
-proc igwave::integrate::forcing {kernel voltages source_value} {
+proc igwave::integrate::forcing {kernel voltages source_value {forced_values {}}} {
     set size [llength $voltages]
-    set values [[dict get $kernel forcing] {*}$voltages $source_value {*}[dict get $kernel data]]
+    set values [[dict get $kernel forcing] {*}$voltages $source_value {*}$forced_values {*}[dict get $kernel data]]
     set jacobian {}
     for {set i $size} {$i < ($size + 1) * $size} {incr i $size} {
         lappend jacobian [lrange $values $i [expr {$i + $size - 1}]]
@@ -865,14 +966,14 @@ proc igwave::integrate::forcing {kernel voltages source_value} {
 }
 
 # DC solution at a fixed source value, damped Newton from a starting point
-proc igwave::integrate::dc {kernel start source_value} {
+proc igwave::integrate::dc {kernel start source_value {forced_values {}}} {
     variable limits
     set voltages $start
     set size [llength $voltages]
     set newton [dict get $kernel newton]
     set data [dict get $kernel data]
     for {set iteration 0} {$iteration < 200} {incr iteration} {
-        set delta [$newton {*}$voltages $source_value {*}$data]
+        set delta [$newton {*}$voltages $source_value {*}$forced_values {*}$data]
         set largest 0.0
         foreach d $delta {
             set largest [expr {max($largest, abs($d))}]
@@ -903,23 +1004,42 @@ proc igwave::integrate::run {circuit waveform} {
     variable limits
     set stamps [stamp $circuit]
     lassign $stamps index cmatrix gmatrix csource gsource tables
-    set kernel [kernel $stamps]
     set nodes [dict get $circuit nodes]
     set size [llength $nodes]
     set value_proc [dict get $waveform value]
     set input_end [dict get $waveform end]
+    set breakpoints [dict get $waveform breakpoints]
+
+    # forced nodes, in node order, and the end of the last waveform
+    set held {}
+    if {[dict exists $circuit forced]} {
+        dict for {node held_waveform} [dict get $circuit forced] {
+            if {![dict exists $index $node]} {
+                error "forced node $node is not a free node"
+            }
+            dict set held [dict get $index $node] $held_waveform
+        }
+    }
+    set forced [lsort -integer [dict keys $held]]
+    set forced_procs [lmap i $forced {dict get $held $i value}]
+    foreach i $forced {
+        set input_end [expr {max($input_end, [dict get $held $i end])}]
+        lappend breakpoints {*}[dict get $held $i breakpoints]
+    }
+    set kernel [kernel $stamps $forced]
 
     set start {}
     foreach node $nodes {
         lappend start [dict get $circuit guess $node]
     }
-    set voltages [dc $kernel $start [{*}$value_proc 0.0]]
+    set voltages [dc $kernel $start [{*}$value_proc 0.0] [lmap procedure $forced_procs {{*}$procedure 0.0}]]
     in_range $kernel $stamps $voltages $nodes
     set final_start $voltages
     if {[dict exists $circuit final_guess]} {
         set final_start [lmap node $nodes {dict get $circuit final_guess $node}]
     }
-    set final [dc $kernel $final_start [{*}$value_proc $input_end]]
+    set final [dc $kernel $final_start [{*}$value_proc $input_end] \
+        [lmap procedure $forced_procs {{*}$procedure $input_end}]]
     in_range $kernel $stamps $final $nodes
 
     # A stack node settles through subthreshold current over nanoseconds, so
@@ -938,8 +1058,8 @@ proc igwave::integrate::run {circuit waveform} {
         }
     }
 
-    set outcome [[dict get $kernel run] $voltages $final $allowed $value_proc \
-        [lsort -real [dict get $waveform breakpoints]] $input_end {*}[dict get $kernel data]]
+    set outcome [[dict get $kernel run] $voltages $final $allowed $value_proc $forced_procs \
+        [lsort -real -unique $breakpoints] $input_end {*}[dict get $kernel data]]
     if {[lindex $outcome 0] eq "range"} {
         check_range $stamps [lrange $outcome 1 end] $nodes
         error "a node left its table grid"

@@ -81,3 +81,48 @@ proc igwave::interp::trilinear_slope {xaxis yaxis zaxis values x y z} {
     }
     return [list $value [expr {$slope_x / $dx}] [expr {$slope_y / $dy}] [expr {$slope_z / $dz}]]
 }
+
+# quadrilinear lookup of values(i,j,k,l) with the four partial derivatives
+proc igwave::interp::quadrilinear_slope {xaxis yaxis zaxis waxis values x y z w} {
+    lassign [locate $xaxis $x] i fraction_x dx
+    lassign [locate $yaxis $y] j fraction_y dy
+    lassign [locate $zaxis $z] k fraction_z dz
+    lassign [locate $waxis $w] l fraction_w dw
+    foreach a {0 1} {
+        foreach b {0 1} {
+            foreach c {0 1} {
+                foreach d {0 1} {
+                    set f$a$b$c$d [lindex $values [expr {$i + $a}] [expr {$j + $b}] [expr {$k + $c}] [expr {$l + $d}]]
+                }
+            }
+        }
+    }
+    set value 0.0
+    set slope_x 0.0
+    set slope_y 0.0
+    set slope_z 0.0
+    set slope_w 0.0
+    foreach a {0 1} {
+        set weight_x [expr {$a ? $fraction_x : 1 - $fraction_x}]
+        set sign_x [expr {$a ? 1.0 : -1.0}]
+        foreach b {0 1} {
+            set weight_y [expr {$b ? $fraction_y : 1 - $fraction_y}]
+            set sign_y [expr {$b ? 1.0 : -1.0}]
+            foreach c {0 1} {
+                set weight_z [expr {$c ? $fraction_z : 1 - $fraction_z}]
+                set sign_z [expr {$c ? 1.0 : -1.0}]
+                foreach d {0 1} {
+                    set weight_w [expr {$d ? $fraction_w : 1 - $fraction_w}]
+                    set sign_w [expr {$d ? 1.0 : -1.0}]
+                    set f [set f$a$b$c$d]
+                    set value [expr {$value + $weight_x * $weight_y * $weight_z * $weight_w * $f}]
+                    set slope_x [expr {$slope_x + $sign_x * $weight_y * $weight_z * $weight_w * $f}]
+                    set slope_y [expr {$slope_y + $weight_x * $sign_y * $weight_z * $weight_w * $f}]
+                    set slope_z [expr {$slope_z + $weight_x * $weight_y * $sign_z * $weight_w * $f}]
+                    set slope_w [expr {$slope_w + $weight_x * $weight_y * $weight_z * $sign_w * $f}]
+                }
+            }
+        }
+    }
+    return [list $value [expr {$slope_x / $dx}] [expr {$slope_y / $dy}] [expr {$slope_z / $dz}] [expr {$slope_w / $dw}]]
+}

@@ -186,6 +186,7 @@ proc igwave::lag::dc_run {context arc nets point samples dest} {
     set fields [igwave::extract::common_fields $context "$cell $id lag, output $out_edge"]
     dict set fields sources [join $sources \n]
     dict set fields instances [igwave::extract::instance $context $arc $connections $suffix]
+    dict set fields options [dict get $igwave::extract::settings dc_options]
     dict set fields last [expr {$rows - 1}]
     dict set fields output dc.txt
     dict set fields vectors [join [concat [list v(pin_$suffix) v(out_$suffix)] [probes $nets $suffix]]]
@@ -213,6 +214,11 @@ proc igwave::lag::read_dc {point file nets samples} {
         }
         incr k
     }
+    return [net_columns $rows $nets]
+}
+
+# each net's column of wrdata rows whose pin and output come first
+proc igwave::lag::net_columns {rows nets} {
     set levels {}
     set column 5
     dict for {net node} $nets {

@@ -74,18 +74,21 @@ proc igwave::playback::hat_pwl {grid index {ends zero}} {
     return $formatted
 }
 
-# the model with the first count axes of every three-axis table cut to the
-# grid points a multiple of step from the axis' first point, and its last
+# The model with the first count axes of its three- and four-axis tables
+# cut to the grid points a multiple of step from the axis' first point, and
+# its last. The last axis of a table is never cut, so a table of count axes
+# or fewer is left as it is, as is every two-axis table.
 proc igwave::playback::thin {model step {count 1}} {
     if {![string is double -strict $step] || $step <= 0} {
         error "thinning step [list $step] is not a positive number"
     }
-    if {$count ni {1 2}} {
-        error "thinning axis count [list $count] is not 1 or 2"
+    if {$count ni {1 2 3}} {
+        error "thinning axis count [list $count] is not 1, 2 or 3"
     }
     set tables [dict get $model tables]
     dict for {role table} $tables {
-        if {[llength [dict get $table axes]] != 3} continue
+        set axis_count [llength [dict get $table axes]]
+        if {$axis_count < 3 || $axis_count <= $count} continue
         for {set axis 0} {$axis < $count} {incr axis} {
             set grid [lindex [dict get $table grids] $axis]
             set first [lindex $grid 0]
@@ -102,13 +105,7 @@ proc igwave::playback::thin {model step {count 1}} {
             set grids [dict get $table grids]
             lset grids $axis [lmap k $kept {lindex $grid $k}]
             dict set table grids $grids
-            if {$axis == 0} {
-                dict set table values [lmap k $kept {lindex [dict get $table values] $k}]
-            } else {
-                dict set table values [lmap plane [dict get $table values] {
-                    lmap k $kept {lindex $plane $k}
-                }]
-            }
+            dict set table values [Cut [dict get $table values] $axis $kept]
         }
         dict set tables $role $table
     }
@@ -116,8 +113,19 @@ proc igwave::playback::thin {model step {count 1}} {
     return $model
 }
 
-# deck node of each model role: a port by its own name or by the arc's
-# stage net at the same place, else an internal node named by the role
+# nested values with only the kept indices of the axis at depth
+proc igwave::playback::Cut {values depth kept} {
+    if {$depth == 0} {
+        return [lmap k $kept {lindex $values $k}]
+    }
+    lmap part $values {Cut $part [expr {$depth - 1}] $kept}
+}
+
+# Deck node of each model role: a port by its own name or by the arc's
+# stage net at the same place, else an internal node named by the role.
+# An internal node whose role is also a port's name (y against the output
+# Y) is named node_ROLE instead, because ngspice reads node names without
+# case and would join the two.
 proc igwave::playback::Node_names {model ports where} {
     set roles [dict keys [dict get $model nodes]]
     if {[lindex $roles 0] ne "pin" || [lindex $roles end] ne "out"} {
@@ -136,12 +144,14 @@ proc igwave::playback::Node_names {model ports where} {
         } elseif {$role ni {pin out} && [llength $nets] == [llength $roles] && [lindex $nets $k] in $ports} {
             dict set names $role [lindex $nets $k]
         } elseif {$role ni {pin out} && [string match xdut.* $node]} {
-            foreach port $ports {
-                if {[string equal -nocase $port $role]} {
-                    error "$where: internal node $role has the name of port $port"
-                }
+            set name $role
+            if {[Is_port $name $ports]} {
+                set name node_$role
             }
-            dict set names $role $role
+            if {[Is_port $name $ports]} {
+                error "$where: internal node $role has the name of a port, as has $name"
+            }
+            dict set names $role $name
         } else {
             error "$where: model node $role ($node) is not a port of [dict get $model cell] ([join $ports { }])"
         }
@@ -151,6 +161,15 @@ proc igwave::playback::Node_names {model ports where} {
         incr k
     }
     return $names
+}
+
+proc igwave::playback::Is_port {name ports} {
+    foreach port $ports {
+        if {[string equal -nocase $port $name]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc igwave::playback::Supply {ports name where} {
@@ -187,8 +206,8 @@ proc igwave::playback::Check_table {role table roles where} {
     }
     set axes [dict get $table axes]
     set grids [dict get $table grids]
-    if {[llength $axes] ni {2 3}} {
-        error "$where: table $role has [llength $axes] axes, 2 or 3 are written"
+    if {[llength $axes] ni {2 3 4}} {
+        error "$where: table $role has [llength $axes] axes, 2 to 4 are written"
     }
     if {$role ni $roles} {
         error "$where: table $role is not at a model node"
@@ -251,41 +270,18 @@ proc igwave::playback::Hat_pieces {voltage grid ends} {
     return $pieces
 }
 
-# The B-source of one current table: a sum of hat products times a pwl()
-# over the last axis. Lines whose values are all zero add nothing and are
-# left out.
+# The B-source of one current table: a sum over the grid lines of every
+# axis but the last of the product of their hats times a pwl() over the
+# last axis. Lines whose values are all zero add nothing and are left out.
 proc igwave::playback::Table_lines {role table names ground ends} {
     set axes [dict get $table axes]
     set grids [dict get $table grids]
-    set values [dict get $table values]
     set voltages [lmap axis $axes {format "v(%s,%s)" [dict get $names $axis] $ground}]
-    set last_voltage [lindex $voltages end]
-    set last_grid [lindex $grids end]
-    set first_hats [Hat_pieces [lindex $voltages 0] [lindex $grids 0] $ends]
-    if {[llength $axes] == 3} {
-        set second_hats [Hat_pieces [lindex $voltages 1] [lindex $grids 1] $ends]
-    }
+    set hats [lmap voltage [lrange $voltages 0 end-1] grid [lrange $grids 0 end-1] {
+        Hat_pieces $voltage $grid $ends
+    }]
+    set terms [Terms $hats [dict get $table values] [lindex $voltages end] [lindex $grids end]]
 
-    set terms {}
-    set i 0
-    foreach hat_i $first_hats {
-        if {[llength $axes] == 2} {
-            set line [lindex $values $i]
-            if {![Zero $line]} {
-                lappend terms [list $hat_i {*}[Line_pieces $last_voltage $last_grid $line]]
-            }
-        } else {
-            set j 0
-            foreach hat_j $second_hats {
-                set line [lindex $values $i $j]
-                if {![Zero $line]} {
-                    lappend terms [list $hat_i $hat_j {*}[Line_pieces $last_voltage $last_grid $line]]
-                }
-                incr j
-            }
-        }
-        incr i
-    }
     set pieces 0
     if {[llength $terms]} {
         set pieces [lindex $terms 0]
@@ -293,11 +289,28 @@ proc igwave::playback::Table_lines {role table names ground ends} {
             lappend pieces " +" {*}$term
         }
     }
-
     set node [dict get $names $role]
     set lines [list "* current into $node over [join [lmap axis $axes {dict get $names $axis}] {, }]"]
     lappend lines {*}[Wrap "b$role $ground $node I=" $pieces]
     return $lines
+}
+
+# the terms of the nonzero lines of values, each its hats of the outer axes
+# and the pieces of its pwl() over the last
+proc igwave::playback::Terms {hats values voltage grid} {
+    if {![llength $hats]} {
+        if {[Zero $values]} {
+            return {}
+        }
+        return [list [Line_pieces $voltage $grid $values]]
+    }
+    set terms {}
+    foreach hat [lindex $hats 0] part $values {
+        foreach term [Terms [lrange $hats 1 end] $part $voltage $grid] {
+            lappend terms [list $hat {*}$term]
+        }
+    }
+    return $terms
 }
 
 proc igwave::playback::Zero {values} {
@@ -475,10 +488,13 @@ proc igwave::playback::deck {model ports args} {
     }
     foreach role $roles {
         set node [dict get $model nodes $role]
-        if {[dict get $names $role] eq $role} {
+        set deck_node [dict get $names $role]
+        if {$deck_node eq $role} {
             lappend lines "* node $role: the cell's $node"
-        } elseif {[dict get $names $role] ne $node} {
-            lappend lines "* node $role at port [dict get $names $role]: the cell's $node"
+        } elseif {$deck_node ni $ports} {
+            lappend lines "* node $role at $deck_node: the cell's $node"
+        } elseif {$deck_node ne $node} {
+            lappend lines "* node $role at port $deck_node: the cell's $node"
         }
     }
     dict for {role table} [dict get $model tables] {

@@ -1,9 +1,11 @@
 namespace eval igwave::playback_check {
-    # Three-axis tables are played on their first two axes thinned to this
-    # step. At 25 mV the NAND2xp5 A_Y_Bh deck is 3.4 MB and plays a 300 ps
-    # transient in about 35 s, with the first axis alone at 50 mV 1.7 MB and
-    # about 10 s, and with two axes at 50 mV 0.9 MB and 2.3 s, against
-    # 0.05 s for its transistor netlist.
+    # Tables of three and four axes are played with every axis but the last
+    # thinned to this step. At 25 mV the NAND2xp5 A_Y_Bh deck is 3.4 MB and
+    # plays a 300 ps transient in about 35 s, with the first axis alone at
+    # 50 mV 1.7 MB and about 10 s, and with two axes at 50 mV 0.9 MB and
+    # 2.3 s, against 0.05 s for its transistor netlist. A four-axis model
+    # made from it with a node y on a 50 mV axis gives a 27.5 MB deck that
+    # took 1105 s, 846 s of it in ngspice's parse of its three 9 MB sources.
     variable thin_step 0.05
     # the points of the unseen-point set played: first, middle and last
     variable unseen_indices {0 4 8}
@@ -22,13 +24,12 @@ proc igwave::playback_check::deck_file {build corner cell id} {
     return [file join $build playback $corner $cell $id.sp]
 }
 
-# the model a deck holds: three-axis tables on thinned first two axes
+# the model a deck holds: three- and four-axis tables thinned on every axis
+# but the last
 proc igwave::playback_check::played_model {model} {
     variable thin_step
-    dict for {role table} [dict get $model tables] {
-        if {[llength [dict get $table axes]] == 3} {
-            return [igwave::playback::thin $model $thin_step 2]
-        }
+    foreach count {2 3} {
+        set model [igwave::playback::thin $model $thin_step $count]
     }
     return $model
 }
@@ -59,8 +60,21 @@ proc igwave::playback_check::model_misses {pending corner} {
     return $misses
 }
 
+# whether a model holds a table of four axes
+proc igwave::playback_check::four_axis {model} {
+    dict for {role table} [dict get $model tables] {
+        if {[llength [dict get $table axes]] == 4} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Decks of every written arc of the cells, less those listed as misses of
-# the model under non-ramp inputs or RC loads. Returns cell -> arc -> file.
+# the model under non-ramp inputs or RC loads and those of four-axis models.
+# A four-axis deck at 50 mV on its first three axes is about 27 MB, and one
+# ramp of it took 1105 CPU s in ngspice, most of it reading the deck, so no
+# such deck is played. Returns cell -> arc -> file.
 proc igwave::playback_check::write_decks {cells args} {
     variable deck_options
     set setup [igwave::study::setup $args {} 0]
@@ -73,6 +87,7 @@ proc igwave::playback_check::write_decks {cells args} {
         foreach arc [igwave::nonramp::written_arcs $cell_data $leave] {
             set id [dict get $arc id]
             if {[dict exists $skipped $cell $id]} continue
+            if {[four_axis [dict get $cell_data models $id]]} continue
             set source [file join [dict get $cell_data folder] $id.csm]
             set model [played_model [dict get $cell_data models $id]]
             set file [deck_file $build $corner $cell $id]
@@ -116,8 +131,20 @@ proc igwave::playback_check::check {cells args} {
     set setup [igwave::study::setup $args {} 0]
     dict with setup {}
     set pending [dict get $options -pending]
-    set listed [dict create playback [igwave::pending::own_misses $pending playback $corner]]
+    set listed [dict create playback {}]
+    set unplayed {}
+    dict for {cell ids} [igwave::pending::own_misses $pending playback $corner] {
+        dict for {id reason} $ids {
+            if {[string match "not played:*" $reason]} {
+                dict set unplayed $cell $id $reason
+            } else {
+                dict set listed playback $cell $id $reason
+            }
+        }
+    }
     set decks [write_decks $cells -kit [dict get $options -kit] -corner $corner -build $build -pending $pending]
+    set unplayed_failures [unplayed_failures $cells $unplayed \
+        [four_axis_arcs $cells [model_misses $pending $corner] $kit $build $leave]]
     set dest [file join $build study $corner playback]
     file delete -force $dest
 
@@ -197,6 +224,13 @@ proc igwave::playback_check::check {cells args} {
     }
 
     set judgement [igwave::nonramp::judge $cells $arcs $records $listed playback $kinds]
+    dict for {cell ids} $unplayed {
+        if {$cell ni $cells} continue
+        dict for {id reason} $ids {
+            dict set judgement verdicts [list $cell $id playback] [dict create verdict "not played, listed"]
+        }
+    }
+    dict lappend judgement failures {*}$unplayed_failures
     dict for {key messages} $rejected {
         dict set judgement verdicts [list {*}$key playback] [dict create verdict "deck rejected"]
         dict lappend judgement failures {*}$messages
@@ -210,6 +244,44 @@ proc igwave::playback_check::check {cells args} {
     return [dict create report $file failures [dict get $judgement failures] records [llength $records]]
 }
 
+# written four-axis arcs of the cells that no non-ramp row leaves out of
+# playback, cell -> arc -> 1
+proc igwave::playback_check::four_axis_arcs {cells skipped kit build leave} {
+    set four {}
+    foreach cell $cells {
+        set cell_data [igwave::study::cell $kit $build $cell]
+        foreach arc [igwave::nonramp::written_arcs $cell_data $leave] {
+            set id [dict get $arc id]
+            if {![dict exists $skipped $cell $id] && [four_axis [dict get $cell_data models $id]]} {
+                dict set four $cell $id 1
+            }
+        }
+    }
+    return $four
+}
+
+# Every such four-axis arc must stand as not played in the list, and every
+# arc of the cells listed so must be one.
+proc igwave::playback_check::unplayed_failures {cells unplayed four} {
+    set failures {}
+    dict for {cell ids} $four {
+        foreach id [dict keys $ids] {
+            if {![dict exists $unplayed $cell $id]} {
+                lappend failures "$cell $id has a four-axis model, which no deck plays, and is not listed as not played"
+            }
+        }
+    }
+    dict for {cell ids} $unplayed {
+        if {$cell ni $cells} continue
+        foreach id [dict keys $ids] {
+            if {![dict exists $four $cell $id]} {
+                lappend failures "playback:$cell/$id is listed as not played, but it is no written four-axis arc that playback takes"
+            }
+        }
+    }
+    return $failures
+}
+
 proc igwave::playback_check::report {records sizes judgement corner made} {
     set lines {}
     lappend lines "Playback check at $corner"
@@ -219,7 +291,8 @@ proc igwave::playback_check::report {records sizes judgement corner made} {
     lappend lines "and load, and both are measured by the one crossing procedure. The cases are ramps into"
     lappend lines "capacitors at the first, middle and last unseen points, and the exponential edge and the pi"
     lappend lines "load of the non-ramp check at its point 0. The bound is 5% or 2 ps, the larger; share is the"
-    lappend lines "error over the bound. Three-axis tables are played with their first two axes at 50 mV."
+    lappend lines "error over the bound. Tables of three and four axes are played with every axis but the last"
+    lappend lines "at 50 mV."
     lappend lines ""
 
     lappend lines "Deck size and CPU of a run per arc kind"
@@ -265,7 +338,9 @@ proc igwave::playback_check::report {records sizes judgement corner made} {
     }
     lappend lines ""
     lappend lines {*}[igwave::nonramp::verdict_lines $judgement kind \
-        [list apply {{sizes key} {dict get $sizes [lrange $key 0 1] kind}} $sizes] igwave::playback_check::describe]
+        [list apply {{sizes key} {
+            expr {[dict exists $sizes [lrange $key 0 1]] ? [dict get $sizes [lrange $key 0 1] kind] : "four-axis"}
+        }} $sizes] igwave::playback_check::describe]
     return [join $lines \n]
 }
 

@@ -3,13 +3,37 @@ namespace eval igwave::stacks {
     variable least_share 0.1
     # a second net above this share of node x's charge is named in the report
     variable second_share 0.25
+
+    # Second stack nodes by cell and arc: the nets left out of the model
+    # whose hold at their DC level brought the miss within the bound in
+    # the forced-waveform diagnosis of models equal to those of the
+    # .ci/run of 81dd448. FAx1 A_CON_Bh_CIl missed in its table over a CSM
+    # at 0.979 of the bound, which the hold of net 12 brought to 0.394.
+    variable second_nets {
+        MAJIxp5_ASAP7_75t_R {B_Y_Al_Ch 10 B_Y_Ah_Cl 9 C_Y_Ah_Bl 10}
+        FAx1_ASAP7_75t_L {A_CON_Bh_CIl 12 B_SN_Al_CIl 17 CI_SN_Ah_Bh 17}
+    }
+}
+
+# the listed second stack node of an arc, or nothing
+proc igwave::stacks::second_net {cell id} {
+    variable second_nets
+    if {[dict exists $second_nets $cell $id]} {
+        return [dict get $second_nets $cell $id]
+    }
+    return {}
 }
 
 # Node x of a single-stage arc. Each candidate is a dict of its total
-# capacitance (F) and its DC levels in the two states (V); the output
-# charge is what the output moves into the first load index and its own
-# capacitance (C). Returns the charge of every candidate, the chosen net or
-# none, and a second net that moves more than a quarter of its charge.
+# capacitance (F), its DC levels in the two states (V) and its excursion,
+# the lowest and highest voltage it reaches in the sizing round's transient
+# runs; the output charge is what the output moves into the first load index
+# and its own capacitance (C). A candidate's charge is its capacitance times
+# the larger of its change of DC level and the span of its excursion, since
+# a net can swing far within an edge and settle where it started (MAJIxp5
+# B_Y_Al_Ch net 10 dips from 0.7 V to 0.25 V and moves 0.003 fC between the
+# DC states). Returns the charge of every candidate, the chosen net or none,
+# and a second net that moves more than a quarter of its charge.
 proc igwave::stacks::select {candidates output_charge} {
     variable least_share
     variable second_share
@@ -23,12 +47,21 @@ proc igwave::stacks::select {candidates output_charge} {
                 error "stack net $net has no $key"
             }
         }
+        if {![dict exists $candidate excursion] || [llength [dict get $candidate excursion]] != 2
+                || ![string is double -strict [lindex [dict get $candidate excursion] 0]]
+                || ![string is double -strict [lindex [dict get $candidate excursion] 1]]} {
+            error "stack net $net has no excursion of a lowest and a highest voltage"
+        }
+        lassign [dict get $candidate excursion] lowest highest
+        if {$highest < $lowest} {
+            error "stack net $net has an excursion from $lowest V down to $highest V"
+        }
         if {[dict get $candidate capacitance] <= 0} {
             error "stack net $net reads a total capacitance of\
                 [format %.4g [expr {[dict get $candidate capacitance] * 1e15}]] fF"
         }
         dict set charges $net [expr {[dict get $candidate capacitance]
-            * abs([dict get $candidate high] - [dict get $candidate low])}]
+            * max(abs([dict get $candidate high] - [dict get $candidate low]), $highest - $lowest)}]
     }
     set ranked [lsort -real -decreasing -stride 2 -index 1 $charges]
     set result [dict create charges $charges output_charge $output_charge x {} second {}]
@@ -75,8 +108,8 @@ proc igwave::stacks::selection_lines {models} {
     variable least_share
     variable second_share
     set lines {}
-    set format "%-22s %-18s %-10s %7s %8s %8s %9s %8s  %s"
-    lappend lines [format $format cell arc net "C fF" "low V" "high V" "charge fC" "share %" rule]
+    set format "%-22s %-18s %-10s %7s %8s %8s %8s %8s %9s %8s  %s"
+    lappend lines [format $format cell arc net "C fF" "low V" "high V" "lowest" "highest" "charge fC" "share %" rule]
     foreach model $models {
         set stage [dict get $model arc stage]
         if {![dict exists $stage selection]} continue
@@ -85,6 +118,7 @@ proc igwave::stacks::selection_lines {models} {
         set ranked [lsort -real -decreasing -stride 2 -index 1 [dict get $selection charges]]
         foreach {net charge} $ranked {
             lassign [dict get $selection levels $net] low high
+            lassign [dict get $selection excursions $net] lowest highest
             if {$net eq [dict get $selection x]} {
                 set rule "node x"
             } elseif {$net eq [dict get $selection second]} {
@@ -94,11 +128,12 @@ proc igwave::stacks::selection_lines {models} {
             }
             lappend lines [format $format [dict get $model cell] [dict get $model arc id] $net \
                 [format %.3f [expr {[dict get $selection capacitances $net] * 1e15}]] \
-                [format %.3f $low] [format %.3f $high] [format %.4f [expr {$charge * 1e15}]] \
+                [format %.3f $low] [format %.3f $high] [format %.3f $lowest] [format %.3f $highest] \
+                [format %.4f [expr {$charge * 1e15}]] \
                 [format %.1f [expr {100 * $charge / $output}]] $rule]
         }
-        lappend lines [format "%-22s %-18s %-10s %7s %8s %8s %9s" [dict get $model cell] [dict get $model arc id] \
-            output "" "" "" [format %.4f [expr {$output * 1e15}]]]
+        lappend lines [format "%-22s %-18s %-10s %7s %8s %8s %8s %8s %9s" [dict get $model cell] [dict get $model arc id] \
+            output "" "" "" "" "" [format %.4f [expr {$output * 1e15}]]]
     }
     return $lines
 }

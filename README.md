@@ -20,7 +20,7 @@ The command line is `bin/igwave-cellmodel`:
 | `study ?CELL ...?` | the own checks against direct transistor runs: the unseen-point check (the CSM and the written tables at fixed points between the grid points, `build/reports/tt/unseen_points.txt`) and the non-ramp check (the CSM under exponential, shoulder and RC-filtered inputs and under pi and SPEF loads on every written arc, `build/reports/tt/non_ramp.txt`) and the playback check (each B-source deck in ngspice against the transistor netlist, `build/reports/tt/playback.txt`); fails on a miss by an arc that `signoff/pending` does not list and on a listed arc that passes |
 | `playback ?CELL ...?` | a B-source deck of every written arc that `signoff/pending` does not list as a non-ramp or RC-load miss, `build/playback/tt/CELL/ARC.sp`: one subcircuit with the cell's pins as ports, a B-source per current table, plain capacitors, and a correction source where the two readings of a coupling differ |
 | `predict CELL ARC` | delay and slew of one characterized arc under the input of `-input` and the load of `-load`, for both pin edges or the one `-edge` names; with an RC-filtered input also the delay from the ideal source and the pin's slew; `-wave FILE` writes the output waveform as time and volts |
-| `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (the model's CPU seconds per cell in DC runs, ramps and table integrations against brute force on the written grid, measured on one arc of each cell run in full, and the wall time of the last `characterize`, split into ngspice runs and table integrations), `build/reports/tt/grid_refinement.txt` and `build/reports/tt/stack_nodes.txt` (the charge rule of node x on every single-stage arc, and the stack nets against their DC levels in transistor runs at the points where the single-stage model missed) |
+| `report ?CELL ...?` | `build/reports/tt/simulation_cost.txt` (the model's CPU seconds per cell in DC runs, ramps and table integrations against brute force on the written grid, measured on one arc of each cell run in full, and the wall time of the last `characterize`, split into ngspice runs and table integrations), `build/reports/tt/grid_refinement.txt` and `build/reports/tt/stack_nodes.txt` (the charge rule of node x on every single-stage arc, the stack nets against their DC levels in transistor runs at the points where the single-stage model missed, and the forced-waveform diagnosis of each arc that missed the unseen-point check) |
 | `path` | the timed path: the six-stage chain of `sta/chain.v` (NAND2xp5, AOI22xp5, XOR2xp5, MAJIxp5, FAx1 A to CON, BUFx8) with its two RC nets in a SPEF written from the flow platform's layer RC, timed in OpenSTA by `sta/chain.tcl` on the written library and run in ngspice from its `write_path_spice` decks, at 20 and 80 ps for a rising and a falling input; each deck's side sources, net capacitances and stage slews checked against the session, the decks run again with the RC nets lumped, the other delay calculators and the path with every edge enabled reported, and the SDF read back; `build/reports/tt/timed_path.txt`; fails where the arrival at `out` misses ngspice's delay by more than 10% of it, on any OpenSTA warning or error, and on a deck that ngspice rejects |
 | `faults` | applies the patch of each `[[fault]]` entry of `signoff/cellmodel.toml` to a copy of the project in `build/faults/NAME`, characterizes its cell there and writes `build/reports/tt/faults.txt`, the shift of every prediction at the points of the last `study` |
 | `bench` | `build/reports/tt/bench.txt`: CPU milliseconds a point of the integrator on four fixed arcs over their written grids, against the integrator of the stack-node landing on the same models, with the speed-up and the largest differences of delay and slew; a benchmark, run by `make bench`, not by CI |
