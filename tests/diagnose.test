@@ -79,6 +79,12 @@ test diagnose-cause-8 {a CSM now 1.999 ps off under a 2 ps bound has no miss to 
         [dict get [igwave::diagnose::cause table 1.0 1.999 2.0 $cases] text]
 } -result {none lookup {no miss at this point, the table being within the bound}}
 
+test diagnose-tag-1 {two points of one arc run under names of their own, and every listed point has a name apart} -body {
+    set tags [lmap point [igwave::diagnose::points] {igwave::diagnose::tag $point [incr index]}]
+    list [expr {[igwave::diagnose::tag {FAx1_ASAP7_75t_L CI_SN_Ah_Bh} 10] ne [igwave::diagnose::tag {FAx1_ASAP7_75t_L CI_SN_Ah_Bh} 11]}] \
+        [expr {[llength [lsort -unique $tags]] == [llength $tags]}]
+} -result {1 1}
+
 # waveform files
 
 test diagnose-pwl-1 {the held source is flat from time zero to the first sample and skips samples at zero} -body {

@@ -31,6 +31,12 @@ proc igwave::diagnose::points {} {
     return $points
 }
 
+# the name of a point's runs and folder, apart for two points of one arc
+proc igwave::diagnose::tag {point index} {
+    lassign $point cell id
+    return ${cell}_${id}_$index
+}
+
 proc igwave::diagnose::label {point} {
     lassign $point cell id edge slew load prediction figure
     return "$cell $id output $edge at $slew ps and $load fF"
@@ -276,7 +282,9 @@ proc igwave::diagnose::measure {kit cells build jobs} {
     set missing {}
     set jobs_list {}
     set runs {}
+    set index -1
     foreach point [points] {
+        incr index
         lassign $point cell id out_edge slew load prediction figure
         if {$cell ni $cells} continue
         set cell_data [dict get $stored $cell]
@@ -293,12 +301,13 @@ proc igwave::diagnose::measure {kit cells build jobs} {
         set thresholds [igwave::header::read [dict get $cell_data reference]]
         set pin_edge [igwave::lag::pin_edge [dict get $arc sense] $out_edge]
         lassign [nets $model] nets held
-        set dest [file join $root $cell $id]
-        set name diagnosis_tran_${cell}_$id
+        set tag [tag $point $index]
+        set dest [file join $root $tag]
+        set name diagnosis_tran_$tag
         lappend runs [igwave::extract::transient_run [dict get $cell_data context] $arc $thresholds $pin_edge \
             [expr {$slew * 1e-12}] [expr {$load * 1e-15}] $name [file join $dest tran] [dict values $nets]]
         lappend jobs_list [dict create point $point model $model arc $arc thresholds $thresholds \
-            pin_edge $pin_edge nets $nets held $held dest $dest tran $name context [dict get $cell_data context] \
+            pin_edge $pin_edge nets $nets held $held dest $dest tran $name tag $tag context [dict get $cell_data context] \
             tables [arc_tables $cell_data $id]]
     }
     set results [Pool $runs $kit $root $jobs]
@@ -311,7 +320,7 @@ proc igwave::diagnose::measure {kit cells build jobs} {
         Finished $results [dict get $job tran] $point transient
         set waveforms [read_transient [file join [dict get $job dest] tran tran.txt] [dict get $job nets]]
         set samples [sample_times $waveforms [lindex $point 2]]
-        set name diagnosis_dc_[lindex $point 0]_[lindex $point 1]
+        set name diagnosis_dc_[dict get $job tag]
         lappend runs [dc_run [dict get $job context] [dict get $job arc] [dict get $job model] [dict get $job nets] \
             [dict get $job held] $samples $waveforms $name [file join [dict get $job dest] dc]]
         dict set job waveforms $waveforms
@@ -337,7 +346,7 @@ proc igwave::diagnose::measure {kit cells build jobs} {
             set offset [expr {$start - [lindex [dict get $levels $net] 0]}]
             set hold [dict create net $net offset $offset]
             if {abs($offset) < [dict get $settings offset] * $vdd} {
-                set name diagnosis_held_${cell}_${id}_$net
+                set name diagnosis_held_[dict get $job tag]_$net
                 lappend runs [igwave::extract::transient_run [dict get $job context] [dict get $job arc] \
                     [dict get $job thresholds] [dict get $job pin_edge] [expr {$slew * 1e-12}] [expr {$load * 1e-15}] \
                     $name [file join [dict get $job dest] held_$net] {} \
