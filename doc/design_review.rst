@@ -399,7 +399,7 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 61
      - The four-axis cost assumed 50 mV stack axes, which the project rejected. At 25 mV for x and 50 mV for the second net a FAx1 stage sweep is about 700 CPU s and 12 minutes as one run, and two arcs qualify by the charge rule.
      - medium
-     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report. The diagnosis names a left-out net on six arcs, of which only FAx1 B_SN_Al_CIl passes the charge rule's half of node x's charge, so the nets are listed by arc. Five of them and FAx1 A_CON_Bh_CIl take their net as y; FAx1 B_SN_Ah_CIh does not, because its sweeps find no operating point (row 63). With three four-axis arcs FAx1's model costs 1.6 times brute force and MAJIxp5's 8.6 times, in the characterization of the ``.ci/run`` of 79d753d, so the review's 0.92 was not held.
+     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report. The diagnosis names a left-out net on six arcs, of which only FAx1 B_SN_Al_CIl passes the charge rule's half of node x's charge, so the nets are listed by arc. Five of them and FAx1 A_CON_Bh_CIl take their net as y; FAx1 B_SN_Ah_CIh does not, because its sweeps find no operating point (row 63). With three four-axis arcs FAx1's model costs 1.9 times brute force and MAJIxp5's 8.4 times, in the ``.ci/run`` of f309883, so the review's 0.92 was not held.
      - the forced-waveform diagnosis table of ``reports/stack_nodes.txt`` in ``make report`` of ``.ci/run``, the four-axis slices of ``reports/simulation_cost.txt`` and the unseen-point figures of the six arcs; tests ``diagnose-*``, ``integrate-forced-*``, ``integrate-four-*``, ``extract-four-*`` and ``stacks-slices-*``; the arcs still short of the design: ``design:carry_arcs``
    * - 62
      - The four-axis sweep with the sweeps' 10 Gohm shunt put MAJIxp5 B_Y_Al_Ch net 10, which only leakage holds before the edge, 0.575 V under its 0.671 V, and the pin's coupling then drove the model's y off its grid.
