@@ -56,7 +56,7 @@ The candidates are the internal nets of the stage that drives the output, neithe
 
 FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays.
 
-Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs have no shunt to ground, unlike the sweeps, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 reads 0.620 V with it and 0.666 V without it and in the transient, test ``diagnose-held-2``). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
+Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs have no shunt to ground, unlike the sweeps, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 read 0.620 V with it, in a first run of test ``diagnose-held-2`` while the DC deck still had the shunt, and reads 0.666 V without it and in the transient, as that test now checks). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
 
 On models equal to those of the ``.ci/run`` of 81dd448, the diagnosis named a left-out net on six arcs, and on FAx1 A_CON_Bh_CIl, whose table missed over a CSM at 0.979 of the bound, the hold of net 12 brought the CSM to 0.394. Each of these arcs takes that net as a second stack node y:
 
@@ -72,7 +72,7 @@ FAx1 B_SN_Ah_CIh           11    13             1.236                 0.661
 FAx1 CI_SN_Ah_Bh           11    17             1.273                 0.848
 =========================  ====  =============  ====================  ====================
 
-Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm, and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
+Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm (the diagnosis's DC deck of this arc, run by hand with each shunt while this change was made), and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
 
 A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
 
