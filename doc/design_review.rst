@@ -365,7 +365,7 @@ The fifth round reviewed the change that adds the exponential, shoulder, RC-filt
      - The report gives the count and CPU seconds of the check's transistor runs, and ``reports/simulation_cost.txt`` the wall time of the whole ``.ci/run``.
      - ``reports/non_ramp.txt``
 
-The sixth round reviewed the sections on the timed path, the mapping, the pin capacitance tables and the carry arcs before they were built. Its reviewer had the requirements, the plan and the built project, and worked cases on this machine with OpenSTA 3.1.0 on the written library, ``write_path_spice`` decks run in ngspice with flattened cells, Yosys, ``predict`` and a B-source deck written in a copy. Rows 57 to 61 are the reviewer's.
+The sixth round reviewed the sections on the timed path, the mapping, the pin capacitance tables and the carry arcs before they were built. Its reviewer had the requirements, the plan and the built project, and worked cases on this machine with OpenSTA 3.1.0 on the written library, ``write_path_spice`` decks run in ngspice with flattened cells, Yosys, ``predict`` and a B-source deck written in a copy. Rows 57 to 61 are the reviewer's; rows 62 to 64 are the project's own, found while row 61 was built.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +411,8 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
      - medium
      - None built. The arc keeps node x alone and stays listed with its figure, and the sweep's convergence is named in ``design:carry_arcs``.
      - ``signoff/pending``
+   * - 64
+     - The output's constant total, the mean over the biases and over the ramp, put FAx1 CI_CON_Al_Bh 2.83 ps slow at CI rising in 280 ps into 0.9 fF (1.415 of the bound). CON is loaded by the gates of the SN stage, and its ramp reads 0.85 to 1.0 fF above 0.5 V, up to 1.8 fF where the SN stage switches and 1.1 to 1.2 fF near VSS, against the 1.23 fF mean; the transistor run implies 0.85 to 1.0 fF over the first half of the fall.
+     - medium
+     - The output's total is a table over the gate of its stage and its own voltage on arcs whose output gates another stage of the cell, integrated at each step's mean voltages with its slope in the Newton matrix and written in the B-source deck as a source of the table less the constant. On outputs that gate nothing, the table moved seven FAx1 SN arcs and XOR2xp5 A_Y_Bh past the bound in a local characterization, and they keep the constant.
+     - tests ``extract-levels-*``, ``extract-table-*``, ``interp-flat-*``, ``integrate-varying-*``, ``csm-table-*``, ``stage-fax1-9`` and ``playback-caps-5`` to ``playback-caps-7``; the unseen-point figures of the FAx1 CON arcs in ``reports/unseen_points.txt`` and the diagnosis of ``reports/stack_nodes.txt``

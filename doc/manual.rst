@@ -1,7 +1,7 @@
 igwave-cellmodel reference manual
 =================================
 
-igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and constant capacitances of its nodes, read from triangle ramps.
+igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and capacitances of its nodes, read from triangle ramps, constant but for an output that gates another stage of the cell (FAx1's CON), whose total is a table over its voltage and its stage's gate.
 
 This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check or the sign-off's comparison, and the own checks not built yet, stand in ``signoff/pending``.
 
@@ -54,7 +54,7 @@ Without node x the charge of a stack net is taken to follow its DC value at ever
 
 The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the larger of two swings: the change of its DC level between the arc's two states in the logic run, and the span of its excursion in the sizing round's transient runs. The excursion counts because a net can swing far within an edge and settle where it started: MAJIxp5 B_Y_Al_Ch net 10 dips from 0.7 V to 0.25 V while moving 0.003 fC between the DC states. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.110 fC against the output's 0.506 fC, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states and its excursion moves under a tenth of the output's charge (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``, and the charge rule table of ``reports/stack_nodes.txt``). In the ``.ci/run`` of f309883, which counts the excursion, each of the 29 arcs with a node x takes the same net as in the ``.ci/run`` of 81dd448, which did not. Two-stage arcs keep their model, because node x there would need four-axis tables.
 
-FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays.
+FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays. With the output's capacitance table of the CON arcs (see Capacitances), CI_CON_Al_Bh passes at 0.991 as a plain single stage and CI_CON_Ah_Bl misses at 1.027, and in a characterization of FAx1 alone with the share at 6% and the table, in another build folder while the table was built, they took nets 12 and 15 as node x and missed at 1.035 and 1.107.
 
 Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs have no shunt to ground, unlike the sweeps, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 read 0.620 V with it, in a first run of test ``diagnose-held-2`` while the DC deck still had the shunt, and reads 0.666 V without it and in the transient, as that test now checks). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
 
@@ -72,7 +72,7 @@ FAx1 B_SN_Ah_CIh           11    13             1.236                 0.661
 FAx1 CI_SN_Ah_Bh           11    17             1.273                 0.848
 =========================  ====  =============  ====================  ====================
 
-Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm (the diagnosis's DC deck of this arc, run by hand with each shunt while this change was made), and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
+Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm (the diagnosis's DC deck of this arc, run by hand with each shunt while this change was made), and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. FAx1 CI_SN_Ah_Bh misses with y as well, and with y at 25 mV it missed at 1.110 against 1.106 at 50 mV, in a characterization of FAx1 alone with that arc's sweep the only four-axis one, made in another build folder while the output's capacitance table was built, so y stays at 50 mV. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
 
 A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
 
@@ -130,6 +130,8 @@ coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
 
 Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread.
 
+Where the output gates another stage of the cell, which of the seven cells is FAx1's CON, whose load is the gates of the SN stage, the output's total is also kept as a table over the voltage of the gate of its stage (n where the model has it, the pin otherwise) and its own voltage: a row for each of the three biases, at which the gate and every other model node were held, and the reading at each of the 33 levels of the output's ramp, interpolated bilinearly and held flat past the ends of both axes. CON's capacitance follows the stage that it drives as well as its own: FAx1 CI_CON_Al_Bh, in a ramp run of its ``make models`` deck on the models of the ``.ci/run`` of aec00a6, reads 0.85 to 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF near 0.35 V, where the open SN stage switches, against its constant total of 1.23 fF. In the transistor run of its worst unseen point (CI rising in 280 ps into 0.9 fF) the total that its table current implies is 0.85 to 1.0 fF while CON falls from 0.7 to 0.45 V, so the constant made the model's delay 39.54 ps where ngspice gives 36.71 ps, and with the table it gives 38.28 ps. A single row, the mean over the biases, gave 38.60 ps. Those were integrations of the same models in a scratch script with the table from those ramps, made while the table was built. In a local characterization of the seven cells with the table on every arc, integrated at the 800 points of the unseen-point check against that check's transistor runs, the table took CI_CON_Al_Bh from 1.415 to 0.991 of the bound, B_CON_Al_CIh from 1.530 to 1.045 and B_CON_Ah_CIl from 1.679 to 1.362, and left CI_CON_Ah_Bl at 1.027, now at CI rising in 280 ps into 0.9 fF where the constant gives 1.04. On outputs that gate nothing it moved the figures the other way: seven FAx1 SN arcs that pass with the constant missed, up to CI_SN_Al_Bh at 2.058, and XOR2xp5 A_Y_Bh at 1.089. A table of five rows (10, 30, 50, 70 and 90% of VDD) gave CI_CON_Ah_Bl 1.010, and levels from 2% to 98% of the swing 1.034, in the same scratch integrations. The other totals and the couplings stay constant. Tests ``extract-levels-*`` read a capacitor of 1 fF times (1 + V / 0.7) at its levels, ``extract-table-*`` check the table's layout and that a reading that is not a positive number fails, and ``stage-fax1-9`` that the six CON arcs are the ones marked.
+
 The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 
 The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error, unless the pair is of two nodes other than the pin and reads negative both ways. That is the transcapacitance of a channel between them: FAx1 CI_SN_Al_Bl reads -0.050 fF from x into SN and -0.059 fF from SN into x, from +0.03 fF at 10% of VDD to -0.15 and -0.21 fF at 90%, where the transistor between them conducts, and such a pair is kept (design review, row 35). A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI, where the open SN output, which CI also gates, moves against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
@@ -141,11 +143,11 @@ The integrator solves the node equations of the arc model with its input source 
 
     C dV/dt = I(V, v_in(t)) + G V + C_in dv_in/dt
 
-V holds the internal node or node x, the output and the nodes of an RC load. C is the constant charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
+V holds the internal node or node x, the output and the nodes of an RC load. C is the charge matrix: its diagonal holds each node's total, the load capacitors and, on the other output of a two-output cell, the same load, and the entry of row i and column j is minus the coupling read into node i from a ramp of node j. C_in holds, likewise, the couplings read into each node from the pin's ramp. Where the output has a capacitance table, its diagonal entry is the table less the constant total, added to the constant, taken in each step at the mean of the step's two voltages of the output and of its gate, with its slope in the output's voltage in the Newton matrix (tests ``integrate-varying-*``: a node of C0 + kV charged through R reaches half the swing at R ((C0 + 0.7 k) ln 2 - 0.35 k) within 0.5%). I is the table current by bilinear lookup, or trilinear on a three-axis table, and G the conductance of the load. Every node that a current table reads must stay on that table's grid at the starting DC solution, at the final one and at every accepted step, and a run that leaves it fails, because past the grid the lookup would extrapolate currents that no sweep measured. Steps use the trapezoidal rule with Newton iterations on the table slopes, and the step is sized so that no node and not the source moves more than 5 mV in a step. A run fails at 20,000 steps, at 20 Newton iterations in one step, or when the waveform has not settled after 12 doublings of the window, which starts at twice the input's end plus 20 ps. The output and every stage output settle within 0.5 mV of their final DC values. Node x settles through subthreshold current over nanoseconds, so it counts as settled once the charge it has still to move, its capacitance times its distance from the final value, is under 1% of the charge the output moved. On MAJIxp5 B_Y_Al_Ch with the pin falling in 5 ps into 0.36 fF that takes about 70 ns, past the 8.9 ns of 8 doublings (design review, row 30). The starting point is the DC solution at the initial input, found from each node's level in the logic run, and the final DC solution is found from the levels of the other state, because Newton iteration from the starting point sent x of NAND2xp5 A_Y_Bh off its grid (row 31).
 
 The integration loop is written out as Tcl code for each circuit and compiled once. Every node is a scalar, the constants of the charge and conductance matrices are inline, and each table lookup is unrolled. An axis is located from its even spacing, which is exact on the sweep lattice, with a walk to the right interval on any other axis, and a lookup keeps its interval and the coefficients of its cell's multilinear form until a node leaves that interval. Up to three nodes the Newton system is solved in closed form. Above that only the entries that can be non-zero are kept (a charge constant, a conductance or a table slope, and every diagonal), and the system is solved by straight-line LU elimination without pivoting in a minimum-degree order computed once for the kernel, so that the nodes of a ladder or a tree-shaped net are eliminated before the cell's nodes with no fill. A zero pivot stops the run. The DC solutions use the same generated solve. In the ``.ci/run`` of a46e143 a NAND2xp5 A_Y_Bh point with a 40-segment ladder load took 90 ms of CPU, against 13 to 22 ms with a capacitor, a pi load or a SPEF net (``reports/non_ramp.txt``). With the dense list solve a 40-segment ladder on a NAND2-like table took 0.86 to 1.5 s a point, in a scratch timing run made while the sparse solve was written. Newton iteration starts from the straight line through the last two solutions. The forcing at an accepted step is taken from the last iteration's currents and Jacobian, which differs from a new lookup by the square of a correction under the 0.1 uV tolerance. Both pin edges at one load run the same compiled code, so a table of 13 loads compiles 13 times. The measurement checks each waveform once and evaluates its cubic inline.
 
-``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. Each arc is one process that loads both libraries into child interpreters and integrates a slew row at a time, the two integrators taking turns to go first, so that both see the same load on the machine. It makes three passes, each with fresh interpreters, and reads its CPU seconds from ``/proc`` around each row, so that process start and model loading stay out of the figure. It reports the CPU milliseconds a point of each integrator over the passes, the least and the greatest speed-up of the passes, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. Run as one process an integrator at a time, on a machine loaded by other work, the speed-up of XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78 over six runs (design review, row 46). The benchmark gates nothing, and its figures are in ``reports/bench.txt``.
+``bin/igwave-cellmodel bench`` (``make bench``) integrates NAND2xp5 A_Y_Bh, XOR2xp5 A_Y_Bl (two stages), BUFx8 A_Y and FAx1 A_SN_Bl_CIl (node x) over their written grids, both pin edges, with the present integrator and with that of the stack-node landing, the library of commit f47a463 taken from the project's history, on the same models. Each arc is one process that loads both libraries into child interpreters and integrates a slew row at a time, the two integrators taking turns to go first, so that both see the same load on the machine. It makes three passes, each with fresh interpreters, and reads its CPU seconds from ``/proc`` around each row, so that process start and model loading stay out of the figure. It reports the CPU milliseconds a point of each integrator over the passes, the least and the greatest speed-up of the passes, and the largest differences of delay and slew against the landing's integrator and against the committed Liberty tables. The landing's integrator has no capacitance tables and takes the output's constant total, so its differences hold the table's effect as well as the integrators'. Run as one process an integrator at a time, on a machine loaded by other work, the speed-up of XOR2xp5 A_Y_Bl ranged from 3.86 to 7.78 over six runs (design review, row 46). The benchmark gates nothing, and its figures are in ``reports/bench.txt``.
 
 ===========  ========================================================================
 load         definition
@@ -221,6 +223,8 @@ Each current table is a B-source that drives its current into its node. A two-ax
 
 Each pair of nodes with a coupling is one capacitor, valued by the coupling read into the earlier node of the order pin, internal node, output. Where the reading into the later node differs by more than 1 aF, a B-source adds the difference times the time derivative of the earlier node's voltage into the later node, so that every node holds the charge of the model. Valued by the later node's reading instead, BUFx8 A_Y would be left with -0.78 fF from its output to ground. A node's ground capacitance is its total less its capacitors to other nodes.
 
+An output's capacitance table is a B-source ``bcout`` from the output to VSS of the table less the constant total times ``ddt()`` of the output's voltage, beside the output's constant capacitors, as the integrator adds it. The table is written as the current tables are, hats over the gate's rows times a ``pwl()`` over the output's levels, with a point 10 V beyond each end that repeats the end value, so that it holds flat past its ends. ngspice takes ``ddt()`` as a difference over its last step. At the 1 ps step of the runs, FAx1 CI_CON_Al_Bh at 280 ps and 0.9 fF came 0.37 ps before the integrator with the whole table in the source (0.04 ps with a 0.1 ps step), and 0.10 ps after it with the table less the constant, in single deck runs made while the deck writer was extended. Test ``playback-caps-6`` ramps the output of such a deck from 0 to 0.7 V with the pin between two rows, and its current is the table's value times the slope within 1%, past both ends of the output's axis as well.
+
 Three-axis tables are written with their first two axes thinned to 50 mV, and four-axis tables with their first three, keeping each axis' last point, and the deck holds exactly that thinned model. A second stack node y is named ``node_y`` in the deck, because ngspice does not tell node names apart by case and the output port is often ``Y``. No four-axis deck is played: one of 27.5 MB, on a four-axis model made from NAND2xp5 A_Y_Bh in a scratch script, took 1105 CPU s for a single 40 ps ramp, 846 s of it in reading the deck's B-sources of about 9 MB each, against 2.05 s for the three-axis deck of the same arc. The playback check therefore requires every written four-axis arc to stand in ``signoff/pending`` as ``playback:CELL/ARC/tt`` with a reason that starts with ``not played:``, and fails on one that does not and on such a row for any other arc (tests ``playback_check-unplayed-*``). The test ``playback_check-second-4`` plays a small four-axis deck against the Tcl integration. NAND2xp5 A_Y_Bh played a 40 ps ramp into 2 fF for 300 ps in about 35 s of CPU at 25 mV (3.4 MB), 10 s with its first axis at 50 mV (1.7 MB) and 2.3 s with both at 50 mV (0.9 MB), against 0.05 s for its transistor netlist, with delays of 23.32, 23.29 and 23.33 ps against ngspice's 23.37 ps. These were single runs of a scratch timing script made while the deck writer was built, one ngspice run at a time on a machine with a load average near 5, where repeated CPU figures moved by about 30%. In the ``.ci/run`` of a46e143 a stack-node deck run took 5.4 s on average (``reports/playback.txt``). The plan's 300 KB for a three-axis deck at 50 mV on one axis was not reached.
 
 Checks
@@ -266,7 +270,7 @@ Point 0 is the midpoint of the middle interval of both axes of the arc's written
 
 The check also runs the transistor netlist under references that show whether each case can tell a model that ignores it. The exponential and the shoulder are run against a ramp of the same slew, the rc input against a ramp of the slew that its pin showed in the transistor run, and the pi and SPEF loads against their total capacitance at the output. The rc case at point 0 is run again with 30% more capacitance at the pin, added in the model and as a capacitor in the deck. R1 and R2 are chosen so that this change moves the source-referenced delay past the bound. ``reports/non_ramp.txt`` gives how many cases each reference moved past the bound with the largest move, every RC load that stays within the bound of its lumped load, and the pin-capacitance shifts in ngspice and in the model.
 
-A miss of the model is listed as ``non_ramp:CELL/ARC/CORNER`` (exponential, shoulder and rc inputs) or ``rc_load:CELL/ARC/CORNER`` (pi and SPEF loads). These rows are read by this check alone and later by the B-source writer. The Liberty writer does not read them, so an arc whose tables pass stays in the library (row 17). A row gives the case of its miss and its share of the bound, as ``csm rc slew ... (+3.253 ps, 1.087 of the bound)``. The check fails on a miss by an arc that is not listed under its key, on a listed arc that passes, on a listed arc that misses in a case of another kind or by more than 0.1 of the bound over its row's share, on a listed arc that is not a written arc, and on a transistor run that fails or cannot be measured. The network's nodes in the rc transistor decks are set to the source's starting level with ``.nodeset``, because gmin stepping alone failed the first operating point of FAx1 CI_SN_Al_Bh with 0.37 fF added at the pin.
+A miss of the model is listed as ``non_ramp:CELL/ARC/CORNER`` (exponential, shoulder and rc inputs) or ``rc_load:CELL/ARC/CORNER`` (pi and SPEF loads). These rows are read by this check alone and later by the B-source writer. The Liberty writer does not read them, so an arc whose tables pass stays in the library (row 17). A row gives the case of its miss and its share of the bound, as ``csm rc slew ... (+3.253 ps, 1.087 of the bound)``, and an arc that misses in several cases gives each so (FAx1 CI_CON_Al_Bh misses under the rc, shoulder and exponential inputs; tests ``nonramp-judge-9`` and ``nonramp-judge-10``). The check fails on a miss by an arc that is not listed under its key, on a listed arc that passes, on a listed arc that misses in a case of another kind or by more than 0.1 of the bound over its row's share, on a listed arc that is not a written arc, and on a transistor run that fails or cannot be measured. The network's nodes in the rc transistor decks are set to the source's starting level with ``.nodeset``, because gmin stepping alone failed the first operating point of FAx1 CI_SN_Al_Bh with 0.37 fF added at the pin.
 
 The report also gives the worst comparison per case and per arc class, the CPU milliseconds of a model point by load, the median of five integrations of the first arc's pi load as a 40-segment ladder, and the count and CPU seconds of the check's transistor runs with the three longest. Those runs have no bound of their own beyond ngspice's step control: with the pin rising on the exponential edge at 280 ps into 0.9 fF, FAx1 B_SN_Al_CIh took 155.8 s, most of its steps under 10 fs long after its output had settled (design review, row 49). The integrator takes circuits of up to 400 free nodes, because the code of its kernel grows with the square of the node count.
 

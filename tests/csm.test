@@ -208,6 +208,44 @@ test csm-circuit-5 {with a pi load the other output carries the load's whole cap
     }
 } -result {{out 0 1e-15} {load0 0 4e-15} {n 0 5e-15}}
 
+test csm-table-1 {an arc marked as gating another stage gets the output's total as a table over the pin and the output, 3 rows of 33, whose middle row's mean is within 10% of the constant total, and the circuit reads it from the source} -body {
+    set arc $csm_test::arc
+    dict set arc stage output_gates 1
+    set model [igwave::characterize::build_model $csm_test::cell $arc $csm_test::vdd [file join $csm_test::scratch runs]]
+    set table [dict get $model caps table out]
+    set circuit [igwave::csm::circuit $model {kind C farads 1e-15}]
+    lassign [lindex [dict get $circuit varying] 0] node gate gate_grid node_grid values constant
+    list [dict keys [dict get $model caps table]] [dict get $table axes] [llength [dict get $table values]] \
+        [lsort -unique [lmap row [dict get $table values] {llength $row}]] \
+        [expr {abs([igwave::extract::mean [lindex $values 1]] / $constant - 1) < 0.1}] \
+        $node $gate [expr {$constant == [dict get $model caps total out]}] [llength [dict get $circuit varying]]
+} -result {out {pin out} 3 33 1 out pin 1 1}
+
+test csm-table-4 {NAND2xp5 A_Y_Bh, whose output gates nothing, keeps the constant total alone, and its circuit has no capacitance table} -body {
+    set model [csm_test::model]
+    list [dict exists $model caps table] [dict exists [igwave::csm::circuit $model {kind C farads 1e-15}] varying] \
+        [igwave::characterize::output_table $csm_test::arc] [igwave::characterize::output_table [dict replace $csm_test::arc stage [dict replace [dict get $csm_test::arc stage] output_gates 0]]]
+} -result {0 0 0 0}
+
+test csm-table-2 {the output's table is read over n where the model has it, else over the pin} -body {
+    list [igwave::characterize::output_gate {pin A n xdut.N_M0_d out Y}] [igwave::characterize::output_gate {pin A x xdut.N_M0_d out Y}] \
+        [igwave::characterize::output_gate {pin A out Y}]
+} -result {n pin pin}
+
+test csm-table-3 {a table over another node than its own, or over a gate that is not a model node, fails} -body {
+    set arc $csm_test::arc
+    dict set arc stage output_gates 1
+    set model [igwave::characterize::build_model $csm_test::cell $arc $csm_test::vdd [file join $csm_test::scratch runs]]
+    set lines {}
+    foreach axes {{pin x} {x out}} {
+        set bad $model
+        dict set bad caps table out axes $axes
+        catch {igwave::csm::circuit $bad {kind C farads 1e-15}} message
+        lappend lines $message
+    }
+    set lines
+} -result {{capacitance table of out over pin, x is not over a gate and its own node} {capacitance table of out over x, out is not over a gate and its own node}}
+
 test csm-circuit-6 {a model without another output adds no capacitor, and a stack-node model marks x slow against the output} -body {
     set model [dict create nodes {pin A x xdut.N_M0_d out Y} tables {} slow x \
         caps [dict create total {pin 4e-16 x 1.3e-16 out 2.9e-16} coupling {}]]

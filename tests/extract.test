@@ -38,6 +38,8 @@ namespace eval extract_test {
             outputs {capacitor.dat 6} rows 1000 dest [file join $scratch capacitor]] \
         [igwave::extract::dc_run $context $arc $nodes out {pin out} [file join $scratch nand2]] \
         [igwave::extract::cap_run $context $arc $nodes [file join $scratch nand2]] \
+        [dict create name varying deck [case_deck extract_varying_capacitor.sp varying.dat] \
+            outputs {varying.dat 6} rows 1000 dest [file join $scratch varying]] \
         [dict create name nand2_op deck [case_deck extract_nand2_op.sp op.dat] \
             outputs {op.dat 2} dest [file join $scratch op]] \
         [dict create name nand2_ac deck [case_deck extract_nand2_ac.sp ac.dat] \
@@ -54,12 +56,13 @@ namespace eval extract_test {
         return $result
     }
 
-    # time, v(a), i(vramp) and i(vhold) of the capacitor run
-    proc capacitor_columns {} {
+    # time, v(a), i(vramp) and i(vhold) of the capacitor run, or of another
+    # run of the same columns
+    proc capacitor_columns {{name capacitor}} {
         variable scratch
-        result capacitor
+        result $name
         set columns {{} {} {} {}}
-        foreach row [igwave::spice::read_vectors [file join $scratch capacitor capacitor.dat] 6] {
+        foreach row [igwave::spice::read_vectors [file join $scratch $name $name.dat] 6] {
             foreach index {0 1 3 5} position {0 1 2 3} {
                 lset columns $position end+1 [lindex $row $index]
             }
@@ -152,6 +155,86 @@ test extract-difference-4 {a ramp that misses its expected levels fails} -body {
     lassign [extract_test::capacitor_columns] times ramp ramped held
     igwave::extract::difference $times [lmap value $ramp {expr {0.5 * $value}}] $ramped $extract_test::vdd ramped
 } -returnCodes error -match glob -result {ramp does not reach 0.070 V at the expected times}
+
+test extract-levels-1 {a capacitor of 1 fF times (1 + V / 0.7) reads 1.1, 1.5 and 1.9 fF at the first, middle and last sample levels, 0.07, 0.35 and 0.63 V} -body {
+    lassign [extract_test::capacitor_columns varying] times ramp ramped held
+    set readings [igwave::extract::level_readings $times $ramp $ramped $extract_test::vdd ramped]
+    list [llength $readings] {*}[lmap k {0 16 32} {extract_test::femto [lindex $readings $k]}] \
+        {*}[lmap k {0 16 32} {format %.3f [lindex [igwave::extract::sample_levels $extract_test::vdd] $k]}]
+} -result {33 1.1000 1.5000 1.9000 0.070 0.350 0.630}
+
+test extract-levels-2 {the ramp reading of a node total is the mean of its level readings, 1.5 fF on the varying capacitor} -body {
+    lassign [extract_test::capacitor_columns varying] times ramp ramped held
+    extract_test::femto [igwave::extract::difference $times $ramp $ramped $extract_test::vdd ramped]
+} -result 1.5000
+
+test extract-levels-3 {the NAND2 ramps keep a row of 33 level readings of each node at each of the three biases, whose means are the totals} -body {
+    extract_test::result [dict get [lindex $extract_test::runs 2] name]
+    set readings [igwave::extract::cap_readings [file join $extract_test::scratch nand2 cap.txt] $extract_test::nodes $extract_test::vdd]
+    set lines {}
+    foreach role {pin out} {
+        set rows [dict get $readings profile $role]
+        lappend lines $role [llength $rows] [lsort -unique [lmap row $rows {llength $row}]] \
+            [expr {abs([igwave::extract::mean [lindex $rows 1]] - [lindex [dict get $readings total $role] 1]) < 1e-24}]
+    }
+    set lines
+} -result {pin 3 33 1 out 3 33 1}
+
+# total_table: the output's total over its gate and its own voltage
+
+namespace eval extract_test {
+    # rows of 33 level readings at three biases, f = (1 + bias + k / 100) fF
+    # at level k, so that every corner of the table differs
+    proc profile_readings {{change {}}} {
+        set rows {}
+        foreach bias {0 1 2} {
+            set row {}
+            for {set k 0} {$k < 33} {incr k} {
+                lappend row [expr {(1 + $bias + $k / 100.0) * 1e-15}]
+            }
+            lappend rows $row
+        }
+        if {[llength $change]} {
+            lset rows {*}$change
+        }
+        dict create total {} coupling {} profile [dict create out $rows]
+    }
+}
+
+test extract-table-1 {the table runs over the gate at 10, 50 and 90% of VDD and the output's 33 sample levels, with the readings in bias order} -body {
+    set table [igwave::extract::total_table [extract_test::profile_readings] out pin $extract_test::vdd]
+    lassign [dict get $table grids] gate levels
+    list [dict get $table axes] [lmap volts $gate {format %.3f $volts}] [llength $levels] \
+        [format %.3f [lindex $levels 0]] [format %.3f [lindex $levels end]] \
+        [lmap row [dict get $table values] {extract_test::femto [lindex $row end]}]
+} -result {{pin out} {0.070 0.350 0.630} 33 0.070 0.630 {1.3200 2.3200 3.3200}}
+
+test extract-table-2 {a reading of zero fails and one just above it is kept} -body {
+    list [catch {igwave::extract::total_table [extract_test::profile_readings {1 5 0.0}] out pin $extract_test::vdd} message] \
+        $message [extract_test::femto [lindex [dict get [igwave::extract::total_table \
+            [extract_test::profile_readings {1 5 1e-21}] out pin $extract_test::vdd] values] 1 5]]
+} -result {1 {node out reads a total capacitance of 0 fF at 0.158 V with the gate at 0.350 V} 0.0000}
+
+test extract-table-3 {a negative reading fails} -body {
+    igwave::extract::total_table [extract_test::profile_readings {2 32 -2e-16}] out n $extract_test::vdd
+} -returnCodes error -result {node out reads a total capacitance of -0.2 fF at 0.630 V with the gate at 0.630 V}
+
+test extract-table-4 {a reading that is not a number fails} -body {
+    igwave::extract::total_table [extract_test::profile_readings {0 0 nan}] out pin $extract_test::vdd
+} -returnCodes error -result {node out reads nan as a total capacitance at 0.070 V with the gate at 0.070 V, not a number}
+
+test extract-table-5 {a row short of a level fails} -body {
+    set readings [extract_test::profile_readings]
+    dict set readings profile out [lreplace [dict get $readings profile out] 1 1 [lrange [lindex [dict get $readings profile out] 1] 0 31]]
+    igwave::extract::total_table $readings out pin $extract_test::vdd
+} -returnCodes error -result {node out has 32 readings at bias 1, one for each of the 33 levels is needed}
+
+test extract-table-6 {readings of two biases, or none of the node, fail} -body {
+    set readings [extract_test::profile_readings]
+    dict set readings profile out [lrange [dict get $readings profile out] 0 1]
+    list [catch {igwave::extract::total_table $readings out pin $extract_test::vdd} message] $message \
+        [catch {igwave::extract::total_table $readings x pin $extract_test::vdd} message] $message
+} -result {1 {node out has 2 rows of levels, one for each of the 3 biases is needed} 1 {the ramp readings hold no levels of node x}}
 
 # capacitances: floor, sign and direction of each coupling reading
 

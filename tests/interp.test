@@ -111,6 +111,38 @@ test interp-slope-3 {past the last point the slopes are those of the last interv
     interp_test::rounded [igwave::interp::bilinear_slope {0 1 3} {0 2 3} $interp_test::kinked 4.0 4.0]
 } -result {15 2 3}
 
+# bilinear_flat
+
+test interp-flat-1 {off the grid on both axes it is the bilinear lookup: 1.8, slopes 2.5 and 4 at (0.2, 0.1)} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.2 0.1]
+} -result {1.8 2.5 4}
+
+test interp-flat-2 {in the last interval of both axes: 4.2, slopes 4 and 5.5 at (0.5, 0.4)} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat $interp_test::xaxis $interp_test::yaxis \
+        $interp_test::plane 0.5 0.4]
+} -result {4.2 4 5.5}
+
+test interp-flat-3 {past the last point on both axes the table holds its corner, g(3) + h(3) = 10, with no slope} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat {0 1 3} {0 2 3} $interp_test::kinked 4.0 4.0]
+} -result {10 0 0}
+
+test interp-flat-4 {before the first point on both axes the table holds its first corner, 0, with no slope} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat {0 1 3} {0 2 3} $interp_test::kinked -1.0 -1.0]
+} -result {0 0 0}
+
+test interp-flat-5 {past the first axis alone: g(3) + h(2.5) = 5 + 3.5 = 8.5, the slope of y kept at 3} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat {0 1 3} {0 2 3} $interp_test::kinked 4.0 2.5]
+} -result {8.5 0 3}
+
+test interp-flat-6 {before the second axis alone: g(0.5) + h(0) = 0.5, the slope of x kept at 1} -body {
+    interp_test::rounded [igwave::interp::bilinear_flat {0 1 3} {0 2 3} $interp_test::kinked 0.5 -1.0]
+} -result {0.5 1 0}
+
+test interp-flat-7 {an axis of one point fails} -body {
+    igwave::interp::bilinear_flat {0.0} {0 1} {{1 2}} 0.0 0.5
+} -returnCodes error -result {axis has 1 points, at least 2 are needed}
+
 # trilinear_slope
 
 test interp-trilinear-1 {off the grid on all axes at (0.2, 0.1, 0.3): 3.618, slopes 4.54, 6.58, 6.06} -body {

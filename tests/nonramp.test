@@ -146,6 +146,37 @@ test nonramp-judge-8 {a listed arc that misses by a case its row does not name f
         [string match "*the row does not give the case and the share of the bound of its miss" [lindex $bare 0]]
 } -result {1 1}
 
+test nonramp-judge-9 {a row that names two cases covers a miss of each within 0.1 of its own share, fails just past it, and fails on a third case} -body {
+    set row [join {
+        "misses the non-ramp check: csm rc slew of output rise at 280 ps and 0.54 fF, 63.0 ps against ngspice 59.8 ps (+3.2 ps, 1.200 of the bound), in make check;"
+        "csm shoulder delay of output rise at 280 ps and 0.54 fF, 32.2 ps against ngspice 30.0 ps (+2.2 ps, 1.100 of the bound)"
+    }]
+    set lines [lmap csm {32.398 32.402} {
+        set records [list [nonramp_test::record C A_Y rc 30.0 32.598] [nonramp_test::record C A_Y shoulder 30.0 $csm] \
+            [nonramp_test::record C A_Y pi 30.0 30.5]]
+        llength [dict get [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp [dict create C [dict create A_Y $row]]]] failures]
+    }]
+    set records [list [nonramp_test::record C A_Y rc 30.0 32.2] [nonramp_test::record C A_Y exponential 30.0 32.1] \
+        [nonramp_test::record C A_Y pi 30.0 30.5]]
+    set third [dict get [igwave::nonramp::judge C {{C A_Y}} $records [dict create non_ramp [dict create C [dict create A_Y $row]]]] failures]
+    lappend lines [string match "C A_Y misses past its row non_ramp:C/A_Y: exponential delay *, where the row lists a miss of the rc, shoulder case" \
+        [lindex $third 0]]
+} -result {0 1 1}
+
+test nonramp-judge-10 {a case named twice is held to its larger share, in either order: a miss at 1.299 of the bound passes under 1.000 and 1.200, one at 1.301 fails} -body {
+    set low "csm rc slew of output rise at 280 ps and 0.54 fF, 61.8 ps against ngspice 59.8 ps (+2.0 ps, 1.000 of the bound)"
+    set high "csm rc slew of output rise at 280 ps and 0.54 fF, 63.0 ps against ngspice 59.8 ps (+3.2 ps, 1.200 of the bound)"
+    set lines {}
+    foreach row [list "misses the non-ramp check: $low; $high" "misses the non-ramp check: $high; $low"] {
+        foreach csm {32.598 32.602} {
+            set records [list [nonramp_test::record C A_Y rc 30.0 $csm] [nonramp_test::record C A_Y pi 30.0 30.5]]
+            lappend lines [llength [dict get [igwave::nonramp::judge C {{C A_Y}} $records \
+                [dict create non_ramp [dict create C [dict create A_Y $row]]]] failures]]
+        }
+    }
+    set lines
+} -result {0 1 0 1}
+
 test nonramp-judge-5 {figures of an arc outside the check fail} -body {
     igwave::nonramp::judge C {{C A_Y}} [list [nonramp_test::record D A_Y exponential 30.0 30.5]] {}
 } -returnCodes error -result {figures of D A_Y, which is not an arc of the check}

@@ -274,7 +274,30 @@ namespace eval playback_test {
             dest [file join $scratch out]
     }
 
-    variable runs [list [hat_run] [sign_run] \
+    # The output's capacitance as a table over the pin and the output, on
+    # uneven axes with corners that all differ, over a constant total of
+    # 3 fF of which 1 fF couples to the pin. The pin is held at 0.21 V,
+    # half way between its first two rows, and the output ramps from 0 to
+    # 0.7 V, past both ends of its axis.
+    variable table_grids {{0.07 0.35 0.63} {0.07 0.2 0.45 0.63}}
+    variable table_values {{2.1e-15 2.6e-15 3.4e-15 3.0e-15} {2.9e-15 3.6e-15 4.5e-15 3.2e-15} {3.3e-15 3.1e-15 2.7e-15 2.5e-15}}
+    variable table_model [model TABLE {pin A out Y} {} \
+        [dict create total {pin 2e-15 out 3e-15} coupling {{pin out} 1e-15} \
+            table [dict create out [dict create axes {pin out} grids $table_grids values $table_values]]]]
+
+    proc table_cap_run {} {
+        variable table_model
+        variable scratch
+        set lines [list "* playback capacitance table" [igwave::playback::deck $table_model {VSS VDD A Y}] \
+            "x1 0 vdd a y [igwave::playback::subcircuit_name $table_model]" "vdd vdd 0 0.7" \
+            "va a 0 0.21" "vy y 0 pwl(0 0 10p 0 110p 0.7)" \
+            ".tran 0.1p 150p 0 0.1p" ".control" "set wr_singlescale" "run" \
+            "wrdata table_cap.txt v(y) i(vy)" "quit" ".endc" ".end"]
+        dict create name table_cap deck [join $lines \n]\n outputs {table_cap.txt 3} rows 50 \
+            dest [file join $scratch out]
+    }
+
+    variable runs [list [hat_run] [sign_run] [table_cap_run] \
         [table_run table2 [table_model TWO {pin out}] {VSS VDD A Y} $points2] \
         [table_run table2_swapped [table_model TWO {out pin}] {VSS VDD A Y} $points2] \
         [table_run table3 [table_model THREE {pin n out}] {VSS VDD A N Y} $points3] \
@@ -561,6 +584,49 @@ test playback-caps-2 {a ramp on each node with the others held: every source's c
     }
     list [expr {$count > 100}] [expr {$worst < 0.01}]
 } -result {1 1}
+
+test playback-caps-5 {the output's capacitance table is a constant capacitor and a source of the table less the constant total, times the output's slope} -body {
+    set text [string map [list "\n+ " ""] [igwave::playback::deck $playback_test::table_model {VSS VDD A Y}]]
+    set lines [split [string trim $text] \n]
+    set source [lsearch -inline $lines bcout*]
+    list [lsearch -all -inline -regexp $lines {^c}] [string range $source 0 91] [string range $source end-51 end]
+} -result {{{cpin_out A Y 1e-15} {cpin A VSS 1e-15} {cout Y VSS 2e-15}} {bcout Y VSS I=(pwl(v(A,VSS),-9.930002,0,-9.930001,0,-9.93,1,0.07,0,0.070001,0)*pwl(v(Y,VSS),} 0.45,-3e-16,0.63,-5e-16,10.63,-5e-16))*ddt(v(Y,VSS))}
+
+test playback-caps-6 {ramped from 0 to 0.7 V with the pin half way between two rows, the output draws the table's bilinear value times its slope within 1%, held flat past both ends of the output's axis} -body {
+    set worst 0.0
+    set count 0
+    set below 0
+    set above 0
+    foreach row [playback_test::rows table_cap] {
+        lassign $row time volts current
+        if {$time < 12e-12 || $time > 108e-12} continue
+        set expected [expr {[lindex [igwave::interp::bilinear_flat {*}$playback_test::table_grids $playback_test::table_values \
+            0.21 $volts] 0] * $playback_test::slope}]
+        set worst [expr {max($worst, abs(-$current - $expected) / $expected)}]
+        incr count
+        incr below [expr {$volts < 0.07}]
+        incr above [expr {$volts > 0.63}]
+    }
+    list [expr {$count > 500}] [expr {$below > 50}] [expr {$above > 50}] [expr {$worst < 0.01}]
+} -result {1 1 1 1}
+
+test playback-caps-7 {a capacitance table of a node that is not a model node, over another node, short of a row or with a value that is not a number fails} -body {
+    set lines {}
+    foreach change {{role x} {axes {pin x}} {rows 2} {value nan}} {
+        lassign $change what value
+        set model $playback_test::table_model
+        set table [dict get $model caps table out]
+        switch -- $what {
+            role {dict set model caps table [dict create x $table]}
+            axes {dict set model caps table out axes {pin A}}
+            rows {dict set model caps table out values [lrange $playback_test::table_values 0 1]}
+            value {dict set model caps table out values [lreplace $playback_test::table_values 1 1 {1e-15 nan 1e-15 1e-15}]}
+        }
+        catch {igwave::playback::deck $model {VSS VDD A Y}} message
+        lappend lines $message
+    }
+    set lines
+} -result {{model (TEST TABLE): capacitance table of x, which is not a model node} {model (TEST TABLE): capacitance table of out over pin, A is not over a gate and its own node} {model (TEST TABLE): capacitance table of out has 2 rows for 3 gate points} {model (TEST TABLE): capacitance table of out holds nan, not a number}}
 
 test playback-caps-3 {a negative ground capacitance fails with the node and its values} -body {
     set model [playback_test::model NEG {pin A out Y} {} \

@@ -153,6 +153,20 @@ test stage-fax1-3 {exactly the six SN arcs in which CON switches are two-stage t
     set found
 } -result {A_SN_Bl_CIh {A CON SN} two3 {1 0} A_SN_Bh_CIl {A CON SN} two3 {1 0} B_SN_Al_CIh {B CON SN} two3 {1 0} B_SN_Ah_CIl {B CON SN} two3 {1 0} CI_SN_Al_Bh {CI CON SN} two3 {1 0} CI_SN_Ah_Bl {CI CON SN} two3 {1 0}}
 
+test stage-fax1-9 {of the 18 FAx1 arcs the six to CON are marked as gating another stage, the SN stage, and no arc of BUFx8 or XOR2xp5 is} -body {
+    set lines {}
+    foreach cell {FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_SL} {
+        set marked {}
+        foreach arc [dict get $stage_test::prepared $cell arcs] {
+            if {[igwave::characterize::output_table $arc]} {
+                lappend marked [dict get $arc output]
+            }
+        }
+        lappend lines [llength [dict get $stage_test::prepared $cell arcs]] [lsort -unique $marked] [llength $marked]
+    }
+    set lines
+} -result {18 CON 6 1 {} 0 4 {} 0}
+
 test stage-fax1-4 {a function evaluated at a vector that differs from the truth table by one output bit is caught} -body {
     set column {}
     foreach vector {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}} {

@@ -39,6 +39,7 @@ proc igwave::characterize::prepare {kit cell build} {
         lassign [igwave::arcs::rows $arc $logic] low high
         set volts_low [lindex [dict get $logic volts] [lsearch -exact [dict get $logic rows] $low]]
         set volts_high [lindex [dict get $logic volts] [lsearch -exact [dict get $logic rows] $high]]
+        set outnet [dict get $circuit portnets [dict get $arc output]]
         if {[dict get $stage kind] ne "single"} {
             set net [lindex [dict get $stage nodes] 1]
             dict set stage force [igwave::netlist::force_node $circuit $net]
@@ -47,7 +48,6 @@ proc igwave::characterize::prepare {kit cell build} {
                 dict set stage other n
             }
         } else {
-            set outnet [dict get $circuit portnets [dict get $arc output]]
             set candidates {}
             foreach driver $stages {
                 if {$outnet ni [dict get $driver outputs]} continue
@@ -58,6 +58,13 @@ proc igwave::characterize::prepare {kit cell build} {
             }
             dict set stage candidates $candidates
         }
+        set gates 0
+        foreach driven $stages {
+            if {$outnet in [dict get $driven inputs]} {
+                set gates 1
+            }
+        }
+        dict set stage output_gates $gates
         dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
             [dict get $volts_high [dict get $arc output]]]
         dict set stage net_levels [dict map {net key} $keys {
@@ -270,6 +277,9 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     }
     set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes $vdd]
     set caps [igwave::extract::capacitances $readings]
+    if {[output_table $arc]} {
+        dict set caps table out [igwave::extract::total_table $readings out [output_gate $nodes] $vdd]
+    }
     set model [dict create cell $cell arc $arc kind $kind vdd $vdd \
         nodes $nodes tables $tables caps $caps levels [levels $arc]]
     if {[dict exists $arc stage other]} {
@@ -280,6 +290,26 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
         stack2 {dict set model slow {x y}}
     }
     return $model
+}
+
+# Whether the model keeps the output's total as a table: where the output
+# gates another stage of the cell (FAx1's CON, whose load is the gates of
+# the SN stage). There the table took FAx1 CI_CON_Al_Bh from 1.415 to 0.991
+# of the unseen-point bound, B_CON_Al_CIh from 1.530 to 1.045 and
+# B_CON_Ah_CIl from 1.679 to 1.362. On an output that gates nothing it moved
+# the figures the other way: in a characterization with the table on every
+# arc, seven FAx1 SN arcs that pass with the constant missed (up to CI_SN_Al_Bh
+# at 2.058) and XOR2xp5 A_Y_Bh at 1.089, at the points of the unseen-point
+# check against the transistor runs of that check.
+proc igwave::characterize::output_table {arc} {
+    return [expr {[dict exists $arc stage output_gates] && [dict get $arc stage output_gates]}]
+}
+
+# The gate of the output's stage, the node of the first axis of the
+# output's capacitance table: the internal node n of a two-stage arc, and
+# the pin otherwise
+proc igwave::characterize::output_gate {nodes} {
+    return [expr {[dict exists $nodes n] ? "n" : "pin"}]
 }
 
 # Slices of the first axis of a four-axis sweep, {first last} indexes of

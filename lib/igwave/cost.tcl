@@ -421,7 +421,8 @@ proc igwave::cost::stack_report {models lag corner made {diagnosis {}}} {
     lappend lines {*}[igwave::lag::report $lag]
     lappend lines "" "Forced-waveform diagnosis of the arcs that missed" ""
     lappend lines "Each arc is taken at the point where it missed the unseen-point check in the .ci/run of 81dd448,\
-        and FAx1 CI_SN_Ah_Bh also where it misses with its second stack node.\
+        FAx1 CI_SN_Ah_Bh also where it misses with its second stack node, and FAx1 B_CON_Ah_CIl and CI_CON_Ah_Bl\
+        also where they miss with the output's capacitance table.\
         A transistor run records the pin, the output and every stack net of the stage. The model is run free and\
         with its middle node forced to that run's waveform as PWL. Each net the model leaves out is held, in a\
         second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the\

@@ -2,7 +2,9 @@ namespace eval igwave::csm {}
 
 # A model is a dict: cell, arc (the arc dict), kind, vdd, nodes (role ->
 # port or forcing sub-node, ordered from pin to output), tables (role ->
-# current table into that node), caps (from igwave::extract::capacitances).
+# current table into that node), caps (from igwave::extract::capacitances,
+# with table: role -> the node's total capacitance over its stage's gate and
+# its own voltage, from igwave::extract::total_table, where it is kept).
 
 proc igwave::csm::save {model file} {
     igwave::write_file $file $model
@@ -139,6 +141,18 @@ proc igwave::csm::circuit {model load {input {kind ideal}} {others {}}} {
         lappend currents $role $table
     }
     set circuit [dict create nodes $nodes source $source charges $charges caps $caps res $res currents $currents]
+    if {[dict exists $model caps table]} {
+        set varying {}
+        dict for {role table} [dict get $model caps table] {
+            lassign [dict get $table axes] gate node
+            if {$node ne $role || $role ni $nodes || ($gate ne "pin" && $gate ni $nodes)} {
+                error "capacitance table of $role over [join [dict get $table axes] {, }] is not over a gate and its own node"
+            }
+            lappend varying [list $role $gate {*}[dict get $table grids] [dict get $table values] \
+                [dict get $model caps total $role]]
+        }
+        dict set circuit varying $varying
+    }
     if {[dict exists $model slow]} {
         dict set circuit slow [dict get $model slow]
         dict set circuit output out

@@ -8,8 +8,10 @@ namespace eval igwave::diagnose {
 
     # The arcs that missed the unseen-point check in the .ci/run of 81dd448,
     # each at its worst point: cell, arc, output edge, slew ps, load fF and
-    # the missed prediction and figure. The last point is where CI_SN_Ah_Bh
-    # misses with its second stack node.
+    # the missed prediction and figure. Then the point where CI_SN_Ah_Bh
+    # misses with its second stack node, and the points where FAx1
+    # B_CON_Ah_CIl and CI_CON_Ah_Bl miss with the output's capacitance
+    # table, in a local characterization and unseen-point check.
     variable points {
         {MAJIxp5_ASAP7_75t_R B_Y_Al_Ch rise 70 0.45 table slew}
         {MAJIxp5_ASAP7_75t_R B_Y_Ah_Cl rise 280 0.45 csm slew}
@@ -23,6 +25,8 @@ namespace eval igwave::diagnose {
         {FAx1_ASAP7_75t_L B_SN_Ah_CIh rise 280 0.9 table delay}
         {FAx1_ASAP7_75t_L CI_SN_Ah_Bh rise 70 0.9 table slew}
         {FAx1_ASAP7_75t_L CI_SN_Ah_Bh rise 7.5 0.9 csm slew}
+        {FAx1_ASAP7_75t_L B_CON_Ah_CIl rise 280 0.9 csm delay}
+        {FAx1_ASAP7_75t_L CI_CON_Ah_Bl fall 280 0.9 csm delay}
     }
 }
 

@@ -569,17 +569,33 @@ proc igwave::extract::at_time {times values time} {
 # Up and down difference: at the same voltage the DC current is the same on
 # both halves of the ramp, so it cancels. The ramped source reads the total
 # (i_down - i_up) / (2 dV/dt); a held source reads its coupling as
-# (i_up - i_down) / (2 dV/dt).
+# (i_up - i_down) / (2 dV/dt). The reading is the mean over the sample
+# levels of the ramp.
 proc igwave::extract::difference {times ramp currents vdd sense} {
+    return [mean [level_readings $times $ramp $currents $vdd $sense]]
+}
+
+# the sample levels of the ramp, in volts: samples from sample_low to
+# sample_high of VDD
+proc igwave::extract::sample_levels {vdd} {
     variable settings
-    set ramp_time [dict get $settings ramp_time]
-    set slope [expr {$vdd / $ramp_time}]
     set low [dict get $settings sample_low]
     set high [dict get $settings sample_high]
     set count [dict get $settings samples]
-    set readings {}
+    set levels {}
     for {set k 0} {$k < $count} {incr k} {
-        set level [expr {$vdd * ($low + ($high - $low) * $k / double($count - 1))}]
+        lappend levels [expr {$vdd * ($low + ($high - $low) * $k / double($count - 1))}]
+    }
+    return $levels
+}
+
+# the up and down difference at each sample level of the ramp
+proc igwave::extract::level_readings {times ramp currents vdd sense} {
+    variable settings
+    set ramp_time [dict get $settings ramp_time]
+    set slope [expr {$vdd / $ramp_time}]
+    set readings {}
+    foreach level [sample_levels $vdd] {
         set up [expr {$level / $slope}]
         set down [expr {2 * $ramp_time - $level / $slope}]
         set check [expr {abs([at_time $times $ramp $up] - $level) + abs([at_time $times $ramp $down] - $level)}]
@@ -594,7 +610,7 @@ proc igwave::extract::difference {times ramp currents vdd sense} {
             lappend readings [expr {($i_up - $i_down) / (2 * $slope)}]
         }
     }
-    return [mean $readings]
+    return $readings
 }
 
 proc igwave::extract::mean {values} {
@@ -626,6 +642,7 @@ proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
         lappend times [lindex $row 0]
     }
     set total {}
+    set profile {}
     set coupling {}
     set column 0
     foreach ramped $ramped_roles {
@@ -636,7 +653,9 @@ proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
                 lappend ramp [lindex $row [expr {$column + 1}]]
                 lappend current [lindex $row [expr {$column + 3}]]
             }
-            dict lappend total $ramped [difference $times $ramp $current $vdd ramped]
+            set levels [level_readings $times $ramp $current $vdd ramped]
+            dict lappend total $ramped [mean $levels]
+            dict lappend profile $ramped $levels
             set held_column [expr {$column + 4}]
             foreach role $roles {
                 if {$role eq $ramped} continue
@@ -650,7 +669,47 @@ proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
             set column $held_column
         }
     }
-    return [dict create total $total coupling $coupling]
+    return [dict create total $total coupling $coupling profile $profile]
+}
+
+# The total capacitance of a node as a table over the voltage of the gate
+# of its stage and its own voltage: a row for each bias of the held nodes,
+# at which the gate was held, and the reading at each sample level of the
+# node's ramp. The capacitance of a stage's output follows the state of the
+# stage that it drives as well as its own: FAx1 CI_CON_Al_Bh reads 0.85 to
+# 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF
+# where the SN stage switches, against a mean of 1.23 fF.
+proc igwave::extract::total_table {readings role gate vdd} {
+    variable settings
+    if {![dict exists $readings profile $role]} {
+        error "the ramp readings hold no levels of node $role"
+    }
+    set rows [dict get $readings profile $role]
+    set biases [dict get $settings bias_fractions]
+    if {[llength $rows] != [llength $biases]} {
+        error "node $role has [llength $rows] rows of levels, one for each of the [llength $biases] biases is needed"
+    }
+    set levels [sample_levels $vdd]
+    set b 0
+    foreach row $rows {
+        if {[llength $row] != [llength $levels]} {
+            error "node $role has [llength $row] readings at bias $b, one for each of the [llength $levels] levels is needed"
+        }
+        set k 0
+        foreach value $row {
+            set where [format "at %.3f V with the gate at %.3f V" [lindex $levels $k] [expr {[lindex $biases $b] * $vdd}]]
+            if {![string is double -strict $value] || [catch {expr {double($value) > 0}} positive]} {
+                error "node $role reads [list $value] as a total capacitance $where, not a number"
+            }
+            if {!$positive} {
+                error "node $role reads a total capacitance of [format %.4g [expr {$value * 1e15}]] fF $where"
+            }
+            incr k
+        }
+        incr b
+    }
+    return [dict create axes [list $gate $role] \
+        grids [list [lmap fraction $biases {expr {$fraction * $vdd}}] $levels] values $rows]
 }
 
 # constant capacitances of an arc model from the ramp readings: the total

@@ -31,6 +31,12 @@ namespace eval igwave::integrate {
 #   output    the node whose moved charge the slow nodes are judged against
 #   forced    {node waveform}: free nodes held to a waveform of their own
 #             instead of their charge balance (optional)
+#   varying   {node gate gate_grid node_grid values constant}: the
+#             capacitance of free node node to ground is the bilinear table
+#             over the voltages of gate (a free node or the source) and of
+#             node, held flat past its ends, where charges hold the
+#             constant; each step takes it at the mean of the step's two
+#             voltages of each (optional)
 # The waveform is a dict made by igwave::waveform (value proc and breakpoints).
 
 proc igwave::integrate::solve {matrix vector} {
@@ -164,17 +170,42 @@ proc igwave::integrate::stamp {circuit} {
         }
         set arguments {}
         foreach axis [dict get $table axes] {
-            if {$axis eq $source} {
-                lappend arguments -1
-            } elseif {[dict exists $index $axis]} {
-                lappend arguments [dict get $index $axis]
-            } else {
-                error "current table of $node reads unknown node $axis"
-            }
+            lappend arguments [Reader $index $source $axis "current table of $node"]
         }
         lappend tables [list [dict get $index $node] $arguments [dict get $table grids] [dict get $table values]]
     }
-    return [list $index $cmatrix $gmatrix $csource $gsource $tables]
+    set varying {}
+    if {[dict exists $circuit varying]} {
+        foreach element [dict get $circuit varying] {
+            lassign $element node gate gate_grid node_grid values constant
+            if {![dict exists $index $node]} {
+                error "capacitance table of unknown node $node"
+            }
+            set by [Reader $index $source $gate "capacitance table of $node"]
+            set shape "capacitance table of $node is not [llength $gate_grid] rows of [llength $node_grid] values"
+            if {[llength $values] != [llength $gate_grid]} {
+                error $shape
+            }
+            foreach row $values {
+                if {[llength $row] != [llength $node_grid]} {
+                    error $shape
+                }
+            }
+            lappend varying [list [dict get $index $node] $by $gate_grid $node_grid $values $constant]
+        }
+    }
+    return [list $index $cmatrix $gmatrix $csource $gsource $tables $varying]
+}
+
+# the index of the node a table reads, -1 for the source
+proc igwave::integrate::Reader {index source node what} {
+    if {$node eq $source} {
+        return -1
+    }
+    if {[dict exists $index $node]} {
+        return [dict get $index $node]
+    }
+    error "$what reads unknown node $node"
 }
 
 # The integration loop runs some thousand Newton iterations a table point,
@@ -196,7 +227,7 @@ proc igwave::integrate::stamp {circuit} {
 #   data      the axis and value lists the procs take after their own arguments
 #   low high  per free node the span every table that reads it covers
 proc igwave::integrate::kernel {stamps {forced {}}} {
-    lassign $stamps index cmatrix gmatrix csource gsource tables
+    lassign $stamps index cmatrix gmatrix csource gsource tables varying
     set size [llength $cmatrix]
     foreach i $forced {
         if {![string is integer -strict $i] || $i < 0 || $i >= $size} {
@@ -310,6 +341,19 @@ proc igwave::integrate::kernel {stamps {forced {}}} {
         }
         lset pattern_charges $i [lrepeat $size 0.0]
     }
+    # capacitance tables, each a lookup of the step's Newton iteration
+    set capacitances {}
+    set c 0
+    foreach element $varying {
+        lassign $element i by gate_grid node_grid values constant
+        Check_axis $gate_grid
+        Check_axis $node_grid
+        lappend parameters capgate$c capnode$c capvalues$c
+        lappend data $gate_grid $node_grid $values
+        lappend capacitances [list $i $by $constant $c]
+        incr c
+    }
+
     set evaluate $node_lookups$sums
     set entries [Pattern $size $pattern_charges $held_jacobian]
     set solve [Solve_code $size $entries]
@@ -336,7 +380,7 @@ proc igwave::integrate::kernel {stamps {forced {}}} {
 
     set run [list [concat start final allowed value_proc forced_procs breakpoints input_end $parameters] \
         [Run_code $size $reset $source_lookups $evaluate $currents $jacobian $cmatrix $csource $low $high \
-            $entries $solve $forced]]
+            $entries $solve $forced $capacitances]]
     return [dict create {*}[Compiled $forcing $newton $run] data $data low $low high $high]
 }
 
@@ -679,7 +723,7 @@ proc igwave::integrate::Table_code {t refs needed} {
 # Jacobian, which differs from a new lookup by the square of a correction
 # under the Newton tolerance. Returns {done steps times sources trace...},
 # or {range g...} at the first accepted solution off a table's grid.
-proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high entries solve {forced {}}} {
+proc igwave::integrate::Run_code {size reset source_lookups evaluate currents jacobian cmatrix csource low high entries solve {forced {}} {capacitances {}}} {
     variable limits
     set nodes [Range $size]
     set balanced [lmap i $nodes {expr {$i in $forced ? [continue] : $i}}]
@@ -701,7 +745,19 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
     foreach entry $entries {
         dict set present [join $entry ,] 1
     }
+    # A capacitance table adds its value less the constant that cmatrix
+    # holds, at the mean of the step's voltages, to its node's charge, and
+    # its slope in the node's own voltage to the Newton matrix.
     set newton {}
+    set varying {}
+    foreach capacitance $capacitances {
+        lassign $capacitance i by constant c
+        if {$i in $forced} continue
+        set gate [expr {$by < 0 ? {0.5 * ($s + $source)} : "0.5 * (\$g$by + \$v$by)"}]
+        append newton "lassign \[igwave::interp::bilinear_flat \$capgate$c \$capnode$c \$capvalues$c \[expr {$gate}\] \[expr {0.5 * (\$g$i + \$v$i)}\]\] cap$c - capslope$c\n"
+        dict set varying $i [list " + (\$cap$c - [Number $constant]) * (\$g$i - \$v$i)" \
+            " + \$cap$c - [Number $constant] + 0.5 * \$capslope$c * (\$g$i - \$v$i)"]
+    }
     foreach i $forced {
         foreach j $nodes {
             if {[dict exists $present $i,$j]} {
@@ -715,16 +771,21 @@ proc igwave::integrate::Run_code {size reset source_lookups evaluate currents ja
         if {[lindex $csource $i] != 0.0} {
             set sum "[Number [lindex $csource $i]] * \$ds $sum"
         }
+        lassign [expr {[dict exists $varying $i] ? [dict get $varying $i] : {{} {}}}] charge slope
+        append sum $charge
         foreach j $nodes {
             set c [lindex $cmatrix $i $j]
             if {$c != 0.0} {
                 append sum " + [Number $c] * (\$g$j - \$v$j)"
             }
             if {![dict exists $present $i,$j]} continue
-            if {[dict get $jacobian $i,$j] eq "0.0"} {
+            set diagonal [expr {$i == $j ? $slope : ""}]
+            if {[dict get $jacobian $i,$j] eq "0.0" && $diagonal eq ""} {
                 append newton "set a${i}_$j [Number $c]\n"
+            } elseif {[dict get $jacobian $i,$j] eq "0.0"} {
+                append newton "set a${i}_$j \[expr {[Number $c]$diagonal}\]\n"
             } else {
-                append newton "set a${i}_$j \[expr {[Number $c] - 0.5 * \$h * [dict get $jacobian $i,$j]}\]\n"
+                append newton "set a${i}_$j \[expr {[Number $c]$diagonal - 0.5 * \$h * [dict get $jacobian $i,$j]}\]\n"
             }
         }
         append newton "set r$i \[expr {-($sum)}\]\n"

@@ -46,6 +46,17 @@ proc igwave::interp::bilinear_slope {xaxis yaxis values x y} {
     return [list $value $slope_x $slope_y]
 }
 
+# bilinear lookup held flat past the ends of both axes, with the partial
+# derivatives in x and y, each zero where its axis is held
+proc igwave::interp::bilinear_flat {xaxis yaxis values x y} {
+    set held_x [expr {$x < [lindex $xaxis 0] || $x > [lindex $xaxis end]}]
+    set held_y [expr {$y < [lindex $yaxis 0] || $y > [lindex $yaxis end]}]
+    set x [expr {min(max($x, [lindex $xaxis 0]), [lindex $xaxis end])}]
+    set y [expr {min(max($y, [lindex $yaxis 0]), [lindex $yaxis end])}]
+    lassign [bilinear_slope $xaxis $yaxis $values $x $y] value slope_x slope_y
+    return [list $value [expr {$held_x ? 0.0 : $slope_x}] [expr {$held_y ? 0.0 : $slope_y}]]
+}
+
 # trilinear lookup of values(i,j,k) with the three partial derivatives
 proc igwave::interp::trilinear_slope {xaxis yaxis zaxis values x y z} {
     lassign [locate $xaxis $x] i u dx

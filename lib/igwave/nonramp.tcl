@@ -274,22 +274,31 @@ proc igwave::nonramp::judge {cells arcs records listed {checks {non_ramp rc_load
 }
 
 # The miss of a listed arc that its row does not cover, or empty. A row
-# names the case kind of its miss and its share of the bound; a miss of
-# another kind, or a share more than listed_growth over the row's, is not
-# covered.
+# names the case kind of each miss and its share of the bound, each as
+# "csm KIND ... (CHANGE ps, SHARE of the bound)"; a miss of a kind it does
+# not name, or a share more than listed_growth over the row's for that
+# kind, is not covered. A kind named twice is held to its larger share.
 proc igwave::nonramp::beyond_listed {records reason} {
     variable listed_growth
-    if {![regexp {(?:csm|deck) ([a-z_]+) .*\(([-+][0-9.]+) ps, ([0-9.]+) of the bound\)} $reason -> kind change share]} {
+    set shares {}
+    foreach {match kind change share} [regexp -all -inline \
+            {(?:csm|deck) ([a-z_]+) [^()]*\(([-+][0-9.]+) ps, ([0-9.]+) of the bound\)} $reason] {
+        if {![dict exists $shares $kind] || $share > [dict get $shares $kind]} {
+            dict set shares $kind $share
+        }
+    }
+    if {![dict size $shares]} {
         return "the row does not give the case and the share of the bound of its miss"
     }
     foreach record $records {
         set record_worst [worst [list $record]]
         if {[dict get $record_worst share] <= 1.0} continue
-        if {[dict get $record kind] ne $kind} {
-            return "[describe $record_worst], where the row lists a miss of the $kind case"
+        set kind [dict get $record kind]
+        if {![dict exists $shares $kind]} {
+            return "[describe $record_worst], where the row lists a miss of the [join [dict keys $shares] {, }] case"
         }
-        if {[dict get $record_worst share] > $share + $listed_growth} {
-            return "[describe $record_worst], where the row lists $share of the bound"
+        if {[dict get $record_worst share] > [dict get $shares $kind] + $listed_growth} {
+            return "[describe $record_worst], where the row lists [dict get $shares $kind] of the bound"
         }
     }
     return ""

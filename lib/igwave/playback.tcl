@@ -4,6 +4,9 @@ namespace eval igwave::playback {
     variable skirt 1e-6
     variable least_difference 1e-18
     variable width 100
+    # distance past the ends of a capacitance table's grid (V) at which an
+    # added point repeats the end value, so that the table holds flat
+    variable reach 10.0
 }
 
 proc igwave::playback::subcircuit_name {model} {
@@ -386,6 +389,12 @@ proc igwave::playback::Capacitor_lines {model names ground plain where} {
             }
         }
     }
+    set tables [expr {[dict exists $model caps table] ? [dict get $model caps table] : {}}]
+    dict for {role table} $tables {
+        if {$role ni $roles} {
+            error "$where: capacitance table of $role, which is not a model node"
+        }
+    }
     foreach role $roles {
         set left [dict get $remaining $role]
         if {$left < 0} {
@@ -396,7 +405,74 @@ proc igwave::playback::Capacitor_lines {model names ground plain where} {
         if {$left > 0} {
             lappend lines "c$role [dict get $names $role] $ground [Number $left]"
         }
+        if {[dict exists $tables $role]} {
+            lappend lines {*}[Capacitance_lines $role [dict get $tables $role] [dict get $model caps total $role] \
+                $names $ground $where]
+        }
     }
+    return $lines
+}
+
+# The B-source of a node's capacitance table: the table less the constant
+# total that the capacitors of the node already place, times the node's
+# slope, drawn from the node, as igwave::integrate adds it to the constant.
+# The capacitors are integrated by ngspice's own method and ddt() by a
+# difference over the last step. At the 1 ps step of the runs, FAx1
+# CI_CON_Al_Bh at 280 ps and 0.9 fF came 0.37 ps before the integrator
+# with the whole table in the source (0.04 ps at a 0.1 ps step), and
+# 0.10 ps after it with the table less the constant. The table is held
+# flat past its ends by a point at reach beyond each end that repeats the
+# end value, as igwave::interp::bilinear_flat holds it.
+proc igwave::playback::Capacitance_lines {role table constant names ground where} {
+    variable reach
+    foreach key {axes grids values} {
+        if {![dict exists $table $key]} {
+            error "$where: capacitance table of $role has no $key"
+        }
+    }
+    lassign [dict get $table axes] gate node
+    if {$node ne $role || ![dict exists $names $gate]} {
+        error "$where: capacitance table of $role over [join [dict get $table axes] {, }] is not over a gate and its own node"
+    }
+    lassign [dict get $table grids] gate_grid node_grid
+    set values [dict get $table values]
+    Check_grid $gate_grid
+    Check_grid $node_grid
+    if {[llength $values] != [llength $gate_grid]} {
+        error "$where: capacitance table of $role has [llength $values] rows for [llength $gate_grid] gate points"
+    }
+    set rows {}
+    foreach row [list [lindex $values 0] {*}$values [lindex $values end]] {
+        if {[llength $row] != [llength $node_grid]} {
+            error "$where: capacitance table of $role has a row of [llength $row] values for [llength $node_grid] points"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+                error "$where: capacitance table of $role holds [list $value], not a number"
+            }
+        }
+        set shifted [lmap value $row {expr {$value - $constant}}]
+        lappend rows [list [lindex $shifted 0] {*}$shifted [lindex $shifted end]]
+    }
+    set gate_grid [list [expr {[lindex $gate_grid 0] - $reach}] {*}$gate_grid [expr {[lindex $gate_grid end] + $reach}]]
+    set node_grid [list [expr {[lindex $node_grid 0] - $reach}] {*}$node_grid [expr {[lindex $node_grid end] + $reach}]]
+    set deck_node [dict get $names $role]
+    set slope [format "v(%s,%s)" $deck_node $ground]
+    set hats [list [Hat_pieces [format "v(%s,%s)" [dict get $names $gate] $ground] $gate_grid zero]]
+    set terms [Terms $hats $rows $slope $node_grid]
+    if {![llength $terms]} {
+        return {}
+    }
+    set pieces [list "("]
+    foreach term $terms {
+        if {[llength $pieces] > 1} {
+            lappend pieces " +"
+        }
+        lappend pieces {*}$term
+    }
+    lappend pieces ")*ddt($slope)"
+    set lines [list "* capacitance of $deck_node to $ground over [dict get $names $gate], $deck_node, less its constant [Number $constant] F"]
+    lappend lines {*}[Wrap "bc$role $deck_node $ground I=" $pieces]
     return $lines
 }
 
