@@ -412,7 +412,7 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
      - None built. The arc keeps node x alone and stays listed with its figure, and the sweep's convergence is named in ``design:carry_arcs``.
      - ``signoff/pending``
    * - 64
-     - The output's constant total, the mean over the biases and over the ramp, put FAx1 CI_CON_Al_Bh 2.83 ps slow at CI rising in 280 ps into 0.9 fF (1.415 of the bound). CON is loaded by the gates of the SN stage, and its ramp reads 0.85 to 1.0 fF above 0.5 V, up to 1.8 fF where the SN stage switches and 1.1 to 1.2 fF near VSS, against the 1.23 fF mean; the transistor run implies 0.85 to 1.0 fF over the first half of the fall.
+     - The output's constant total, the mean over the biases and over the ramp, put FAx1 CI_CON_Al_Bh 2.83 ps slow at CI rising in 280 ps into 0.9 fF (1.415 of the bound, in the ``.ci/run`` of f309883). CON is loaded by the gates of the SN stage, and its ramp, run alone from its ``make models`` deck on the models of the ``.ci/run`` of aec00a6, reads 0.85 to 1.0 fF above 0.5 V, up to 1.8 fF where the SN stage switches and 1.1 to 1.2 fF near VSS, against the 1.23 fF mean; the transistor run of that point implies 0.85 to 1.0 fF over the first half of the fall. The table moved the CON arcs' figures as ``reports/unseen_points.txt`` of the ``.ci/run`` of 7506aa7 gives them.
      - medium
-     - The output's total is a table over the gate of its stage and its own voltage on arcs whose output gates another stage of the cell, integrated at each step's mean voltages with its slope in the Newton matrix and written in the B-source deck as a source of the table less the constant. On outputs that gate nothing, the table moved seven FAx1 SN arcs and XOR2xp5 A_Y_Bh past the bound in a local characterization, and they keep the constant.
+     - The output's total is a table over the gate of its stage and its own voltage on arcs whose output gates another stage of the cell, integrated at each step's mean voltages with its slope in the Newton matrix and written in the B-source deck as a source of the table less the constant. On outputs that gate nothing, the table moved seven FAx1 SN arcs and XOR2xp5 A_Y_Bh past the bound in a local characterization of the seven cells with the table on every arc, integrated at the unseen points against that check's transistor runs, and they keep the constant.
      - tests ``extract-levels-*``, ``extract-table-*``, ``interp-flat-*``, ``integrate-varying-*``, ``csm-table-*``, ``stage-fax1-9`` and ``playback-caps-5`` to ``playback-caps-7``; the unseen-point figures of the FAx1 CON arcs in ``reports/unseen_points.txt`` and the diagnosis of ``reports/stack_nodes.txt``

@@ -296,9 +296,9 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
 # gates another stage of the cell (FAx1's CON, whose load is the gates of
 # the SN stage). There the table took FAx1 CI_CON_Al_Bh from 1.415 to 0.991
 # of the unseen-point bound, B_CON_Al_CIh from 1.530 to 1.045 and
-# B_CON_Ah_CIl from 1.679 to 1.362. On an output that gates nothing it moved
-# the figures the other way: in a characterization with the table on every
-# arc, seven FAx1 SN arcs that pass with the constant missed (up to CI_SN_Al_Bh
+# B_CON_Ah_CIl from 1.679 to 1.362 (the .ci/runs of f309883 and 7506aa7).
+# On an output that gates nothing it moved the figures the other way: in a
+# local characterization with the table on every arc, seven FAx1 SN arcs that pass with the constant missed (up to CI_SN_Al_Bh
 # at 2.058) and XOR2xp5 A_Y_Bh at 1.089, at the points of the unseen-point
 # check against the transistor runs of that check.
 proc igwave::characterize::output_table {arc} {

@@ -678,7 +678,8 @@ proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
 # node's ramp. The capacitance of a stage's output follows the state of the
 # stage that it drives as well as its own: FAx1 CI_CON_Al_Bh reads 0.85 to
 # 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF
-# where the SN stage switches, against a mean of 1.23 fF.
+# where the SN stage switches, against a mean of 1.23 fF, in its ramp run
+# alone from its deck on the models of the .ci/run of aec00a6.
 proc igwave::extract::total_table {readings role gate vdd} {
     variable settings
     if {![dict exists $readings profile $role]} {
