@@ -399,8 +399,8 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 61
      - The four-axis cost assumed 50 mV stack axes, which the project rejected. At 25 mV for x and 50 mV for the second net a FAx1 stage sweep is about 700 CPU s and 12 minutes as one run, and two arcs qualify by the charge rule.
      - medium
-     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report. The diagnosis names a left-out net on six arcs, of which only FAx1 B_SN_Al_CIl passes the charge rule's half of node x's charge, so the nets are listed by arc. Five of them and FAx1 A_CON_Bh_CIl take their net as y; FAx1 B_SN_Ah_CIh does not, because its sweeps find no operating point (row 63). With three four-axis arcs FAx1's model costs 1.9 times brute force and MAJIxp5's 8.4 times, in the ``.ci/run`` of f309883, so the review's 0.92 was not held.
-     - the forced-waveform diagnosis table of ``reports/stack_nodes.txt`` in ``make report`` of ``.ci/run``, the four-axis slices of ``reports/simulation_cost.txt`` and the unseen-point figures of the six arcs; tests ``diagnose-*``, ``integrate-forced-*``, ``integrate-four-*``, ``extract-four-*`` and ``stacks-slices-*``; the arcs still short of the design: ``design:carry_arcs``
+     - The second node only where the forced-waveform run shows that net to be the cause, the sweep split into pin-axis slices on the pool, and its cost in the cost report. The diagnosis names a left-out net on six arcs, of which only FAx1 B_SN_Al_CIl passes the charge rule's half of node x's charge, so the nets are listed by arc. Five of them take their net as y, as FAx1 A_CON_Bh_CIl did until node o (row 65); FAx1 B_SN_Ah_CIh does not, because its sweeps find no operating point (row 63). With three four-axis arcs FAx1's model costs 1.9 times brute force and MAJIxp5's 8.4 times, in the ``.ci/run`` of f309883, so the review's 0.92 was not held.
+     - the forced-waveform diagnosis table of ``reports/stack_nodes.txt`` in ``make report`` of ``.ci/run``, the four-axis slices of ``reports/simulation_cost.txt`` and the unseen-point figures of the six arcs; tests ``diagnose-*``, ``integrate-forced-*``, ``integrate-four-*``, ``extract-four-*`` and ``stacks-slices-*``; the arcs still listed in ``signoff/pending``
    * - 62
      - The four-axis sweep with the sweeps' 10 Gohm shunt put MAJIxp5 B_Y_Al_Ch net 10, which only leakage holds before the edge, 0.575 V under its 0.671 V, and the pin's coupling then drove the model's y off its grid.
      - high
@@ -409,10 +409,15 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 63
      - Without the shunt, the four-axis sweep of FAx1 B_SN_Ah_CIh with net 13 or net 14 as y finds no operating point in the slice of pin 0.75 to 0.85 V. With 1 Tohm the sweep of net 13 fails later in the same slice, at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V.
      - medium
-     - None built. The arc keeps node x alone and stays listed with its figure, and the sweep's convergence is named in ``design:carry_arcs``.
+     - None built. The arc keeps node x alone and stays listed with its figure and the sweep's convergence in its row.
      - ``signoff/pending``
    * - 64
      - The output's constant total, the mean over the biases and over the ramp, put FAx1 CI_CON_Al_Bh 2.83 ps slow at CI rising in 280 ps into 0.9 fF (1.415 of the bound, in the ``.ci/run`` of f309883). CON is loaded by the gates of the SN stage, and its ramp, run alone from its ``make models`` deck on the models of the ``.ci/run`` of aec00a6, reads 0.85 to 1.0 fF above 0.5 V, up to 1.8 fF where the SN stage switches and 1.1 to 1.2 fF near VSS, against the 1.23 fF mean; the transistor run of that point implies 0.85 to 1.0 fF over the first half of the fall. The table moved the CON arcs' figures as ``reports/unseen_points.txt`` of the ``.ci/run`` of 7506aa7 gives them.
      - medium
      - The output's total is a table over the gate of its stage and its own voltage on arcs whose output gates another stage of the cell, integrated at each step's mean voltages with its slope in the Newton matrix and written in the B-source deck as a source of the table less the constant. On outputs that gate nothing, the table moved seven FAx1 SN arcs and XOR2xp5 A_Y_Bh past the bound in a local characterization of the seven cells with the table on every arc, integrated at the unseen points against that check's transistor runs, and they keep the constant.
      - tests ``extract-levels-*``, ``extract-table-*``, ``interp-flat-*``, ``integrate-varying-*``, ``csm-table-*``, ``stage-fax1-9`` and ``playback-caps-5`` to ``playback-caps-7``; the unseen-point figures of the FAx1 CON arcs in ``reports/unseen_points.txt`` and the diagnosis of ``reports/stack_nodes.txt``
+   * - 65
+     - FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl (1.127) and AOI22xp5 A2_Y_A1h_B1l_B2l (1.016) missed on their first load index.
+     - high
+     - SN is node o of the CON arcs; A_CON_Bh_CIl drops y; output tables follow stages gated by pins alone.
+     - added unseen points; tests ``stage-fax1-9`` and ``stage-fax1-10``

@@ -1,7 +1,7 @@
 igwave-cellmodel reference manual
 =================================
 
-igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and capacitances of its nodes, read from triangle ramps, constant but for an output that gates another stage of the cell (FAx1's CON), whose total is a table over its voltage and its stage's gate.
+igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and capacitances of its nodes, read from triangle ramps, constant but for the output of a stage gated by pins alone, whose total is a table over its own voltage and the pin's.
 
 This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check or the sign-off's comparison, and the own checks not built yet, stand in ``signoff/pending``.
 
@@ -28,7 +28,7 @@ One ngspice run per cell takes an operating point at every input vector. An outp
 
 An arc is a related pin, an output and a full side state under which toggling the pin toggles the output. Its ``when`` names the whole side state in pin order, for example ``(A2 * !B1 * !B2)``, and ``sdf_cond`` says the same in SDF syntax. Its sense is ``positive_unate`` where the output follows the pin and ``negative_unate`` otherwise. No arc without a ``when`` is written for a cell with side inputs, so each table belongs to exactly one simulated state.
 
-The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes, and each has a current table over the model nodes that gate its stage. A single-stage arc also takes one series stack net of its stage as node x, by the charge rule below, as the multi-port CSM of Amin et al. (DAC 2006) does:
+The netlist is flattened, nets joined by parasitic resistors are merged, and transistors sharing a source or drain net other than a supply form a stage. A stage output is a net that a stage drives and that gates another stage, or an output port. The stage outputs that switch between the two values of the related pin, ordered from pin to output, are the arc's model nodes, and each has a current table over the model nodes that gate its stage. Where the output gates the stage of another output of the cell that switches with it, that output follows the output as node o (FAx1's SN in the six CON arcs). A single-stage arc also takes one series stack net of its stage as node x, by the charge rule below, as the multi-port CSM of Amin et al. (DAC 2006) does:
 
 =========================================  =============  ==========================================
 arc kind                                   model nodes    current tables
@@ -46,19 +46,20 @@ both (XOR2xp5 with the side input at 0,
 FAx1 SN where CON switches)
 single stage with a second stack node      pin, x, y,     I_x, I_y and I_out, each over
 (MAJIxp5 B_Y_Al_Ch, B_Y_Ah_Cl, C_Y_Ah_Bl,  out            (V_pin, V_x, V_y, V_out)
-FAx1 A_CON_Bh_CIl, B_SN_Al_CIl,
-CI_SN_Ah_Bh)
+FAx1 B_SN_Al_CIl, CI_SN_Ah_Bh)
+an output that gates the stage of another  o after out    I_o(V_pin, V_out, V_o) besides the
+output (FAx1 CON, with or without x)                      tables of its kind
 =========================================  =============  ==========================================
 
 Without node x the charge of a stack net is taken to follow its DC value at every instant. That fails at small loads, where the stack net holds a large share of the charge the output moves: before x, every single-stage arc through a series stack missed the unseen-point check at the midpoint of the first load interval, with the transistor output starting late and then moving faster than the model. ``reports/stack_nodes.txt`` gives the stack nets of those arcs against their DC levels in transistor runs at the points where they missed.
 
 The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the larger of two swings: the change of its DC level between the arc's two states in the logic run, and the span of its excursion in the sizing round's transient runs. The excursion counts because a net can swing far within an edge and settle where it started: MAJIxp5 B_Y_Al_Ch net 10 dips from 0.7 V to 0.25 V while moving 0.003 fC between the DC states. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.110 fC against the output's 0.506 fC, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states and its excursion moves under a tenth of the output's charge (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``, and the charge rule table of ``reports/stack_nodes.txt``). In the ``.ci/run`` of f309883, which counts the excursion, each of the 29 arcs with a node x takes the same net as in the ``.ci/run`` of 81dd448, which did not. Two-stage arcs keep their model, because node x there would need four-axis tables.
 
-FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays. With the output's capacitance table of the CON arcs (see Capacitances), CI_CON_Al_Bh passes at 0.991 as a plain single stage and CI_CON_Ah_Bl misses at 1.027, and in a characterization of FAx1 alone with the share at 6% and the table, in another build folder while the table was built, they took nets 12 and 15 as node x and missed at 1.035 and 1.107.
+FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays. Each CON arc takes SN as node o. Before it did, SN's stage, which CON gates, was left to the capacitances read from CON's ramp with SN open and unloaded, and the CON arcs missed at slow slews into their first load index: the written ``cell_rise`` of CI_CON_Al_Bh read 42.636 ps against ngspice's 40.359 ps with CI falling in 160 ps into 0.72 fF (1.127 of the bound), and the ``rise_transition`` of A_CON_Bh_CIl 37.824 ps against 40.083 ps with A falling in 80 ps (1.127), in the unseen-point check of a ``make models`` of 0f999ec with those points added. With o, SN's load and its coupling to CON act as SN switches, and the ramps hold SN as they hold every other node. In scratch integrations of the models of that build with o added, against its transistor runs, every CON arc met the bound at every unseen point, at seven slews from 5 to 320 ps on its first load index and in every non-ramp case, but A_CON_Bh_CIl: with o and its second stack node y it came 1.5 to 2.3 ps fast at slow slews and missed its rc case at 1.201 of the bound, and y forced to its transistor waveform brought the delay within 0.24 ps. With o and node x alone it met the bound everywhere in those integrations, so it keeps x alone.
 
 Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs have no shunt to ground, unlike the sweeps, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 read 0.620 V with it, in a first run of test ``diagnose-held-2`` while the DC deck still had the shunt, and reads 0.666 V without it and in the transient, as that test now checks). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
 
-On models equal to those of the ``.ci/run`` of 81dd448, the diagnosis named a left-out net on six arcs, and on FAx1 A_CON_Bh_CIl, whose table missed over a CSM at 0.979 of the bound, the hold of net 12 brought the CSM to 0.394. Each of these arcs takes that net as a second stack node y:
+On models equal to those of the ``.ci/run`` of 81dd448, the diagnosis named a left-out net on six arcs, and on FAx1 A_CON_Bh_CIl, whose table missed over a CSM at 0.979 of the bound, the hold of net 12 brought the CSM to 0.394. Each of these arcs but A_CON_Bh_CIl, whose y gave way to node o (see above), takes that net as a second stack node y:
 
 =========================  ====  =============  ====================  ====================
 arc                        x     y (held net)   missed, free model    with y held at DC
@@ -72,9 +73,9 @@ FAx1 B_SN_Ah_CIh           11    13             1.236                 0.661
 FAx1 CI_SN_Ah_Bh           11    17             1.273                 0.848
 =========================  ====  =============  ====================  ====================
 
-Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm (the diagnosis's DC deck of this arc, run by hand with each shunt while this change was made), and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the six arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. FAx1 CI_SN_Ah_Bh misses with y as well, and with y at 25 mV it missed at 1.110 against 1.106 at 50 mV, in a characterization of FAx1 alone with that arc's sweep the only four-axis one, made in another build folder while the output's capacitance table was built, so y stays at 50 mV. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
+Only FAx1 B_SN_Al_CIl would have qualified by the charge rule's half of node x's charge (net 17 at 72%), so the second nets are listed by arc in ``lib/igwave/stacks.tcl`` from the diagnosis instead. The model nodes are then pin, x, y and out, and one four-axis sweep forces all four and records the currents into x, y and out, with the pin, x and the output at 25 mV and y at 50 mV. The sweep runs in slices of four pin points, each a job of the pool, and the arc's model is read from the slices in its table job, so that neither a single sweep of 1.4 to 1.9 million points nor the reading of its tables sets the critical path. Its deck has no shunt to ground, because y is a net that only leakage holds between edges: MAJIxp5 B_Y_Al_Ch net 10 sits at 0.671 V before the edge in the transient and in a DC run without the shunt, at 0.667 V with 1 Tohm, at 0.541 V with 100 Gohm and at 0.096 V with the sweeps' 10 Gohm (the diagnosis's DC deck of this arc, run by hand with each shunt while this change was made), and with the shunt of 10 Gohm the model's y was kicked off its grid by the pin's coupling. A four-axis model file is 65 to 85 MB of text and takes about a second to read. FAx1 B_SN_Ah_CIh keeps node x alone: without the shunt the sweeps with net 13 and with net 14 (0.744 of the bound held) as y found no operating point in the slice of pin 0.75 to 0.85 V, and with 1 Tohm the sweep of net 13 failed within that slice at pin 0.8 V, x -0.15 V, y 0.7 V and out 0.35 V. ``reports/unseen_points.txt`` gives the figures of the five arcs with y, and ``reports/simulation_cost.txt`` the CPU of their slices. FAx1 CI_SN_Ah_Bh misses with y as well, and with y at 25 mV it missed at 1.110 against 1.106 at 50 mV, in a characterization of FAx1 alone with that arc's sweep the only four-axis one, made in another build folder while the output's capacitance table was built, so y stays at 50 mV. In the ``.ci/run`` of f309883 the 30 slices of MAJIxp5 took 1744 CPU s (the longest 99.6 s) and the 30 of FAx1 2658 CPU s (the longest 197.8 s), which puts MAJIxp5's model at 8.4 and FAx1's at 1.9 times the CPU of brute force on the written grid, against 1.13 and 0.57 in the ``.ci/run`` of 81dd448.
 
-A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
+A cell with several outputs is characterized with every other output loaded by the same capacitance as the timed output, which is how the kit's tables were made. On FAx1 CI to SN with A at 1 and B at 0, at 320 ps and 23.04 fF, the transistor delay is 424.6 ps with CON loaded and 186.5 ps with CON open. In the model the other output is node n of the six two-stage SN arcs and node o of the six CON arcs, and the load is added to it. Every transistor deck of the own checks loads every other output in the same way.
 
 An arc with more than one switching internal stage output stops with an error. The internal node n is driven in every run by a voltage source on its hierarchical name in the instance, on the first drain or source sub-node of the merged net (``xdut.N_M0_d`` in both BUFx8 and XOR2xp5). A stack net is driven at the terminal of a transistor whose other channel terminal is not a supply, where there is one (``xdut.N_M1_s`` on NAND2xp5, ``xdut.N_M3_d`` on FAx1 net 7), because with a source at the terminal of a transistor that ends on a supply the FAx1 ramps logged singular-matrix warnings (design review, row 34). ngspice makes a new floating node of a hierarchical name it does not know, so names are only ever taken from the flattened netlist. The logic level of n before each pin edge comes from the logic run.
 
@@ -90,7 +91,9 @@ template          analysis           recorded
                                      every stack net
 ``dcsweep.sp``    serpentine         current into a stage output, or into node x and the output,
                   ``.dc``            from its forcing source over two axes in 10 mV steps or over
-                                     three axes in 25 mV steps; for node x on the stage alone
+                                     three axes in 25 mV steps; for node x on the stage alone;
+                                     into node o over the pin, the output and o, on the
+                                     whole cell
 ``capramp.sp``    ``.tran``          currents of the ramped and the held sources; for the charge
                                      rule, one ramped stack net or output a deck
 ``transient.sp``  ``.tran``          pin, output and chosen sub-nodes of a direct transistor run,
@@ -112,7 +115,7 @@ The nested ``.dc`` is no cheaper where it converges. Each deck run alone twice o
 
 The three-axis sweep of a stack-node arc runs on the stage that drives the output alone, because in DC the other stages draw only gate current at the forced nodes. The stage netlist keeps the stage's transistors and the whole parasitic network of every net they touch, with the couplings among those nets. The cut is taken where both recorded nodes lie on the stage's channel and every gate net of the stage is a pin or the output of another stage that keeps its logic level between the arc's two states. Such a net is held midway between its two logic-run voltages, at its port or its forcing sub-node as before, and a forced sub-node that the stage netlist does not hold stops the run. Every other sweep runs on the whole cell. The stage-only form cleared the singular-matrix warnings of the three FAx1 CON arcs of row 34, where the whole cell's SN stage is gone from the deck, and cut FAx1's ten stack-node sweeps from 971 to 334 CPU s in the runs of row 36. Test ``stage-only-1`` finds the stage-only tables of FAx1 A_SN_Bh_CIh within 0.084% of the whole cell's on a coarse grid, with differences under 10 nA counted against that floor. The CON tables of FAx1's two-stage SN arcs agree as well on the CON stage alone, yet moved those arcs' delays by up to 0.12 ps at 46 fF, where CON carries the whole load, so two-stage sweeps stay on the whole cell (row 38). The pin and x axes stay at 25 mV: at 50 mV the unseen-point figures of NAND2xp5 and MAJIxp5 moved by up to 0.59 ps in delay and 1.04 ps in slew, past the 0.05 ps allowed, and MAJIxp5 C_Y_Al_Bh then missed (row 39).
 
-The pin is held at 0 V where it is a model node off the table's axes, and the output is left open where it is. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
+The pin is held at 0 V where it is a model node off the table's axes, and the output and node o are left open where they are. ngspice gives the current into the positive terminal of a source, which for a stage output's forcing source is the current that the cell delivers into that node. The reader places each row by its voltages, so the table holds that current indexed by its axes in order, whatever the order of the sweep, and a row off the grid, a repeated point or a missing one fails. Each axis spans the rails plus the largest excursion of its own node in the sizing round's transistor runs, plus 50 mV, and never less than -0.15 V to 0.85 V, on the lattice of 10 or 25 mV steps from -0.15 V. Miller overshoot kicks a stack node further than the output: on NAND2xp5 A_Y_Bh with A rising in 5 ps into 0.36 fF, x reaches about 0.81 V while the output peaks at 0.75 V (test ``stacks-nand2-3``), and MAJIxp5 B_Y_Al_Ch takes an output axis from -0.185 to 0.86 V. At the 0.1 V margin first used, FAx1 B_SN_Al_CIh at a 5 ps slew drove its unloaded CON past 0.8 V in a transistor run (test ``stage-fax1-7``), and the integration of its model left the grid.
 
 The sweep decks carry ``.option rshunt=1e10``, a 100 pS conductance from every node to ground. In a characterization of XOR2xp5 without it, in the nested sweep form used before the serpentine one, the B sweeps were rejected on one or two warnings of a singular matrix each at the internal drain node of a transistor held off, which the runner rejects. The shunt pulls down a free net that only leakage holds: in the DC runs of ``reports/stack_nodes.txt`` 14 of the 74 stack nets start 2% of VDD or more from their transient level (FAx1 B_SN_Ah_CIh net 17 reads 2 mV against 657 mV without the shunt). A characterization of MAJIxp5 and XOR2xp5 without the shunt, in the serpentine form, converged on every sweep and moved no unseen-point figure by more than 0.04 of the bound (design review, row 33). The shunt passes at most 85 pA (0.85 V over 10 Gohm), six orders under the peak table currents of about 100 uA (XOR2xp5 B_Y_Al reads 122.7 uA into n and 183.9 uA into Y in the tables of ``make models`` in the eight-processor ``.ci/run`` of ``reports/simulation_cost.txt``).
 
@@ -130,11 +133,11 @@ coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
 
 Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread.
 
-Where the output gates another stage of the cell, which of the seven cells is FAx1's CON, whose load is the gates of the SN stage, the output's total is also kept as a table over the voltage of the gate of its stage (n where the model has it, the pin otherwise) and its own voltage: a row for each of the three biases, at which the gate and every other model node were held, and the reading at each of the 33 levels of the output's ramp, interpolated bilinearly and held flat past the ends of both axes. CON's capacitance follows the stage that it drives as well as its own: FAx1 CI_CON_Al_Bh, in a ramp run of its ``make models`` deck on the models of the ``.ci/run`` of aec00a6, reads 0.85 to 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF near 0.35 V, where the open SN stage switches, against its constant total of 1.23 fF. In the transistor run of its worst unseen point (CI rising in 280 ps into 0.9 fF) the total that its table current implies is 0.85 to 1.0 fF while CON falls from 0.7 to 0.45 V, so the constant made the model's delay 39.54 ps where ngspice gives 36.71 ps, and with the table it gives 38.28 ps. A single row, the mean over the biases, gave 38.60 ps. Those were integrations of the same models in a scratch script with the table from those ramps, made while the table was built. In a local characterization of the seven cells with the table on every arc, integrated at the 800 points of the unseen-point check against that check's transistor runs, the table took CI_CON_Al_Bh from 1.415 to 0.991 of the bound, B_CON_Al_CIh from 1.530 to 1.045 and B_CON_Ah_CIl from 1.679 to 1.362, and left CI_CON_Ah_Bl at 1.027, now at CI rising in 280 ps into 0.9 fF where the constant gives 1.04. On outputs that gate nothing it moved the figures the other way: seven FAx1 SN arcs that pass with the constant missed, up to CI_SN_Al_Bh at 2.058, and XOR2xp5 A_Y_Bh at 1.089. A table of five rows (10, 30, 50, 70 and 90% of VDD) gave CI_CON_Ah_Bl 1.010, and levels from 2% to 98% of the swing 1.034, in the same scratch integrations. The other totals and the couplings stay constant. Tests ``extract-levels-*`` read a capacitor of 1 fF times (1 + V / 0.7) at its levels, ``extract-table-*`` check the table's layout and that a reading that is not a positive number fails, and ``stage-fax1-9`` that the six CON arcs are the ones marked.
+Where the stage that drives the output is gated by pins alone, the output's total is also kept as a table over the pin's voltage and its own: a row for each of the three biases, at which the pin and every other model node were held, and the reading at each of the 33 levels of the output's ramp, interpolated bilinearly and held flat past the ends of both axes. Of the seven cells that leaves out the output stages of XOR2xp5 and BUFx8, gated by n as well, and FAx1's SN stage, gated by CON as well. On those stages the table moved the figures the other way: in scratch integrations of the models of a ``make models`` of 0f999ec with the table on every arc, at the 800 points of its unseen-point check against that check's transistor runs, seven FAx1 SN arcs that pass with the constant missed, up to CI_SN_Al_Bh at 2.058 of the bound, and XOR2xp5 A_Y_Bh at 1.089, while every arc of a stage gated by pins alone passed, the worst MAJIxp5 C_Y_Al_Bh at 0.874. AOI22xp5 A2_Y_A1h_B1l_B2l missed with the constant at A2 rising in 320 ps into 0.36 fF, a point of its first load index (1.016 of the bound, in the unseen-point check of a ``make models`` of 0f999ec with that point added), where the diagnosis of ``reports/stack_nodes.txt`` found node x forced to its transistor waveform within 0.06 of the bound. In scratch integrations of the models of that build against its transistor runs, the table brought the point to 0.824 and the arc's non-ramp cases within 0.75 of the bound, while keeping the negative readings of the pair of x and the output, which lie under the floor below, brought the point to 0.491 but its rc case past the bound (1.023). The other totals and the couplings stay constant. Tests ``extract-levels-*`` read a capacitor of 1 fF times (1 + V / 0.7) at its levels, ``extract-table-*`` check the table's layout and that a reading that is not a positive number fails, and ``stage-fax1-9`` that of the FAx1, XOR2xp5 and BUFx8 arcs only the six CON arcs keep it.
 
 The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 
-The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error, unless the pair is of two nodes other than the pin and reads negative both ways. That is the transcapacitance of a channel between them: FAx1 CI_SN_Al_Bl reads -0.050 fF from x into SN and -0.059 fF from SN into x, from +0.03 fF at 10% of VDD to -0.15 and -0.21 fF at 90%, where the transistor between them conducts, and such a pair is kept (design review, row 35). A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI, where the open SN output, which CI also gates, moves against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
+The floor of a pair is 0.05 fF or 1% of the smaller of its two node totals, whichever is larger. A pair whose two readings are both below the floor is written as zero. This is the case of pairs with no layout capacitance between them, such as pin and output of BUFx8 (-0.025 to -0.058 fF read from the pin ramp in the same run) and of XOR2xp5 with B at 0. A reading below the floor is kept where the other reading of its pair is above it, because the pair then has real capacitance (AOI22xp5 A1_Y_A2h_B1h_B2l reads 0.047 fF from Y into A1 and 0.209 fF from A1 into Y in the same run), unless it is negative. A node total or a coupling into a free node that is negative above the floor stops the arc's characterization with an error, unless the pair is of two nodes other than the pin and reads negative both ways. That is the transcapacitance of a channel between them: FAx1 CI_SN_Al_Bl reads -0.050 fF from x into SN and -0.059 fF from SN into x, from +0.03 fF at 10% of VDD to -0.15 and -0.21 fF at 90%, where the transistor between them conducts, and such a pair is kept (design review, row 35). A negative coupling into the pin is written as zero at any size, because it enters only the pin capacitance. FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl read -0.062 and -0.064 fF from CON into CI while SN was free in their ramps, because the open SN output, which CI also gates, moved against CON. Kept, those readings put the pin capacitance of the two arcs 4.9 to 6.4% under the charge that a 5 ps ramp at CI draws in a direct run with 0.72 fF on CON, and written as zero within 1.4% of it (design review, row 24).
 
 Integration
 -----------

@@ -795,6 +795,18 @@ test playback-deck-11 {an internal node whose role and node_ROLE both name ports
     igwave::playback::deck $model {VSS VDD A Y NODE_Y Z}
 } -returnCodes error -result {model (TEST CLASH): internal node y has the name of a port, as has node_y}
 
+test playback-deck-12 {the other output o sits at its port after the output, with its current and its coupling to the output, and o before the output or another node after it fails} -body {
+    set table {axes {pin out o} grids {{0 0.7} {0 0.7} {0 0.7}} values {{{1 2} {3 4}} {{5 6} {7 8}}}}
+    set caps [dict create total {pin 4e-16 out 5e-16 o 3e-16} coupling {{out o} 1e-16 {o out} 1e-16}]
+    set model [playback_test::model CON {pin A out CON o SN} [dict create o $table] $caps {B 1 CI 0}]
+    set lines [split [igwave::playback::deck $model {VSS VDD A B CI CON SN}] \n]
+    set before [playback_test::model BEFORE {pin A o SN out CON} {} $caps {B 1 CI 0}]
+    set other [playback_test::model OTHER {pin A out CON z SN} {} $caps {B 1 CI 0}]
+    list [string range [lsearch -inline $lines {bo *}] 0 28] [lsearch -inline -all -regexp $lines {^c}] \
+        [catch {igwave::playback::deck $before {VSS VDD A B CI CON SN}} one] $one \
+        [catch {igwave::playback::deck $other {VSS VDD A B CI CON SN}} two] $two
+} -result {{bo VSS SN I=pwl(v(A,VSS),-2e-} {{cout_o CON SN 1e-16} {cpin A VSS 4e-16} {cout CON VSS 4e-16} {co SN VSS 2e-16}} 1 {model (TEST BEFORE): model nodes run pin, o, out, not from pin to out and the other output o} 1 {model (TEST OTHER): model nodes run pin, out, z, not from pin to out and the other output o}}
+
 test playback-deck-7 {the subcircuit is named cell, two underscores, arc} -body {
     igwave::playback::subcircuit_name [playback_test::sn_model]
 } -result TEST__A_SN_Bh_CIl

@@ -153,7 +153,7 @@ test stage-fax1-3 {exactly the six SN arcs in which CON switches are two-stage t
     set found
 } -result {A_SN_Bl_CIh {A CON SN} two3 {1 0} A_SN_Bh_CIl {A CON SN} two3 {1 0} B_SN_Al_CIh {B CON SN} two3 {1 0} B_SN_Ah_CIl {B CON SN} two3 {1 0} CI_SN_Al_Bh {CI CON SN} two3 {1 0} CI_SN_Ah_Bl {CI CON SN} two3 {1 0}}
 
-test stage-fax1-9 {of the 18 FAx1 arcs the six to CON are marked as gating another stage, the SN stage, and no arc of BUFx8 or XOR2xp5 is} -body {
+test stage-fax1-9 {of the 18 FAx1 arcs the six to CON keep the output's table, their stage being gated by pins alone, and no arc of BUFx8 or XOR2xp5 does, each output stage being gated by n} -body {
     set lines {}
     foreach cell {FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_SL} {
         set marked {}
@@ -166,6 +166,13 @@ test stage-fax1-9 {of the 18 FAx1 arcs the six to CON are marked as gating anoth
     }
     set lines
 } -result {18 CON 6 1 {} 0 4 {} 0}
+
+test stage-gated-1 {both NAND2xp5 arcs keep the output's table, their one stage being gated by pins alone, and take no node o} -body {
+    set prepared [igwave::characterize::prepare $stage_test::kit NAND2xp5_ASAP7_75t_R $stage_test::scratch]
+    lmap arc [dict get $prepared arcs] {
+        list [dict get $arc id] [igwave::characterize::output_table $arc] [dict exists $arc stage next]
+    }
+} -result {{A_Y_Bh 1 0} {B_Y_Ah 1 0}}
 
 test stage-fax1-4 {a function evaluated at a vector that differs from the truth table by one output bit is caught} -body {
     set column {}
@@ -366,8 +373,15 @@ namespace eval stage_test {
 
     # the stage and held nets of each sweep of an arc, or whole for the whole cell
     proc cuts {arc} {
+        return [cuts_of $arc [igwave::extract::sweeps [dict get $arc stage kind]]]
+    }
+
+    proc cuts_of {arc {sweeps {}}} {
+        if {![llength $sweeps]} {
+            set sweeps [igwave::characterize::sweeps $arc]
+        }
         set found {}
-        foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+        foreach {roles axes} $sweeps {
             set cut [igwave::characterize::sweep_cut [context FAx1_ASAP7_75t_L] $arc $roles $axes]
             if {![llength $cut]} {
                 lappend found $roles whole
@@ -414,6 +428,21 @@ test stage-cut-5 {an arc without the logic levels of a held net fails} -body {
     dict unset arc stage net_levels CON
     igwave::characterize::sweep_cut [stage_test::context FAx1_ASAP7_75t_L] $arc {x out} {pin x out}
 } -returnCodes error -result {arc A_SN_Bh_CIh has no logic levels of net CON}
+
+test stage-fax1-10 {each FAx1 arc to CON takes SN as its node o, at the sum's inverse before and after the pin rises, with SN's sweep over the pin, CON and SN on the whole cell, and no arc to SN takes a node o} -body {
+    set lines {}
+    foreach arc [dict get $stage_test::prepared FAx1_ASAP7_75t_L arcs] {
+        if {![dict exists $arc stage next]} continue
+        lappend lines [dict get $arc id] [dict get $arc stage next] [dict get $arc stage next_levels] \
+            [string match xdut.* [dict get $arc stage next_probe]] [lrange [igwave::characterize::sweeps $arc] end-1 end]
+    }
+    lappend lines [stage_test::cuts_of [stage_test::stack_arc A_CON_Bh_CIl 8]]
+} -result {A_CON_Bl_CIh SN {0 1} 1 {o {pin out o}} A_CON_Bh_CIl SN {0 1} 1 {o {pin out o}} B_CON_Al_CIh SN {0 1} 1 {o {pin out o}} B_CON_Ah_CIl SN {0 1} 1 {o {pin out o}} CI_CON_Al_Bh SN {0 1} 1 {o {pin out o}} CI_CON_Ah_Bl SN {0 1} 1 {o {pin out o}} {{x out} {FAx1_ASAP7_75t_L_stage_CON {}} o whole}}
+
+test stage-fax1-11 {a CON arc's model nodes end with SN as o after the output, and SN starts low before CI rises and high before it falls} -body {
+    set arc [stage_test::arc FAx1_ASAP7_75t_L CI_CON_Al_Bh]
+    list [igwave::characterize::model_nodes $arc] [igwave::characterize::levels $arc]
+} -result {{pin CI out CON o SN} {rise {pin 0 out 1 o 0} fall {pin 1 out 0 o 1}}}
 
 # stage-only tables against whole-cell tables at the same points, 100 mV
 # on the three-axis and 50 mV on the two-axis sweeps. The floor of 10 nA is

@@ -58,13 +58,32 @@ proc igwave::characterize::prepare {kit cell build} {
             }
             dict set stage candidates $candidates
         }
+        # the stages that the output gates and the gates of its own stage
         set gates 0
+        set by_pins 1
         foreach driven $stages {
             if {$outnet in [dict get $driven inputs]} {
                 set gates 1
+                foreach net [dict get $driven outputs] {
+                    set port [output_port $circuit $logic $net]
+                    if {$port ne "" && $port ne [dict get $arc output]
+                            && [dict get $low $port] != [dict get $high $port]} {
+                        dict set stage next $port
+                        dict set stage next_levels [list [dict get $low $port] [dict get $high $port]]
+                        dict set stage next_probe [igwave::netlist::force_node $circuit $net]
+                    }
+                }
+            }
+            if {$outnet in [dict get $driven outputs]} {
+                foreach net [dict get $driven inputs] {
+                    if {[port_of $circuit $net] ni [dict get $logic inputs]} {
+                        set by_pins 0
+                    }
+                }
             }
         }
         dict set stage output_gates $gates
+        dict set stage gated_by_pins $by_pins
         dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
             [dict get $volts_high [dict get $arc output]]]
         dict set stage net_levels [dict map {net key} $keys {
@@ -152,6 +171,9 @@ proc igwave::characterize::sweep_cut {context arc roles axes} {
     foreach role [middle_roles $arc] net [lrange [dict get $stage nodes] 1 end-1] {
         dict set role_nets $role $net
     }
+    if {[dict exists $stage next]} {
+        dict set role_nets o [dict get $portnets [dict get $stage next]]
+    }
     foreach role [concat $roles $axes] {
         if {![dict exists $role_nets $role]} {
             error "arc [dict get $arc id] has no model node $role"
@@ -227,6 +249,9 @@ proc igwave::characterize::model_nodes {arc} {
         dict set nodes y [dict get $stage force_y]
     }
     dict set nodes out [dict get $arc output]
+    if {[dict exists $stage next]} {
+        dict set nodes o [dict get $stage next]
+    }
     return $nodes
 }
 
@@ -248,6 +273,11 @@ proc igwave::characterize::levels {arc} {
         dict set levels rise y $low
         dict set levels fall y $high
     }
+    if {[dict exists $arc stage next_levels]} {
+        lassign [dict get $arc stage next_levels] low high
+        dict set levels rise o $low
+        dict set levels fall o $high
+    }
     return $levels
 }
 
@@ -257,7 +287,7 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     set kind [dict get $arc stage kind]
     set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set tables {}
-    foreach {roles axes} [igwave::extract::sweeps $kind] {
+    foreach {roles axes} [sweeps $arc] {
         set grids [igwave::extract::sweep_grids $axes $spans]
         set slices [slices $axes $grids]
         if {![llength $slices]} {
@@ -283,7 +313,10 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     set model [dict create cell $cell arc $arc kind $kind vdd $vdd \
         nodes $nodes tables $tables caps $caps levels [levels $arc]]
     if {[dict exists $arc stage other]} {
-        dict set model loaded [list [dict get $arc stage other]]
+        dict lappend model loaded [dict get $arc stage other]
+    }
+    if {[dict exists $nodes o]} {
+        dict lappend model loaded o
     }
     switch -- $kind {
         stack {dict set model slow x}
@@ -292,17 +325,29 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     return $model
 }
 
-# Whether the model keeps the output's total as a table: where the output
-# gates another stage of the cell (FAx1's CON, whose load is the gates of
-# the SN stage). There the table took FAx1 CI_CON_Al_Bh from 1.415 to 0.991
-# of the unseen-point bound, B_CON_Al_CIh from 1.530 to 1.045 and
-# B_CON_Ah_CIl from 1.679 to 1.362 (the .ci/runs of f309883 and 7506aa7).
-# On an output that gates nothing it moved the figures the other way: in a
-# local characterization with the table on every arc, seven FAx1 SN arcs that pass with the constant missed (up to CI_SN_Al_Bh
-# at 2.058) and XOR2xp5 A_Y_Bh at 1.089, at the points of the unseen-point
-# check against the transistor runs of that check.
+# Whether the model keeps the output's total as a table: where the stage
+# that drives the output is gated by pins alone. On output stages also
+# gated by another stage's output the table moved the figures the other
+# way: seven FAx1 SN arcs that pass with the constant missed the
+# unseen-point check (up to CI_SN_Al_Bh at 2.058 of the bound) and XOR2xp5
+# A_Y_Bh at 1.089, while on the stages gated by pins alone it took AOI22xp5
+# A2_Y_A1h_B1l_B2l at 320 ps and 0.36 fF from 1.016 to 0.824, in scratch
+# integrations of the models of a make models of 0f999ec with the table on
+# every arc, against the transistor runs of its unseen-point check.
 proc igwave::characterize::output_table {arc} {
-    return [expr {[dict exists $arc stage output_gates] && [dict get $arc stage output_gates]}]
+    return [expr {[dict exists $arc stage gated_by_pins] && [dict get $arc stage gated_by_pins]}]
+}
+
+# The DC sweeps of an arc: those of its kind, and where the output gates
+# the stage of another output of the cell that switches with it (FAx1's SN
+# in the CON arcs), the current into that output, node o, over the pin,
+# the output and itself, on the whole cell
+proc igwave::characterize::sweeps {arc} {
+    set sweeps [igwave::extract::sweeps [dict get $arc stage kind]]
+    if {[dict exists $arc stage next]} {
+        lappend sweeps o {pin out o}
+    }
+    return $sweeps
 }
 
 # The gate of the output's stage, the node of the first axis of the
@@ -340,7 +385,7 @@ proc igwave::characterize::arc_runs {context arc dest} {
     set nodes [model_nodes $arc]
     set spans [expr {[dict exists $arc stage spans] ? [dict get $arc stage spans] : {}}]
     set runs {}
-    foreach {roles axes} [igwave::extract::sweeps [dict get $arc stage kind]] {
+    foreach {roles axes} [sweeps $arc] {
         set cut [sweep_cut $context $arc $roles $axes]
         set slices [slices $axes [igwave::extract::sweep_grids $axes $spans]]
         if {![llength $slices]} {
@@ -370,6 +415,10 @@ proc igwave::characterize::sizing_runs {cell_data arc dest} {
     if {[dict exists $stage force]} {
         lappend probes [dict get $stage force]
         lappend roles n
+    }
+    if {[dict exists $stage next_probe]} {
+        lappend probes [dict get $stage next_probe]
+        lappend roles o
     }
     set candidates [expr {[dict exists $stage candidates] ? [dict get $stage candidates] : {}}]
     dict for {net candidate} $candidates {
@@ -462,7 +511,7 @@ proc igwave::characterize::size_arc {cell_data arc roles dest} {
 
     dict set arc stage $stage
     set spans {}
-    foreach role [concat pin [middle_roles $arc] out] {
+    foreach role [dict keys [model_nodes $arc]] {
         dict set spans $role [igwave::extract::span {*}[dict get $excursions $role]]
     }
     dict set arc stage spans $spans

@@ -422,7 +422,8 @@ proc igwave::cost::stack_report {models lag corner made {diagnosis {}}} {
     lappend lines "" "Forced-waveform diagnosis of the arcs that missed" ""
     lappend lines "Each arc is taken at the point where it missed the unseen-point check in the .ci/run of 81dd448,\
         FAx1 CI_SN_Ah_Bh also where it misses with its second stack node, and FAx1 B_CON_Ah_CIl and CI_CON_Ah_Bl\
-        also where they miss with the output's capacitance table.\
+        also where they miss with the output's capacitance table, and FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl and\
+        AOI22xp5 A2_Y_A1h_B1l_B2l where they missed on their first load index in the library of 0f999ec.\
         A transistor run records the pin, the output and every stack net of the stage. The model is run free and\
         with its middle node forced to that run's waveform as PWL. Each net the model leaves out is held, in a\
         second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the\

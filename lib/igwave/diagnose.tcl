@@ -11,7 +11,10 @@ namespace eval igwave::diagnose {
     # the missed prediction and figure. Then the point where CI_SN_Ah_Bh
     # misses with its second stack node, and the points where FAx1
     # B_CON_Ah_CIl and CI_CON_Ah_Bl miss with the output's capacitance
-    # table, in a local characterization and unseen-point check.
+    # table, in a local characterization and unseen-point check. Last, the
+    # points of the first load index where FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl
+    # and AOI22xp5 A2_Y_A1h_B1l_B2l missed in the written library of
+    # 0f999ec.
     variable points {
         {MAJIxp5_ASAP7_75t_R B_Y_Al_Ch rise 70 0.45 table slew}
         {MAJIxp5_ASAP7_75t_R B_Y_Ah_Cl rise 280 0.45 csm slew}
@@ -27,6 +30,9 @@ namespace eval igwave::diagnose {
         {FAx1_ASAP7_75t_L CI_SN_Ah_Bh rise 7.5 0.9 csm slew}
         {FAx1_ASAP7_75t_L B_CON_Ah_CIl rise 280 0.9 csm delay}
         {FAx1_ASAP7_75t_L CI_CON_Ah_Bl fall 280 0.9 csm delay}
+        {FAx1_ASAP7_75t_L CI_CON_Al_Bh rise 160 0.72 table delay}
+        {FAx1_ASAP7_75t_L A_CON_Bh_CIl rise 80 0.72 table slew}
+        {AOI22xp5_ASAP7_75t_L A2_Y_A1h_B1l_B2l fall 320 0.36 table delay}
     }
 }
 

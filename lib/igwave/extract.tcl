@@ -675,11 +675,7 @@ proc igwave::extract::cap_readings {file nodes vdd {ramped_roles {}}} {
 # The total capacitance of a node as a table over the voltage of the gate
 # of its stage and its own voltage: a row for each bias of the held nodes,
 # at which the gate was held, and the reading at each sample level of the
-# node's ramp. The capacitance of a stage's output follows the state of the
-# stage that it drives as well as its own: FAx1 CI_CON_Al_Bh reads 0.85 to
-# 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF
-# where the SN stage switches, against a mean of 1.23 fF, in its ramp run
-# alone from its deck on the models of the .ci/run of aec00a6.
+# node's ramp
 proc igwave::extract::total_table {readings role gate vdd} {
     variable settings
     if {![dict exists $readings profile $role]} {

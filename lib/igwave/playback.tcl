@@ -131,8 +131,9 @@ proc igwave::playback::Cut {values depth kept} {
 # case and would join the two.
 proc igwave::playback::Node_names {model ports where} {
     set roles [dict keys [dict get $model nodes]]
-    if {[lindex $roles 0] ne "pin" || [lindex $roles end] ne "out"} {
-        error "$where: model nodes run [join $roles {, }], not from pin to out"
+    set at [lsearch -exact $roles out]
+    if {[lindex $roles 0] ne "pin" || $at < 0 || [lrange $roles $at+1 end] ni {{} o} || "o" in [lrange $roles 0 $at]} {
+        error "$where: model nodes run [join $roles {, }], not from pin to out and the other output o"
     }
     set nets {}
     if {[dict exists $model arc stage nodes]} {
@@ -144,7 +145,7 @@ proc igwave::playback::Node_names {model ports where} {
         set node [dict get $model nodes $role]
         if {$node in $ports} {
             dict set names $role $node
-        } elseif {$role ni {pin out} && [llength $nets] == [llength $roles] && [lindex $nets $k] in $ports} {
+        } elseif {$role ni {pin out o} && [llength $nets] == [llength $roles] && [lindex $nets $k] in $ports} {
             dict set names $role [lindex $nets $k]
         } elseif {$role ni {pin out} && [string match xdut.* $node]} {
             set name $role

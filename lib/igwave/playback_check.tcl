@@ -34,9 +34,13 @@ proc igwave::playback_check::played_model {model} {
     return $model
 }
 
-# the kind of an arc's model: single-stage, stack node or two-stage
+# the kind of an arc's model: with the other output as a node, stack node,
+# two-stage or single-stage
 proc igwave::playback_check::arc_kind {model} {
     set roles [dict keys [dict get $model nodes]]
+    if {"o" in $roles} {
+        return two-output
+    }
     if {"x" in $roles} {
         return stack
     }
@@ -298,7 +302,7 @@ proc igwave::playback_check::report {records sizes judgement corner made} {
     lappend lines "Deck size and CPU of a run per arc kind"
     lappend lines ""
     lappend lines [format "%-10s %5s %10s %10s %12s %12s" kind arcs "KB least" "KB most" "deck s mean" "netlist s"]
-    foreach kind {single stack two-stage} {
+    foreach kind {single stack two-stage two-output} {
         set bytes {}
         set ids {}
         dict for {key size} $sizes {

@@ -7,11 +7,10 @@ namespace eval igwave::stacks {
     # Second stack nodes by cell and arc: the nets left out of the model
     # whose hold at their DC level brought the miss within the bound in
     # the forced-waveform diagnosis of models equal to those of the
-    # .ci/run of 81dd448. FAx1 A_CON_Bh_CIl missed in its table over a CSM
-    # at 0.979 of the bound, which the hold of net 12 brought to 0.394.
+    # .ci/run of 81dd448
     variable second_nets {
         MAJIxp5_ASAP7_75t_R {B_Y_Al_Ch 10 B_Y_Ah_Cl 9 C_Y_Ah_Bl 10}
-        FAx1_ASAP7_75t_L {A_CON_Bh_CIl 12 B_SN_Al_CIl 17 CI_SN_Ah_Bh 17}
+        FAx1_ASAP7_75t_L {B_SN_Al_CIl 17 CI_SN_Ah_Bh 17}
     }
 }
 
