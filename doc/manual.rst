@@ -213,6 +213,8 @@ kit histogram                          ``build/reports/tt/kit_histogram.txt``   
 
 Every table entry of ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition`` is the integration at that slew and load with a ramp input and a capacitor load, on the refined grid of the arc. ``max_capacitance`` is the last load index. An input's ``rise_capacitance`` and ``fall_capacitance`` are the charge that the model draws from an ideal source at the pin over a full swing, divided by the swing, taken as the largest over the pin's arcs. With constant capacitances that charge is the pin's total times its swing less each coupling read into the pin times the swing of the node it was read from. ``capacitance`` is the larger of the two.
 
+FAx1's six SN arcs in which CON switches (A_SN_Bl_CIh, A_SN_Bh_CIl, B_SN_Al_CIh, B_SN_Ah_CIl, CI_SN_Al_Bh and CI_SN_Ah_Bl) hold only where CON carries the load of SN. NLDM has no axis for the load of another output, so a timing tool reads them at SN's load alone. They are optimistic where CON carries more, as when it drives the next bit's CI in a ripple-carry adder, and pessimistic where it carries less: on CI_SN_Ah_Bl at 320 ps and 23.04 fF the transistor delay is 424.6 ps with CON loaded like SN and 186.5 ps with CON open (see Logic and arcs). ``predict -others CON=FF`` gives such an arc with CON's own load: on the models of a ``make models`` of 68644c5 it gives 421.7 ps at that point with CON at 23.04 fF and 185.5 ps with CON at 0.001 fF. The CON arcs are written with SN carrying CON's load in the same way, and ``predict -others SN=FF`` gives them with SN's own load.
+
 Each output pin holds its own ``function``, its ``max_capacitance`` and the timing groups of the arcs to it, in the order of the cell's arcs. A cell with two outputs, such as FAx1 with CON and SN, is written the same way, and the tests ``liberty-adder-*`` check it on a cell of that shape written out in the test. The writer stops on an arc to a pin that is not one of the cell's outputs, on an output without a function or a ``max_capacitance``, and on two arcs with the same related pin, output and ``when``. A table template is made for each distinct grid and numbered in the order in which the library first uses it.
 
 The arcs to leave out are an input of the writer, never a result of the build. It leaves out exactly the arcs that ``signoff/pending`` lists as ``arc:CELL/ARC/CORNER`` and the cells listed as ``cellmodel:liberty:CELL/CORNER/present``, and writes every other arc. An arc whose characterization failed and that the list does not name stops the writer, so a regression cannot drop an arc unseen. A cell whose every arc is listed must itself be listed as absent, and the writer stops otherwise.
