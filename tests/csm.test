@@ -227,11 +227,6 @@ test csm-table-4 {an arc whose output's stage is not marked as gated by pins alo
         [igwave::characterize::output_table $csm_test::arc] [igwave::characterize::output_table [dict replace $csm_test::arc stage [dict replace [dict get $csm_test::arc stage] gated_by_pins 0]]]
 } -result {0 0 0 0}
 
-test csm-table-2 {the output's table is read over n where the model has it, else over the pin} -body {
-    list [igwave::characterize::output_gate {pin A n xdut.N_M0_d out Y}] [igwave::characterize::output_gate {pin A x xdut.N_M0_d out Y}] \
-        [igwave::characterize::output_gate {pin A out Y}]
-} -result {n pin pin}
-
 test csm-table-3 {a table over another node than its own, or over a gate that is not a model node, fails} -body {
     set arc $csm_test::arc
     dict set arc stage gated_by_pins 1

@@ -59,11 +59,9 @@ proc igwave::characterize::prepare {kit cell build} {
             dict set stage candidates $candidates
         }
         # the stages that the output gates and the gates of its own stage
-        set gates 0
         set by_pins 1
         foreach driven $stages {
             if {$outnet in [dict get $driven inputs]} {
-                set gates 1
                 foreach net [dict get $driven outputs] {
                     set port [output_port $circuit $logic $net]
                     if {$port ne "" && $port ne [dict get $arc output]
@@ -82,7 +80,6 @@ proc igwave::characterize::prepare {kit cell build} {
                 }
             }
         }
-        dict set stage output_gates $gates
         dict set stage gated_by_pins $by_pins
         dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
             [dict get $volts_high [dict get $arc output]]]
@@ -308,7 +305,7 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     set readings [igwave::extract::cap_readings [file join $dest cap.txt] $nodes $vdd]
     set caps [igwave::extract::capacitances $readings]
     if {[output_table $arc]} {
-        dict set caps table out [igwave::extract::total_table $readings out [output_gate $nodes] $vdd]
+        dict set caps table out [igwave::extract::total_table $readings out pin $vdd]
     }
     set model [dict create cell $cell arc $arc kind $kind vdd $vdd \
         nodes $nodes tables $tables caps $caps levels [levels $arc]]
@@ -348,13 +345,6 @@ proc igwave::characterize::sweeps {arc} {
         lappend sweeps o {pin out o}
     }
     return $sweeps
-}
-
-# The gate of the output's stage, the node of the first axis of the
-# output's capacitance table: the internal node n of a two-stage arc, and
-# the pin otherwise
-proc igwave::characterize::output_gate {nodes} {
-    return [expr {[dict exists $nodes n] ? "n" : "pin"}]
 }
 
 # Slices of the first axis of a four-axis sweep, {first last} indexes of
