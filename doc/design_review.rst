@@ -417,7 +417,7 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
      - The output's total is a table over the gate of its stage and its own voltage on arcs whose output gates another stage of the cell, integrated at each step's mean voltages with its slope in the Newton matrix and written in the B-source deck as a source of the table less the constant. On outputs that gate nothing, the table moved seven FAx1 SN arcs and XOR2xp5 A_Y_Bh past the bound in a local characterization of the seven cells with the table on every arc, integrated at the unseen points against that check's transistor runs, and they keep the constant.
      - tests ``extract-levels-*``, ``extract-table-*``, ``interp-flat-*``, ``integrate-varying-*``, ``csm-table-*``, ``stage-fax1-9`` and ``playback-caps-5`` to ``playback-caps-7``; the unseen-point figures of the FAx1 CON arcs in ``reports/unseen_points.txt`` and the diagnosis of ``reports/stack_nodes.txt``
    * - 65
-     - FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl (1.127) and AOI22xp5 A2_Y_A1h_B1l_B2l (1.016) missed on their first load index.
+     - FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl (1.127) and AOI22xp5 A2_Y_A1h_B1l_B2l (1.016) missed on their first load index (``make models`` of 0f999ec).
      - high
      - SN is node o of the CON arcs; A_CON_Bh_CIl drops y; output tables follow stages gated by pins alone.
-     - added unseen points; tests ``stage-fax1-9`` and ``stage-fax1-10``
+     - added unseen points; ``stage-fax1-10``
