@@ -419,5 +419,10 @@ The sixth round reviewed the sections on the timed path, the mapping, the pin ca
    * - 65
      - FAx1 CI_CON_Al_Bh, A_CON_Bh_CIl (1.127) and AOI22xp5 A2_Y_A1h_B1l_B2l (1.016) missed on their first load index (``make models`` of 0f999ec).
      - high
-     - SN is node o of the CON arcs; A_CON_Bh_CIl drops y; output tables follow stages gated by pins alone.
+     - SN is node o of the CON arcs; A_CON_Bh_CIl drops y; AOI22xp5 A2_Y_A1h_B1l_B2l stays listed (row 66).
      - added unseen points; ``stage-fax1-10``
+   * - 66
+     - The output's table on stages gated by pins alone took AOI22xp5 A2_Y_A1h_B1l_B2l to 0.824 but grew MAJIxp5 C_Y_Al_Bh's listed rc slew from 1.585 to 1.869 (``.ci/run`` of a39c98c).
+     - medium
+     - Undone; the arc stays listed.
+     - ``stage-gated-1``; ``signoff/pending``

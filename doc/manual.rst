@@ -1,7 +1,7 @@
 igwave-cellmodel reference manual
 =================================
 
-igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and capacitances of its nodes, read from triangle ramps, constant but for the output of a stage gated by pins alone, whose total is a table over its own voltage and the pin's.
+igwave-cellmodel builds a current-source model (CSM) for each timing arc of an ASAP7 cell from a few ngspice runs on the kit's BSIM-CMG netlist at the TT corner (0.7 V, 25 C), and writes NLDM Liberty whose every table entry is an integration of that model. The method follows the waveform-based cell models of Cell and IP Modeling, section 4.3.2 (Cell Delay Models for Static Timing Analysis). An arc is reduced to a voltage-controlled current source at each of its stage outputs, read from DC sweeps, and capacitances of its nodes, read from triangle ramps, constant but for an output that gates another stage of the cell (FAx1's CON), whose total is a table over its own voltage and the pin's.
 
 This release characterizes NAND2xp5_ASAP7_75t_R, AOI22xp5_ASAP7_75t_L, MAJIxp5_ASAP7_75t_R, XOR2xp5_ASAP7_75t_SL, FAx1_ASAP7_75t_L, BUFx8_ASAP7_75t_SL and INVx1_ASAP7_75t_R at tt and checks every arc at points between the grid points against direct transistor runs. The arcs that miss that check or the sign-off's comparison, and the own checks not built yet, stand in ``signoff/pending``.
 
@@ -133,7 +133,7 @@ coupling to a held   (i_up - i_down) / (2 dV/dt), from the held source
 
 Each reading is the mean over 33 voltages between 10% and 90% of the swing, and each capacitance the mean over the three bias points. The per-bias readings are kept in the model as the spread.
 
-Where the stage that drives the output is gated by pins alone, the output's total is also kept as a table over the pin's voltage and its own: a row for each of the three biases, at which the pin and every other model node were held, and the reading at each of the 33 levels of the output's ramp, interpolated bilinearly and held flat past the ends of both axes. Of the seven cells that leaves out the output stages of XOR2xp5 and BUFx8, gated by n as well, and FAx1's SN stage, gated by CON as well. On those stages the table moved the figures the other way: in scratch integrations of the models of a ``make models`` of 0f999ec with the table on every arc, at the 800 points of its unseen-point check against that check's transistor runs, seven FAx1 SN arcs that pass with the constant missed, up to CI_SN_Al_Bh at 2.058 of the bound, and XOR2xp5 A_Y_Bh at 1.089, while every arc of NAND2xp5, AOI22xp5, MAJIxp5 and INVx1, whose stages are gated by pins alone, passed, the worst MAJIxp5 C_Y_Al_Bh at 0.874. AOI22xp5 A2_Y_A1h_B1l_B2l missed with the constant at A2 rising in 320 ps into 0.36 fF, a point of its first load index (1.016 of the bound, in the unseen-point check of a ``make models`` of 0f999ec with that point added), where the diagnosis of ``reports/stack_nodes.txt`` found node x forced to its transistor waveform within 0.06 of the bound. In scratch integrations of the models of that build against its transistor runs, the table brought the point to 0.824 and the arc's non-ramp cases within 0.75 of the bound, while keeping the negative readings of the pair of x and the output, which lie under the floor below, brought the point to 0.491 but its rc case past the bound (1.023). The other totals and the couplings stay constant. Tests ``extract-levels-*`` read a capacitor of 1 fF times (1 + V / 0.7) at its levels, ``extract-table-*`` check the table's layout and that a reading that is not a positive number fails, and ``stage-fax1-9`` that of the FAx1, XOR2xp5 and BUFx8 arcs only the six CON arcs keep it.
+Where the output gates another stage of the cell, which of the seven cells is FAx1's CON, whose load is the gates of the SN stage, the output's total is also kept as a table over the pin's voltage and its own: a row for each of the three biases, at which the pin and every other model node were held, and the reading at each of the 33 levels of the output's ramp, interpolated bilinearly and held flat past the ends of both axes. CON's capacitance follows the stage that it drives as well as its own: FAx1 CI_CON_Al_Bh, in a ramp run of its ``make models`` deck on the models of the ``.ci/run`` of aec00a6, reads 0.85 to 1.0 fF on CON above 0.5 V, 1.1 to 1.2 fF under 0.15 V and up to 1.8 fF near 0.35 V, where the open SN stage switches, against its constant total of 1.23 fF. Every other output keeps the constant total. In scratch integrations of the models of a ``make models`` of 0f999ec with the table on every arc, at the 800 points of its unseen-point check against that check's transistor runs, seven FAx1 SN arcs that pass with the constant missed, up to CI_SN_Al_Bh at 2.058 of the bound, and XOR2xp5 A_Y_Bh at 1.089. On the output stages that pins alone gate (NAND2xp5, AOI22xp5, MAJIxp5 and INVx1) the table took AOI22xp5 A2_Y_A1h_B1l_B2l at A2 rising in 320 ps into 0.36 fF from 1.016 to 0.824 of the bound, but in the non-ramp check of the ``.ci/run`` of a39c98c it grew MAJIxp5 C_Y_Al_Bh's rc slew, a listed miss, from 1.585 to 1.869 of the bound, so AOI22xp5 A2_Y_A1h_B1l_B2l stands in ``signoff/pending`` with its figure. The other totals and the couplings stay constant. Tests ``extract-levels-*`` read a capacitor of 1 fF times (1 + V / 0.7) at its levels, ``extract-table-*`` check the table's layout and that a reading that is not a positive number fails, ``stage-fax1-9`` that of the FAx1, XOR2xp5 and BUFx8 arcs only the six CON arcs keep it, and ``stage-gated-1`` that the NAND2xp5 arcs do not.
 
 The two readings of a pair are not equal. A transistor's channel charge moves with its gate, so the current that a gate ramp pushes into the drain is larger than the one a drain ramp pushes into the gate: BUFx8 reads 2.28 fF from n into Y and 1.19 fF from Y into n, against a Y total of 1.50 fF, in the capacitance ramps of ``make models`` in ``.ci/run``. Both are kept, each in the direction it was read, and the model uses them as the rows of its charge matrix (see Integration). No ground part is formed, because with the larger reading it would come out negative on BUFx8's Y. Couplings to side pins and supplies are part of the totals, because those nodes do not move.
 

@@ -208,9 +208,9 @@ test csm-circuit-5 {with a pi load the other output carries the load's whole cap
     }
 } -result {{out 0 1e-15} {load0 0 4e-15} {n 0 5e-15}}
 
-test csm-table-1 {an arc whose output's stage is gated by pins alone gets the output's total as a table over the pin and the output, 3 rows of 33, whose middle row's mean is within 10% of the constant total, and the circuit reads it from the source} -body {
+test csm-table-1 {an arc whose output gates another stage gets the output's total as a table over the pin and the output, 3 rows of 33, whose middle row's mean is within 10% of the constant total, and the circuit reads it from the source} -body {
     set arc $csm_test::arc
-    dict set arc stage gated_by_pins 1
+    dict set arc stage output_gates 1
     set model [igwave::characterize::build_model $csm_test::cell $arc $csm_test::vdd [file join $csm_test::scratch runs]]
     set table [dict get $model caps table out]
     set circuit [igwave::csm::circuit $model {kind C farads 1e-15}]
@@ -221,15 +221,15 @@ test csm-table-1 {an arc whose output's stage is gated by pins alone gets the ou
         $node $gate [expr {$constant == [dict get $model caps total out]}] [llength [dict get $circuit varying]]
 } -result {out {pin out} 3 33 1 out pin 1 1}
 
-test csm-table-4 {an arc whose output's stage is not marked as gated by pins alone keeps the constant total alone, and its circuit has no capacitance table} -body {
+test csm-table-4 {an arc whose output is not marked as gating another stage keeps the constant total alone, and its circuit has no capacitance table} -body {
     set model [csm_test::model]
     list [dict exists $model caps table] [dict exists [igwave::csm::circuit $model {kind C farads 1e-15}] varying] \
-        [igwave::characterize::output_table $csm_test::arc] [igwave::characterize::output_table [dict replace $csm_test::arc stage [dict replace [dict get $csm_test::arc stage] gated_by_pins 0]]]
+        [igwave::characterize::output_table $csm_test::arc] [igwave::characterize::output_table [dict replace $csm_test::arc stage [dict replace [dict get $csm_test::arc stage] output_gates 0]]]
 } -result {0 0 0 0}
 
 test csm-table-3 {a table over another node than its own, or over a gate that is not a model node, fails} -body {
     set arc $csm_test::arc
-    dict set arc stage gated_by_pins 1
+    dict set arc stage output_gates 1
     set model [igwave::characterize::build_model $csm_test::cell $arc $csm_test::vdd [file join $csm_test::scratch runs]]
     set lines {}
     foreach axes {{pin x} {x out}} {

@@ -153,7 +153,7 @@ test stage-fax1-3 {exactly the six SN arcs in which CON switches are two-stage t
     set found
 } -result {A_SN_Bl_CIh {A CON SN} two3 {1 0} A_SN_Bh_CIl {A CON SN} two3 {1 0} B_SN_Al_CIh {B CON SN} two3 {1 0} B_SN_Ah_CIl {B CON SN} two3 {1 0} CI_SN_Al_Bh {CI CON SN} two3 {1 0} CI_SN_Ah_Bl {CI CON SN} two3 {1 0}}
 
-test stage-fax1-9 {of the 18 FAx1 arcs the six to CON keep the output's table, their stage being gated by pins alone, and no arc of BUFx8 or XOR2xp5 does, each output stage being gated by n} -body {
+test stage-fax1-9 {of the 18 FAx1 arcs the six to CON keep the output's table, CON gating the SN stage, and no arc of BUFx8 or XOR2xp5 does, their outputs gating no stage} -body {
     set lines {}
     foreach cell {FAx1_ASAP7_75t_L BUFx8_ASAP7_75t_SL XOR2xp5_ASAP7_75t_SL} {
         set marked {}
@@ -167,12 +167,12 @@ test stage-fax1-9 {of the 18 FAx1 arcs the six to CON keep the output's table, t
     set lines
 } -result {18 CON 6 1 {} 0 4 {} 0}
 
-test stage-gated-1 {both NAND2xp5 arcs keep the output's table, their one stage being gated by pins alone, and take no node o} -body {
+test stage-gated-1 {neither NAND2xp5 arc keeps the output's table or takes a node o, its output gating no stage} -body {
     set prepared [igwave::characterize::prepare $stage_test::kit NAND2xp5_ASAP7_75t_R $stage_test::scratch]
     lmap arc [dict get $prepared arcs] {
         list [dict get $arc id] [igwave::characterize::output_table $arc] [dict exists $arc stage next]
     }
-} -result {{A_Y_Bh 1 0} {B_Y_Ah 1 0}}
+} -result {{A_Y_Bh 0 0} {B_Y_Ah 0 0}}
 
 test stage-fax1-4 {a function evaluated at a vector that differs from the truth table by one output bit is caught} -body {
     set column {}

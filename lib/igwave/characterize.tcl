@@ -58,10 +58,11 @@ proc igwave::characterize::prepare {kit cell build} {
             }
             dict set stage candidates $candidates
         }
-        # the stages that the output gates and the gates of its own stage
-        set by_pins 1
+        # the stages that the output gates
+        set gates 0
         foreach driven $stages {
             if {$outnet in [dict get $driven inputs]} {
+                set gates 1
                 foreach net [dict get $driven outputs] {
                     set port [output_port $circuit $logic $net]
                     if {$port ne "" && $port ne [dict get $arc output]
@@ -72,15 +73,8 @@ proc igwave::characterize::prepare {kit cell build} {
                     }
                 }
             }
-            if {$outnet in [dict get $driven outputs]} {
-                foreach net [dict get $driven inputs] {
-                    if {[port_of $circuit $net] ni [dict get $logic inputs]} {
-                        set by_pins 0
-                    }
-                }
-            }
         }
-        dict set stage gated_by_pins $by_pins
+        dict set stage output_gates $gates
         dict set stage out_levels [list [dict get $volts_low [dict get $arc output]] \
             [dict get $volts_high [dict get $arc output]]]
         dict set stage net_levels [dict map {net key} $keys {
@@ -322,17 +316,17 @@ proc igwave::characterize::build_model {cell arc vdd dest} {
     return $model
 }
 
-# Whether the model keeps the output's total as a table: where the stage
-# that drives the output is gated by pins alone. On output stages also
-# gated by another stage's output the table moved the figures the other
-# way: seven FAx1 SN arcs that pass with the constant missed the
-# unseen-point check (up to CI_SN_Al_Bh at 2.058 of the bound) and XOR2xp5
-# A_Y_Bh at 1.089, while on the stages gated by pins alone it took AOI22xp5
-# A2_Y_A1h_B1l_B2l at 320 ps and 0.36 fF from 1.016 to 0.824, in scratch
-# integrations of the models of a make models of 0f999ec with the table on
-# every arc, against the transistor runs of its unseen-point check.
+# Whether the model keeps the output's total as a table over the pin and
+# the output: where the output gates another stage of the cell, as FAx1's
+# CON gates the SN stage. Every other output keeps the constant total. The
+# table on every arc moved seven FAx1 SN arcs past the unseen-point bound
+# (up to CI_SN_Al_Bh at 2.058) and XOR2xp5 A_Y_Bh to 1.089, in a local
+# characterization; on the output stages gated by pins alone (NAND2xp5,
+# AOI22xp5, MAJIxp5 and INVx1) it grew MAJIxp5 C_Y_Al_Bh's rc slew in the
+# non-ramp check to 1.869 of the bound, in the .ci/run of a39c98c, where
+# the constant gives 1.585.
 proc igwave::characterize::output_table {arc} {
-    return [expr {[dict exists $arc stage gated_by_pins] && [dict get $arc stage gated_by_pins]}]
+    return [expr {[dict exists $arc stage output_gates] && [dict get $arc stage output_gates]}]
 }
 
 # The DC sweeps of an arc: those of its kind, and where the output gates

@@ -1,6 +1,6 @@
 # igwave-cellmodel
 
-igwave-cellmodel characterizes ASAP7 standard cells as current-source models (CSM). Each timing arc is reduced to tables of the current into each of its stage outputs over the voltages that gate it, taken from ngspice DC sweeps of the kit's BSIM-CMG netlist, and a few capacitances, taken from triangle ramps, constant but for the output of a stage gated by pins alone, whose total is a table over voltage. The model is integrated in Tcl against an input waveform and a load, and the NLDM Liberty that OpenSTA and Yosys read is written from those integrations. The method and its limits are described in the reference manual, `doc/manual.rst`.
+igwave-cellmodel characterizes ASAP7 standard cells as current-source models (CSM). Each timing arc is reduced to tables of the current into each of its stage outputs over the voltages that gate it, taken from ngspice DC sweeps of the kit's BSIM-CMG netlist, and a few capacitances, taken from triangle ramps, constant but for an output that gates another stage of the cell (FAx1's CON), whose total is a table over voltage. The model is integrated in Tcl against an input waveform and a load, and the NLDM Liberty that OpenSTA and Yosys read is written from those integrations. The method and its limits are described in the reference manual, `doc/manual.rst`.
 
 ## Set-up and use
 
