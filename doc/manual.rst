@@ -55,7 +55,7 @@ Without node x the charge of a stack net is taken to follow its DC value at ever
 
 The candidates are the internal nets of the stage that drives the output, neither a supply nor a stage output. The charge that a candidate moves is its total capacitance, read from a ramp of the net with the pin and the output held at 10%, 50% and 90% of VDD and the other nets free, times the larger of two swings: the change of its DC level between the arc's two states in the logic run, and the span of its excursion in the sizing round's transient runs. The excursion counts because a net can swing far within an edge and settle where it started: MAJIxp5 B_Y_Al_Ch net 10 dips from 0.7 V to 0.25 V while moving 0.003 fC between the DC states. The candidate with the largest charge becomes node x when that charge is at least 10% of the charge the output moves into the first load index and its own capacitance. A second candidate above a quarter of the charge of node x is named in the report, because the model leaves it out. NAND2xp5 A_Y_Bh takes net 6, at 0.110 fC against the output's 0.506 fC, and B_Y_Ah stays a plain single stage, because its stack net sits at VSS in both states and its excursion moves under a tenth of the output's charge (tests ``stacks-select-*``, ``stacks-nand2-1`` and ``stacks-nand2-2``, and the charge rule table of ``reports/stack_nodes.txt``). In the ``.ci/run`` of f309883, which counts the excursion, each of the 29 arcs with a node x takes the same net as in the ``.ci/run`` of 81dd448, which did not. Two-stage arcs keep their model, because node x there would need four-axis tables.
 
-FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays. Each CON arc takes SN as node o. Before it did, SN's stage, which CON gates, was left to the capacitances read from CON's ramp with SN open and unloaded, and the CON arcs missed at slow slews into their first load index: the written ``cell_rise`` of CI_CON_Al_Bh read 42.636 ps against ngspice's 40.359 ps with CI falling in 160 ps into 0.72 fF (1.127 of the bound), and the ``rise_transition`` of A_CON_Bh_CIl 37.824 ps against 40.083 ps with A falling in 80 ps (1.127), in the unseen-point check of a ``make models`` of 0f999ec with those points added. With o, SN's load and its coupling to CON act as SN switches, and the ramps hold SN as they hold every other node. In scratch integrations of the models of that build with o added, against its transistor runs, every CON arc met the bound at every unseen point, at seven slews from 5 to 320 ps on its first load index and in every non-ramp case, but A_CON_Bh_CIl: with o and its second stack node y it came 1.5 to 2.3 ps fast at slow slews and missed its rc case at 1.201 of the bound, and y forced to its transistor waveform brought the delay within 0.24 ps. With o and node x alone it met the bound everywhere in those integrations, so it keeps x alone. In the ``.ci/run`` of a39c98c every CON arc is written and passes the unseen-point, non-ramp and playback checks, the worst CI_CON_Al_Bh at 0.903 of the bound at CI rising in 320 ps into 0.72 fF (``reports/unseen_points.txt``).
+FAx1 CI_CON_Al_Bh and CI_CON_Ah_Bl stay plain single stages. Their largest stack nets move 6.9% and 6.8% of the output's charge by the rule above, and in a characterization of FAx1 and AOI22xp5 with the share lowered to 5%, made in a separate build folder from the sources of this change before its second stack node, they took nets 12 and 15 as node x and still missed the unseen-point check at 1.332 and 1.125 of the bound (against 1.415 and 1.194 without it), while AOI22xp5 B2_Y_A1h_A2l_B1h, which the lower share also gave a node x, passed either way. The 10% share therefore stays. Each CON arc takes SN as node o. Before it did, SN's stage, which CON gates, was left to the capacitances read from CON's ramp with SN open and unloaded, and the CON arcs missed at slow slews into their first load index: the written ``cell_rise`` of CI_CON_Al_Bh read 42.636 ps against ngspice's 40.359 ps with CI falling in 160 ps into 0.72 fF (1.127 of the bound), and the ``rise_transition`` of A_CON_Bh_CIl 37.824 ps against 40.083 ps with A falling in 80 ps (1.127), in the unseen-point check of a ``make models`` of 0f999ec with those points added. With o, SN's load and its coupling to CON act as SN switches, and the ramps hold SN as they hold every other node. In scratch integrations of the models of that build with o added, against its transistor runs, every CON arc met the bound at every unseen point, at seven slews from 5 to 320 ps on its first load index and in every non-ramp case, but A_CON_Bh_CIl: with o and its second stack node y it came 1.5 to 2.3 ps fast at slow slews and missed its rc case at 1.201 of the bound, and y forced to its transistor waveform brought the delay within 0.24 ps. With o and node x alone it met the bound everywhere in those integrations, so it keeps x alone. In the ``.ci/run`` of 8b70356 every CON arc is written and passes the unseen-point, non-ramp and playback checks, the worst CI_CON_Al_Bh at 0.903 of the bound at CI rising in 320 ps into 0.72 fF (``reports/unseen_points.txt``).
 
 Where an arc still misses, the forced-waveform diagnosis of ``reports/stack_nodes.txt`` finds the cause at its worst point. A transistor run records the pin, the output and every stack net of the stage. The model is integrated free and with its middle node forced to the transistor run's own waveform (the integrator holds a forced node to its waveform in place of its charge balance). Each net that the model leaves out is held, in a second transistor run, at the DC level it takes with the pin, the output and the middle node forced to the first run's voltages at 81 times over the edge, which is what the model assumes of it. These DC runs have no shunt to ground, unlike the sweeps, because the shunt pulls a net that only leakage holds (NAND2xp5 A_Y_Bh net 6 read 0.620 V with it, in a first run of test ``diagnose-held-2`` while the DC deck still had the shunt, and reads 0.666 V without it and in the transient, as that test now checks). A left-out net whose hold brings the missed figure within the bound is named as the cause first, then the forced middle node, because its transistor waveform carries the effect of every net that acts through it. A miss that neither mends lies in the output's table and capacitances, and a table miss whose CSM is within the bound lies in the lookup (tests ``diagnose-cause-*``). Holding a net at its own transient waveform reproduces the free run within 0.2 ps (test ``diagnose-held-1``), and the forced integrator meets the hand solution of an RC driven by a forced ramp and the same ladder driven by the source (tests ``integrate-forced-*``).
 
